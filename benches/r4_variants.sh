@@ -1,11 +1,9 @@
 #!/usr/bin/env bash
-# R4 record: the sfdr bench at one corner (default tt) on three versions of the core, each in a
-# copy of the project under build/r4/ (the product's files are never changed):
-#   as_drawn       cells/sfcore.sp as it is
-#   no_cx          the cross-coupled Cx pair (XMxp, XMxn) deleted
-#   conventional   the S1 pull-downs (XMs1p, XMs1n) deleted: no gate pull-down in hold, the
-#                  followers' current sources still cut
-# Prints one line a version: sfdr_dbc, hd3_dbc and sinad_db. Run by `make r4` outside CI.
+# ==============================================================================
+# r4_variants.sh  sfdr with and without Cx and with a plain hold
+# ==============================================================================
+# Each version runs in a copy of the project under build/r4/, never in the product:
+# as_drawn, no_cx (XMxp and XMxn deleted), conventional (S1 pull-downs deleted).
 set -euo pipefail
 corner=${1:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)

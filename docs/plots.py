@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Makes the README's plots (make plots; not part of CI):
-
-docs/spectrum_tt.png  held-sample spectrum of the sfdr bench at tt, from the record that the
-                      last `signoff run` or `make sfdr` wrote (build/signoff/.../sfdr/tt/held.txt)
-docs/gmid.png         gm/ID against current density and fT for sg13_lv_nmos at tt, from
-                      build/sizing/nmos_tt.csv (make tables)
-Generated files: rerun this script after the runs it reads.
-"""
+# ==============================================================================
+# plots.py  README and datasheet plots from recorded runs
+# ==============================================================================
+# Generated PNGs in docs/: rerun after the runs they read (make plots, not CI).
 import glob
 import sys
 from pathlib import Path

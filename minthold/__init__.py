@@ -1,1 +1,3 @@
-"""minthold: measurement and model code of the minthold track-and-hold."""
+# ==============================================================================
+# __init__.py  minthold measurement and model package
+# ==============================================================================

@@ -1,13 +1,6 @@
-"""Spectrum of a coherent record of held samples: SFDR, SINAD, HD2, HD3 and gain.
-
-A record is N held samples of a tone that completes `cycles` whole periods in the
-record (coherent sampling, no window). cycles and N must be coprime so that every
-sample falls on a new phase and every harmonic on a bin of its own.
-
-Powers are one-sided, in V^2 (a bin k with 0 < k < N/2 carries 2|X[k]|^2, the
-Nyquist bin |X[N/2]|^2, with X = fft(x)/N). Spurs and harmonics are read in dBc,
-relative to the fundamental's power.
-"""
+# ==============================================================================
+# spectrum.py  Held-sample spectrum: SFDR, SINAD, HD2, HD3, gain
+# ==============================================================================
 import math
 
 import numpy as np
@@ -23,6 +16,8 @@ MIN_SAMPLES = 16
 LEAKAGE_LIMIT_DBC = -30.0
 
 
+# Coherent record: cycles and N coprime, no window, so that every sample falls on
+# a new phase and every harmonic on a bin of its own.
 def _check(x, cycles, n_expected=None):
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or x.size == 0:
@@ -42,7 +37,7 @@ def _check(x, cycles, n_expected=None):
 
 
 def one_sided_power(x):
-    """One-sided power of each bin 0..N/2, in V^2."""
+    """One-sided power of each bin 0..N/2 in V^2, from X = fft(x) / N."""
     n = len(x)
     spec = np.abs(np.fft.rfft(x) / n) ** 2
     spec[1:] *= 2.0

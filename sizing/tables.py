@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""gm/ID and inverter-delay tables for sg13_lv devices, made in ngspice.
-
-Writes build/sizing/{nmos,pmos}_{corner}.csv (one row per bias point) and
-build/sizing/inverter_{corner}.csv, plus build/sizing/summary.txt, the table the
-block files quote.  Every ngspice run is one thread in its own folder.
-
-Columns of the MOS tables: l_um, vsb, vgs, vds, id_a (per um of width), gm_id,
-ft_ghz, vdsat, vth, gds_a_v, cgs_ff, cgd_ff (per um of width) and gm_gds.
-"""
+# ==============================================================================
+# tables.py  gm/ID and inverter-delay tables in ngspice
+# ==============================================================================
+# Tables go to build/sizing/ (MOS per um of width, one row a bias point);
+# summary.txt is the one the block files quote. One ngspice thread a run.
 import os
 import shutil
 import subprocess

@@ -1,5 +1,6 @@
-"""Tests of the SFDR measurement (minthold/spectrum.py): known answers, worst-spur
-choice in both orders, and records that must be rejected."""
+# ==============================================================================
+# test_spectrum.py  Tests of the held-sample spectrum measurement
+# ==============================================================================
 from pathlib import Path
 
 import numpy as np

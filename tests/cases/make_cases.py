@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the measurement's test records in tests/cases/ (run from anywhere).
-
-Each record is a table of held samples, one hold a line: early reading, late reading
-(volts, differential), as benches/sfdr.sp writes them. Generated here; not from a
-simulation.
-"""
+# ==============================================================================
+# make_cases.py  Writes the measurement test records
+# ==============================================================================
+# Generator of tests/cases/*.txt: synthetic records, not from a simulation.
 from pathlib import Path
 
 import numpy as np

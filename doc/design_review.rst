@@ -1,0 +1,155 @@
+.. ============================================================================
+.. design_review.rst  Review findings, fixes and covering runs
+.. ============================================================================
+
+=====================
+minthold design review
+=====================
+
+1 Scope
+=======
+
+minthold was reviewed three times before and during design: the plan (R1 to R14), a second
+reading of the plan (S1, S2), and the circuit as first built (H1 to H5, W1, W2, and the smaller
+items X1 to X5). The drawn core was reviewed once it passed DRC and LVS (D1 onwards). Each
+reviewer worked concrete cases at the worst corner with real loads and reported only faults it
+could show. No limit of the specification was eased to answer a finding.
+
+Severity is *serious* where the case breaks a row of the specification or hides a break from
+the benches, and *minor* where it costs margin, a documented figure or a single sample. Runs
+are named as follows: ``signoff run`` is ``signoff run signoff/minthold.toml`` (CI), ``signoff
+sim BENCH C`` is one bench at one corner, and ``make X`` is a recorded run outside CI. Corners
+are tt, ss_cold, ss_hot and ff_hot; crossings (mos_sf, mos_fs and the supply and passive
+crossings) run under ``make crossings``.
+
+2 Review of the plan
+====================
+
+The fourteen findings of the plan review are listed below with the fix made and the bench or
+row that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - The pCS, pSF, nSF, nCS stack does not fit 1.14 V at ss_cold and mos_sf: the current
+       sources go triode at the signal peaks.
+     - serious
+     - nSF at L 0.5 um (lower threshold), nCS 120 um at L 0.25 um, pSF 360 um, cut switches
+       sized for about 20 mV, input common mode 0.26 V.
+     - ``headroom`` bench; project rows headroom_pcs and headroom_ncs (>= 50 mV at ss_cold);
+       ``make crossings`` at mos_sf.
+   * - R2
+     - The noise budget left out the pre-amplifier and the current sources.
+     - serious
+     - Every source budgeted in kT/C units; .noise integrated to 20 GHz plus 2kT/C, stated
+       as an upper bound because the follower's sampled noise is counted twice.
+     - ``noise`` command bench at every corner (locked row noise), with each source's share
+       printed.
+   * - R3
+     - The bias mirrors copy current at the wrong Vds, 15 to 40 % low.
+     - serious
+     - Each reference leg copies its output: an always-on cut-switch replica, the same finger,
+       a self-biased low-voltage cascode.
+     - ``sfdr`` bench prints the clocked track currents; project rows track_current_nsf and
+       track_current_pcs (>= 900 uA at every corner, see H1).
+   * - R4
+     - At 121 MHz the hold terms cannot cancel the dynamic track HD3.
+     - serious
+     - Current set by bandwidth and noise; the hold pedestal cancels the static track HD3;
+       Cx sized on the sfdr bench at the slow and fast corners.
+     - ``make r4`` (as drawn, without Cx, conventional hold). The term table with phases is
+       the model's and is listed in signoff/pending (model).
+   * - R5
+     - The vgp node was undercounted (0.2 pF planned).
+     - serious
+     - pSF widened for the vgp pole; bandwidth judged with both poles on the extracted core.
+     - ``headroom`` prints c_vgp_ff; ``bw`` and the clocked bandwidth row at every corner.
+   * - R6
+     - The droop difference between the two hold nodes is systematic (DIBL), not mismatch.
+     - serious
+     - Long-L nCS with the cut switch at its source; hold-mode common-mode lift (Ck) that
+       keeps both nodes about 0.1 V higher in hold, where the off nSF leaks far less.
+     - ``droop`` at every corner (locked row droop); ``make leakage`` at ff_hot.
+   * - R7
+     - sfdr and function would pass a circuit that tracks but never holds.
+     - serious
+     - Early and late window in every hold; the change counts as error in sinad_db.
+     - tests/test_spectrum.py with tests/cases/tracking_only.txt and constant.txt; rows
+       function_tt and function.
+   * - R8
+     - The sampling edge had no order or skew budget.
+     - serious
+     - hold and ncut from one final complementary stage with matched loads.
+     - ``clkgen`` bench, project rows clock_skew (<= 3 ps), pcut_after_hold and nonoverlap;
+       ``sfdr`` prints hold_step_mv.
+   * - R9
+     - Supply ripple moves the sampling instant, and a zero-input psrr cannot see it.
+     - serious
+     - At most two stages from clk to the sampling-edge drivers. See X1 for the sidebands
+       measured with signal.
+     - ``make psrr_signal``; the ripple-sideband row (X1).
+   * - R10
+     - stretch could glitch hold, and reset could cut a hold.
+     - serious
+     - stretch enters clkgen through a latch transparent while clk is high; seq releases reset
+       synchronously.
+     - ``clkgen`` bench, project row hold_glitches; ``droop`` bench's edge count.
+   * - R11
+     - ss_cold is not the worst case for difference-set rows; the buffer is least stable cold
+       with cap bcs.
+     - serious
+     - Crossings added at mos_sf and mos_fs, and buffer_loop at -20 C with cap bcs.
+     - ``make crossings``, results in docs/design-notes.md, section "Crossings".
+   * - R12
+     - PSRR was judged only at typical.
+     - serious
+     - pMOS source gates referred to vdd; psrr with mismatch at the other corners.
+     - psrr row (10 samples at tt); ``make crossings`` (10 samples at ss_cold, ss_hot, ff_hot).
+   * - R13
+     - The buffer park floated, and tsel was unordered against stretch.
+     - serious
+     - Park at vpark from bias; seq raises tbuf_en, then tsel, at least 200 ns before stretch.
+     - ``droop`` bench with the sequencer acting; project row pad_readback.
+   * - R14
+     - The droop window ran past the stretched hold.
+     - serious
+     - hold_cycles = 260; reads at t0 + 22 ns and t0 + 1022 ns with hold checked high at both;
+       input stepped to the opposite full scale after sampling.
+     - ``droop`` bench (a resample reads about -200 mV and voids the run).
+
+3 Second review of the plan
+===========================
+
+Two cases were found by reading the plan again, each run with the shortest simulation that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - S1
+     - No row checked that the held value reaches the test pad: a select tied low, crossed
+       pads or a clipping buffer would all pass.
+     - serious
+     - The droop bench reads the pads against the hold nodes at the second read, sign
+       included, and voids the run unless +150 to +250 mV is held at the first read.
+     - Project row pad_readback (<= 10 mV, every corner).
+   * - S2
+     - The source-side cut leaves nCS conducting, so its source node charges from the hold
+       node and the held value creeps (4.3 mV rms, SINAD 27 dB at tt in the first cut).
+     - serious
+     - The nCS gate line is cut from vbn and grounded in every hold, switched from ncut
+       through a local buffer.
+     - ``sfdr`` bench, project row hold_change; ``droop`` at every corner.
