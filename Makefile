@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 plots clean
+.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 plots clean crossings mismatch
 
 all: venv rtl
 
@@ -43,6 +43,18 @@ psrr_signal: venv
 # R4: sfdr with and without the Cx pair and with a conventional hold, in copies under build/r4/
 r4: venv
 	bash benches/r4_variants.sh tt
+
+# the crossings between the locked corners (benches/crossings.toml), outside CI
+crossings: venv rtl
+	-signoff sim benches/crossings.toml headroom clkgen buffer_loop droop sfdr psrr -j 2 --out build/crossings
+
+# fixed-seed mismatch statistics outside CI: make mismatch, or make mismatch N=4 for a short check
+MISMATCH_TT  := $(or $(N),100)
+MISMATCH_HOT := $(or $(N),30)
+mismatch: venv rtl
+	-signoff sim signoff/minthold.toml sfdr psrr --corner tt --samples $(MISMATCH_TT) -j 2 --out build/mismatch/tt
+	-signoff sim signoff/minthold.toml sfdr --corner ss_hot --samples $(MISMATCH_HOT) -j 2 --out build/mismatch/ss_hot
+	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_hot
 
 # the README's plots (docs/*.png) from the last sfdr run and the sizing tables; not part of CI
 plots: venv

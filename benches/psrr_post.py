@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Measures what benches/psrr.sp wrote: the 10 MHz ripple left on the held output.
-
-Reads $SIGNOFF_DIR/ripple.txt (25 holds, one whole ripple period: differential and
-common-mode held value) and prints psrr_db = 20 log10(25 mV / differential held ripple,
-peak) and psrr_cm_db, the same for the common mode. Exits non-zero, printing no figure,
-when the record cannot be measured.
-"""
+# ============================================================================
+# psrr_post.py  Ripple rejection from the held psrr record
+# ============================================================================
 import math
 import os
 import sys
@@ -16,7 +12,11 @@ from minthold.spectrum import RecordError, read_record, tone_amplitude  # noqa: 
 
 HOLDS = 25        # 250 MS/s over one 10 MHz period
 RIPPLE_V = 0.025  # peak ripple on vdd
-FLOOR_V = 1e-9    # a held ripple below 1 nV reads as 1 nV (the solver's floor)
+
+# Only mismatch makes a differential ripple. A run without it leaves 0.05 pV
+# (signoff sim psrr, tt, --samples 0) against 2.3 uV for the least of 30
+# mismatch samples (make crossings): below 1 nV the mismatch models did not load.
+FLOOR_V = 1e-9
 
 
 def main():
@@ -28,8 +28,15 @@ def main():
     except (RecordError, OSError) as e:
         print(f"psrr_post: {e}", file=sys.stderr)
         return 1
-    print(f"psrr_db = {20 * math.log10(RIPPLE_V / max(diff, FLOOR_V)):.3f}")
-    print(f"psrr_cm_db = {20 * math.log10(RIPPLE_V / max(cm, FLOOR_V)):.3f}")
+    if cm <= 0:
+        print("psrr_post: no common-mode ripple in the record; no figure", file=sys.stderr)
+        return 1
+    if diff < FLOOR_V:
+        print(f"psrr_post: differential held ripple {diff:.3g} V is below {FLOOR_V:.0e} V, "
+              "which only a run without mismatch reaches; no figure", file=sys.stderr)
+        return 1
+    print(f"psrr_db = {20 * math.log10(RIPPLE_V / diff):.3f}")
+    print(f"psrr_cm_db = {20 * math.log10(RIPPLE_V / cm):.3f}")
     print(f"ripple_diff_uv = {diff * 1e6:.4f}")
     return 0
 

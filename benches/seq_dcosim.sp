@@ -1,17 +1,13 @@
-* seq_dcosim: the test-mode sequencer (rtl/seq.sv) in a bench, run by Icarus through d_cosim.
-* A bench stand-in for the logic until the flow's netlist in the kit's cells replaces it; it is
-* no part of the IP. Include it with  .include $ROOT/benches/seq_dcosim.sp
-* Needs the compiled wrapper, built from source before any bench (Makefile):
-*   iverilog -g2012 -s seq_dcosim -o build/rtl/seq.vvp rtl/seq.sv benches/seq_dcosim.sv
-* and .param vddd (signoff sets it per corner). Analog ports: inputs switch at vddd/2, outputs
-* swing 0 to vddd with 100 ps edges behind 500 ohm (about a small standard cell's output
-* resistance); every bridge delay is set (XSPICE defaults to 1 ns). clk to stretch is about
-* 0.25 ns (simulated: 253 ps, clk 50 % to stretch 50 %): 100 ps input bridge, 100 ps d_cosim
-* output delay, 100 ps output edge.
-* hold_cycles is a subcircuit parameter (0 to 65535), applied as 16 constant input bits.
-* Port order: clk rst_n test_en start stretch tsel tbuf_en busy
+* ============================================================================
+* seq_dcosim.sp  Sequencer in Icarus through d_cosim, for benches
+* ============================================================================
+* A bench stand-in until the flow's netlist in the kit's cells replaces it; it
+* is no part of the IP. It runs build/rtl/seq.vvp (make rtl) and needs .param
+* vddd. Every bridge delay is set, because XSPICE defaults to 1 ns. clk to
+* stretch is about 0.25 ns: input bridge, d_cosim and output edge, 100 ps each.
 .subckt seq_dcosim clk rst_n test_en start stretch tsel tbuf_en busy params: hold_cycles=260
-* hold_cycles, bit k = floor(hold_cycles / 2^k) mod 2, as a constant level (stimulus only)
+
+* ---- hold_cycles as 16 constant bits -----------------------------------------
 Vhc15 hc15 0 {vddd*(floor(hold_cycles/2**15) - 2*floor(hold_cycles/2**16))}
 Vhc14 hc14 0 {vddd*(floor(hold_cycles/2**14) - 2*floor(hold_cycles/2**15))}
 Vhc13 hc13 0 {vddd*(floor(hold_cycles/2**13) - 2*floor(hold_cycles/2**14))}
@@ -28,15 +24,19 @@ Vhc3  hc3  0 {vddd*(floor(hold_cycles/2**3)  - 2*floor(hold_cycles/2**4))}
 Vhc2  hc2  0 {vddd*(floor(hold_cycles/2**2)  - 2*floor(hold_cycles/2**3))}
 Vhc1  hc1  0 {vddd*(floor(hold_cycles/2**1)  - 2*floor(hold_cycles/2**2))}
 Vhc0  hc0  0 {vddd*(hold_cycles - 2*floor(hold_cycles/2))}
-* analog to digital at vddd/2, 100 ps
+
+* ---- analog to digital at vddd/2 ---------------------------------------------
 Ain [clk rst_n test_en start hc15 hc14 hc13 hc12 hc11 hc10 hc9 hc8 hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0]
 + [d_clk d_rst_n d_test_en d_start d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] seq_in
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
-* the sequencer: one input vector (din[19:0]) and one output vector (dout[3:0]), big-endian
+
+* ---- sequencer, one input and one output vector -------------------------------
 Aseq [d_clk d_rst_n d_test_en d_start d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [d_stretch d_tsel d_tbuf_en d_busy] seq_vvp
 .model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"] delay=100p
-* digital to analog, 0 to vddd, 100 ps edges; an unknown output sits at vddd/2
+
+* ---- digital to analog, 0 to vddd ---------------------------------------------
+* An unknown output sits at vddd/2. The 500 ohm stands for a small cell's drive.
 Aout [d_stretch d_tsel d_tbuf_en d_busy] [st_o tsel_o tbuf_en_o busy_o] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 Rst  st_o      stretch 500

@@ -1,9 +1,8 @@
-// seq_dcosim: one-vector wrapper of seq for ngspice's d_cosim (Icarus, ivlng).
-// ngspice's Icarus shim maps the d_cosim vectors onto the top module's ports big-endian:
-// the first node of the input vector is din[19], the first of the output vector dout[3].
-// Input vector order:  clk rst_n test_en start hold_cycles[15] ... hold_cycles[0]
-// Output vector order: stretch tsel tbuf_en busy
-// Built with the design: iverilog -g2012 -s seq_dcosim -o build/rtl/seq.vvp rtl/seq.sv benches/seq_dcosim.sv
+// ============================================================================
+// seq_dcosim.sv  One-vector wrapper of seq for d_cosim
+// ============================================================================
+// ngspice's Icarus shim maps each vector onto the ports big-endian: the first
+// node of the input vector is din[19], the first of the output vector dout[3].
 `timescale 1ns/1ps
 
 module seq_dcosim (

@@ -1,20 +1,11 @@
-// seq: test-mode sequencer of minthold.
-//
-// test_en powers the test path up in order: tbuf_en (buffer bias) first, tsel (amux to the
-// held node) BUF_CYCLES later; both are up SETTLE_CYCLES before any stretch may start, i.e.
-// at least 200 ns at 250 MHz (R13). A start seen in READY raises stretch on a clk rising
-// edge for exactly hold_cycles clk periods (hold_cycles = 260: 1.04 us); clkgen's latch
-// turns stretch into one long hold. When test_en falls, tsel drops only after the stretch
-// has ended, and tbuf_en BUF_CYCLES after tsel (the buffer stays on until the mux is parked).
-// busy is high from the edge that raises stretch until one period after stretch falls.
-// A start that stays high does not restart: the sequencer waits for start low (REARM).
-// hold_cycles = 0 runs no stretch. Reset is synchronous (rst_n sampled on clk); every
-// output is a register with reset value 0.
+// ============================================================================
+// seq.sv  Test-mode sequencer of minthold
+// ============================================================================
 `timescale 1ns/1ps
 
 module seq #(
-    parameter int BUF_CYCLES    = 16,  // tbuf_en to tsel: 64 ns for the buffer's bias to settle
-    parameter int SETTLE_CYCLES = 56   // tsel to READY: 224 ns >= 200 ns before stretch (R13)
+    parameter int BUF_CYCLES    = 16,  // buffer bias settling, 64 ns
+    parameter int SETTLE_CYCLES = 56   // tsel to stretch, at least 226 ns
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -40,20 +31,22 @@ module seq #(
 
     state_t      state;
     logic [15:0] count;
+    logic        sel_req;
+    logic        buf_req;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             state   <= IDLE;
             count   <= '0;
             stretch <= 1'b0;
-            tsel    <= 1'b0;
-            tbuf_en <= 1'b0;
+            sel_req <= 1'b0;
+            buf_req <= 1'b0;
             busy    <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     if (test_en) begin
-                        tbuf_en <= 1'b1;
+                        buf_req <= 1'b1;
                         count   <= 16'(BUF_CYCLES - 1);
                         state   <= BUF_UP;
                     end
@@ -63,18 +56,18 @@ module seq #(
                         count <= 16'(BUF_CYCLES - 1);
                         state <= SEL_DOWN;
                     end else if (count == 0) begin
-                        tsel  <= 1'b1;
-                        count <= 16'(SETTLE_CYCLES - 1);
-                        state <= SEL_UP;
+                        sel_req <= 1'b1;
+                        count   <= 16'(SETTLE_CYCLES - 1);
+                        state   <= SEL_UP;
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
                 SEL_UP: begin
                     if (!test_en) begin
-                        tsel  <= 1'b0;
-                        count <= 16'(BUF_CYCLES - 1);
-                        state <= SEL_DOWN;
+                        sel_req <= 1'b0;
+                        count   <= 16'(BUF_CYCLES - 1);
+                        state   <= SEL_DOWN;
                     end else if (count == 0) begin
                         state <= READY;
                     end else begin
@@ -83,9 +76,9 @@ module seq #(
                 end
                 READY: begin
                     if (!test_en) begin
-                        tsel  <= 1'b0;
-                        count <= 16'(BUF_CYCLES - 1);
-                        state <= SEL_DOWN;
+                        sel_req <= 1'b0;
+                        count   <= 16'(BUF_CYCLES - 1);
+                        state   <= SEL_DOWN;
                     end else if (start) begin
                         if (hold_cycles != 0) begin
                             stretch <= 1'b1;
@@ -113,16 +106,16 @@ module seq #(
                 end
                 REARM: begin
                     if (!test_en) begin
-                        tsel  <= 1'b0;
-                        count <= 16'(BUF_CYCLES - 1);
-                        state <= SEL_DOWN;
+                        sel_req <= 1'b0;
+                        count   <= 16'(BUF_CYCLES - 1);
+                        state   <= SEL_DOWN;
                     end else if (!start) begin
                         state <= READY;
                     end
                 end
                 SEL_DOWN: begin
                     if (count == 0) begin
-                        tbuf_en <= 1'b0;
+                        buf_req <= 1'b0;
                         state   <= IDLE;
                     end else begin
                         count <= count - 1'b1;
@@ -131,11 +124,24 @@ module seq #(
                 default: begin
                     state   <= IDLE;
                     stretch <= 1'b0;
-                    tsel    <= 1'b0;
-                    tbuf_en <= 1'b0;
+                    sel_req <= 1'b0;
+                    buf_req <= 1'b0;
                     busy    <= 1'b0;
                 end
             endcase
+        end
+    end
+
+    // Test path outputs on the falling edge. tsel and tbuf_en move half a period after
+    // the state machine asks, in the track phase: the amux then switches while the core
+    // drives the hold node, and no held sample shares charge with the buffer input.
+    always_ff @(negedge clk) begin
+        if (!rst_n) begin
+            tsel    <= 1'b0;
+            tbuf_en <= 1'b0;
+        end else begin
+            tsel    <= sel_req;
+            tbuf_en <= buf_req;
         end
     end
 
