@@ -46,6 +46,10 @@ foreach level $cases
   set margin_all = ( $margin_all $&tail_margin )
   set tail_margin = $&tail_margin
   set tail_ua = $&tail_ua
+  let vsg_pair = v(xa.tail) - v(inpa)
+  let vdsat_tail = @n.xa.xm5.nsg13_lv_pmos[vdss]
+  set vsg_pair = $&vsg_pair
+  set vdsat_tail = $&vdsat_tail
 
 * ---- loop gain, 1 Hz to 10 GHz -----------------------------------------------
   ac dec 20 1 10G
@@ -84,7 +88,7 @@ foreach level $cases
   let pm = 180 + ph_ugf
   let ugf_mhz = ugf_hz / 1e6
   set pm_all = ( $pm_all $&pm )
-  echo "case vin = $level V: pm_deg $&pm, ugf_mhz $&ugf_mhz, dc_gain_db $&dcg, tail_margin_mv $tail_margin, tail_ua $tail_ua"
+  echo "case vin = $level V: pm_deg $&pm, ugf_mhz $&ugf_mhz, dc_gain_db $&dcg, tail_margin_mv $tail_margin, tail_ua $tail_ua, vsg_pair $vsg_pair, vdsat_tail $vdsat_tail"
   if $level eq 0.56
     echo "pm_056_deg = $&pm"
     echo "tail_margin_056_mv = $tail_margin"

@@ -76,6 +76,15 @@ let u1 = 1.05n + after * tclk + 1.5n
 let u2 = u1 + 0.4n
 meas tran vs avg vd from=$&s1 to=$&s2
 meas tran vu avg vd from=$&u1 to=$&u2
+* the same span four periods earlier, for the drift without a tsel edge
+let r1 = s1 - 4 * tclk
+let r2 = r1 + 0.4n
+let q1 = u1 - 4 * tclk
+let q2 = q1 + 0.4n
+meas tran vr avg vd from=$&r1 to=$&r2
+meas tran vq avg vd from=$&q1 to=$&q2
+let tsel_drift_mv = (vq - vr) * 1e3
+echo "tsel_drift_mv = $&tsel_drift_mv"
 let tsel_phase_ns = phase * 1e9
 let tsel_step_mv = (vu - vs) * 1e3
 echo "tsel_phase_ns = $&tsel_phase_ns"

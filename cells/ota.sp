@@ -13,16 +13,25 @@ XMen_p   enb   en    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMtg_n   vbota en    vbi   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XMtg_p   vbota enb   vbi   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMoff_p  vbi   en    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMoff_t  vbt   en    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMoff_n1 n1    enb   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMoff_no out   enb   vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
+* ---- tail bias ---------------------------------------------------------------
+* The tail copies one vbota unit through a wide local diode. Driven from vbota
+* directly it had 0.25 V of Vdsat and went into triode at 0.56 V in.
+XM8      nb    vbi   vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=1
+XM9      nb    nb    vss   vss   sg13_lv_nmos  w=4u    l=1u    ng=1
+XM10     vbt   nb    vss   vss   sg13_lv_nmos  w=4u    l=1u    ng=1
+XM11     vbt   vbt   vdd   vdd   sg13_lv_pmos  w=160u  l=1u    ng=32
+
 * ---- first stage -------------------------------------------------------------
-* tail: one vbota unit, 20 uA
-XM5      tail  vbi   vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=1
-* Input pair in its own well on the tail, so no body effect; L 0.3 keeps its
-* gate near 12 fF on the hold node. inn is on the mirror's diode side.
-XM1      n1m   inn   tail  tail  sg13_lv_pmos  w=8u    l=0.3u  ng=2
-XM2      n1    inp   tail  tail  sg13_lv_pmos  w=8u    l=0.3u  ng=2
+* tail: Vdsat 0.1 V at ss_cold
+XM5      tail  vbt   vdd   vdd   sg13_lv_pmos  w=160u  l=1u    ng=32
+* Input pair in its own well on the tail, so no body effect. Weak inversion
+* keeps Vsg near 0.43 V at ss_cold. inn is on the mirror's diode side.
+XM1      n1m   inn   tail  tail  sg13_lv_pmos  w=64u   l=0.3u  ng=16
+XM2      n1    inp   tail  tail  sg13_lv_pmos  w=64u   l=0.3u  ng=16
 * mirror: W L = 4 um2 for offset, L as M6 so Vgs4 = Vgs6
 XM3      n1m   n1m   vss   vss   sg13_lv_nmos  w=4u    l=1u    ng=1
 XM4      n1    n1m   vss   vss   sg13_lv_nmos  w=4u    l=1u    ng=1
@@ -34,8 +43,9 @@ XM6      out   n1    vss   vss   sg13_lv_nmos  w=64u   l=1u    ng=16
 XM7      out   vbi   vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=1  m=8
 
 * ---- compensation ------------------------------------------------------------
-* Cc 1.59 pF for a GBW near 15 MHz; bottom plate on out, the low-impedance node
-XCc      nz    out   cap_cmim  w=32.6u  l=32.6u
-* Rz = (1 + CL / Cc) / gm6, about 2 kohm
+* Cc 2.4 pF for a GBW near 16 MHz with the weak-inversion pair; bottom plate
+* on out, the low-impedance node
+XCc      nz    out   cap_cmim  w=40u  l=40u
+* Rz 2 kohm, above 1 / gm6: the zero sits in the left half plane near p2
 XRz      n1    nz    vss   rppd  w=0.5u  l=3.6u
 .ends ota
