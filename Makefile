@@ -7,14 +7,14 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 plots clean
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 plots clean
 
 all: venv rtl
 
 venv: $(VENV)/.done
-$(VENV)/.done:
+$(VENV)/.done: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest
+	$(VENV)/bin/pip install -q numpy pytest gdstk
 	touch $@
 
 # gm/ID and inverter-delay tables (build/sizing/), the sizes in cells/ quote them
@@ -27,12 +27,17 @@ build/rtl/seq.vvp: rtl/seq.sv benches/seq_dcosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s seq_dcosim -o $@ rtl/seq.sv benches/seq_dcosim.sv
 
+# the drawn core (gdstk on the kit's PCells) and its plot
+layout: venv
+	$(PYTHON) layout/sfcore.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/sfcore.gds -rd png=docs/sfcore_layout.png
+
 # the main job: SFDR of held samples at the typical corner
-sfdr: venv rtl
+sfdr: venv rtl layout
 	signoff sim signoff/minthold.toml sfdr --corner tt
 
 # one bench at one corner while designing: make bench B=droop C=ff_hot
-bench: venv rtl
+bench: venv rtl layout
 	signoff sim signoff/minthold.toml $(B) --corner $(or $(C),tt)
 
 # recorded runs outside CI: the off core's leakage at ff_hot (R6), ripple sidebands with signal (R9)
@@ -52,7 +57,7 @@ plots: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff

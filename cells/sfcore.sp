@@ -59,8 +59,15 @@ XMxp outn vgp outn outn sg13_lv_pmos w=5u l=1u ng=1
 XMxn outp vgn outp outp sg13_lv_pmos w=5u l=1u ng=1
 * C_H: cap_cmim 21.6 x 21.6 um at 1.5 fF/um2 = 0.70 pF; with Ck (to a driven node) the node
 * keeps the 0.90 pF of round 1 (bandwidth and kT/C unchanged); top plate (PLUS) at the hold node
-XChp outp vss cap_cmim w=21.6u l=21.6u
-XChn outn vss cap_cmim w=21.6u l=21.6u
+* Drawn as four 10.8 x 10.8 um units a side in common centroid (the same 466.6 um2)
+XChp1 outp vss cap_cmim w=10.8u l=10.8u
+XChp2 outp vss cap_cmim w=10.8u l=10.8u
+XChp3 outp vss cap_cmim w=10.8u l=10.8u
+XChp4 outp vss cap_cmim w=10.8u l=10.8u
+XChn1 outn vss cap_cmim w=10.8u l=10.8u
+XChn2 outn vss cap_cmim w=10.8u l=10.8u
+XChn3 outn vss cap_cmim w=10.8u l=10.8u
+XChn4 outn vss cap_cmim w=10.8u l=10.8u
 * Hold-mode common-mode lift (droop, R6): the pedestal takes the hold common mode about 70 mV
 * below the track one, and the off nSF leaks into the low node as exp(-V/S), S about 70 mV/dec
 * at ff_hot (9 nA at 0.2 V, 3 nA at 0.235 V: scratch run hleak). Ck steps both hold nodes
@@ -68,8 +75,15 @@ XChn outn vss cap_cmim w=21.6u l=21.6u
 * differential held value alone. Ck: cap_cmim 11.5 x 11.5 um = 0.20 pF, bottom plate at the driver (droop at ff_hot: 3.7 mV
 * with 0.12 pF, 1.65 mV with 0.165 pF and the round-1 bias, 3.6 mV with 0.165 pF once the track
 * current came back to 1 mA (lower track common mode), 1.9 mV with 0.20 pF: round 2).
-XCkp outp kick cap_cmim w=11.5u l=11.5u
-XCkn outn kick cap_cmim w=11.5u l=11.5u
+* Drawn as four 5.75 x 5.75 um units a side in common centroid (the same 132.25 um2)
+XCkp1 outp kick cap_cmim w=5.75u l=5.75u
+XCkp2 outp kick cap_cmim w=5.75u l=5.75u
+XCkp3 outp kick cap_cmim w=5.75u l=5.75u
+XCkp4 outp kick cap_cmim w=5.75u l=5.75u
+XCkn1 outn kick cap_cmim w=5.75u l=5.75u
+XCkn2 outn kick cap_cmim w=5.75u l=5.75u
+XCkn3 outn kick cap_cmim w=5.75u l=5.75u
+XCkn4 outn kick cap_cmim w=5.75u l=5.75u
 * kick driver: two inverters from hold (3 fF on the hold line), so kick rises about 0.2 ns
 * after the sampling edge, when the nSF is already off; fan-out about 8 a stage (inverter table:
 * 78 ps at tt, 104 ps at ss_hot per stage), the second drives 2 x Ck plus bottom plates, ~0.3 pF
@@ -77,10 +91,4 @@ XMk1n kb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMk1p kb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMk2n kick kb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMk2p kick kb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-* Estimated wire loads: vgp/vgn about 50 um of metal 2 at 0.1 fF/um = 5 fF; outp/outn about
-* 100 um of metal 3 to the C_H array and the output pin at 0.1 fF/um = 10 fF
-XCwgp vgp vss cparasitic c=5f
-XCwgn vgn vss cparasitic c=5f
-XCwop outp vss cparasitic c=10f
-XCwon outn vss cparasitic c=10f
 .ends sfcore

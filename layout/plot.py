@@ -1,0 +1,17 @@
+# ---------------------------------------------------------------------------------------------
+# plot.py: layout plot of the drawn core
+# ---------------------------------------------------------------------------------------------
+# klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)  # noqa: F821  (set by -rd)
+view.max_hier()
+view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, 560, 1000)  # noqa: F821
