@@ -106,7 +106,7 @@ top = gdstk.Cell("sfcore")
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
      "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
      "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "tm1": (126, 25)}
+LABEL = (30, 25)       # Metal3 text
 
 
 def snap(value):
@@ -266,37 +266,37 @@ y = 0.0
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 1.0
 
-ntracks = ["vss", "gl", "vbn", "nb", "nt", "kb", "kick", "vgp", "vgn"]
-nbuses = ["hold", "nt", "nb", "ncut", "kb"]
-nrow = Row(y - Row(0, 4.0, ntracks, nbuses).bottom, 4.0, ntracks, nbuses)
-nrow.mos("s1", -XS, ("vss", "hold", "vgp"))
-nrow.mos("s1", XS, ("vss", "hold", "vgn"))
+nmos_tracks = ["vss", "gl", "vbn", "nb", "nt", "kb", "kick", "vgp", "vgn"]
+nmos_buses = ["hold", "nt", "nb", "ncut", "kb"]
+nmos_row = Row(y - Row(0, 4.0, nmos_tracks, nmos_buses).bottom, 4.0, nmos_tracks, nmos_buses)
+nmos_row.mos("s1", -XS, ("vss", "hold", "vgp"))
+nmos_row.mos("s1", XS, ("vss", "hold", "vgn"))
 group = [("k2n", ("vss", "kb", "kick")), ("k1n", ("vss", "hold", "kb")), ("gd", ("vss", "nb", "gl")),
          ("gs", ("gl", "nt", "vbn")), ("b1n", ("vss", "ncut", "nb")), ("b2n", ("vss", "nb", "nt"))]
 x = -7.0
 for key, nets in group:
-    nrow.mos(key, x, nets)
+    nmos_row.mos(key, x, nets)
     x += 2.8
-y = nrow.top + 0.5
+y = nmos_row.top + 0.5
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
 
-prow_tracks = ["vdd", "gl", "vbn", "nb", "nt", "kb", "kick", "outn", "outp"]
-prow_buses = ["hold", "nb", "ncut", "kb", "vgp", "vgn"]
-prow = Row(y - Row(0, 5.0, prow_tracks, prow_buses).bottom + 0.8, 5.0, prow_tracks, prow_buses)
+pmos_tracks = ["vdd", "gl", "vbn", "nb", "nt", "kb", "kick", "outn", "outp"]
+pmos_buses = ["hold", "nb", "ncut", "kb", "vgp", "vgn"]
+pmos_row = Row(y - Row(0, 5.0, pmos_tracks, pmos_buses).bottom + 0.8, 5.0, pmos_tracks, pmos_buses)
 group = [("k2p", ("vdd", "kb", "kick")), ("k1p", ("vdd", "hold", "kb")), ("gsp", ("vbn", "nb", "gl")),
          ("b1p", ("vdd", "ncut", "nb")), ("b2p", ("vdd", "nb", "nt"))]
 x = -6.0
 for key, nets in group:
-    prow.mos(key, x, nets)
+    pmos_row.mos(key, x, nets)
     x += 3.0
-prow.tap(x - 1.4, "vdd", 2.0)
-box("nwell", -7.8, prow.y - 0.45, x + 0.75, prow.y + 5.31)
+pmos_row.tap(x - 1.4, "vdd", 2.0)
+box("nwell", -7.8, pmos_row.y - 0.45, x + 0.75, pmos_row.y + 5.31)
 for side, gate, well in ((-1, "vgp", "outn"), (1, "vgn", "outp")):
-    prow.mos("cx", side * XC, (well, gate, well))
-    prow.tap(side * (XC + 2.0), well, 2.0)
-    box("nwell", side * (XC - 1.15), prow.y - 0.45, side * (XC + 3.8), prow.y + 5.31)
-y = prow.top + 0.5
+    pmos_row.mos("cx", side * XC, (well, gate, well))
+    pmos_row.tap(side * (XC + 2.0), well, 2.0)
+    box("nwell", side * (XC - 1.15), pmos_row.y - 0.45, side * (XC + 3.8), pmos_row.y + 5.31)
+y = pmos_row.top + 0.5
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
 
@@ -356,30 +356,29 @@ def strap(net, x, y0, y1):
 
 
 sf, cs, ct = rows["sf"], rows["cs"], rows["ct"]
-bottom = nrow.bottom
 for side in (-1, 1):
     strap("vss", side * XE, 0.39, base + 0.5)
-    strap("vdd", side * (XE + 1.5), prow.track("vdd"), sf.y + sf.height)
-    strap("gl", side * 2.0, nrow.track("gl"), cs.buses["gl"])
-    strap("ncut", side * 1.0, nrow.buses["ncut"], ct.buses["ncut"])
+    strap("vdd", side * (XE + 1.5), pmos_row.track("vdd"), sf.y + sf.height)
+    strap("gl", side * 2.0, nmos_row.track("gl"), cs.buses["gl"])
+    strap("ncut", side * 1.0, nmos_row.buses["ncut"], ct.buses["ncut"])
     strap("xp", side * 4.0, ct.track("xp"), cs.track("xp"))
     strap("xn", side * 9.0, ct.track("xn"), cs.track("xn"))
 strap("outp", -1.5 * COLUMN, cs.track("outp"), drop_y)
 strap("outn", 0.5 * COLUMN, cs.track("outn"), drop_y)
-strap("outn", -0.5 * COLUMN, prow.track("outn"), drop_y)
-strap("outp", 1.5 * COLUMN, prow.track("outp"), drop_y)
-strap("vgp", -XS, nrow.track("vgp"), sf.buses["vgp"])
-strap("vgn", XS, nrow.track("vgn"), sf.buses["vgn"])
-strap("hold", 0.0, nrow.buses["hold"], prow.buses["hold"])
-strap("nb", -1.0 - 3.0, nrow.buses["nb"], prow.track("nb"))
-strap("kb", -3.0 - 2.0, nrow.buses["kb"], prow.track("kb"))
-strap("nt", 3.0, nrow.buses["nt"], prow.track("nt"))
-strap("vbn", -7.0, nrow.track("vbn"), prow.track("vbn"))
-strap("kick", 4.5, nrow.track("kick"), prow.track("kick"))
+strap("outn", -0.5 * COLUMN, pmos_row.track("outn"), drop_y)
+strap("outp", 1.5 * COLUMN, pmos_row.track("outp"), drop_y)
+strap("vgp", -XS, nmos_row.track("vgp"), sf.buses["vgp"])
+strap("vgn", XS, nmos_row.track("vgn"), sf.buses["vgn"])
+strap("hold", 0.0, nmos_row.buses["hold"], pmos_row.buses["hold"])
+strap("nb", -4.0, nmos_row.buses["nb"], pmos_row.track("nb"))
+strap("kb", -5.0, nmos_row.buses["kb"], pmos_row.track("kb"))
+strap("nt", 3.0, nmos_row.buses["nt"], pmos_row.track("nt"))
+strap("vbn", -7.0, nmos_row.track("vbn"), pmos_row.track("vbn"))
+strap("kick", 4.5, nmos_row.track("kick"), pmos_row.track("kick"))
 
 # kick up to the Ck plates on Metal4
-via_stack(4.5, prow.track("kick"), 3)
-box("m4", 4.5 - 0.5, prow.track("kick"), 4.5 + 0.5, ck_base + 1.0)
+via_stack(4.5, pmos_row.track("kick"), 3)
+box("m4", 4.5 - 0.5, pmos_row.track("kick"), 4.5 + 0.5, ck_base + 1.0)
 
 # Metal2 lines last, after the straps stretched them
 for net, x0, x1, ty in segments:
@@ -388,12 +387,12 @@ for net, x0, x1, ty in segments:
 # ---------------------------------------------------------------------------------------------
 # Port labels on Metal3
 # ---------------------------------------------------------------------------------------------
-labels = {"vss": (-XE, 0.39), "vdd": (-XE - 1.5, prow.track("vdd")), "vgp": (-XS, sf.buses["vgp"]),
+labels = {"vss": (-XE, 0.39), "vdd": (-XE - 1.5, pmos_row.track("vdd")), "vgp": (-XS, sf.buses["vgp"]),
           "vgn": (XS, sf.buses["vgn"]), "outp": (-1.5 * COLUMN, drop_y - 1.0),
-          "outn": (0.5 * COLUMN, drop_y - 1.0), "vbn": (-7.0, prow.track("vbn")),
-          "hold": (0.0, nrow.buses["hold"]), "ncut": (1.0, ct.buses["ncut"])}
+          "outn": (0.5 * COLUMN, drop_y - 1.0), "vbn": (-7.0, pmos_row.track("vbn")),
+          "hold": (0.0, nmos_row.buses["hold"]), "ncut": (1.0, ct.buses["ncut"])}
 for net, (lx, ly) in labels.items():
-    top.add(gdstk.Label(net, (snap(lx), snap(ly)), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
+    top.add(gdstk.Label(net, (snap(lx), snap(ly)), layer=LABEL[0], texttype=LABEL[1]))
 
 out = gdstk.Library("sfcore", unit=1e-6, precision=1e-9)
 out.add(top, *top.dependencies(True))
