@@ -23,6 +23,19 @@ Clp outp 0 0.2p
 Cln outn 0 0.2p
 Cmp outp 0 20f
 Cmn outn 0 20f
+* The extracted core's devices are renumbered: the nCS margins and the nSF current are read from
+* copies of XMcsp, XMcsn and XMsfp (sizes of cells/sfcore.sp) whose terminals follow the core's
+* nodes through unity-gain controlled sources, so each sits at its device's operating point.
+Ecd1 cd1 0 outp 0 1
+Ecg cg 0 xs.gl 0 1
+Ecs1 cs1 0 xs.xp 0 1
+XMcs1 cd1 cg cs1 0 sg13_lv_nmos w=120u l=0.25u ng=24
+Ecd2 cd2 0 outn 0 1
+Ecs2 cs2 0 xs.xn 0 1
+XMcs2 cd2 cg cs2 0 sg13_lv_nmos w=120u l=0.25u ng=24
+Esg sg 0 vgp 0 1
+Ess ss 0 outp 0 1
+XMsf1 vdd sg ss 0 sg13_lv_nmos w=160u l=0.5u ng=16
 * probes for the node admittance: 1 A ac into vgp (first ac run), then into outp
 Igp 0 vgp dc 0 ac 1
 Iop 0 outp dc 0 ac 0
@@ -31,9 +44,9 @@ Iop 0 outp dc 0 ac 0
 op
 let a1 = @n.xp.xmcsp.nsg13_lv_pmos[vds] - @n.xp.xmcsp.nsg13_lv_pmos[vdss]
 let a2 = @n.xp.xmcsn.nsg13_lv_pmos[vds] - @n.xp.xmcsn.nsg13_lv_pmos[vdss]
-let b1 = @n.xs.xmcsp.nsg13_lv_nmos[vds] - @n.xs.xmcsp.nsg13_lv_nmos[vdss]
-let b2 = @n.xs.xmcsn.nsg13_lv_nmos[vds] - @n.xs.xmcsn.nsg13_lv_nmos[vdss]
-let insf = 1e6 * @n.xs.xmsfp.nsg13_lv_nmos[ids]
+let b1 = @n.xmcs1.nsg13_lv_nmos[vds] - @n.xmcs1.nsg13_lv_nmos[vdss]
+let b2 = @n.xmcs2.nsg13_lv_nmos[vds] - @n.xmcs2.nsg13_lv_nmos[vdss]
+let insf = 1e6 * @n.xmsf1.nsg13_lv_nmos[ids]
 let ipsf = 1e6 * @n.xp.xmcsp.nsg13_lv_pmos[ids]
 let mpa = (a1 + a2 - abs(a1 - a2)) / 2
 let mna = (b1 + b2 - abs(b1 - b2)) / 2
@@ -47,8 +60,8 @@ reset
 op
 let a1 = @n.xp.xmcsp.nsg13_lv_pmos[vds] - @n.xp.xmcsp.nsg13_lv_pmos[vdss]
 let a2 = @n.xp.xmcsn.nsg13_lv_pmos[vds] - @n.xp.xmcsn.nsg13_lv_pmos[vdss]
-let b1 = @n.xs.xmcsp.nsg13_lv_nmos[vds] - @n.xs.xmcsp.nsg13_lv_nmos[vdss]
-let b2 = @n.xs.xmcsn.nsg13_lv_nmos[vds] - @n.xs.xmcsn.nsg13_lv_nmos[vdss]
+let b1 = @n.xmcs1.nsg13_lv_nmos[vds] - @n.xmcs1.nsg13_lv_nmos[vdss]
+let b2 = @n.xmcs2.nsg13_lv_nmos[vds] - @n.xmcs2.nsg13_lv_nmos[vdss]
 let mpb = (a1 + a2 - abs(a1 - a2)) / 2
 let mnb = (b1 + b2 - abs(b1 - b2)) / 2
 let margin_pcs_mv = 1e3 * ($mpa + mpb - abs($mpa - mpb)) / 2

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """noise: command bench. Track-mode .noise of the signal path (bias + pfollower + sfcore) from
 the 100 ohm differential source to v(outp) - v(outn), integrated from 1 kHz to 20 GHz (more
-than 10x the bandwidth), plus 2kT/C of each hold node, C = the netlist's C_H (cap_cmim w x l x
-the corner's cap_carea) + the bench's 0.2 pF + 20 fF for the amux / ota input.
+than 10x the bandwidth), plus 2kT/C of each hold node, C = the netlist's C_H (its cap_cmim units
+from outp to vss, w x l x the corner's cap_carea) + the bench's 0.2 pF + 20 fF for the amux / ota
+input.
 
 An upper-bound estimate (R2): the follower's own noise is counted in the track-mode integral
 and again through kT/C on the sampled node. ngspice has no periodic noise analysis.
-Prints noise_uv (rms, differential) and each group's share of the total power in percent.
+Prints noise_uv (rms, differential) and each group's share of the total power in percent. The
+extracted core's devices are renumbered, so on it the core's groups read zero and its devices
+count under share_other_pct.
 Exits non-zero if ngspice fails or any figure is missing or not finite.
 """
 import math
@@ -94,13 +97,16 @@ def main():
         fail("no per-device noise found")
     if abs(p_dev - vn_track ** 2) > 0.05 * vn_track ** 2:
         fail(f"the parts ({math.sqrt(p_dev):.4g} V) do not add up to onoise_total ({vn_track:.4g} V)")
-    # C per side from the netlist's C_H (cap_cmim) and the corner's cap_carea
+    # C per side from the netlist's C_H: every cap_cmim from outp to vss (one or more units)
     net = open(netlist).read()
-    m = re.search(r"^\s*xch[p]\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", net, re.M | re.I)
-    if not m:
-        fail("C_H (XChp ... cap_cmim w= l=) not found in the netlist")
+    area = 0.0
+    for m in re.finditer(r"^\s*x\S*\s+outp\s+vss\s+cap_cmim\s+(.*)$", net, re.M | re.I):
+        size = dict(re.findall(r"\b([wl])=([0-9.]+)u", m.group(1).lower()))
+        area += float(size["w"]) * float(size["l"])
+    if area == 0:
+        fail("C_H (cap_cmim from outp to vss) not found in the netlist")
     carea = {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_hot": 0.9}.get(corner, 1.0) * 1.5e-15
-    c_h = float(m.group(1)) * float(m.group(2)) * carea
+    c_h = area * carea
     c_node = c_h + 0.2e-12 + 20e-15
     t = temp + 273.15
     v2_ktc = 2 * K * t / c_node              # both hold nodes, differential

@@ -9,7 +9,9 @@
 * mode just before the edge and in the early window. benches/sfdr_post.py measures it.
 * R3: the track-mode currents of the nSF and the pCS (positive side), averaged over the last
 * 0.6 ns of track before the first recorded edge, print as i_nsf_track_ua and i_pcs_track_ua
-* (design: 1000 uA each, cells/sfcore.sp and cells/pfollower.sp).
+* (design: 1000 uA each, cells/sfcore.sp and cells/pfollower.sp). The extracted core's devices
+* are renumbered, so the nSF current is read from a copy of XMsfp whose gate and source follow
+* vgp and outp through unity-gain controlled sources (same size, same terminal voltages).
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 ain=0.1 fin=121.09375e6 tclk=4n tdel=1n
 Vsp sp 0 sin({vincm} {ain} {fin} 0 0 0)
@@ -28,8 +30,13 @@ Cln outn 0 0.2p
 Ctp testp 0 5p
 Ctn testn 0 5p
 X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
+
+* nSF copy (R3 probe)
+Ergs rgs 0 x1.vgp 0 1
+Erss rss 0 outp 0 1
+XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
 .control
-save outp outn @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+save outp outn @n.xmrsf.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
 tran 5p 290n 0 10p
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
@@ -56,7 +63,7 @@ while k < 64
 end
 let i1 = t0 - 0.7n
 let i2 = t0 - 0.1n
-let insf = @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids]
+let insf = @n.xmrsf.nsg13_lv_nmos[ids]
 let ipcs = abs(@n.x1.xpf.xmcsp.nsg13_lv_pmos[ids])
 meas tran insf_avg avg insf from=$&i1 to=$&i2
 meas tran ipcs_avg avg ipcs from=$&i1 to=$&i2

@@ -112,9 +112,10 @@ tables to `build/sizing/`; `make leakage` (R6) and `make psrr_signal` (R9) are r
 |---|---|
 | `cells/` | one hand-written subcircuit a block, sizes with their reasons beside the devices |
 | `benches/` | plain ngspice decks, one a figure group, and the Python post scripts that measure what they wrote |
+| `layout/` | `sfcore.py`, the drawn core (gdstk on the kit's PCells; `make layout` writes `build/layout/sfcore.gds` and `docs/sfcore_layout.png`) |
 | `minthold/` | product Python: `spectrum.py` (SFDR, SINAD, HD2, HD3, gain from a coherent record; record checks) |
 | `sizing/` | `tables.py`: gm/ID and inverter-delay tables made in ngspice, written to `build/sizing/` |
 | `rtl/` | `seq.sv`, the test-mode sequencer |
 | `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator) |
-| `signoff/` | `minthold.toml` (kind models), the locked limits' copy, `pending` |
+| `signoff/` | `minthold.toml` (kind models), `sfcore.toml` (the drawn core, kind analog), the locked limits' copies, `pending` |
 | `docs/` | `design-notes.md` (each failure: symptom, cause, fix, run), `review.md` (the review's findings and their answers) |

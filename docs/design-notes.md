@@ -141,3 +141,11 @@ Fix: start held high from 20 ns (the sequencer waits for it to fall before it re
 
 **Three corners of one bench run at once clobbered each other.** Cause: every `signoff sim` of a bench empties that
 bench's folder first. Fix: one `signoff sim` a bench at a time (all corners in one call).
+
+## Layout
+
+**NBL.a at every n-well tie.** Symptom: six 'Min. nBuLay width = 1.00' errors in the first DRC of the drawn core.
+Cause: the ntap1 PCell draws its own nBuLay 0.24 um around the tie, and the deck adds a generated nBuLay (the
+n-well shrunk by 1 um); with the tie at the well's edge, their union left a strip 0.99 um wide. Fix: each tie sits
+2 um up in its row and at least 1.3 um inside its well, so the generated layer covers the tie's own. Run: signoff
+run signoff/sfcore.toml --only drc.
