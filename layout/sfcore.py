@@ -300,12 +300,14 @@ y = pmos_row.top + 0.5
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
 
+# Node X (xp, xn) creeps in hold and couples into the held value: its tracks keep off the hold
+# nodes' tracks, and vss separates outp from outn.
 rows = {}
 for name, key, height, tracks, buses, nets_a, nets_b in (
         ("ct", "ct", 3.0, ["vss", "xp", "xn"], ["ncut"], ("vss", "ncut", "xp"), ("vss", "ncut", "xn")),
-        ("cs", "cs", 5.0, ["outp", "xp", "vss", "xn", "outn"], ["gl"], ("outp", "gl", "xp"),
+        ("cs", "cs", 5.0, ["xp", "xn", "vss", "outp", "vss", "outn", "vss"], ["gl"], ("outp", "gl", "xp"),
          ("outn", "gl", "xn")),
-        ("sf", "sf", 10.0, ["vdd", "outp", "vss", "outn", "vdd", "outp", "outn", "vdd"], ["vgp", "vgn"],
+        ("sf", "sf", 10.0, ["vss", "vdd", "outp", "vdd", "outn", "vdd", "vss"], ["vgp", "vgn"],
          ("vdd", "vgp", "outp"), ("vdd", "vgn", "outn"))):
     row = Row(y - Row(0, height, tracks, buses, over=True).bottom, height, tracks, buses, over=True)
     row_of_pairs(row, key, nets_a, nets_b, ("vss", "vss", "vss"))
@@ -342,7 +344,7 @@ box("m5", -XE - 0.5, base, XE + 0.5, base + 1.0)
 box("m5", -2 * COLUMN, ck_base - 0.6, 2 * COLUMN, ck_top + 0.6)                # Ck bottom plates, kick
 for side in (-1, 1):
     via_stack(side * XE, base + 0.5, 4)
-via_stack(4.5, ck_base + 0.5, 4)
+via_stack(0.0, ck_base + 0.5, 4)
 
 # ---------------------------------------------------------------------------------------------
 # Metal3 straps between rows (Via2 wherever a strap crosses its own net's Metal2)
@@ -376,9 +378,12 @@ strap("nt", 3.0, nmos_row.buses["nt"], pmos_row.track("nt"))
 strap("vbn", -7.0, nmos_row.track("vbn"), pmos_row.track("vbn"))
 strap("kick", 4.5, nmos_row.track("kick"), pmos_row.track("kick"))
 
-# kick up to the Ck plates on Metal4
-via_stack(4.5, pmos_row.track("kick"), 3)
-box("m4", 4.5 - 0.5, pmos_row.track("kick"), 4.5 + 0.5, ck_base + 1.0)
+# Kick runs up to the Ck plates on Metal4 along the axis, clear of the Topmetal1 columns, so that
+# it couples alike into both hold nodes.
+segment("kick", pmos_row.track("kick"), -0.3, 0.3)
+via2(0.0, pmos_row.track("kick"))
+via_stack(0.0, pmos_row.track("kick"), 3)
+box("m4", -0.5, pmos_row.track("kick"), 0.5, ck_base + 1.0)
 
 # Metal2 lines last, after the straps stretched them
 for net, x0, x1, ty in segments:
