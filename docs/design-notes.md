@@ -149,3 +149,21 @@ Cause: the ntap1 PCell draws its own nBuLay 0.24 um around the tie, and the deck
 n-well shrunk by 1 um); with the tie at the well's edge, their union left a strip 0.99 um wide. Fix: each tie sits
 2 um up in its row and at least 1.3 um inside its well, so the generated layer covers the tie's own. Run: signoff
 run signoff/sfcore.toml --only drc.
+
+**Benches stopped on the extracted core.** Symptom: the sfdr bench ended with 'no such vector as insf'. Cause: the
+extracted core's devices are renumbered and split into units, so @n.x1.xsf.xmsfp... no longer exists (the same held
+for the headroom bench's nCS margins); noise.py looked for one XChp line, and C_H is now four units. Fix: the sfdr
+and headroom benches read those figures from copies of XMsfp, XMcsp and XMcsn whose terminals follow the core's
+nodes through unity-gain controlled sources; noise.py sums every cap_cmim from outp to vss. Run: signoff sim
+headroom ss_cold gave the same nCS margin (124.34 mV) and nSF current (997.9 uA) on the schematic and on the layout.
+
+**The held value moved twice as much inside a hold on the extracted core.** Symptom: hold_change 0.218 mV and SINAD
+53.4 dB at ss_hot against 0.090 mV and 60.4 dB on the schematic; the change followed the held value (correlation
+-0.97). Cause: node X (xp, xn), which creeps in hold, had its Metal2 track beside the hold node's over the nCS row:
+13.9 fF from outp to xp. Fix: the X tracks moved to the far side of the row, with vss between outp and outn (10.0 fF
+from outp to xp, the rest inside the nCS devices): 0.172 mV and SINAD 55.3 dB. Runs: signoff sim sfdr ss_hot
+--samples 0, on the first cut and on the reordered rows (a scratch copy of the project), and with --schematic.
+
+**Kick coupled more into outn.** Symptom: 4.83 fF from kick to outn against 3.93 fF to outp (signoff extract). Cause:
+the kick line on Metal4 ran under the Topmetal1 column of outn at x = 6.2 um. Fix: kick runs on the axis, clear of
+the columns: 4.31 and 3.91 fF.
