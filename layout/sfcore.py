@@ -252,7 +252,6 @@ def row_of_pairs(row, key, nets_a, nets_b, dummy_nets, gap=0.6):
             row.mos(key, x, dummy_nets, dummy=True)
         else:
             row.mos(key, x, nets_a if side == "A" else nets_b)
-    return -start + step / 2
 
 
 # ---------------------------------------------------------------------------------------------
