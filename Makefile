@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 plots clean
+.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery plots clean
 
 all: venv rtl
 
@@ -43,6 +43,12 @@ psrr_signal: venv
 # R4: sfdr with and without the Cx pair and with a conventional hold, in copies under build/r4/
 r4: venv
 	bash benches/r4_variants.sh tt
+# H1: the clocked rows against the round-2 4 um nCS gate switch, in a copy under build/h1_gate_switch/
+h1_gate_switch: venv
+	bash benches/h1_gate_switch.sh ss_cold
+# H3: the track current in the first four tracks after a stretched hold
+stretch_recovery: venv
+	signoff sim signoff/minthold.toml stretch_recovery --corner ss_cold --samples 0
 
 # the README's plots (docs/*.png) from the last sfdr run and the sizing tables; not part of CI
 plots: venv

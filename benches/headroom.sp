@@ -6,7 +6,15 @@
 * capacitances of vgp and outp from an .ac admittance at 100 MHz (R5); c_out_ff includes the
 * bench's 0.2 pF load and 20 fF for the amux / ota input.
 * Track mode as DC levels: hold = 0, pcut = 0, ncut = vdd.
-.param vincm=0.26 ain=0.1 pk=1
+* The DC point is not the clocked one: the nCS gate line's charge unit (cells/bias.sp) feeds
+* the vbn diode when nothing is clocked. So a copy of the whole minthold (X1), clocked at
+* 250 MHz with the input held at the positive peak, gives the rows' figures: margin_pcs_mv and
+* margin_ncs_mv are the least margins over both sides late in the fifth track phase (the last
+* 0.6 ns before the sampling edge), and i_nsf_clk_ua, i_pcs_clk_ua the positive side's currents
+* there. The DC margins print as margin_pcs_dc_mv and margin_ncs_dc_mv, and dc_over_clk_nsf_pct
+* and dc_over_clk_pcs_pct state how far the DC currents lie from the clocked ones.
+.include $ROOT/cells/minthold.sp
+.param vincm=0.26 ain=0.1 pk=1 tclk=4n
 Vdd vdd 0 {vdd}
 Iref iref 0 50u
 Vsp sp 0 dc {vincm+pk*ain}
@@ -23,6 +31,22 @@ Clp outp 0 0.2p
 Cln outn 0 0.2p
 Cmp outp 0 20f
 Cmn outn 0 20f
+* clocked copy, input at the positive peak
+Vcp cp 0 {vincm+ain}
+Vcn cn 0 {vincm-ain}
+Rcp cp cinp 50
+Rcn cn cinn 50
+Vck ck 0 pulse(0 {vdd} 1n 100p 100p {tclk/2-100p} {tclk})
+Rck ck clk 50
+Iref1 iref1 0 50u
+Vst stretch 0 0
+Vts tsel 0 0
+Vte tbuf_en 0 0
+Ccp coutp 0 0.2p
+Ccn coutn 0 0.2p
+Ctp testp 0 5p
+Ctn testn 0 5p
+X1 vdd 0 cinp cinn coutp coutn clk iref1 stretch tsel tbuf_en testp testn minthold
 * probes for the node admittance: 1 A ac into vgp (first ac run), then into outp
 Igp 0 vgp dc 0 ac 1
 Iop 0 outp dc 0 ac 0
@@ -65,11 +89,43 @@ alter igp acmag=0
 alter iop acmag=1
 ac lin 1 100meg 100meg
 let c_out_ff = 1e15 * imag(1 / v(outp)) / (2 * pi * 100e6)
-echo "margin_pcs_mv = $mp"
-echo "margin_ncs_mv = $mn"
+set co = $&c_out_ff
+* clocked: the last 0.6 ns of the fifth track phase (sampling edge at 21.05 ns)
+save @n.x1.xpf.xmcsp.nsg13_lv_pmos[vds] @n.x1.xpf.xmcsp.nsg13_lv_pmos[vdss]
+save @n.x1.xpf.xmcsn.nsg13_lv_pmos[vds] @n.x1.xpf.xmcsn.nsg13_lv_pmos[vdss]
+save @n.x1.xsf.xmcsp.nsg13_lv_nmos[vds] @n.x1.xsf.xmcsp.nsg13_lv_nmos[vdss]
+save @n.x1.xsf.xmcsn.nsg13_lv_nmos[vds] @n.x1.xsf.xmcsn.nsg13_lv_nmos[vdss]
+save @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+tran 5p 21.05n 0 10p
+let a1 = @n.x1.xpf.xmcsp.nsg13_lv_pmos[vds] - @n.x1.xpf.xmcsp.nsg13_lv_pmos[vdss]
+let a2 = @n.x1.xpf.xmcsn.nsg13_lv_pmos[vds] - @n.x1.xpf.xmcsn.nsg13_lv_pmos[vdss]
+let b1 = @n.x1.xsf.xmcsp.nsg13_lv_nmos[vds] - @n.x1.xsf.xmcsp.nsg13_lv_nmos[vdss]
+let b2 = @n.x1.xsf.xmcsn.nsg13_lv_nmos[vds] - @n.x1.xsf.xmcsn.nsg13_lv_nmos[vdss]
+let insf_c = @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids]
+let ipcs_c = abs(@n.x1.xpf.xmcsp.nsg13_lv_pmos[ids])
+meas tran ca1 avg a1 from=20.45n to=21.05n
+meas tran ca2 avg a2 from=20.45n to=21.05n
+meas tran cb1 avg b1 from=20.45n to=21.05n
+meas tran cb2 avg b2 from=20.45n to=21.05n
+meas tran cin avg insf_c from=20.45n to=21.05n
+meas tran cip avg ipcs_c from=20.45n to=21.05n
+let margin_pcs_mv = 1e3 * (ca1 + ca2 - abs(ca1 - ca2)) / 2
+let margin_ncs_mv = 1e3 * (cb1 + cb2 - abs(cb1 - cb2)) / 2
+let i_nsf_clk_ua = 1e6 * cin
+let i_pcs_clk_ua = 1e6 * cip
+let dc_over_clk_nsf_pct = 100 * ($insf / i_nsf_clk_ua - 1)
+let dc_over_clk_pcs_pct = 100 * ($ipsf / i_pcs_clk_ua - 1)
+echo "margin_pcs_mv = $&margin_pcs_mv"
+echo "margin_ncs_mv = $&margin_ncs_mv"
+echo "margin_pcs_dc_mv = $mp"
+echo "margin_ncs_dc_mv = $mn"
 echo "i_nsf_ua = $insf"
 echo "i_psf_ua = $ipsf"
+echo "i_nsf_clk_ua = $&i_nsf_clk_ua"
+echo "i_pcs_clk_ua = $&i_pcs_clk_ua"
+echo "dc_over_clk_nsf_pct = $&dc_over_clk_nsf_pct"
+echo "dc_over_clk_pcs_pct = $&dc_over_clk_pcs_pct"
 echo "c_vgp_ff = $cg"
-echo "c_out_ff = $&c_out_ff"
+echo "c_out_ff = $co"
 .endc
 .end

@@ -7,6 +7,10 @@ the corner's cap_carea) + the bench's 0.2 pF + 20 fF for the amux / ota input.
 An upper-bound estimate (R2): the follower's own noise is counted in the track-mode integral
 and again through kT/C on the sampled node. ngspice has no periodic noise analysis.
 Prints noise_uv (rms, differential) and each group's share of the total power in percent.
+The .noise runs at the DC track point, which is not the clocked one (the nCS gate line's charge
+unit in cells/bias.sp feeds the vbn diode when nothing is clocked): a second deck clocks the
+whole minthold at the same input and dc_over_clk_nsf_pct, dc_over_clk_pcs_pct print how far the
+DC track currents lie from the clocked ones late in track.
 Exits non-zero if ngspice fails or any figure is missing or not finite.
 """
 import math
@@ -36,9 +40,45 @@ Cln outn 0 0.2p
 Cmp outp 0 20f
 Cmn outn 0 20f
 .control
+op
+let idn = @n.xs.xmsfp.nsg13_lv_nmos[ids]
+let idp = @n.xp.xmcsp.nsg13_lv_pmos[ids]
+echo "i_nsf_dc = $&idn"
+echo "i_pcs_dc = $&idp"
 noise v(outp,outn) vsp dec 20 1k 20g 1
 setplot noise2
 print all
+.endc
+.end
+"""
+CLOCKED = """* noise: clocked track currents of the whole minthold, {corner}
+.include {header}
+.include {netlist}
+{extra}.include {top}
+.param tclk=4n
+Vdd vdd 0 {{vdd}}
+Vsp sp 0 {vincm}
+Vsn sn 0 {vincm}
+Rsp sp vinp 50
+Rsn sn vinn 50
+Vck ck 0 pulse(0 {{vdd}} 1n 100p 100p {{tclk/2-100p}} {{tclk}})
+Rck ck clk 50
+Iref iref 0 50u
+Vst stretch 0 0
+Vts tsel 0 0
+Vte tbuf_en 0 0
+Clp outp 0 0.2p
+Cln outn 0 0.2p
+Ctp testp 0 5p
+Ctn testn 0 5p
+X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
+.control
+save @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+tran 5p 21.05n 0 10p
+let insf = @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids]
+let ipcs = abs(@n.x1.xpf.xmcsp.nsg13_lv_pmos[ids])
+meas tran i_nsf_clk avg insf from=20.45n to=21.05n
+meas tran i_pcs_clk avg ipcs from=20.45n to=21.05n
 .endc
 .end
 """
@@ -76,6 +116,24 @@ def main():
         f.write(log)
     if p.returncode != 0 or re.search(r"^\s*Error", log, re.M):
         fail(f"ngspice failed (exit {p.returncode}); see {d}/noise.log")
+    # clocked track currents: the whole top, every cell from cells/ unless the netlist has it
+    extra_top = "".join(f".include {os.path.abspath(os.path.join('cells', c + '.sp'))}\n"
+                        for c in ("bias", "pfollower", "clkgen", "amux", "ota") if f".subckt {c} " not in text)
+    deck2 = os.path.join(d, "noise_clocked.sp")
+    with open(deck2, "w") as f:
+        f.write(CLOCKED.format(corner=corner, header=header, netlist=netlist, vincm=vincm, extra=extra_top,
+                               top=os.path.abspath(os.path.join("cells", "minthold.sp"))))
+    p2 = subprocess.run(["ngspice", "-b", deck2], cwd=d, capture_output=True, text=True)
+    log2 = p2.stdout + p2.stderr
+    with open(os.path.join(d, "noise_clocked.log"), "w") as f:
+        f.write(log2)
+    if p2.returncode != 0 or re.search(r"^\s*Error", log2, re.M):
+        fail(f"ngspice failed on the clocked deck (exit {p2.returncode}); see {d}/noise_clocked.log")
+    cur = {}
+    for m in re.finditer(r"^\s*(i_(?:nsf|pcs)_(?:dc|clk))\s*=\s*([-+0-9.eE]+)", log + "\n" + log2, re.M):
+        cur[m.group(1).lower()] = abs(float(m.group(2)))
+    if len(cur) != 4 or min(cur.values()) <= 0:
+        fail(f"track currents missing: {sorted(cur)}")
     vals = {}
     for m in re.finditer(r"^(onoise_total\S*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
@@ -108,7 +166,9 @@ def main():
     print("# noise: upper-bound estimate, track-mode .noise plus 2kT/C; it counts the follower's "
           "sampled noise twice (R2)")
     out = {"noise_uv": total * 1e6, "track_noise_uv": vn_track * 1e6, "ktc_noise_uv": math.sqrt(v2_ktc) * 1e6,
-           "c_node_ff": c_node * 1e15}
+           "c_node_ff": c_node * 1e15,
+           "dc_over_clk_nsf_pct": 100 * (cur["i_nsf_dc"] / cur["i_nsf_clk"] - 1),
+           "dc_over_clk_pcs_pct": 100 * (cur["i_pcs_dc"] / cur["i_pcs_clk"] - 1)}
     p_tot = vn_track ** 2 + v2_ktc
     for name, pat in GROUPS:
         pw = sum(v for k, v in dev.items() if re.search(pat, k))
