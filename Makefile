@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery plots clean
+.PHONY: all venv tables rtl sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts plots clean
 
 all: venv rtl
 
@@ -46,6 +46,18 @@ r4: venv
 # H1: the clocked rows against the round-2 4 um nCS gate switch, in a copy under build/h1_gate_switch/
 h1_gate_switch: venv
 	bash benches/h1_gate_switch.sh ss_cold
+# H2, H3: vbp, the pCS and vbn at the start of track, as drawn and on commit 3d90c18's cells
+track_start: venv
+	bash benches/track_start.sh
+# W1: the held value's slow change inside the hold at ff_hot, as drawn and on four core variants
+hold_tail: venv
+	bash benches/hold_tail.sh ff_hot
+# R9: ripple sidebands at tt with groups of blocks on a clean supply, in copies under build/ripple_trace/
+ripple_trace: venv
+	bash benches/ripple_trace.sh tt
+# R5, R6, R12 and the vbota unit: three recorded attempts each, in copies under build/variants/
+attempts: venv
+	bash benches/attempts.sh all
 # H3: the track current in the first four tracks after a stretched hold
 stretch_recovery: venv
 	signoff sim signoff/minthold.toml stretch_recovery --corner ss_cold --samples 0

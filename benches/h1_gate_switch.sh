@@ -5,7 +5,7 @@
 # The sfdr and bwclk benches at ss_cold on a copy of the project under
 # build/h1_gate_switch/ whose nCS gate switch (XMgs, XMgsp in cells/sfcore.sp)
 # is set back to the round-2 4 um pair. The product's files are not changed.
-# Prints the clocked figures and the verdict of the rows that judge them.
+# Prints the clocked figures and the verdicts of the rows that judge them.
 set -euo pipefail
 corner=${1:-ss_cold}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -21,10 +21,9 @@ if [ "$(grep -cE '^XMgsp? .* w=4u ' "$dir/cells/sfcore.sp")" != 2 ]; then
 fi
 
 for bench in sfdr bwclk; do
-  out=$(cd "$dir" && signoff sim signoff/minthold.toml $bench --corner "$corner" --samples 0 2>&1 | grep "^$bench $corner:" || true)
+  log=$(cd "$dir" && signoff sim signoff/minthold.toml $bench --corner "$corner" --samples 0 2>&1 || true)
+  out=$(echo "$log" | grep "^$bench $corner:" || true)
   [ -n "$out" ] || { echo "h1_gate_switch: the $bench run printed no figures" >&2; exit 1; }
   echo "$bench $corner, 4 um gate switch: $(echo "$out" | grep -oE '(i_nsf_track_ua|i_pcs_track_ua|resp_1ghz_db|gain_117mhz_db)=[-0-9.]+' | tr '\n' ' ')"
-done
-for row in track_current_nsf track_current_pcs bandwidth_clocked; do
-  grep -h "$row" "$dir"/build/signoff/*/spec/table.md | head -1 || true
+  echo "$log" | grep -E '^row (track_current|bandwidth_clocked)' || true
 done

@@ -9,7 +9,8 @@
 * mode just before the edge and in the early window. benches/sfdr_post.py measures it.
 * R3: the track-mode currents of the nSF and the pCS (positive side), averaged over the last
 * 0.6 ns of track before the first recorded edge, print as i_nsf_track_ua and i_pcs_track_ua
-* (design: 1000 uA each, cells/sfcore.sp and cells/pfollower.sp).
+* (design: 1000 uA each, cells/sfcore.sp and cells/pfollower.sp). i_vbota_ua is the bias block's
+* vbota unit (design 20 uA) averaged over the same clock period, with the test buffers off.
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 ain=0.1 fin=121.09375e6 tclk=4n tdel=1n
 Vsp sp 0 sin({vincm} {ain} {fin} 0 0 0)
@@ -29,7 +30,7 @@ Ctp testp 0 5p
 Ctn testn 0 5p
 X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
 .control
-save outp outn @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+save outp outn @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids] @n.x1.xbias.xmr3.nsg13_lv_pmos[ids]
 tran 5p 290n 0 10p
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
@@ -62,8 +63,13 @@ meas tran insf_avg avg insf from=$&i1 to=$&i2
 meas tran ipcs_avg avg ipcs from=$&i1 to=$&i2
 let i_nsf_track_ua = insf_avg * 1e6
 let i_pcs_track_ua = ipcs_avg * 1e6
+let iota = abs(@n.x1.xbias.xmr3.nsg13_lv_pmos[ids])
+let p1 = t0 - tclk
+meas tran iota_avg avg iota from=$&p1 to=$&t0
+let i_vbota_ua = iota_avg * 1e6
 echo "i_nsf_track_ua = $&i_nsf_track_ua"
 echo "i_pcs_track_ua = $&i_pcs_track_ua"
+echo "i_vbota_ua = $&i_vbota_ua"
 echo "records = 64"
 .endc
 .end

@@ -60,11 +60,13 @@ XChn    outn  vss   cap_cmim      w=21.6u l=21.6u
 * alone. C_H plus Ck keep the track-mode node of round 1.
 XCkp    outp  kick  cap_cmim      w=11.5u l=11.5u
 XCkn    outn  kick  cap_cmim      w=11.5u l=11.5u
-* kick rises after the nSF is off: two inverters from hold, fan-out about 8
-XMk1n   kb    hold  vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
-XMk1p   kb    hold  vdd   vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XMk2n   kick  kb    vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
-XMk2p   kick  kb    vdd   vdd   sg13_lv_pmos  w=16u   l=0.13u  ng=4
+* kick rises after the nSF is off, from two inverters on hold. The second
+* drives about 0.5 pF; its tail moves the held difference through the hold
+* nodes' nonlinear capacitance, so it is sized to settle early in the hold.
+XMk1n   kb    hold  vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XMk1p   kb    hold  vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u  ng=1
+XMk2n   kick  kb    vss   vss   sg13_lv_nmos  w=16u   l=0.13u  ng=4
+XMk2p   kick  kb    vdd   vdd   sg13_lv_pmos  w=48u   l=0.13u  ng=12
 
 * ---- estimated wire loads -----------------------------------------------------
 * vgp about 50 um of metal 2, outp about 100 um of metal 3, 0.1 fF/um

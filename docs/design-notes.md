@@ -80,6 +80,39 @@ Fix: renamed.
 **A hold transient that started from .ic uic was wrong.** Cause: uic left cap_cmim's internal node at 0 V. Fix:
 .ic without uic.
 
+**nSF 15 % low in the clocked circuit at ss_cold (H1).** Symptom: i_nsf_track_ua 853 uA at ss_cold in CI's sfdr
+run against about 1000 uA at DC, while bw, headroom and noise judged the DC point. Causes: the nCS gate line is
+grounded in every hold and recharged from vbn in track, so the vbn diode gave up about 0.19 pC a cycle and its
+leg ran 347 uA against 400 uA (i_leg_ua); the 16 um gate switch also left the line 3.5 mV under vbn at the
+sampling edge (gl_short_mv). Both from `make track_start` on commit 3d90c18's cells at ss_cold. Fix: a 50 uA
+unit of its own (XMr5 in cells/bias.sp) feeds vbnc with the line's charge, and the gate switch is 32 um a half
+with its local buffer doubled: i_leg_ua 382 uA and gl_short_mv 1.0 mV (`make track_start`, ss_cold). The
+project rows track_current_nsf and track_current_pcs now hold both currents at 900 uA or more at every corner,
+and bandwidth_clocked holds the held response at 1023 MHz against 117 MHz (benches/bwclk.sp). With the round-2
+4 um gate switch the nSF runs 528 uA at ss_cold and track_current_nsf fails (`make h1_gate_switch`); the clocked
+bandwidth row still passes there (-2.36 dB), so the current row is the one that catches it. Headroom and noise
+now print the clocked currents beside the DC ones (dc_over_clk_nsf_pct, dc_over_clk_pcs_pct), and the headroom
+rows judge the margins late in a clocked track phase (margin_pcs_mv, margin_ncs_mv; the DC ones print as
+margin_pcs_dc_mv and margin_ncs_dc_mv). Because the charge unit feeds the diode when nothing is clocked, the DC
+point now lies above the clocked one.
+
+**vbp cancellation late by a third of a nanosecond (H2).** Symptom: pcd, the two-inverter copy of pcut that drove
+the cancelling capacitor, rose 367 ps behind pcut at ss_cold and 389 ps at ss_hot; vbp rose 35 mV (ss_cold) and
+40 mV (ss_hot) in the first 0.5 ns of track, and the pCS reached 90 % of its current 292 ps and 399 ps after hold
+fell (`make track_start`, commit 3d90c18's cells). Cause: the second inverter drove 223 fF at a fan-out of
+about 37. Fix: the capacitor sits on pcut itself and the inverters are gone. vbp now dips 63 mV (ss_cold) and
+55 mV (ss_hot) at the start of track, because the capacitor's edge is faster than the pCS sources' own kick,
+and the pCS reaches 90 % after 224 ps and 236 ps (`make track_start`). The pcut load grows by the capacitor; the
+clock rows still hold (clkgen bench). Smaller capacitors on pcut, tried in scratch copies of the sfdr deck, left vbp high through track and
+starved the pCS; 223 fF is kept.
+
+**vbn recovery at the start of track (H3).** vbn dips about 0.26 V as the grounded gate line reconnects and
+comes back within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.32 ns with the charge
+unit and the wider gate switch (`make track_start`). The mirror gate no longer pays for the line on average,
+but the line is still recharged from vbn itself; a follower from vdd that would make vbn a low-impedance source
+does not fit under vbn (about 0.52 V at ss_cold) at 1.14 V. After a stretched hold the first four tracks run
+within a few percent of the steady current (`make stretch_recovery`).
+
 ## Clocking (clkgen, seq)
 
 **Control-block measures could not see .param values.** Symptom: "Cannot evaluate vh". Cause: `.param vdd` is not
