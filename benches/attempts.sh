@@ -2,9 +2,9 @@
 # ============================================================================
 # attempts.sh  Recorded attempts on the open findings
 # ============================================================================
-# Each variant line runs benches/variant.sh: one bench at one corner on a copy
-# of the project with one cell edited. The first run of each group is the
-# plain bench on the design as drawn.
+# Each line runs benches/variant.sh: one bench at one corner on a copy of the
+# project with one cell edited. The first run of each group is the design as
+# drawn.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 v="$here/variant.sh"
@@ -12,7 +12,7 @@ group=${1:-all}
 
 if [ "$group" = all ] || [ "$group" = r5 ]; then
   echo "== R5: vgp capacitance, headroom bench at ss_cold"
-  (cd "$here/.." && signoff sim signoff/minthold.toml headroom --corner ss_cold --samples 0 | grep '^headroom')
+  "$v" r5_as_drawn pfollower - headroom ss_cold
   "$v" r5_psf320 pfollower 's/^(XMsf[pn] .*)w=360u( +l=0.13u +)ng=36/\1w=320u\2ng=32/' headroom ss_cold
   "$v" r5_pcs_ng20 pfollower 's/^(XMcs[pn] .*)w=300u( +l=0.2u +)ng=40/\1w=300u\2ng=20/' headroom ss_cold
   "$v" r5_nsf128 sfcore 's/^(XMsf[pn] .*)w=160u( +l=0.5u +)ng=16/\1w=128u\2ng=16/' headroom ss_cold
@@ -20,7 +20,7 @@ fi
 
 if [ "$group" = all ] || [ "$group" = r6 ]; then
   echo "== R6: off-core leakage, leakage bench at ff_hot"
-  (cd "$here/.." && signoff sim signoff/minthold.toml leakage --corner ff_hot --samples 0 | grep '^leakage')
+  "$v" r6_as_drawn sfcore - leakage ff_hot
   "$v" r6_cut_l018 sfcore 's/^(XMct[pn] .*)w=60u( +)l=0.13u( +)ng=20/\1w=84u\2l=0.18u\3ng=28/' leakage ff_hot
   "$v" r6_nsf_l06 sfcore 's/^(XMsf[pn] .*)w=160u( +)l=0.5u/\1w=192u\2l=0.6u/' leakage ff_hot
   "$v" r6_ncs_l03 sfcore 's/^(XMcs[pn] .*)w=120u( +)l=0.25u( +)ng=24/\1w=100u\2l=0.3u \3ng=20/' leakage ff_hot
@@ -28,16 +28,23 @@ fi
 
 if [ "$group" = all ] || [ "$group" = r12 ]; then
   echo "== R12: common-mode rejection, psrr bench at tt without mismatch"
-  (cd "$here/.." && signoff sim signoff/minthold.toml psrr --corner tt --samples 0 | grep '^psrr')
+  "$v" r12_as_drawn sfcore - psrr tt
   "$v" r12_ck10 sfcore 's/^(XCk[pn] .*)w=11.5u l=11.5u/\1w=10u   l=10u/' psrr tt
   "$v" r12_ck13 sfcore 's/^(XCk[pn] .*)w=11.5u l=11.5u/\1w=13u   l=13u/' psrr tt
   "$v" r12_cdp_half bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=25u\2l=25u/' psrr tt
 fi
 
+if [ "$group" = all ] || [ "$group" = w1 ]; then
+  echo "== W1: sfdr with capacitors from kick to the nCS source nodes"
+  xk='s/^XMctn .*/&\nXCxkp xp kick cap_cmim w=2u l=2u\nXCxkn xn kick cap_cmim w=2u l=2u/'
+  "$v" w1_xk2_ff_hot sfcore "$xk" sfdr ff_hot
+  "$v" w1_xk2_ss_hot sfcore "$xk" sfdr ss_hot
+fi
+
 if [ "$group" = all ] || [ "$group" = vbota ]; then
   echo "== vbota unit, track_start bench at ss_cold and ff_hot"
   for c in ss_cold ff_hot; do
-    (cd "$here/.." && signoff sim signoff/minthold.toml track_start --corner $c --samples 0 | grep -oE '^track_start [a-z_]+:|i_vbota_ua=[0-9.]+' | tr '\n' ' '; echo)
+    "$v" vbota_as_drawn_$c bias - track_start $c
     "$v" vbota_sink_l05_$c bias 's/^(XMr3m .*)w=2.4u( +)l=0.25u/\1w=4.8u\2l=0.5u /' track_start $c
     "$v" vbota_diode_l05_$c bias 's/^(XMr3 +vbota +vbota .*)w=4u( +)l=1u/\1w=2u\2l=0.5u/' track_start $c
     "$v" vbota_sink_x_$c bias 's/^(XMr3x .*)w=1.2u( +)l=0.13u/\1w=2.4u\2l=0.13u/' track_start $c

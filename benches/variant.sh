@@ -4,8 +4,9 @@
 # ============================================================================
 # usage: variant.sh NAME CELL SED_EXPRESSION BENCH CORNER
 # Copies the project to build/variants/NAME, applies the sed expression to
-# cells/CELL.sp there, runs BENCH at CORNER (no mismatch samples) and prints
-# its figures on one line. The product's files are not changed.
+# cells/CELL.sp there (an expression of - leaves the copy as drawn), runs
+# BENCH at CORNER (no mismatch samples) and prints its figures on one line.
+# The product's files are not changed.
 set -euo pipefail
 [ $# -eq 5 ] || { echo "usage: variant.sh NAME CELL SED_EXPRESSION BENCH CORNER" >&2; exit 2; }
 name=$1 cell=$2 expr=$3 bench=$4 corner=$5
@@ -13,8 +14,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 dir="$root/build/variants/$name"
 rm -rf "$dir"; mkdir -p "$dir"
 cp -r "$root/cells" "$root/benches" "$root/minthold" "$root/signoff" "$dir/"
-sed -i -E "$expr" "$dir/cells/$cell.sp"
-if cmp -s "$root/cells/$cell.sp" "$dir/cells/$cell.sp"; then
+[ "$expr" = - ] || sed -i -E "$expr" "$dir/cells/$cell.sp"
+if [ "$expr" != - ] && cmp -s "$root/cells/$cell.sp" "$dir/cells/$cell.sp"; then
   echo "variant: $name changed nothing in cells/$cell.sp" >&2; exit 1
 fi
 out=$(cd "$dir" && signoff sim signoff/minthold.toml "$bench" --corner "$corner" --samples 0 2>&1 | grep "^$bench $corner:" || true)

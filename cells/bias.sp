@@ -1,14 +1,14 @@
 * ============================================================================
 * bias.sp  Mirror bias lines from the 50 uA reference
 * ============================================================================
-* Each reference leg copies its output at the output's own Vds: an always-on
-* copy of the cut switch at the mirror's source, the same L and finger width,
-* and a self-biased low-voltage cascode (the resistor between mirror gate and
-* cascode gate sets the copy's Vds to about I R). Every leg mirrors the
-* external reference, so no start-up circuit is needed.
 .subckt bias vdd vss iref vbp vbn vbota vpark
 
-* ---- pMOS reference leg, 1/20 of the pCS --------------------------------------
+* Each leg copies its output at the output's own Vds: an always-on copy of the
+* cut switch, the same L and finger width, and a low-voltage cascode whose
+* gate resistor sets the copy's Vds to about I R. Every leg mirrors the
+* external reference, so no start-up circuit is needed.
+
+* ---- pMOS reference leg, 1/20 of the pCS -----------------------------------
 * vbp is referred to vdd, so the pCS current tracks vdd
 XMr1s   a1    vss   vdd   vdd   sg13_lv_pmos  w=6u    l=0.13u  ng=1
 XMr1    b1    vbp   a1    vdd   sg13_lv_pmos  w=15u   l=0.2u   ng=2
@@ -16,7 +16,7 @@ XMr1c   vbp   iref  b1    vdd   sg13_lv_pmos  w=15u   l=0.2u   ng=2
 * 50 uA x 6 kohm = 0.30 V, the pCS's Vsd in track at its lower end
 XR1     vbp   iref  vss   rppd  w=1u    l=22u
 
-* ---- nMOS reference leg, 1/2.5 of the nCS -------------------------------------
+* ---- nMOS reference leg, 1/2.5 of the nCS ----------------------------------
 * 400 uA source, 8 units of the reference leg
 XMr2s   a2    vss   vdd   vdd   sg13_lv_pmos  w=48u   l=0.13u  ng=8
 XMr2    b2    vbp   a2    vdd   sg13_lv_pmos  w=120u  l=0.2u   ng=16
@@ -25,7 +25,8 @@ XMr2c   vbnc  iref  b2    vdd   sg13_lv_pmos  w=120u  l=0.2u   ng=16
 * The nCS gate line is grounded in every hold and recharged from vbn in
 * track, about 0.19 pC a cycle. This unit supplies that charge on its own, so
 * the mirror diode below keeps its 400 uA in operation. At DC (no clock) it
-* flows into the diode instead: DC benches read about 11 % more nCS current.
+* flows into the diode instead; the headroom and noise benches print how far
+* the DC currents then lie from the clocked ones.
 XMr5s   a5    vss   vdd   vdd   sg13_lv_pmos  w=6u    l=0.13u  ng=1
 XMr5    b5    vbp   a5    vdd   sg13_lv_pmos  w=15u   l=0.2u   ng=2
 XMr5c   vbnc  iref  b5    vdd   sg13_lv_pmos  w=15u   l=0.2u   ng=2
@@ -37,20 +38,20 @@ XMr2n   vbn   vbnc  c2    vss   sg13_lv_nmos  w=40u   l=0.3u   ng=8
 XMr2m   c2    vbn   d2    vss   sg13_lv_nmos  w=48u   l=0.25u  ng=8
 XMr2x   d2    vdd   vss   vss   sg13_lv_nmos  w=24u   l=0.13u  ng=8
 
-* ---- vbota, 20 uA unit for the test buffers -----------------------------------
+* ---- vbota, 20 uA unit for the test buffers --------------------------------
 * No cascode: the diode leaves the sink too little Vds for one
 XMr3    vbota vbota vdd   vdd   sg13_lv_pmos  w=4u    l=1u     ng=1
 XMr3m   vbota vbn   d3    vss   sg13_lv_nmos  w=2.4u  l=0.25u  ng=1
 XMr3x   d3    vdd   vss   vss   sg13_lv_nmos  w=1.2u  l=0.13u  ng=1
 
-* ---- vpark, vdd / 4 -----------------------------------------------------------
+* ---- vpark, vdd / 4 --------------------------------------------------------
 * drives MOS gates only, through the amux
 XR4a    vdd   m4a   vss   rhigh w=0.5u  l=20u
 XR4b    m4a   m4b   vss   rhigh w=0.5u  l=20u
 XR4c    m4b   vpark vss   rhigh w=0.5u  l=20u
 XR4d    vpark vss   vss   rhigh w=0.5u  l=20u
 
-* ---- decoupling, 1.9 pF each --------------------------------------------------
+* ---- decoupling, 1.9 pF each -----------------------------------------------
 * The nMOS one sits at vbnc, inside the cascode loop, not behind R2 at vbn.
 XCdp    vdd   vbp   cap_cmim      w=36u   l=36u
 XCdn    vbnc  vss   cap_cmim      w=36u   l=36u

@@ -1,18 +1,11 @@
 * ============================================================================
 * clkgen.sp  hold, pcut and ncut from clk, with stretch
 * ============================================================================
-* clk high = hold. hold = clk OR q, where q is stretch latched while clk is
-* high, so hold only changes with clk. stretch must settle within clk high.
-* hold and ncut leave one final complementary stage, two stages behind clk,
-* each driver sized to its own load and the x gate trimmed for zero skew.
-* pcut trails hold, so the pSF current is cut only after S1 has taken vgp.
-* On the track edge c1 and d keep pcut and ncut in hold after hold falls.
-* Loads include the top's wire estimates (cells/minthold.sp). The clkgen bench
-* drives the real bias, pfollower and sfcore and prints skew, pcut lag and
-* non-overlap at each corner.
 .subckt clkgen vdd vss clk stretch hold pcut ncut
 
-* ---- stretch latch, transparent while clk high --------------------------------
+* ---- stretch latch, transparent while clk high -----------------------------
+* q is stretch latched while clk is high, so hold = clk OR q only changes
+* with clk. stretch must settle within clk high.
 XMlcp   clkb  clk   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMlcn   clkb  clk   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtin   m     clk   stretch vss sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -25,7 +18,7 @@ XMi2n   q     qb    vss   vss   sg13_lv_nmos  w=4u    l=0.13u  ng=1
 XMtfn   m     clkb  q     vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtfp   m     clk   q     vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* ---- stage 1, a = NOR2(clk, q) ------------------------------------------------
+* ---- stage 1, a = NOR2(clk, q) ---------------------------------------------
 * clk pulls a down at the sampling edge, fan-out about 2
 XMan1   a     clk   vss   vss   sg13_lv_nmos  w=30u   l=0.13u  ng=6
 * holds a low through a stretched hold (static)
@@ -36,13 +29,14 @@ XMap1   a     clk   ap    vdd   sg13_lv_pmos  w=72u   l=0.13u  ng=15
 XMap2   ap    q     vdd   vdd   sg13_lv_pmos  w=120u  l=0.13u  ng=24
 Xwa     a     vss   cparasitic    c=2f
 
-* ---- stage 2 ------------------------------------------------------------------
+* ---- stage 2 ---------------------------------------------------------------
 * y = INV(a), feeds ncut's driver
 XMyp    y     a     vdd   vdd   sg13_lv_pmos  w=32u   l=0.13u  ng=7
 XMyn    y     a     vss   vss   sg13_lv_nmos  w=16u   l=0.13u  ng=4
 * x = TG(a), feeds hold's driver. Its RC stands for y's inverter delay and
-* trims the skew (about -4.8 ps per um of XMxn at tt). The gates sit on the
-* rails: driven from the latch, kick-back moved the skew with the corner.
+* trims the skew (about -4.8 ps per um of XMxn at tt, clkgen bench). The
+* gates sit on the rails: driven from the latch, kick-back moved the skew
+* with the corner.
 * Keep the finger counts when trimming; they set the junction areas.
 XMxn    x     vdd   a     vss   sg13_lv_nmos  w=5.35u l=0.13u  ng=1
 XMxp    x     vss   a     vdd   sg13_lv_pmos  w=10.7u l=0.13u  ng=2
@@ -54,7 +48,10 @@ Xwx     x     vss   cparasitic    c=2f
 Xwx2    x2    vss   cparasitic    c=2f
 Xwy     y     vss   cparasitic    c=2f
 
-* ---- drivers ------------------------------------------------------------------
+* ---- drivers ---------------------------------------------------------------
+* hold and ncut leave one final complementary stage, each driver sized to its
+* own load. pcut trails hold, so the pSF current is cut only after S1 has
+* taken vgp.
 * hold = INV(x), S1 gates
 XMhp    hold  x     vdd   vdd   sg13_lv_pmos  w=24u   l=0.13u  ng=5
 XMhn    hold  x     vss   vss   sg13_lv_nmos  w=20u   l=0.13u  ng=4
@@ -76,7 +73,8 @@ XMpn1   pcut  c1    pn    vss   sg13_lv_nmos  w=22u   l=0.13u  ng=5
 XMpn2   pn    x2    vss   vss   sg13_lv_nmos  w=22u   l=0.13u  ng=5
 Xwp     pcut  vss   cparasitic    c=5f
 
-* ---- non-overlap delay, hold to c1 to d ---------------------------------------
+* ---- non-overlap delay, hold to c1 to d ------------------------------------
+* On the track edge c1 and d keep pcut and ncut in hold after hold falls.
 * c1 = INV(hold); the small nMOS keeps hold's load low (c1 falls untimed)
 XMc1p   c1    hold  vdd   vdd   sg13_lv_pmos  w=16u   l=0.13u  ng=4
 XMc1n   c1    hold  vss   vss   sg13_lv_nmos  w=6u    l=0.13u  ng=2

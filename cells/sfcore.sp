@@ -1,25 +1,22 @@
 * ============================================================================
 * sfcore.sp  Switched nMOS follower core, the drawn block
 * ============================================================================
-* Track (hold low, ncut high): the nSF follows vgp onto C_H. Hold: S1 grounds
-* vgp and vgn, the nCS current is cut at its source and its gate line is
-* grounded, and the nonlinear Cgs pedestal cancels the track HD3.
 .subckt sfcore vdd vss vgp vgn outp outn vbn hold ncut
 
-* ---- followers ----------------------------------------------------------------
+* ---- followers -------------------------------------------------------------
 * G = gm + gmb >= 9.8 mS at 1 mA for the bandwidth at ss_hot; L 0.5 has the
 * lowest threshold (reverse short-channel effect), which the headroom needs
 XMsfp   vdd   vgp   outp  vss   sg13_lv_nmos  w=160u  l=0.5u   ng=16
 XMsfn   vdd   vgn   outn  vss   sg13_lv_nmos  w=160u  l=0.5u   ng=16
 
-* ---- cut current sources, 1 mA ------------------------------------------------
+* ---- cut current sources, 1 mA ---------------------------------------------
 * The gate area sets the charge that the source node takes from the hold
 * node when the cut opens, and the gate line's charge each cycle: W L 30 um2.
 * L 0.25 rather than 0.3 for a lower Vdsat at the mos_sf crossing.
 XMcsp   outp  gl    xp    vss   sg13_lv_nmos  w=120u  l=0.25u  ng=24
 XMcsn   outn  gl    xn    vss   sg13_lv_nmos  w=120u  l=0.25u  ng=24
 
-* ---- nCS gate line ------------------------------------------------------------
+* ---- nCS gate line ---------------------------------------------------------
 * Left at vbn in hold, nCS keeps charging its source from the hold node and
 * the held value creeps. The line is cut from vbn and grounded in hold. Near
 * mid-rail at 1.14 V both switch halves sit near threshold when cold: 32 um
@@ -33,27 +30,27 @@ XMb1p   nb    ncut  vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u  ng=1
 XMb2n   nt    nb    vss   vss   sg13_lv_nmos  w=4u    l=0.13u  ng=1
 XMb2p   nt    nb    vdd   vdd   sg13_lv_pmos  w=8u    l=0.13u  ng=2
 
-* ---- cut switches at the nCS source -------------------------------------------
+* ---- cut switches at the nCS source ----------------------------------------
 * about 20 mV at 1 mA on; two stacked off devices at the hold node in hold
 XMctp   xp    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 XMctn   xn    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 
-* ---- S1 pull-downs ------------------------------------------------------------
+* ---- S1 pull-downs ---------------------------------------------------------
 * About 120 ohm on vgp's 0.61 pF (headroom bench, c_vgp_ff): about 75 ps
 XMs1p   vgp   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 XMs1n   vgn   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 
-* ---- Cx, cross-coupled MOS capacitors -----------------------------------------
+* ---- Cx, cross-coupled MOS capacitors --------------------------------------
 * Gate at vgp, source, drain and n-well at outn: in accumulation in track.
 * W trims the HD3 residue against the bandwidth at ss_hot (sfdr and bw benches).
 XMxp    outn  vgp   outn  outn  sg13_lv_pmos  w=5u    l=1u     ng=1
 XMxn    outp  vgn   outp  outp  sg13_lv_pmos  w=5u    l=1u     ng=1
 
-* ---- hold capacitors, top plate at the hold node ------------------------------
+* ---- hold capacitors, top plate at the hold node ---------------------------
 XChp    outp  vss   cap_cmim      w=21.6u l=21.6u
 XChn    outn  vss   cap_cmim      w=21.6u l=21.6u
 
-* ---- hold-mode common-mode lift -----------------------------------------------
+* ---- hold-mode common-mode lift --------------------------------------------
 * The pedestal takes the hold common mode below the track one, where the off
 * nSF leaks into the low node. Ck steps both hold nodes up by vdd Ck / C_node
 * once the core is off; a common-mode step, it leaves the held difference
@@ -68,7 +65,7 @@ XMk1p   kb    hold  vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u  ng=1
 XMk2n   kick  kb    vss   vss   sg13_lv_nmos  w=16u   l=0.13u  ng=4
 XMk2p   kick  kb    vdd   vdd   sg13_lv_pmos  w=48u   l=0.13u  ng=12
 
-* ---- estimated wire loads -----------------------------------------------------
+* ---- estimated wire loads --------------------------------------------------
 * vgp about 50 um of metal 2, outp about 100 um of metal 3, 0.1 fF/um
 XCwgp   vgp   vss   cparasitic    c=5f
 XCwgn   vgn   vss   cparasitic    c=5f

@@ -86,11 +86,11 @@ grounded in every hold and recharged from vbn in track, so the vbn diode gave up
 leg ran 347 uA against 400 uA (i_leg_ua); the 16 um gate switch also left the line 3.5 mV under vbn at the
 sampling edge (gl_short_mv). Both from `make track_start` on commit 3d90c18's cells at ss_cold. Fix: a 50 uA
 unit of its own (XMr5 in cells/bias.sp) feeds vbnc with the line's charge, and the gate switch is 32 um a half
-with its local buffer doubled: i_leg_ua 382 uA and gl_short_mv 1.0 mV (`make track_start`, ss_cold). The
+with its local buffer doubled: i_leg_ua 384 uA and gl_short_mv 1.0 mV (`make track_start`, ss_cold). The
 project rows track_current_nsf and track_current_pcs now hold both currents at 900 uA or more at every corner,
 and bandwidth_clocked holds the held response at 1023 MHz against 117 MHz (benches/bwclk.sp). With the round-2
-4 um gate switch the nSF runs 528 uA at ss_cold and track_current_nsf fails (`make h1_gate_switch`); the clocked
-bandwidth row still passes there (-2.36 dB), so the current row is the one that catches it. Headroom and noise
+4 um gate switch the nSF runs 530 uA at ss_cold and track_current_nsf fails (`make h1_gate_switch`); the clocked
+bandwidth row still passes there (-2.35 dB), so the current row is the one that catches it. Headroom and noise
 now print the clocked currents beside the DC ones (dc_over_clk_nsf_pct, dc_over_clk_pcs_pct), and the headroom
 rows judge the margins late in a clocked track phase (margin_pcs_mv, margin_ncs_mv; the DC ones print as
 margin_pcs_dc_mv and margin_ncs_dc_mv). Because the charge unit feeds the diode when nothing is clocked, the DC
@@ -102,16 +102,43 @@ the cancelling capacitor, rose 367 ps behind pcut at ss_cold and 389 ps at ss_ho
 fell (`make track_start`, commit 3d90c18's cells). Cause: the second inverter drove 223 fF at a fan-out of
 about 37. Fix: the capacitor sits on pcut itself and the inverters are gone. vbp now dips 63 mV (ss_cold) and
 55 mV (ss_hot) at the start of track, because the capacitor's edge is faster than the pCS sources' own kick,
-and the pCS reaches 90 % after 224 ps and 236 ps (`make track_start`). The pcut load grows by the capacitor; the
+and the pCS reaches 90 % after 224 ps and 236 ps (`make track_start`). vbp now sits 4.3 mV (ss_cold) and
+7.4 mV (ss_hot) above its late-track value through the hold, against 5.2 and 4.4 mV below before. The pcut load grows by the capacitor; the
 clock rows still hold (clkgen bench). Smaller capacitors on pcut, tried in scratch copies of the sfdr deck, left vbp high through track and
 starved the pCS; 223 fF is kept.
 
-**vbn recovery at the start of track (H3).** vbn dips about 0.26 V as the grounded gate line reconnects and
-comes back within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.32 ns with the charge
+**vbn recovery at the start of track (H3).** vbn dips about 0.25 V as the grounded gate line reconnects and
+comes back within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.30 ns with the charge
 unit and the wider gate switch (`make track_start`). The mirror gate no longer pays for the line on average,
 but the line is still recharged from vbn itself; a follower from vdd that would make vbn a low-impedance source
-does not fit under vbn (about 0.52 V at ss_cold) at 1.14 V. After a stretched hold the first four tracks run
-within a few percent of the steady current (`make stretch_recovery`).
+does not fit under vbn (about 0.52 V at ss_cold) at 1.14 V. After a stretched hold of 16 periods the first four tracks
+run 986, 968, 971 and 973 uA against 977 uA steady, and the first held value moves 0.03 mV (`make
+stretch_recovery`, ss_cold).
+
+**Held value still moving 1 ns into the hold (W1).** Symptom: 0.08 to 0.11 mV rms early-to-late change at every
+corner but tt, linear in the held value (CI's sfdr run). Causes, from benches/hold_tail.sp (the change from 0.5 ns
+to 1.9 ns after the edge, fitted to the held value) at ff_hot: when the nCS gate line falls, its overlap pulls the
+nCS source nodes xp and xn to about ground, and nCS then leaks about 0.5 uA from each hold node for the rest of the
+hold while those nodes recover (i_ncs_hold_na 521 nA, x_hold_mv 10.9 mV, 1.75 mV per V as drawn). Removing Cx
+(2.94 mV per V) or doubling S1 (2.76 mV per V) makes the tail larger, so neither Cx nor vgp's tail is the path.
+At ss_hot the kick driver was still rising 0.5 ns into the hold in a scratch copy of the deck, which moves
+the held difference through the hold nodes' nonlinear capacitance. Fix kept: the kick driver's second inverter at
+16/48 um and its first at 2/4 um. Fix found and not kept: a cap_cmim from kick to each nCS source node returns
+the gate line's charge and keeps those nodes up, so nCS stays off (2 um square: 0.60 mV per V and 125 nA; 3 um:
+0.10 mV per V and 17 nA; `make hold_tail`). It takes away the late-window part of the HD3 cancellation, so
+sfdr falls to 65.3 dBc at ff_hot and 64.4 dBc at ss_hot with the 2 um pair (`make attempts`, group w1), too
+little margin for the extracted core; the cancellation needs retuning with it (a wider Cx helped little in a
+scratch copy). Cut switches of 90 um cut the leak by a third (349 nA, 1.29 mV per V) and load ncut.
+
+**Ripple sidebands at -59 dBc (R9).** Symptom: 25 mV of ripple on vdd puts sidebands beside a full-scale tone at
+-59.0 dBc (`make psrr_signal` on commit 3d90c18's cells, tt), against -62 dBc wanted. The project row ripple_sidebands now judges them
+with a 64-hold record (benches/ripple.sp, 11.7 MHz ripple). Trace (`make ripple_trace`, tt): as drawn
+-59.1 dBc; with bias, the pCS with its cut switches and the nSF drains on a clean supply -55.9 dBc; with
+clkgen, the kick driver and the test path on a clean supply -58.2 dBc. Neither group alone is the cause: the
+followers' bias path and the clock and kick path each give sidebands near -56 to -58 dBc that partly cancel.
+Not fixed. In scratch copies, a cascode gate on vbn for the pCS's bias copy (so that vbp follows the pCS's own
+Vsd) made them larger, and the bias block alone on a clean supply made them smaller, which points at the pCS
+current's supply dependence as one of the two terms.
 
 ## Clocking (clkgen, seq)
 

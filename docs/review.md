@@ -31,3 +31,16 @@ Cases found by reading the plan a second time; each was run with the shortest si
 |---|---|---|---|
 | S1 | no row checked that the held value reaches the test pad (mux select tied low, crossed pads, a clipping buffer would all pass) | the `droop` bench prints pad_error_mv = abs((testp - testn) - (outp - outn)) at the second read, sign included, and voids the run unless +150 to +250 mV is held at the first read; project row pad_readback (<= 10 mV) at every corner | held for the plan; answered: pad_error_mv = 0.15 / 0.61 / 0.44 / 0.38 mV in signoff run (row pad_readback, limit 10 mV). Tied-low selects, crossed pads or a clipping buffer would read about 200 or 400 mV |
 | S2 | the source-side cut leaves nCS conducting, so X charges from the hold node and the long hold droops | sfcore alone in a 1.05 us hold at tt and ff_hot (scratch); the `sfdr` bench's early-to-late change; the `droop` bench | held, and worse than stated: in every 2 ns hold X went on charging from the hold node, so the held value moved 4.3 mV rms between the early and late windows (SINAD 27 dB at tt, scratch transient), and with the gate left at vbn a 1 us hold at ff_hot drooped 26 mV (sfcore alone, scratch). Fixed at the cause within sfcore's ports: the nCS gate line is cut from vbn and grounded in every hold (switches from ncut through a local buffer), and the vbn leg was made stiff enough to recharge it each track phase. Now: early-to-late change 0.014 to 0.113 mV rms (sfdr bench), droop 1.57 mV worst (signoff run) |
+
+## Review of the circuit as built
+
+The findings of the review of the circuit as built that concern the signal path, with the run that answers each.
+Figures are tt / ss_cold / ss_hot / ff_hot where four are given. "signoff sim BENCH" is one bench of
+signoff/minthold.toml at every corner it has rows at (2026-12-21, schematic).
+
+| # | finding | test or run that answers it | result |
+|---|---|---|---|
+| H1 (serious) | bw, headroom and noise judge a DC state the clocked circuit never reaches | project rows track_current_nsf and track_current_pcs (sfdr bench, at least 900 uA at every corner) and bandwidth_clocked (benches/bwclk.sp, a 32-hold record: 1023 MHz against 117 MHz, at least -3 dB); the headroom rows judge margins late in a clocked track phase; headroom and noise print the DC-to-clocked current difference; `make h1_gate_switch` | met: nSF 1116 / 1008 / 1053 / 1143 uA, pCS 1095 / 1013 / 1047 / 1169 uA (signoff sim sfdr); bandwidth_clocked RESP_BW; headroom at ss_cold HR_PCS (pCS) and HR_NCS (nCS) clocked. The fix is at the cause: the nCS gate line's charge has its own 50 uA unit and the gate switch is 32 um a half. The round-2 4 um gate switch runs the nSF at 530 uA at ss_cold and fails track_current_nsf (`make h1_gate_switch`) |
+| H2 (serious) | the vbp cancellation lands late at every track start | `make track_start` at ss_cold and ss_hot, as drawn and on commit 3d90c18's cells | fixed: the cancelling capacitor sits on pcut (no inverter copy). Before: pcd 367 / 389 ps behind pcut (ss_cold / ss_hot), vbp +35 / +40 mV in the first 0.5 ns of track, pCS at 90 % after 292 / 399 ps. Now: vbp -63 / -55 mV, pCS at 90 % after 224 / 236 ps; clock rows still met (skew 1.41 / 1.49 / 0.94 / 0.11 ps) |
+| H3 (serious) | vbn recovers with a time constant near the track phase; the mirror gate pays for the gate line | `make track_start`; `make stretch_recovery` (four tracks after a 16-period stretched hold, ss_cold) | the vbn diode keeps 384 uA in operation at ss_cold (347 uA before); vbn is within 1 mV 1.30 ns after hold falls (1.48 ns before). After a stretch the first four tracks run 986, 968, 971, 973 uA against 977 uA steady. Open in part: the line is still recharged from vbn; a follower from vdd does not fit under vbn at 1.14 V |
+| W1 (serious) | the held value moves inside the hold at every corner but tt | benches/hold_tail.sp (`make hold_tail`, ff_hot); sfdr records; project row hold_change tightened to 0.2 mV | open in part: hold_change 0.015 / 0.052 / 0.070 / 0.120 mV (signoff sim sfdr; 0.014 / 0.080 / 0.094 / 0.113 before). Slow path at ff_hot: nCS leaks about 0.5 uA from each hold node while its source node recovers from the gate line's fall; at ss_hot the kick driver's tail (driver resized). A capacitor from kick to each nCS source node stops the leak (0.10 mV per V against 1.75) but costs SFDR (65.3 dBc at ff_hot, `make attempts`), so it is not kept |
