@@ -42,11 +42,9 @@ if [ "$group" = all ] || [ "$group" = w1 ]; then
 fi
 
 if [ "$group" = all ] || [ "$group" = vbota ]; then
-  echo "== vbota unit, track_start bench at ss_cold and ff_hot"
-  for c in ss_cold ff_hot; do
+  echo "== vbota unit, track_start bench: the sink as drawn (L 0.5) and at the mirror's L 0.25"
+  for c in tt ss_cold ss_hot ff_hot; do
     "$v" vbota_as_drawn_$c bias - track_start $c
-    "$v" vbota_sink_l05_$c bias 's/^(XMr3m .*)w=2.4u( +)l=0.25u/\1w=4.8u\2l=0.5u /' track_start $c
-    "$v" vbota_diode_l05_$c bias 's/^(XMr3 +vbota +vbota .*)w=4u( +)l=1u/\1w=2u\2l=0.5u/' track_start $c
-    "$v" vbota_sink_x_$c bias 's/^(XMr3x .*)w=1.2u( +)l=0.13u/\1w=2.4u\2l=0.13u/' track_start $c
+    "$v" vbota_sink_l025_$c bias 's/^(XMr3m .*)w=2.4u( +)l=0.5u /\1w=2.4u\2l=0.25u/' track_start $c
   done
 fi

@@ -39,9 +39,11 @@ XMr2m   c2    vbn   d2    vss   sg13_lv_nmos  w=48u   l=0.25u  ng=8
 XMr2x   d2    vdd   vss   vss   sg13_lv_nmos  w=24u   l=0.13u  ng=8
 
 * ---- vbota, 20 uA unit for the test buffers --------------------------------
-* No cascode: the diode leaves the sink too little Vds for one
+* No cascode: the diode leaves the sink too little Vds for one. The sink
+* works at a larger Vds than its mirror; at L 0.5 its current follows that
+* Vds less than at the mirror's L 0.25 (make attempts, group vbota).
 XMr3    vbota vbota vdd   vdd   sg13_lv_pmos  w=4u    l=1u     ng=1
-XMr3m   vbota vbn   d3    vss   sg13_lv_nmos  w=2.4u  l=0.25u  ng=1
+XMr3m   vbota vbn   d3    vss   sg13_lv_nmos  w=2.4u  l=0.5u   ng=1
 XMr3x   d3    vdd   vss   vss   sg13_lv_nmos  w=1.2u  l=0.13u  ng=1
 
 * ---- vpark, vdd / 4 --------------------------------------------------------

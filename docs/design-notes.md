@@ -72,7 +72,10 @@ Not kept.
 the copy's Vds near the output's. Run: signoff sim headroom, four corners.
 
 **vbota at 15.9 uA instead of 20.** Cause: the cascoded sink under the vbota diode went into triode. Fix: the
-cascode removed; the unit still carries 17.2 to 21.3 uA over the corners (open).
+cascode removed. The unit still ran 19.1 / 15.9 / 17.1 / 21.9 uA (tt / ss_cold / ss_hot / ff_hot, sfdr bench's
+i_vbota_ua) because the sink works at a larger Vds than its mirror, and at L 0.25 its current follows that Vds.
+Fix: the sink at L 0.5 um, same width: 20.9 / 20.3 / 18.0 / 20.7 uA (`make attempts`, group vbota). The diode
+at L 0.5 um and a wider cut-switch copy under the sink were tried first and helped little.
 
 **Headroom bench failed to parse.** Cause: `sgn` is a built-in function of ngspice and cannot name a parameter.
 Fix: renamed.
@@ -97,23 +100,22 @@ margin_pcs_dc_mv and margin_ncs_dc_mv). Because the charge unit feeds the diode 
 point now lies above the clocked one.
 
 **vbp cancellation late by a third of a nanosecond (H2).** Symptom: pcd, the two-inverter copy of pcut that drove
-the cancelling capacitor, rose 367 ps behind pcut at ss_cold and 389 ps at ss_hot; vbp rose 35 mV (ss_cold) and
-40 mV (ss_hot) in the first 0.5 ns of track, and the pCS reached 90 % of its current 292 ps and 399 ps after hold
-fell (`make track_start`, commit 3d90c18's cells). Cause: the second inverter drove 223 fF at a fan-out of
-about 37. Fix: the capacitor sits on pcut itself and the inverters are gone. vbp now dips 63 mV (ss_cold) and
-55 mV (ss_hot) at the start of track, because the capacitor's edge is faster than the pCS sources' own kick,
-and the pCS reaches 90 % after 224 ps and 236 ps (`make track_start`). vbp now sits 4.3 mV (ss_cold) and
-7.4 mV (ss_hot) above its late-track value through the hold, against 5.2 and 4.4 mV below before. The pcut load grows by the capacitor; the
-clock rows still hold (clkgen bench). Smaller capacitors on pcut, tried in scratch copies of the sfdr deck, left vbp high through track and
-starved the pCS; 223 fF is kept.
+the cancelling capacitor, rose 367 ps behind pcut at ss_cold and 389 ps at ss_hot; vbp rose 35 mV (ss_cold) and 40
+mV (ss_hot) in the first 0.5 ns of track, and the pCS reached 90 % of its current 292 ps and 399 ps after hold fell
+(`make track_start`, commit 3d90c18's cells). Cause: the second inverter drove 223 fF at a fan-out of about 37.
+Fix: the capacitor sits on pcut itself and the inverters are gone. vbp now dips 63 mV (ss_cold) and 55 mV (ss_hot)
+at the start of track, because the capacitor's edge is faster than the pCS sources' own kick, and the pCS reaches
+90 % after 224 ps and 236 ps (`make track_start`). vbp now sits 4.3 mV (ss_cold) and 7.4 mV (ss_hot) above its
+late-track value through the hold, against 5.2 and 4.4 mV below before. The pcut load grows by the capacitor; the
+clock rows still hold (clkgen bench). Smaller capacitors on pcut, tried in scratch copies of the sfdr deck, left
+vbp high through track and starved the pCS; 223 fF is kept.
 
-**vbn recovery at the start of track (H3).** vbn dips about 0.25 V as the grounded gate line reconnects and
-comes back within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.30 ns with the charge
-unit and the wider gate switch (`make track_start`). The mirror gate no longer pays for the line on average,
-but the line is still recharged from vbn itself; a follower from vdd that would make vbn a low-impedance source
-does not fit under vbn (about 0.52 V at ss_cold) at 1.14 V. After a stretched hold of 16 periods the first four tracks
-run 986, 968, 971 and 973 uA against 977 uA steady, and the first held value moves 0.03 mV (`make
-stretch_recovery`, ss_cold).
+**vbn recovery at the start of track (H3).** vbn dips about 0.25 V as the grounded gate line reconnects and comes
+back within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.30 ns with the charge unit and
+the wider gate switch (`make track_start`). The mirror gate no longer pays for the line on average, but the line is
+still recharged from vbn itself; a follower from vdd that would make vbn a low-impedance source does not fit under
+vbn (about 0.52 V at ss_cold) at 1.14 V. After a stretched hold of 16 periods the first four tracks run 986, 968,
+971 and 973 uA against 977 uA steady, and the first held value moves 0.03 mV (`make stretch_recovery`, ss_cold).
 
 **Held value still moving 1 ns into the hold (W1).** Symptom: 0.08 to 0.11 mV rms early-to-late change at every
 corner but tt, linear in the held value (CI's sfdr run). Causes, from benches/hold_tail.sp (the change from 0.5 ns
@@ -131,14 +133,14 @@ little margin for the extracted core; the cancellation needs retuning with it (a
 scratch copy). Cut switches of 90 um cut the leak by a third (349 nA, 1.29 mV per V) and load ncut.
 
 **Ripple sidebands at -59 dBc (R9).** Symptom: 25 mV of ripple on vdd puts sidebands beside a full-scale tone at
--59.0 dBc (`make psrr_signal` on commit 3d90c18's cells, tt), against -62 dBc wanted. The project row ripple_sidebands now judges them
-with a 64-hold record (benches/ripple.sp, 11.7 MHz ripple). Trace (`make ripple_trace`, tt): as drawn
--59.1 dBc; with bias, the pCS with its cut switches and the nSF drains on a clean supply -55.9 dBc; with
-clkgen, the kick driver and the test path on a clean supply -58.2 dBc. Neither group alone is the cause: the
-followers' bias path and the clock and kick path each give sidebands near -56 to -58 dBc that partly cancel.
-Not fixed. In scratch copies, a cascode gate on vbn for the pCS's bias copy (so that vbp follows the pCS's own
-Vsd) made them larger, and the bias block alone on a clean supply made them smaller, which points at the pCS
-current's supply dependence as one of the two terms.
+-59.0 dBc (`make psrr_signal` on commit 3d90c18's cells, tt), against -62 dBc wanted. The project row
+ripple_sidebands now judges them with a 64-hold record (benches/ripple.sp, 11.7 MHz ripple). Trace (`make
+ripple_trace`, tt): as drawn -59.1 dBc; with bias, the pCS with its cut switches and the nSF drains on a clean
+supply -55.9 dBc; with clkgen, the kick driver and the test path on a clean supply -58.2 dBc. Neither group alone
+is the cause: the followers' bias path and the clock and kick path each give sidebands near -56 to -58 dBc that
+partly cancel. Not fixed. In scratch copies, a cascode gate on vbn for the pCS's bias copy (so that vbp follows the
+pCS's own Vsd) made them larger, and the bias block alone on a clean supply made them smaller, which points at the
+pCS current's supply dependence as one of the two terms.
 
 ## Clocking (clkgen, seq)
 
