@@ -12,6 +12,8 @@
 * (design: 1000 uA each, cells/sfcore.sp and cells/pfollower.sp). The extracted core's devices
 * are renumbered, so the nSF current is read from a copy of XMsfp whose gate and source follow
 * vgp and outp through unity-gain controlled sources (same size, same terminal voltages).
+* i_vbota_ua is the bias block's vbota unit (design 20 uA) averaged over the same clock period,
+* with the test buffers off.
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 ain=0.1 fin=121.09375e6 tclk=4n tdel=1n
 Vsp sp 0 sin({vincm} {ain} {fin} 0 0 0)
@@ -36,7 +38,7 @@ Ergs rgs 0 x1.vgp 0 1
 Erss rss 0 outp 0 1
 XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
 .control
-save outp outn @n.xmrsf.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+save outp outn @n.xmrsf.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids] @n.x1.xbias.xmr3.nsg13_lv_pmos[ids]
 tran 5p 290n 0 10p
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
@@ -69,8 +71,13 @@ meas tran insf_avg avg insf from=$&i1 to=$&i2
 meas tran ipcs_avg avg ipcs from=$&i1 to=$&i2
 let i_nsf_track_ua = insf_avg * 1e6
 let i_pcs_track_ua = ipcs_avg * 1e6
+let iota = abs(@n.x1.xbias.xmr3.nsg13_lv_pmos[ids])
+let p1 = t0 - tclk
+meas tran iota_avg avg iota from=$&p1 to=$&t0
+let i_vbota_ua = iota_avg * 1e6
 echo "i_nsf_track_ua = $&i_nsf_track_ua"
 echo "i_pcs_track_ua = $&i_pcs_track_ua"
+echo "i_vbota_ua = $&i_vbota_ua"
 echo "records = 64"
 .endc
 .end
