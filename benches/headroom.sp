@@ -60,6 +60,17 @@ Ccn coutn 0 0.2p
 Ctp testp 0 5p
 Ctn testn 0 5p
 X1 vdd 0 cinp cinn coutp coutn clk iref1 stretch tsel tbuf_en testp testn minthold
+* copies of XMcsp, XMcsn and XMsfp on the clocked copy's nodes, as above
+Ecd3 cd3 0 coutp 0 1
+Ecg3 cg3 0 x1.xsf.gl 0 1
+Ecs3 cs3 0 x1.xsf.xp 0 1
+XMcs3 cd3 cg3 cs3 0 sg13_lv_nmos w=120u l=0.25u ng=24
+Ecd4 cd4 0 coutn 0 1
+Ecs4 cs4 0 x1.xsf.xn 0 1
+XMcs4 cd4 cg3 cs4 0 sg13_lv_nmos w=120u l=0.25u ng=24
+Esg3 sg3 0 x1.vgp 0 1
+Ess3 ss3 0 coutp 0 1
+XMsf3 vdd sg3 ss3 0 sg13_lv_nmos w=160u l=0.5u ng=16
 * probes for the node admittance: 1 A ac into vgp (first ac run), then into outp
 Igp 0 vgp dc 0 ac 1
 Iop 0 outp dc 0 ac 0
@@ -106,15 +117,15 @@ set co = $&c_out_ff
 * clocked: the last 0.6 ns of the fifth track phase (sampling edge at 21.05 ns)
 save @n.x1.xpf.xmcsp.nsg13_lv_pmos[vds] @n.x1.xpf.xmcsp.nsg13_lv_pmos[vdss]
 save @n.x1.xpf.xmcsn.nsg13_lv_pmos[vds] @n.x1.xpf.xmcsn.nsg13_lv_pmos[vdss]
-save @n.x1.xsf.xmcsp.nsg13_lv_nmos[vds] @n.x1.xsf.xmcsp.nsg13_lv_nmos[vdss]
-save @n.x1.xsf.xmcsn.nsg13_lv_nmos[vds] @n.x1.xsf.xmcsn.nsg13_lv_nmos[vdss]
-save @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+save @n.xmcs3.nsg13_lv_nmos[vds] @n.xmcs3.nsg13_lv_nmos[vdss]
+save @n.xmcs4.nsg13_lv_nmos[vds] @n.xmcs4.nsg13_lv_nmos[vdss]
+save @n.xmsf3.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
 tran 5p 21.05n 0 10p
 let a1 = @n.x1.xpf.xmcsp.nsg13_lv_pmos[vds] - @n.x1.xpf.xmcsp.nsg13_lv_pmos[vdss]
 let a2 = @n.x1.xpf.xmcsn.nsg13_lv_pmos[vds] - @n.x1.xpf.xmcsn.nsg13_lv_pmos[vdss]
-let b1 = @n.x1.xsf.xmcsp.nsg13_lv_nmos[vds] - @n.x1.xsf.xmcsp.nsg13_lv_nmos[vdss]
-let b2 = @n.x1.xsf.xmcsn.nsg13_lv_nmos[vds] - @n.x1.xsf.xmcsn.nsg13_lv_nmos[vdss]
-let insf_c = @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids]
+let b1 = @n.xmcs3.nsg13_lv_nmos[vds] - @n.xmcs3.nsg13_lv_nmos[vdss]
+let b2 = @n.xmcs4.nsg13_lv_nmos[vds] - @n.xmcs4.nsg13_lv_nmos[vdss]
+let insf_c = @n.xmsf3.nsg13_lv_nmos[ids]
 let ipcs_c = abs(@n.x1.xpf.xmcsp.nsg13_lv_pmos[ids])
 meas tran ca1 avg a1 from=20.45n to=21.05n
 meas tran ca2 avg a2 from=20.45n to=21.05n

@@ -42,9 +42,13 @@ Clp outp 0 0.2p
 Cln outn 0 0.2p
 Cmp outp 0 20f
 Cmn outn 0 20f
+* copy of XMsfp on the core's nodes (the extracted core's devices are renumbered)
+Ergs rgs 0 vgp 0 1
+Erss rss 0 outp 0 1
+XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
 .control
 op
-let idn = @n.xs.xmsfp.nsg13_lv_nmos[ids]
+let idn = @n.xmrsf.nsg13_lv_nmos[ids]
 let idp = @n.xp.xmcsp.nsg13_lv_pmos[ids]
 echo "i_nsf_dc = $&idn"
 echo "i_pcs_dc = $&idp"
@@ -75,10 +79,13 @@ Cln outn 0 0.2p
 Ctp testp 0 5p
 Ctn testn 0 5p
 X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
+Ergs rgs 0 x1.vgp 0 1
+Erss rss 0 outp 0 1
+XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
 .control
-save @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
+save @n.xmrsf.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
 tran 5p 21.05n 0 10p
-let insf = @n.x1.xsf.xmsfp.nsg13_lv_nmos[ids]
+let insf = @n.xmrsf.nsg13_lv_nmos[ids]
 let ipcs = abs(@n.x1.xpf.xmcsp.nsg13_lv_pmos[ids])
 meas tran i_nsf_clk avg insf from=20.45n to=21.05n
 meas tran i_pcs_clk avg ipcs from=20.45n to=21.05n

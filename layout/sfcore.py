@@ -14,17 +14,17 @@ MOS = {
     "cs":  ("nmos", 120, 0.25, 24, 2),   # nCS pair
     "ct":  ("nmos",  60, 0.13, 20, 2),   # nCS cut switches
     "s1":  ("nmos",   8, 0.13,  2, 2),
-    "gs":  ("nmos",  16, 0.13,  4, 4),
-    "gsp": ("pmos",  16, 0.13,  4, 4),
+    "gs":  ("nmos",  32, 0.13,  8, 8),
+    "gsp": ("pmos",  32, 0.13,  8, 8),
     "gd":  ("nmos",   2, 0.13,  1, 1),
-    "b1n": ("nmos",   1, 0.13,  1, 1),
-    "b1p": ("pmos",   2, 0.13,  1, 1),
-    "b2n": ("nmos",   2, 0.13,  1, 1),
-    "b2p": ("pmos",   4, 0.13,  1, 1),
-    "k1n": ("nmos",   1, 0.13,  1, 1),
-    "k1p": ("pmos",   2, 0.13,  1, 1),
-    "k2n": ("nmos",   8, 0.13,  2, 2),
-    "k2p": ("pmos",  16, 0.13,  4, 4),
+    "b1n": ("nmos",   2, 0.13,  1, 1),
+    "b1p": ("pmos",   4, 0.13,  1, 1),
+    "b2n": ("nmos",   4, 0.13,  1, 1),
+    "b2p": ("pmos",   8, 0.13,  2, 2),
+    "k1n": ("nmos",   2, 0.13,  1, 1),
+    "k1p": ("pmos",   4, 0.13,  1, 1),
+    "k2n": ("nmos",  16, 0.13,  4, 4),
+    "k2p": ("pmos",  48, 0.13, 12, 12),
     "cx":  ("pmos",   5, 1.00,  1, 1),
 }
 # name: unit side (um), units a side
@@ -222,6 +222,16 @@ class Row:
         segment(net, ty, x - 0.3, x + 0.3)
 
 
+def place_group(row, group, x, gap):
+    # devices side by side, each advanced by its own active width
+    for key, nets in group:
+        kind, width, length, fingers = unit_params(key)
+        active = cells[cell_name(kind, width, length, fingers)].bounding_box()[1][0]
+        row.mos(key, x + active / 2, nets)
+        x += active + gap
+    return x
+
+
 def ptap_strip(y, x0, x1):
     # substrate ties in a line, with their Metal2 vss line on top
     x = x0
@@ -258,7 +268,7 @@ def row_of_pairs(row, key, nets_a, nets_b, dummy_nets, gap=0.6):
 # Floorplan, bottom to top: logic-side nMOS, pMOS, cut switches, nCS, nSF, C_H and Ck
 # ---------------------------------------------------------------------------------------------
 XS = 15.5              # S1 and the vgp / vgn straps
-XC = 12.4              # Cx pair
+XC = 18.0              # Cx pair
 XE = 30.0              # vss straps; vdd at XE + 1.5
 
 y = 0.0
@@ -272,10 +282,7 @@ nmos_row.mos("s1", -XS, ("vss", "hold", "vgp"))
 nmos_row.mos("s1", XS, ("vss", "hold", "vgn"))
 group = [("k2n", ("vss", "kb", "kick")), ("k1n", ("vss", "hold", "kb")), ("gd", ("vss", "nb", "gl")),
          ("gs", ("gl", "nt", "vbn")), ("b1n", ("vss", "ncut", "nb")), ("b2n", ("vss", "nb", "nt"))]
-x = -7.0
-for key, nets in group:
-    nmos_row.mos(key, x, nets)
-    x += 2.8
+place_group(nmos_row, group, -10.0, 1.2)
 y = nmos_row.top + 0.5
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
@@ -285,12 +292,11 @@ pmos_buses = ["hold", "nb", "ncut", "kb", "vgp", "vgn"]
 pmos_row = Row(y - Row(0, 5.0, pmos_tracks, pmos_buses).bottom + 0.8, 5.0, pmos_tracks, pmos_buses)
 group = [("k2p", ("vdd", "kb", "kick")), ("k1p", ("vdd", "hold", "kb")), ("gsp", ("vbn", "nb", "gl")),
          ("b1p", ("vdd", "ncut", "nb")), ("b2p", ("vdd", "nb", "nt"))]
-x = -6.0
-for key, nets in group:
-    pmos_row.mos(key, x, nets)
-    x += 3.0
-pmos_row.tap(x - 1.4, "vdd", 2.0)
-box("nwell", -7.8, pmos_row.y - 0.45, x + 0.75, pmos_row.y + 5.31)
+x = place_group(pmos_row, group, -11.0, 1.2)
+# a tie at each end keeps every pMOS within 20 um of one (LU.a)
+pmos_row.tap(-12.3, "vdd", 2.0)
+pmos_row.tap(x + 0.1, "vdd", 2.0)
+box("nwell", -14.45, pmos_row.y - 0.45, x + 2.25, pmos_row.y + 5.31)
 for side, gate, well in ((-1, "vgp", "outn"), (1, "vgn", "outp")):
     pmos_row.mos("cx", side * XC, (well, gate, well))
     pmos_row.tap(side * (XC + 2.0), well, 2.0)
