@@ -1,4 +1,7 @@
-# minthold: make sfdr runs the main job (SFDR at typical); make test runs all that CI runs.
+# ==============================================================================
+# Makefile  minthold build, main job, tests and recorded runs
+# ==============================================================================
+# make sfdr is the main job (SFDR at typical); make test runs all that CI runs.
 SHELL := /bin/bash
 # a venv with the packages the project imports; its python3 also runs the benches' post scripts
 VENV := build/venv
@@ -41,9 +44,9 @@ bench: venv rtl layout
 	signoff sim signoff/minthold.toml $(B) --corner $(or $(C),tt)
 
 # recorded runs outside CI: the off core's leakage at ff_hot (R6), ripple sidebands with signal (R9)
-leakage: venv
+leakage: venv layout
 	signoff sim signoff/minthold.toml leakage --corner ff_hot
-psrr_signal: venv
+psrr_signal: venv rtl layout
 	signoff sim signoff/minthold.toml psrr_signal --corner tt
 # R4: sfdr with and without the Cx pair and with a conventional hold, in copies under build/r4/
 r4: venv
@@ -63,9 +66,10 @@ ripple_trace: venv
 # R5, R6, R12 and the vbota unit: three recorded attempts each, in copies under build/variants/
 attempts: venv
 	bash benches/attempts.sh all
-# H3: the track current in the first four tracks after a stretched hold
-stretch_recovery: venv
-	signoff sim signoff/minthold.toml stretch_recovery --corner ss_cold --samples 0
+# H3: the track current in the first four tracks after a stretched hold (schematic core: the deck
+# probes the nSF itself)
+stretch_recovery: venv rtl
+	signoff sim signoff/minthold.toml stretch_recovery --schematic --corner ss_cold --samples 0
 
 # the crossings between the locked corners (benches/crossings.toml), outside CI
 crossings: venv rtl
@@ -74,7 +78,7 @@ crossings: venv rtl
 # fixed-seed mismatch statistics outside CI: make mismatch, or make mismatch N=4 for a short check
 MISMATCH_TT  := $(or $(N),100)
 MISMATCH_HOT := $(or $(N),30)
-mismatch: venv rtl
+mismatch: venv rtl layout
 	-signoff sim signoff/minthold.toml sfdr psrr --corner tt --samples $(MISMATCH_TT) -j 2 --out build/mismatch/tt
 	-signoff sim signoff/minthold.toml sfdr --corner ss_hot --samples $(MISMATCH_HOT) -j 2 --out build/mismatch/ss_hot
 	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_hot

@@ -6,6 +6,8 @@
 # build/h1_gate_switch/ whose nCS gate switch (XMgs, XMgsp in cells/sfcore.sp)
 # is set back to the round-2 4 um pair. The product's files are not changed.
 # Prints the clocked figures and the verdicts of the rows that judge them.
+# Runs on the schematic core (--schematic): the copies edit the cells, and the
+# drawn core would not follow them.
 set -euo pipefail
 corner=${1:-ss_cold}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -21,7 +23,7 @@ if [ "$(grep -cE '^XMgsp? .* w=4u ' "$dir/cells/sfcore.sp")" != 2 ]; then
 fi
 
 for bench in sfdr bwclk; do
-  log=$(cd "$dir" && signoff sim signoff/minthold.toml $bench --corner "$corner" --samples 0 2>&1 || true)
+  log=$(cd "$dir" && signoff sim signoff/minthold.toml $bench --schematic --corner "$corner" --samples 0 2>&1 || true)
   out=$(echo "$log" | grep "^$bench $corner:" || true)
   [ -n "$out" ] || { echo "h1_gate_switch: the $bench run printed no figures" >&2; exit 1; }
   echo "$bench $corner, 4 um gate switch: $(echo "$out" | grep -oE '(i_nsf_track_ua|i_pcs_track_ua|resp_1ghz_db|gain_117mhz_db)=[-0-9.]+' | tr '\n' ' ')"

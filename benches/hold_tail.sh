@@ -12,6 +12,8 @@
 #              node (xp, xn), which returns the charge the gate line's fall
 #              takes from those nodes
 # The product's files are not changed.
+# Runs on the schematic core (--schematic): the copies edit the cells, and the
+# drawn core would not follow them.
 set -euo pipefail
 corner=${1:-ff_hot}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -30,7 +32,7 @@ for v in as_drawn no_cx s1x2 cut90 xk2 xk3; do
   if [ "$v" != as_drawn ] && cmp -s "$root/cells/sfcore.sp" "$f"; then
     echo "hold_tail: the $v edit changed nothing" >&2; exit 1
   fi
-  out=$(cd "$dir" && signoff sim signoff/minthold.toml hold_tail --corner "$corner" --samples 0 2>&1 | grep "^hold_tail $corner:" || true)
+  out=$(cd "$dir" && signoff sim signoff/minthold.toml hold_tail --schematic --corner "$corner" --samples 0 2>&1 | grep "^hold_tail $corner:" || true)
   [ -n "$out" ] || { echo "hold_tail: the $v run printed no figures" >&2; exit 1; }
   echo "$v $corner: $(echo "$out" | grep -oE '(hold_tail_mv_per_v|i_ncs_hold_na|x_hold_mv)=[-0-9.]+' | tr '\n' ' ')"
 done

@@ -10,6 +10,8 @@
 #   clocks         clkgen, the kick driver in sfcore, amux and ota
 #   no_ripple      none, and vdd carries no ripple
 # The product's files are not changed.
+# Runs on the schematic core (--schematic): the copies edit the cells, and the
+# drawn core would not follow them.
 set -euo pipefail
 corner=${1:-tt}
 shift || true
@@ -35,7 +37,7 @@ for v in $variants; do
   if [ "$v" = followers ] || [ "$v" = clocks ]; then
     grep -rq vddc "$c" || { echo "ripple_trace: the $v edit changed nothing" >&2; exit 1; }
   fi
-  out=$(cd "$dir" && signoff sim signoff/minthold.toml ripple --corner "$corner" --samples 0 2>&1 | grep "^ripple $corner:" || true)
+  out=$(cd "$dir" && signoff sim signoff/minthold.toml ripple --schematic --corner "$corner" --samples 0 2>&1 | grep "^ripple $corner:" || true)
   [ -n "$out" ] || { echo "ripple_trace: the $v run printed no figures" >&2; exit 1; }
   echo "$v $corner: $(echo "$out" | grep -oE '(lower_dbc|upper_dbc|sideband_dbc)=[-0-9.]+' | tr '\n' ' ')"
 done

@@ -7,6 +7,8 @@
 # cells/CELL.sp there (an expression of - leaves the copy as drawn), runs
 # BENCH at CORNER (no mismatch samples) and prints its figures on one line.
 # The product's files are not changed.
+# Runs on the schematic core (--schematic): the copies edit the cells, and the
+# drawn core would not follow them.
 set -euo pipefail
 [ $# -eq 5 ] || { echo "usage: variant.sh NAME CELL SED_EXPRESSION BENCH CORNER" >&2; exit 2; }
 name=$1 cell=$2 expr=$3 bench=$4 corner=$5
@@ -18,6 +20,6 @@ cp -r "$root/cells" "$root/benches" "$root/minthold" "$root/signoff" "$dir/"
 if [ "$expr" != - ] && cmp -s "$root/cells/$cell.sp" "$dir/cells/$cell.sp"; then
   echo "variant: $name changed nothing in cells/$cell.sp" >&2; exit 1
 fi
-out=$(cd "$dir" && signoff sim signoff/minthold.toml "$bench" --corner "$corner" --samples 0 2>&1 | grep "^$bench $corner:" || true)
+out=$(cd "$dir" && signoff sim signoff/minthold.toml "$bench" --schematic --corner "$corner" --samples 0 2>&1 | grep "^$bench $corner:" || true)
 [ -n "$out" ] || { echo "variant: the $name run printed no figures" >&2; exit 1; }
 echo "$name: ${out#*: }"

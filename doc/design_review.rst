@@ -153,3 +153,70 @@ shows it.
      - The nCS gate line is cut from vbn and grounded in every hold, switched from ncut
        through a local buffer.
      - ``sfdr`` bench, project row hold_change; ``droop`` at every corner.
+
+4 Review of the circuit as built
+================================
+
+The first landing added a hold-mode common-mode lift, a switched nCS gate line, a vbp
+charge-cancelling capacitor and an input common mode of 0.26 V, and was reviewed again with
+its clocked waveforms. Its findings and the answers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - H1
+     - bw, headroom and noise were judged at a DC state that the clocked circuit never
+       reaches: the nSF ran 853 uA at ss_cold in operation, and the round-2 4 um gate switch
+       would have left the real bandwidth near 0.95 GHz while bw still passed.
+     - serious
+     - The nCS gate line's charge has a 50 uA unit of its own in the bias block and the gate
+       switch is 32 um a half, so the nSF runs 1008 uA at ss_cold clocked. The headroom rows
+       judge the margins late in a clocked track phase; headroom and noise print how far the
+       DC currents lie from the clocked ones.
+     - Project rows track_current_nsf and track_current_pcs (``sfdr``, >= 900 uA) and
+       bandwidth_clocked (``bwclk``, a 1023 MHz tone against 117 MHz on a 32-hold record,
+       >= -3 dB), every corner. ``make h1_gate_switch``: the 4 um switch runs the nSF at
+       530 uA at ss_cold and fails track_current_nsf (bandwidth_clocked alone would pass it
+       at -2.35 dB).
+   * - H2
+     - The vbp cancellation landed 0.37 to 0.39 ns after pcut (two inverters on 223 fF), so
+       vbp rose 35 to 40 mV at every track start and starved the pCS.
+     - serious
+     - The cancelling capacitor is driven by pcut itself. The clock rows still hold.
+     - ``make track_start`` at ss_cold and ss_hot, as drawn and on the first landing's cells:
+       pCS at 90 % after 224 / 236 ps against 292 / 399 ps before. Rows clock_skew,
+       pcut_after_hold, nonoverlap.
+   * - H3
+     - vbn recovered with a time constant near the track phase, because the mirror gate paid
+       for the nCS gate line every cycle; the first tracks after a stretched hold ran another
+       current.
+     - serious
+     - The gate line's charge comes from its own bias unit; vbn settles within 1 mV 1.30 ns
+       after hold falls at ss_cold. Open in part: the line is still recharged through vbn,
+       because an nMOS follower from vdd does not fit above vbn at 1.14 V.
+     - ``make stretch_recovery`` (ss_cold): the first four tracks after a stretched hold run
+       986, 968, 971 and 973 uA against 977 uA steady. ``make track_start``.
+   * - W1
+     - The held value still moved inside the hold at every corner but tt (0.08 to 0.11 mV
+       rms, linear in the held value), costing 13 to 17 dB of SINAD.
+     - serious
+     - Two slow paths were found (``make hold_tail`` at ff_hot): the kick driver's tail at
+       ss_hot, which is now sized to settle early in the hold, and nCS leaking about 0.5 uA
+       from each hold node while its source node recovers from the gate line's fall. A
+       capacitor from kick to each nCS source stops the leak (0.10 mV per V against 1.75) but
+       costs 4 to 6 dB of SFDR until the cancellation is retuned, so it is not kept. Open in
+       part.
+     - Project row hold_change, tightened from 0.5 to 0.2 mV; ``sfdr`` records at every
+       corner; ``make attempts``.
+   * - W2
+     - A quoted CI time was not what a clean clone takes (13.5 minutes, 82 CPU-minutes,
+       against 2 minutes stated).
+     - minor
+     - The README quotes the time of a timed ``.ci/run`` on a clean clone.
+     - ``.ci/run`` on a clean clone, timed (README, section "Results").
