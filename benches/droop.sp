@@ -62,9 +62,11 @@ meas tran vb find vd at=$&tb
 meas tran pb find vt at=$&tb
 
 * ---- hold around the tsel edge -----------------------------------------------
-* Late-window value (1.5 to 1.9 ns into the hold) of the last hold that ended
-* before tsel rose and of the first whose late window starts after it. The
-* input is constant here, so their difference is the charge tsel shares.
+* Late-window values (1.5 to 1.9 ns into the hold) of the last hold that ended
+* before tsel rose, of the first whose late window starts after it, and of the
+* hold four periods after that. The input is constant here: tsel_sample_mv is
+* the disturbance of that first hold, tsel_shift_mv the lasting change of the
+* held value once the buffer input hangs on the hold node.
 meas tran tts when v(tsel)=$&half rise=1
 let kk = floor((tts - 1.05n) / tclk)
 let phase = tts - 1.05n - kk * tclk
@@ -74,21 +76,17 @@ let s1 = 1.05n + before * tclk + 1.5n
 let s2 = s1 + 0.4n
 let u1 = 1.05n + after * tclk + 1.5n
 let u2 = u1 + 0.4n
+let w1 = u1 + 4 * tclk
+let w2 = w1 + 0.4n
 meas tran vs avg vd from=$&s1 to=$&s2
 meas tran vu avg vd from=$&u1 to=$&u2
-* the same span four periods earlier, for the drift without a tsel edge
-let r1 = s1 - 4 * tclk
-let r2 = r1 + 0.4n
-let q1 = u1 - 4 * tclk
-let q2 = q1 + 0.4n
-meas tran vr avg vd from=$&r1 to=$&r2
-meas tran vq avg vd from=$&q1 to=$&q2
-let tsel_drift_mv = (vq - vr) * 1e3
-echo "tsel_drift_mv = $&tsel_drift_mv"
+meas tran vw avg vd from=$&w1 to=$&w2
 let tsel_phase_ns = phase * 1e9
-let tsel_step_mv = (vu - vs) * 1e3
+let tsel_sample_mv = (vu - vw) * 1e3
+let tsel_shift_mv = (vw - vs) * 1e3
 echo "tsel_phase_ns = $&tsel_phase_ns"
-echo "tsel_step_mv = $&tsel_step_mv"
+echo "tsel_sample_mv = $&tsel_sample_mv"
+echo "tsel_shift_mv = $&tsel_shift_mv"
 
 * ---- figures -----------------------------------------------------------------
 * No droop figure unless one clean stretched hold covers both reads and

@@ -115,6 +115,24 @@ print before linearize.
 **A hand run loaded the wrong kit's device models.** Cause: PDK was not set, so the kit set-up file pointed
 elsewhere. Fix: export PDK=ihp-sg13g2 for every hand-run deck.
 
+**tsel switched inside a hold** (review H5). Symptom: the sequencer registered tsel on clk's rising edge, so the
+amux joined the buffer input to the hold node 0.26 ns into a hold: that hold read 8.3 mV below the one before and
+10.2 mV below the value four periods later, at tt. Fix: tsel and tbuf_en are registered on clk's falling edge, half
+a period after the state machine asks, so tsel moves 2.26 ns after the rising clock crossing, in track. The ordering
+rule holds (tsel at least 226 ns before stretch, falling only after it). Now the first hold after the edge reads
+0.22 mV from the one before; the held value then moves 1.9 mV over about four periods while the buffer's loop
+settles, a lasting change with the test path reading (the pads follow it within 0.16 mV). Runs: signoff sim droop tt
+(tsel_phase_ns, tsel_sample_mv, tsel_shift_mv), and the same bench on the previous seq.sv (commit 3d90c18) in a
+copy of the project; droop at the ff 1.14 V crossing: tsel at 2.26 ns, 0.07 mV from the hold before.
+
+**A stopped clock at power-up leaves the first hold stale** (open, clkgen). Symptom: after vdd ramps from 0 in 1 us
+with the clock stopped, the first held sample after the clock starts reads 3.4 mV at ss_cold and 55.0 mV at ff_hot
+against 151.9 and 142.6 mV, while every bias line is within 0.072 mV of its DC value and the second sample is right
+(0.21 mV and 0.001 mV off). Cause: the stretch latch powers up set (q at vdd), and with clk low it holds, so hold
+stays high from power-up until the first clk-high phase and the core holds what it had at power-up. Not mended
+here: the latch is in cells/clkgen.sp. The project row startup_sample holds it. Run: signoff sim startup ss_cold
+and ff_hot (the bench prints hold_before_clock_v and latch_before_clock_v, both at vdd).
+
 ## Test path (ota, amux)
 
 **OTA output stuck at vdd.** Cause: inp was on the mirror's diode side, which makes it the inverting input. Fix:
@@ -133,6 +151,18 @@ redirections in the control language. Fix: `gt`, `lt`, `ge`, `le` (benches/buffe
 **First current mirror too small for offset.** L = 0.5 um, W = 2 um gave 4.6 mV input-referred sigma (estimate
 from the kit's mismatch coefficient). Fix: L = 1 um (2.8 mV sigma over 20 seeded samples at tt).
 
+**The test buffer's tail ran out of headroom at the top of the hold range** (review H4). Symptom: with 0.56 V in
+at ss_cold the tail's Vds - Vdsat read -149 mV and its current 9.8 uA against 15.6 uA at 0.30 V, while the phase
+margin still read 88 deg. Cause: the hold-mode lift takes the hold nodes to 0.32 to 0.56 V, above the 0.1 to 0.45 V
+the OTA was sized for. The tail, a copy of the vbota diode, had 0.25 V of Vdsat, and the input pair needed 0.48 to
+0.51 V of Vsg. Fix: the tail copies one vbota unit through a local 160 um / 1 um diode (Vdsat 0.10 V), and the input
+pair is 64 um at L 0.3 in weak inversion (Vsg 0.43 V): 56.0 mV of margin at 0.56 V, ss_cold. Attempts (tail / pair
+width, margin at 0.56 V, ss_cold): 40 / 8 um -42 mV, 40 / 32 um 11 mV, 80 / 32 um 25 mV, 80 / 64 um 47 mV, 240 / 64 um
+59 mV. The wider pair raised the GBW to 25 MHz and cut the margin at ff_hot to 69.8 deg; Cc 1.59 to 2.4 pF brought it
+back to 81.9 deg (93.5 deg at ss_cold). Runs: signoff sim buffer_loop ss_cold and four corners (the bench now prints
+each input case); the variants were scratch copies of cells/ota.sp. The project row buffer_tail holds the tail at
+50 mV over the input cases at every corner.
+
 ## Benches
 
 **The droop bench found no stretch.** Symptom: every droop measure failed at tt. Cause: the sequencer takes start
@@ -141,3 +171,44 @@ Fix: start held high from 20 ns (the sequencer waits for it to fall before it re
 
 **Three corners of one bench run at once clobbered each other.** Cause: every `signoff sim` of a bench empties that
 bench's folder first. Fix: one `signoff sim` a bench at a time (all corners in one call).
+
+**psrr printed 148 dB without mismatch.** Symptom: `signoff sim psrr --corner tt --samples 0` read psrr_db 147.96,
+from a differential held ripple of 0.05 pV that benches/psrr_post.py floored at 1 nV. Cause: only mismatch makes a
+differential ripple, so a run whose mismatch models did not load looked like a perfect circuit. Fix: the post
+script fails, printing no figure, below 1 nV; the least of 30 mismatch samples at ss_cold, ss_hot and ff_hot
+reads 2.2 uV (make crossings).
+
+**A crossings run refused its folder.** Cause: `signoff sim --out` empties only a folder that signoff wrote, and
+build/crossings held a hand run's logs. Fix: hand runs go to other folders.
+
+## Crossings
+
+The crossings between the locked corners were run once with `make crossings` (benches/crossings.toml, schematic,
+2026-12-21), each block with its shortest bench against the limits of signoff/minthold.toml: headroom for the signal
+path's margins, clkgen for the clock rows, buffer_loop for the test buffer (phase margin and tail margin, least over
+inputs of 0.30, 0.32 and 0.56 V), droop at the ff low-supply crossing, sfdr without mismatch at the sf and fs
+crossings, and psrr with 10 mismatch samples at ss_cold, ss_hot and ff_hot. The table below gives every figure of
+that run; sf and fs use typical resistors and capacitors, and misses are marked.
+
+| crossing | headroom pCS / nCS (mV) | clkgen skew / pcut lag / non-overlap (ps), glitches | buffer PM (deg) / tail (mV) | other |
+|---|---|---|---|---|
+| ss_cold: ss, 1.14 V, -20 C, wcs | 57.4 / 124.3 | 2.34 / 36.8 / 119.2, 0 | 93.5 / 56.0 | psrr 47.98 dB worst of 10 (cm 21.7 dB) |
+| ss_cold_bcs: ss, 1.14 V, -20 C, bcs | 54.5 / 119.6 | 3.00 (missed) / 37.3 / 118.5, 0 | 85.2 / 54.0 | |
+| ff_hot_lv: ff, 1.14 V, 85 C, bcs | | | | droop 1.62 mV, pad error 0.14 mV |
+| ff_hot_wcs: ff, 1.26 V, 85 C, wcs | 331.7 / 34.6 (missed) | 0.08 / 21.9 / 76.2, 0 | 90.8 / 302.0 | |
+| sf_cold: sf, 1.14 V, -20 C | 152.3 / 60.1 | 0.88 / 30.8 / 100.5, 0 | 90.6 / 121.5 | sfdr 65.5 dBc, SINAD 63.9 dB |
+| fs_cold: fs, 1.14 V, -20 C | 88.6 / 150.6 | 3.03 (missed) / 31.5 / 100.9, 0 | 90.9 / 74.3 | sfdr 74.7 dBc, SINAD 70.5 dB |
+| sf_hot: sf, 1.26 V, 85 C | 297.0 / 5.5 (missed) | 1.63 / 25.7 / 86.3, 0 | 85.6 / 280.2 | sfdr 68.4 dBc, SINAD 64.5 dB |
+| fs_hot: fs, 1.26 V, 85 C | 228.0 / 96.5 | 1.72 / 27.2 / 89.3, 0 | 85.8 / 230.7 | sfdr 83.2 dBc, SINAD 69.7 dB |
+| tt_cold_bcs: tt, 1.2 V, -20 C, cap bcs | | | 88.6 / 154.7 | |
+| ff_cold_bcs: ff, 1.26 V, -20 C, cap bcs | | | 90.2 / 257.0 | |
+| ss_hot: ss, 1.14 V, 85 C, wcs | | | | psrr 46.81 dB worst of 10 (cm 18.8 dB) |
+| ff_hot: ff, 1.26 V, 85 C, bcs | | | | psrr 49.23 dB worst of 10 (cm 17.7 dB) |
+
+Limits: headroom 50 mV, skew 3 ps, pcut lag 0 ps, non-overlap 50 ps, no glitch, phase margin 60 deg, tail 50 mV,
+droop 3 mV, pad error 10 mV, sfdr 62 dBc, SINAD 50 dB, psrr 40 dB. The test buffer met every crossing after its
+tail was mended (Test path, above). Three misses are in blocks outside the test path and stay open. The nCS margin
+falls to 5.5 mV at sf_hot and 34.6 mV at ff_hot_wcs, where the hold node sits lowest against the fast pMOS; sfdr
+still reads 68.4 dBc at sf_hot, and R1 requires the margin only at ss_cold and the mos_sf crossing (sf_cold:
+60.1 mV). The clock skew reads 3.03 ps at fs_cold and 3.00 ps at ss_cold_bcs against 3 ps. psrr is met at every
+corner; its common-mode rejection stays under 20 dB (cm_rejection in signoff/pending).
