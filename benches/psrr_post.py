@@ -13,7 +13,7 @@ from minthold.spectrum import RecordError, read_record, tone_amplitude  # noqa: 
 HOLDS = 25        # 250 MS/s over one 10 MHz period
 RIPPLE_V = 0.025  # peak ripple on vdd
 
-# Only mismatch makes a differential ripple. A run without it leaves 0.05 pV
+# Only mismatch makes a differential ripple. A run without it leaves 0.1 pV
 # (signoff sim psrr, tt, --samples 0) against 2.2 uV for the least of 30
 # mismatch samples (make crossings): below 1 nV the mismatch models did not load.
 FLOOR_V = 1e-9

@@ -175,8 +175,8 @@ bench's folder first. Fix: one `signoff sim` a bench at a time (all corners in o
 **psrr printed 148 dB without mismatch.** Symptom: `signoff sim psrr --corner tt --samples 0` read psrr_db 147.96,
 from a differential held ripple of 0.05 pV that benches/psrr_post.py floored at 1 nV. Cause: only mismatch makes a
 differential ripple, so a run whose mismatch models did not load looked like a perfect circuit. Fix: the post
-script fails, printing no figure, below 1 nV; the least of 30 mismatch samples at ss_cold, ss_hot and ff_hot
-reads 2.2 uV (make crossings).
+script fails, printing no figure, below 1 nV. The same run on the final test buffer leaves 0.11 pV and fails as
+intended; the least of 30 mismatch samples at ss_cold, ss_hot and ff_hot reads 2.2 uV (make crossings).
 
 **A crossings run refused its folder.** Cause: `signoff sim --out` empties only a folder that signoff wrote, and
 build/crossings held a hand run's logs. Fix: hand runs go to other folders.
