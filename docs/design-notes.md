@@ -161,7 +161,10 @@ width, margin at 0.56 V, ss_cold): 40 / 8 um -42 mV, 40 / 32 um 11 mV, 80 / 32 u
 59 mV. The wider pair raised the GBW to 25 MHz and cut the margin at ff_hot to 69.8 deg; Cc 1.59 to 2.4 pF brought it
 back to 81.9 deg (93.5 deg at ss_cold). Runs: signoff sim buffer_loop ss_cold and four corners (the bench now prints
 each input case); the variants were scratch copies of cells/ota.sp. The project row buffer_tail holds the tail at
-50 mV over the input cases at every corner.
+50 mV over the input cases at every corner. The wider pair hangs more charge on the hold node in test mode: droop at
+ss_cold rose from 0.32 to 1.14 mV (limit 3 mV) and read 1.04 mV at tt, while the pad error fell to 0.13 mV at ss_cold
+and 0.16 mV at tt; power at tt is 4.09 mW. Runs: signoff sim droop tt and ss_cold, signoff sim power tt; droop was not
+rerun at ss_hot and ff_hot.
 
 ## Benches
 
