@@ -202,6 +202,27 @@ its clocked waveforms. Its findings and the answers are listed below.
        because an nMOS follower from vdd does not fit above vbn at 1.14 V.
      - ``make stretch_recovery`` (ss_cold): the first four tracks after a stretched hold run
        986, 968, 971 and 973 uA against 977 uA steady. ``make track_start``.
+   * - H4
+     - The hold-mode lift puts the held nodes at 0.32 to 0.56 V, above the test buffer's
+       design range: at ss_cold with 0.56 V in, the tail's Vds - Vdsat read -149 mV and its
+       current 9.8 uA, though the phase margin still read 88 deg.
+     - minor
+     - The buffer has a local tail diode and a wider input pair in weak inversion; Cc went from
+       1.59 to 2.4 pF to keep the phase margin. The 0.32 to 0.56 V range is stated in
+       cells/ota.sp, cells/amux.sp and benches/buffer_loop.sp.
+     - Project row buffer_tail (``buffer_loop``, >= 50 mV at vpark, 0.32 V and 0.56 V in,
+       every corner) beside the locked buffer_stability; ``make crossings`` (buffer_loop at
+       -20 C with cap bcs).
+   * - H5
+     - seq registered tsel on clk's rising edge, so tsel switched inside a hold and shared
+       the mux's charge onto a held node: the hold containing the edge read 8.3 mV below the
+       one before at tt.
+     - minor
+     - tsel and tbuf_en are registered on clk's falling edge, in the track phase, and still
+       rise at least 200 ns before stretch. The first hold after the edge is within 0.22 mV
+       of the one before; the buffer then settles over about four periods.
+     - ``droop`` bench prints tsel_step_mv and tsel_phase_ns around tsel's edge, with the
+       sequencer acting.
    * - W1
      - The held value still moved inside the hold at every corner but tt (0.08 to 0.11 mV
        rms, linear in the held value), costing 13 to 17 dB of SINAD.
@@ -220,3 +241,60 @@ its clocked waveforms. Its findings and the answers are listed below.
      - minor
      - The README quotes the time of a timed ``.ci/run`` on a clean clone.
      - ``.ci/run`` on a clean clone, timed (README, section "Results").
+
+5 Smaller items of the same review
+==================================
+
+The same reading left the smaller items below, each answered or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - X1
+     - R9 with signal: 25 mV of supply ripple puts sidebands beside a full-scale tone that a
+       zero-input psrr run cannot see.
+     - serious
+     - Open. Tracing with groups of blocks on a clean supply shows two terms of similar size
+       (the followers' bias and drains, and the clock and kick drivers) that partly cancel,
+       so no single block is the cause. Listed in signoff/pending with its attempts.
+     - Project row ripple_sidebands (``ripple``, >= 62 dBc at tt and ss_hot);
+       ``make ripple_trace``.
+   * - X2
+     - psrr_post.py floored the held ripple at 1 nV, so a run in which the mismatch models
+       never loaded would print about 148 dB.
+     - minor
+     - The post script fails, printing no figure, below 1 nV. A run without mismatch leaves
+       about 0.1 pV; the least of 30 mismatch samples is 2.2 uV.
+     - ``signoff sim psrr --corner tt --samples 0`` fails as intended; psrr row.
+   * - X3
+     - Droop at ff, 1.14 V, 85 C is near the limit, because the hold-mode lift scales with
+       vdd (estimated 2.9 mV with extraction).
+     - minor
+     - None needed: the crossing reads 1.62 mV on the schematic.
+     - ``make crossings`` (ff_hot_lv).
+   * - X4
+     - The clock skew margin (3 ps) has no estimate of the drawn core's hold and ncut wiring.
+     - minor
+     - hold and ncut enter the drawn core on its axis and branch alike to both sides
+       (8.3 fF and 25.7 fF of wiring); the skew is simulated with the extracted core.
+     - Project row clock_skew on the extracted core, every corner; ``make crossings``
+       (3.00 and 3.03 ps at two cold crossings, listed in signoff/pending).
+   * - X5
+     - Comments contradicted the netlists (amux, ota, pfollower, bias, sfcore) and the skew
+       was quoted with two values.
+     - minor
+     - Corrected; the cells carry their reasons only, and figures with their runs are kept in
+       docs/design-notes.md.
+     - Reading of cells/ against the final runs.
+   * - X6
+     - The stretch latch in clkgen comes up set when the clock is stopped during the supply
+       ramp, so the first hold after the clock starts holds the power-up value.
+     - serious
+     - See signoff/pending (startup_sample) for the fix or its attempts.
+     - Project rows startup_bias and startup_sample (``startup``, ss_cold and ff_hot).

@@ -15,16 +15,16 @@ MOS = {
     "ct":  ("nmos",  60, 0.13, 20, 2),   # nCS cut switches
     "s1":  ("nmos",   8, 0.13,  2, 2),
     "gs":  ("nmos",  32, 0.13,  8, 8),
-    "gsp": ("pmos",  32, 0.13,  8, 8),
+    "gsp": ("pmos",  32, 0.13,  4, 4),
     "gd":  ("nmos",   2, 0.13,  1, 1),
     "b1n": ("nmos",   2, 0.13,  1, 1),
     "b1p": ("pmos",   4, 0.13,  1, 1),
     "b2n": ("nmos",   4, 0.13,  1, 1),
-    "b2p": ("pmos",   8, 0.13,  2, 2),
+    "b2p": ("pmos",   8, 0.13,  1, 1),
     "k1n": ("nmos",   2, 0.13,  1, 1),
     "k1p": ("pmos",   4, 0.13,  1, 1),
     "k2n": ("nmos",  16, 0.13,  4, 4),
-    "k2p": ("pmos",  48, 0.13, 12, 12),
+    "k2p": ("pmos",  48, 0.13,  6, 6),
     "cx":  ("pmos",   5, 1.00,  1, 1),
 }
 # name: unit side (um), units a side
@@ -268,7 +268,7 @@ def row_of_pairs(row, key, nets_a, nets_b, dummy_nets, gap=0.6):
 # Floorplan, bottom to top: logic-side nMOS, pMOS, cut switches, nCS, nSF, C_H and Ck
 # ---------------------------------------------------------------------------------------------
 XS = 15.5              # S1 and the vgp / vgn straps
-XC = 18.0              # Cx pair
+XC = 12.4              # Cx pair, 6.2 um from each hold node's strap
 XE = 30.0              # vss straps; vdd at XE + 1.5
 
 y = 0.0
@@ -287,20 +287,24 @@ y = nmos_row.top + 0.5
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
 
-pmos_tracks = ["vdd", "gl", "vbn", "nb", "nt", "kb", "kick", "outn", "outp"]
+# vdd shields the hold nodes' tracks from kick and from the row's edge alike
+pmos_tracks = ["vdd", "gl", "vbn", "nb", "nt", "kb", "kick", "vdd", "outn", "outp", "vdd"]
 pmos_buses = ["hold", "nb", "ncut", "kb", "vgp", "vgn"]
-pmos_row = Row(y - Row(0, 5.0, pmos_tracks, pmos_buses).bottom + 0.8, 5.0, pmos_tracks, pmos_buses)
+PMOS_HEIGHT = 8.0
+pmos_row = Row(y - Row(0, PMOS_HEIGHT, pmos_tracks, pmos_buses).bottom + 0.8, PMOS_HEIGHT, pmos_tracks, pmos_buses)
 group = [("k2p", ("vdd", "kb", "kick")), ("k1p", ("vdd", "hold", "kb")), ("gsp", ("vbn", "nb", "gl")),
          ("b1p", ("vdd", "ncut", "nb")), ("b2p", ("vdd", "nb", "nt"))]
-x = place_group(pmos_row, group, -11.0, 1.2)
+start = -0.5 * (sum(cells[cell_name(*unit_params(key))].bounding_box()[1][0] for key, _ in group)
+                 + 1.2 * (len(group) - 1))
+x = place_group(pmos_row, group, start, 1.2) - 1.2
 # a tie at each end keeps every pMOS within 20 um of one (LU.a)
-pmos_row.tap(-12.3, "vdd", 2.0)
-pmos_row.tap(x + 0.1, "vdd", 2.0)
-box("nwell", -14.45, pmos_row.y - 0.45, x + 2.25, pmos_row.y + 5.31)
+pmos_row.tap(start - 1.3, "vdd", 2.0)
+pmos_row.tap(x + 1.3, "vdd", 2.0)
+box("nwell", start - 3.2, pmos_row.y - 0.45, x + 3.2, pmos_row.y + PMOS_HEIGHT + 0.31)
 for side, gate, well in ((-1, "vgp", "outn"), (1, "vgn", "outp")):
     pmos_row.mos("cx", side * XC, (well, gate, well))
     pmos_row.tap(side * (XC + 2.0), well, 2.0)
-    box("nwell", side * (XC - 1.15), pmos_row.y - 0.45, side * (XC + 3.8), pmos_row.y + 5.31)
+    box("nwell", side * (XC - 1.15), pmos_row.y - 0.45, side * (XC + 3.8), pmos_row.y + PMOS_HEIGHT + 0.31)
 y = pmos_row.top + 0.5
 ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
