@@ -29,8 +29,8 @@ fi
 if [ "$group" = all ] || [ "$group" = r12 ]; then
   echo "== R12: common-mode rejection, psrr bench at tt without mismatch"
   "$v" r12_as_drawn sfcore - psrr tt
-  "$v" r12_ck10 sfcore 's/^(XCk[pn] .*)w=11.5u l=11.5u/\1w=10u   l=10u/' psrr tt
-  "$v" r12_ck13 sfcore 's/^(XCk[pn] .*)w=11.5u l=11.5u/\1w=13u   l=13u/' psrr tt
+  "$v" r12_ck10 sfcore 's/^(XCk[pn][1-4] .*)w=5.75u l=5.75u/\1w=5u    l=5u/' psrr tt
+  "$v" r12_ck13 sfcore 's/^(XCk[pn][1-4] .*)w=5.75u l=5.75u/\1w=6.5u  l=6.5u/' psrr tt
   "$v" r12_cdp_half bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=25u\2l=25u/' psrr tt
 fi
 

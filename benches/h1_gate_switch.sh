@@ -24,7 +24,7 @@ fi
 
 for bench in sfdr bwclk; do
   log=$(cd "$dir" && signoff sim signoff/minthold.toml $bench --schematic --corner "$corner" --samples 0 2>&1 || true)
-  out=$(echo "$log" | grep "^$bench $corner:" || true)
+  out=$(echo "$log" | grep -E "^$bench $corner: [a-z_0-9]+=" || true)
   [ -n "$out" ] || { echo "h1_gate_switch: the $bench run printed no figures" >&2; exit 1; }
   echo "$bench $corner, 4 um gate switch: $(echo "$out" | grep -oE '(i_nsf_track_ua|i_pcs_track_ua|resp_1ghz_db|gain_117mhz_db)=[-0-9.]+' | tr '\n' ' ')"
   echo "$log" | grep -E '^row (track_current|bandwidth_clocked)' || true

@@ -32,7 +32,7 @@ for v in as_drawn no_cx s1x2 cut90 xk2 xk3; do
   if [ "$v" != as_drawn ] && cmp -s "$root/cells/sfcore.sp" "$f"; then
     echo "hold_tail: the $v edit changed nothing" >&2; exit 1
   fi
-  out=$(cd "$dir" && signoff sim signoff/minthold.toml hold_tail --schematic --corner "$corner" --samples 0 2>&1 | grep "^hold_tail $corner:" || true)
+  out=$(cd "$dir" && signoff sim signoff/minthold.toml hold_tail --schematic --corner "$corner" --samples 0 2>&1 | grep -E "^hold_tail $corner: [a-z_0-9]+=" || true)
   [ -n "$out" ] || { echo "hold_tail: the $v run printed no figures" >&2; exit 1; }
   echo "$v $corner: $(echo "$out" | grep -oE '(hold_tail_mv_per_v|i_ncs_hold_na|x_hold_mv)=[-0-9.]+' | tr '\n' ' ')"
 done

@@ -20,7 +20,7 @@ for v in as_drawn no_cx conventional; do
   if [ "$v" != as_drawn ] && cmp -s "$root/cells/sfcore.sp" "$dir/cells/sfcore.sp"; then
     echo "r4: the $v edit changed nothing in cells/sfcore.sp" >&2; exit 1
   fi
-  out=$(cd "$dir" && signoff sim signoff/minthold.toml sfdr --schematic --corner "$corner" --samples 0 2>&1 | grep "^sfdr $corner:" || true)
+  out=$(cd "$dir" && signoff sim signoff/minthold.toml sfdr --schematic --corner "$corner" --samples 0 2>&1 | grep -E "^sfdr $corner: [a-z_0-9]+=" || true)
   [ -n "$out" ] || { echo "r4: the $v run printed no figures (see $dir/build/signoff)" >&2; exit 1; }
   echo "$v $corner: $(echo "$out" | grep -oE '(sfdr_dbc|hd3_dbc|sinad_db)=[-0-9.]+' | tr '\n' ' ')"
 done

@@ -37,7 +37,7 @@ for v in $variants; do
   if [ "$v" = followers ] || [ "$v" = clocks ]; then
     grep -rq vddc "$c" || { echo "ripple_trace: the $v edit changed nothing" >&2; exit 1; }
   fi
-  out=$(cd "$dir" && signoff sim signoff/minthold.toml ripple --schematic --corner "$corner" --samples 0 2>&1 | grep "^ripple $corner:" || true)
+  out=$(cd "$dir" && signoff sim signoff/minthold.toml ripple --schematic --corner "$corner" --samples 0 2>&1 | grep -E "^ripple $corner: [a-z_0-9]+=" || true)
   [ -n "$out" ] || { echo "ripple_trace: the $v run printed no figures" >&2; exit 1; }
   echo "$v $corner: $(echo "$out" | grep -oE '(lower_dbc|upper_dbc|sideband_dbc)=[-0-9.]+' | tr '\n' ' ')"
 done

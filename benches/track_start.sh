@@ -29,7 +29,7 @@ grep -q pcd_lag_ps "$before/benches/track_start.sp" || { echo "track_start: the 
 for corner in ss_cold ss_hot; do
   for tree in "$root" "$before"; do
     name=$([ "$tree" = "$root" ] && echo "as drawn" || echo "3d90c18")
-    out=$(cd "$tree" && signoff sim signoff/minthold.toml track_start --schematic --corner "$corner" --samples 0 2>&1 | grep "^track_start $corner:" || true)
+    out=$(cd "$tree" && signoff sim signoff/minthold.toml track_start --schematic --corner "$corner" --samples 0 2>&1 | grep -E "^track_start $corner: [a-z_0-9]+=" || true)
     [ -n "$out" ] || { echo "track_start: the $name run at $corner printed no figures" >&2; exit 1; }
     echo "$name $corner: $(echo "$out" | grep -oE '(vbp_hold_mv|vbp_rise_mv|vbp_dip_mv|t_pcs90_ps|vbn_dip_mv|t_vbn1mv_ps|gl_short_mv|i_leg_ua|pcd_lag_ps)=[-0-9.]+' | tr '\n' ' ')"
   done

@@ -20,6 +20,6 @@ cp -r "$root/cells" "$root/benches" "$root/minthold" "$root/signoff" "$dir/"
 if [ "$expr" != - ] && cmp -s "$root/cells/$cell.sp" "$dir/cells/$cell.sp"; then
   echo "variant: $name changed nothing in cells/$cell.sp" >&2; exit 1
 fi
-out=$(cd "$dir" && signoff sim signoff/minthold.toml "$bench" --schematic --corner "$corner" --samples 0 2>&1 | grep "^$bench $corner:" || true)
+out=$(cd "$dir" && signoff sim signoff/minthold.toml "$bench" --schematic --corner "$corner" --samples 0 2>&1 | grep -E "^$bench $corner: [a-z_0-9]+=" || true)
 [ -n "$out" ] || { echo "variant: the $name run printed no figures" >&2; exit 1; }
 echo "$name: ${out#*: }"
