@@ -72,7 +72,7 @@ stretch_recovery: venv rtl
 	signoff sim signoff/minthold.toml stretch_recovery --schematic --corner ss_cold --samples 0
 
 # the crossings between the locked corners (benches/crossings.toml), outside CI
-crossings: venv rtl
+crossings: venv rtl layout
 	-signoff sim benches/crossings.toml headroom clkgen buffer_loop droop sfdr psrr -j 2 --out build/crossings
 
 # fixed-seed mismatch statistics outside CI: make mismatch, or make mismatch N=4 for a short check

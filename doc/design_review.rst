@@ -298,3 +298,70 @@ The same reading left the smaller items below, each answered or listed.
      - serious
      - See signoff/pending (startup_sample) for the fix or its attempts.
      - Project rows startup_bias and startup_sample (``startup``, ss_cold and ff_hot).
+
+6 Review of the drawn core
+==========================
+
+The drawn core and the circuit changes that came with it (the nCS gate line's charge unit, the
+vbp cancelling capacitor on pcut, the resized kick driver, the test buffer's wider pair, and tsel
+on clk's falling edge) were reviewed on the extracted netlist. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - D1
+     - The variant scripts (``make r4``, ``h1_gate_switch``, ``hold_tail``, ``ripple_trace``,
+       ``track_start``, ``attempts``) copy the project without the built layout, so every run
+       stopped at a missing GDS, and the guard matched the error line and printed empty
+       figures. Copying the GDS would not help, because the variants edit cells/sfcore.sp and
+       the drawn core would not follow.
+     - serious
+     - The variant runs use the schematic core (``--schematic``) for the design and its
+       variants alike, and say so; a run counts only when it prints a figure. The R12 edits
+       follow the Ck units; the hold_tail and stretch_recovery decks, which probe devices of
+       the core, run on the schematic.
+     - The make targets named, outside CI.
+   * - D2
+     - kick coupled 4.72 fF into outn and 3.90 fF into outp, because kick's track ran beside
+       outn's in the pMOS row; the Cx straps had also become unequal (14.4 um against 3.3 um)
+       when the Cx pair moved out. The held samples showed a fixed 0.59 mV offset and HD2 of
+       -88.8 dBc at ss_hot (-125.8 dBc on the schematic).
+     - minor
+     - The pMOS logic row is taller and centred, so the Cx pair is back at 6.2 um from each
+       hold node's strap, and vdd tracks shield the hold-node tracks from kick and from the
+       row's edge. kick now couples 3.91 fF into outp and 4.18 fF into outn; the rest comes
+       from kick's Metal4 line on the axis between the two outn columns of the MIM array.
+     - ``signoff extract signoff/sfcore.toml sfcore``; ``sfdr`` (hd2_dbc) on the extracted
+       core.
+   * - D3
+     - ``make crossings`` simulated the schematic core, which has no wire loads since the core
+       was drawn: at sf, 1.26 V, 85 C it read 88.6 dBc where the drawn core reads 62.65 dBc.
+     - serious
+     - benches/crossings.toml carries the drawn core like signoff/minthold.toml.
+     - ``make crossings``, results in docs/design-notes.md, section "Crossings".
+   * - D4
+     - CI's CPU time roughly tripled with the extracted core and new benches (estimated 195
+       CPU-minutes against 82) and was not recorded.
+     - minor
+     - Measured on a clean clone and quoted in the README.
+     - ``.ci/run`` on a clean clone, timed.
+   * - D5
+     - Figures in the documents were the schematic core's (bandwidth_clocked -2.22 dB at
+       ss_hot against -2.49 dB on the drawn core; hold_change 0.172 mV against 0.138 mV).
+     - minor
+     - The documents quote the signoff run on the drawn core and name their runs.
+     - README, section "Results"; signoff/pending.
+   * - D6
+     - The nCS source nodes are wired one-sided: gl couples 4.45 fF into xp and 2.29 fF into
+       xn, and xp, xn carry 12.7 and 18.3 fF to vss.
+     - minor
+     - None yet: no effect on the held value was shown (droop at ff_hot 1.431 mV with +200 mV
+       held and 1.404 mV with -200 mV held), and the rows are met. The X tracks should be
+       mirrored when the rows are next redrawn.
+     - ``droop`` at ff_hot, both signs (a copy of the bench with the input inverted).
