@@ -28,10 +28,11 @@ XM11     vbt   vbt   vdd   vdd   sg13_lv_pmos  w=160u  l=1u    ng=32
 * ---- first stage -------------------------------------------------------------
 * tail: Vdsat 0.1 V at ss_cold
 XM5      tail  vbt   vdd   vdd   sg13_lv_pmos  w=160u  l=1u    ng=32
-* Input pair in its own well on the tail, so no body effect. Weak inversion
-* keeps Vsg near 0.43 V at ss_cold. inn is on the mirror's diode side.
-XM1      n1m   inn   tail  tail  sg13_lv_pmos  w=64u   l=0.3u  ng=16
-XM2      n1    inp   tail  tail  sg13_lv_pmos  w=64u   l=0.3u  ng=16
+* Input pair in its own well on the tail, so no body effect. Deep weak
+* inversion keeps Vsg near 0.41 V at ss_cold with 22 uA in the tail, so the
+* tail stays saturated at 0.56 V in. inn is on the mirror's diode side.
+XM1      n1m   inn   tail  tail  sg13_lv_pmos  w=128u  l=0.3u  ng=32
+XM2      n1    inp   tail  tail  sg13_lv_pmos  w=128u  l=0.3u  ng=32
 * mirror: W L = 4 um2 for offset, L as M6 so Vgs4 = Vgs6
 XM3      n1m   n1m   vss   vss   sg13_lv_nmos  w=4u    l=1u    ng=1
 XM4      n1    n1m   vss   vss   sg13_lv_nmos  w=4u    l=1u    ng=1

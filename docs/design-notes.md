@@ -228,6 +228,12 @@ ss_cold rose from 0.32 to 1.14 mV (limit 3 mV) and read 1.04 mV at tt, while the
 and 0.16 mV at tt; power at tt is 4.09 mW. Runs: signoff sim droop tt and ss_cold, signoff sim power tt; droop was not
 rerun at ss_hot and ff_hot.
 
+**Test buffer's tail at 44 mV at ss_cold with 0.56 V in.** Symptom: row buffer_tail missed in a whole signoff run
+(43.99 mV against 50). Cause: the vbota sink at L 0.5 brought the vbota unit at ss_cold from about 16 to 22 uA,
+and the tail copies one unit, so the pair's Vsg rose to 0.434 V. Fix: the input pair at 128 um (deep weak
+inversion): Vsg 0.413 V, tail margin 65.4 mV at ss_cold, phase margin 79.2 to 96.6 deg. Run: signoff sim
+buffer_loop, four corners.
+
 ## Benches
 
 **The droop bench found no stretch.** Symptom: every droop measure failed at tt. Cause: the sequencer takes start
