@@ -5,9 +5,9 @@
 .param vincm=0.26  tclk=4n  tdel=1n
 
 * ---- source, 100 ohm differential --------------------------------------------
-* +135 mV a side holds about +200 mV through the followers' -2.6 dB. Once
-* stretch is up the input steps to the opposite full scale, so a hold that ends
-* early re-samples -200 mV and voids the run.
+* +135 mV a side holds about +200 mV through the followers' -2.6 dB (sfdr
+* bench, gain_db). Once stretch is up the input steps to the opposite full
+* scale, so a hold that ends early re-samples -200 mV and voids the run.
 Rsr    stretch  sr      1k
 Csr    sr       0       1p
 Bsp    sp       0       v = {vincm} + 0.135 * (1 - 2 * min(max(v(sr) / {vddd}, 0), 1))

@@ -23,10 +23,10 @@ XMr2    b2    vbp   a2    vdd   sg13_lv_pmos  w=120u  l=0.2u   ng=16
 XMr2c   vbnc  iref  b2    vdd   sg13_lv_pmos  w=120u  l=0.2u   ng=16
 
 * The nCS gate line is grounded in every hold and recharged from vbn in
-* track, about 0.19 pC a cycle. This unit supplies that charge on its own, so
-* the mirror diode below keeps its 400 uA in operation. At DC (no clock) it
-* flows into the diode instead; the headroom and noise benches print how far
-* the DC currents then lie from the clocked ones.
+* track. This unit supplies that charge on its own, so the mirror diode
+* below keeps its 400 uA in operation (make track_start, i_leg_ua). At DC
+* (no clock) it flows into the diode instead; the headroom and noise benches
+* print how far the DC currents then lie from the clocked ones.
 XMr5s   a5    vss   vdd   vdd   sg13_lv_pmos  w=6u    l=0.13u  ng=1
 XMr5    b5    vbp   a5    vdd   sg13_lv_pmos  w=15u   l=0.2u   ng=2
 XMr5c   vbnc  iref  b5    vdd   sg13_lv_pmos  w=15u   l=0.2u   ng=2

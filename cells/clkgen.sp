@@ -34,7 +34,7 @@ Xwa     a     vss   cparasitic    c=2f
 XMyp    y     a     vdd   vdd   sg13_lv_pmos  w=32u   l=0.13u  ng=7
 XMyn    y     a     vss   vss   sg13_lv_nmos  w=16u   l=0.13u  ng=4
 * x = TG(a), feeds hold's driver. Its RC stands for y's inverter delay and
-* trims the skew (about -4.8 ps per um of XMxn at tt, clkgen bench). The
+* trims the skew: a wider XMxn makes skew_ps more negative (clkgen bench). The
 * gates sit on the rails: driven from the latch, kick-back moved the skew
 * with the corner.
 * Keep the finger counts when trimming; they set the junction areas.

@@ -11,7 +11,7 @@ XMsfp   vss   vinp  vgp   vgp   sg13_lv_pmos  w=360u  l=0.13u  ng=36
 XMsfn   vss   vinn  vgn   vgn   sg13_lv_pmos  w=360u  l=0.13u  ng=36
 
 * ---- current sources, 20 x the bias copy -----------------------------------
-* L 0.2 for gm/gds about 18, Vdsat about 0.16 V
+* L 0.2 for gm/gds about 18, Vdsat about 0.16 V (make tables)
 XMcsp   vgp   vbp   sp    vdd   sg13_lv_pmos  w=300u  l=0.2u   ng=40
 XMcsn   vgn   vbp   sn    vdd   sg13_lv_pmos  w=300u  l=0.2u   ng=40
 

@@ -1,71 +1,71 @@
 # Design notes
 
 Each design failure met while building minthold: symptom, cause, fix, and the run that showed it. Runs named
-"signoff sim BENCH CORNER" are `signoff sim signoff/minthold.toml BENCH --corner CORNER`; "scratch" runs are hand
-decks outside the repository's benches (not committed), named by what they ran.
+"signoff sim BENCH CORNER" are `signoff sim signoff/minthold.toml BENCH --corner CORNER`, and make targets are
+named as such. A finding that came from a hand-run deck not kept in the repository says so and quotes no figure.
 
-## Signal path (bias, pfollower, sfcore)
+## 1 Signal path (bias, pfollower, sfcore)
 
-**Signal lost at hold entry.** Symptom: gain -6.9 dB and HD3 -40 dBc at tt. Cause: the node X between the nSF
-current source and its cut switch charged from the hold node through the source's 1.7 pF of gate (first cut
-L = 1 um, 240 um). Fix: nCS at 100 um / 0.3 um. Run: scratch transient of bias + pfollower + sfcore, tt.
+**Signal lost at hold entry.** Symptom: low gain and a strong HD3 at tt. Cause: the node X between the nSF current
+source and its cut switch charged from the hold node through the source's large gate (first cut L = 1 um, 240 um).
+Fix: nCS at 100 um / 0.3 um. Run: a hand-run deck, not kept (transient of bias + pfollower + sfcore, tt).
 
-**Held value creeping inside each hold.** Symptom: 4.3 mV rms early-to-late change and SINAD 27 dB at tt. Cause: in
-hold the cut switch opened but the nCS gate stayed at vbn, so nCS kept charging X from the hold node (rising as
-ln t) all through the hold. Fix: two switches on the nCS gate net, one to vbn on in track (gate ncut), one to
-ground in hold (gate hold). Run: scratch transient, tt; the change fell to 0.2 mV and SINAD rose to 54 dB.
+**Held value creeping inside each hold.** Symptom: a large early-to-late change and a low SINAD at tt. Cause: in hold
+the cut switch opened but the nCS gate stayed at vbn, so nCS kept charging X from the hold node (rising as ln t) all
+through the hold. Fix: two switches on the nCS gate net, one to vbn on in track (gate ncut), one to ground in hold
+(gate hold). Run: a hand-run deck, not kept (transient, tt, before and after the fix).
 
-**Droop 46.9 mV at ff_hot** (limit 3 mV). Cause: the off nSF leaks into the low hold node (67 nA at 0.135 V,
-9 nA at 0.2 V, 1.1 nA at 0.27 V: about 70 mV a decade at ff_hot), and the hold pedestal takes the hold common
-mode about 70 mV below the track one, to 0.23 V at ff_hot; the off nCS + cut-switch stack leaks about equally from
-both nodes (35 and 33 nA), a common-mode loss. A pMOS switch in series with each nSF drain was dropped on the
-numbers (a pMOS at Vsg = 0 leaks 2 nA/um, more than the nSF), and a higher input common mode is barred by the pCS
-headroom at ss_cold. Fix: lift the common mode in hold only: a capacitor Ck from each hold node to a node driven
-from hold through two inverters steps both nodes up about 0.1 V once the nSF is off; C_H shrinks by as much, so
-the track-mode node is unchanged. Attempts, each run as signoff sim droop ff_hot: Ck 0.12 pF, 3.69 mV; Ck
-0.165 pF, 1.82 mV (sfdr fell to 58.75 dBc at ss_cold with that day's clkgen); with Cx at 3 um, 1.65 mV; with the
-stiffer bias below and Ck 0.20 pF, 1.94 mV and sfdr 79.3 / 68.7 / 71.4 / 67.4 dBc. A whole signoff run on
-those cells then read 1.75 mV at ff_hot; on the final cells, 1.32 mV.
+**Droop far over its 3 mV limit at ff_hot.** Cause: the off nSF leaks into the low hold node, and its leakage grows
+steeply as that node falls. The hold pedestal takes the hold common mode below the track one. The off nCS and
+cut-switch stack leaks about equally from both nodes, a common-mode loss. A pMOS switch in series with each nSF drain
+was dropped because a pMOS at Vsg = 0 leaks more than the nSF, and a higher input common mode is barred by the pCS
+headroom at ss_cold. Fix: lift the common mode in hold only. A capacitor Ck from each hold node to a node driven from
+hold through two inverters steps both nodes up once the nSF is off, and C_H shrinks by as much, so the track-mode node
+is unchanged. Attempts, each run as signoff sim droop ff_hot: Ck 0.12 pF, 3.69 mV; Ck 0.165 pF, 1.82 mV; with Cx at
+3 um, 1.65 mV; with the stiffer bias below and Ck 0.20 pF, 1.94 mV. A whole signoff run on those cells (`make
+signoff`) then read 1.75 mV at ff_hot, and on the final cells 1.32 mV. The leakage and pedestal findings came from a
+hand-run deck, not kept.
 
-**HD3 rose at ss_cold with the kick.** Symptom: sfdr 58.75 dBc at ss_cold with Ck 0.165 pF and Cx 1 um. Fix: Cx
-3 um (65.6 dBc at ss_cold; 0 um gave 63.4, 6 um 67.1 but 66.9 at tt). A kick inverter at L 0.5 um (slower
-kick) gave 54.6 dBc at ss_cold and was rejected. Runs: scratch copies of the sfdr deck, ss_cold and tt.
+**HD3 rose at ss_cold with the kick.** Symptom: sfdr fell at ss_cold with Ck 0.165 pF and Cx 1 um. Fix: Cx 3 um.
+Without Cx it was worse, and 6 um helped at ss_cold but not at tt. A kick inverter at L 0.5 um (slower kick) was worse
+at ss_cold and was rejected. Run: hand-run copies of the sfdr deck at ss_cold and tt, not kept.
 
-**Track current 440 uA instead of 1 mA in the clocked circuit.** Symptom: the nSF and nCS carried 448 and 437 uA
-late in track at tt against 1024 uA at DC. Causes: the nCS gates (about 0.37 pF) are recharged from vbn every
-cycle, about 40 uA on average against a 50 uA reference leg; vbn's decoupling sat behind a resistor (3 ns); the
-nMOS gate switch passed vbn with Vgs near its threshold at ss_hot. Fix: a 200 uA vbn leg, the decoupling moved
-inside the cascode loop, a pMOS half on the gate switch: 840 / 860 uA at tt, 660 / 702 uA at ss_hot. An L 0.13 um
-nCS (less gate) was tried and rejected: nCS margin -8.7 mV at ff_hot (40 um) or sfdr 58.7 dBc at ss_cold (80 um).
-Run: scratch clocked transient of bias + pfollower + sfcore, tt and ss_hot.
+**Track current far below 1 mA in the clocked circuit.** Symptom: the nSF and nCS carried far less late in track at tt
+than at DC. Causes: the nCS gates are recharged from vbn every cycle, a large average current against the 50 uA
+reference leg. vbn's decoupling sat behind a resistor, and the nMOS gate switch passed vbn with Vgs near its threshold
+at ss_hot. Fix: a 200 uA vbn leg, the decoupling moved inside the cascode loop, and a pMOS half on the gate switch. An
+L 0.13 um nCS (less gate) was tried and rejected, because at 40 um it failed the nCS margin at ff_hot and at 80 um it
+lost sfdr at ss_cold. Run: a hand-run deck, not kept (clocked transient of bias + pfollower + sfcore, tt and ss_hot).
 
-**pCS at 59 % of its design current in track.** Symptom: 643 uA late in track at tt against 1083 uA at DC (scratch
-clocked transient of the whole top, no signal). Cause: each pcut edge swings the pCS source by about its
-overdrive, and through the pCS gate capacitance that holds vbp about 50 mV high all through track. Attempts: vbp
-decoupling 1.9 to 6.1 pF (894 uA); the cut switch at the pCS drain, 120 um (1338 uA, overshoot, 53 mV drop) and
-300 um in its own well (vgp grew from 612 to 1037 fF at ss_cold: bandwidth); with current steering in hold
-(+1.2 mW); at 150 um with a cancelling capacitor (vgp 797 fF, pCS margin 48 mV). Fix: the cut stays at the
-source, and a 223 fF cap_cmim from vbp to a two-inverter copy of pcut returns an equal and opposite charge on the
-same edges (270 fC an edge / vdd): 1089 uA at tt, 1044 uA at ss_hot. Run: scratch clocked transient, tt and ss_hot.
+**pCS well below its design current in track.** Symptom: the pCS carried far less late in track at tt than at DC, with
+no signal. Cause: each pcut edge swings the pCS source by about its overdrive, and through the pCS gate capacitance
+that holds vbp high all through track. Attempts: more vbp decoupling (1.9 to 6.1 pF) helped only in part. The cut
+switch at the pCS drain overshot at 120 um, and at 300 um in its own well it added capacitance on vgp and cost
+bandwidth. Current steering in hold cost power, and a 150 um drain switch with a cancelling capacitor cost pCS margin.
+Fix: the cut stays at the source, and a 223 fF cap_cmim from vbp to a two-inverter copy of pcut returns an equal and
+opposite charge on the same edges. Run: a hand-run deck, not kept (clocked transient of the whole top, tt and ss_hot).
 
-**nSF at 44 % of its design current in track at ss_cold.** Cause: the nCS gate line (0.37 pF), grounded in every
-hold, draws about 46 uA on average from the vbn leg, and the 4 um gate switch sat near its threshold at mid-rail
-when cold. Tries: 8 um switch (535 uA), 16 um (622 uA), 400 uA leg alone (474 uA at ss_cold). Fix: 16 um switches
-driven from a local buffer of ncut, and the vbn leg at 400 uA: 853 uA at ss_cold (still 15 % low), 990 uA at tt.
-Run: scratch clocked transient, ss_cold; sfdr bench's i_nsf_track_ua.
+**nSF well below its design current in track at ss_cold.** Cause: the nCS gate line, grounded in every hold, draws a
+large average current from the vbn leg, and the 4 um gate switch sat near its threshold at mid-rail when cold. Tries:
+an 8 um or a 16 um switch, or a 400 uA leg alone, each helped in part. Fix: 16 um switches driven from a local buffer
+of ncut, and the vbn leg at 400 uA: 853 uA at ss_cold, still 15 % low (signoff sim sfdr ss_cold, i_nsf_track_ua). Run
+for the cause and the tries: a hand-run deck, not kept (clocked transient, ss_cold).
 
-**SFDR fell to 65.8 dBc at ss_hot once the nSF current was right.** Fix: Cx 3 to 5 um (2 um 65.0, 4.5 um 67.2,
-6 um 68.9, 8 um 71.6 dBc but bandwidth 1.184 GHz at ss_hot; 5 um: 67.8 dBc, 1.205 GHz). Run: signoff sim sfdr.
+**SFDR fell to 65.8 dBc at ss_hot once the nSF current was right.** Fix: Cx 3 to 5 um (2 um 65.0, 4.5 um 67.2, 6 um
+68.9, 8 um 71.6 dBc but bandwidth 1.184 GHz at ss_hot; 5 um: 67.8 dBc, 1.205 GHz). Runs: signoff sim sfdr ss_hot, and
+signoff sim bw ss_hot for the bandwidth.
 
-**A drain-side cut switch added 185 to 425 fF on vgp.** In track the switch channel and the pCS drain node hang on
-vgp. Dropped. Run: scratch headroom deck at ss_cold.
+**A drain-side cut switch added capacitance on vgp.** In track the switch channel and the pCS drain node hang on vgp.
+Dropped. Run: a hand-run copy of the headroom deck at ss_cold, not kept.
 
 **Widening the pCS's bias copy moved the nSF current.** Cause: vbp is shared with the nMOS reference leg's source.
 Not kept.
 
-**Headroom at mos_sf 49.9 mV (need 50).** Fix: nCS 100 um at L 0.3 to 120 um at L 0.25 (same gate area, Vdsat
-15 mV lower) and pSF 320 to 360 um, which shares the slack: 57.4 mV (pCS, ss_cold) and 60.1 mV (nCS, mos_sf).
-400 um gave 62.4 and 55.3. Runs: signoff sim headroom ss_cold; the headroom deck at mos_sf by hand.
+**Headroom at mos_sf just under 50 mV.** Fix: nCS 100 um at L 0.3 to 120 um at L 0.25 (same gate area, lower Vdsat)
+and pSF 320 to 360 um, which shares the slack: 57.4 mV (pCS, ss_cold) and 60.1 mV (nCS, at the mos_sf crossing
+sf_cold). A 400 um pSF gave 62.4 mV at ss_cold but less nCS margin at mos_sf. Runs: signoff sim headroom ss_cold, and
+`make crossings` (sf_cold) for the mos_sf crossing. The shortfall and the 400 um pSF at mos_sf were found with the
+headroom deck run by hand at mos_sf, not kept.
 
 **Mirror currents 11 to 24 % high.** Cause: the reference legs' Vds and finger widths did not match their outputs
 (R3). Fix: matched fingers, an always-on copy of each cut switch, and a self-biased low-voltage cascode setting
@@ -83,66 +83,65 @@ Fix: renamed.
 **A hold transient that started from .ic uic was wrong.** Cause: uic left cap_cmim's internal node at 0 V. Fix:
 .ic without uic.
 
-**nSF 15 % low in the clocked circuit at ss_cold (H1).** Symptom: i_nsf_track_ua 853 uA at ss_cold in CI's sfdr
-run against about 1000 uA at DC, while bw, headroom and noise judged the DC point. Causes: the nCS gate line is
-grounded in every hold and recharged from vbn in track, so the vbn diode gave up about 0.19 pC a cycle and its
-leg ran 347 uA against 400 uA (i_leg_ua); the 16 um gate switch also left the line 3.5 mV under vbn at the
-sampling edge (gl_short_mv). Both from `make track_start` on commit 3d90c18's cells at ss_cold. Fix: a 50 uA
-unit of its own (XMr5 in cells/bias.sp) feeds vbnc with the line's charge, and the gate switch is 32 um a half
-with its local buffer doubled: i_leg_ua 384 uA and gl_short_mv 1.0 mV (`make track_start`, ss_cold). The
-project rows track_current_nsf and track_current_pcs now hold both currents at 900 uA or more at every corner,
-and bandwidth_clocked holds the held response at 1023 MHz against 117 MHz (benches/bwclk.sp). With the round-2
-4 um gate switch the nSF runs 530 uA at ss_cold and track_current_nsf fails (`make h1_gate_switch`); the clocked
-bandwidth row still passes there (-2.35 dB), so the current row is the one that catches it. Headroom and noise
-now print the clocked currents beside the DC ones (dc_over_clk_nsf_pct, dc_over_clk_pcs_pct), and the headroom
-rows judge the margins late in a clocked track phase (margin_pcs_mv, margin_ncs_mv; the DC ones print as
-margin_pcs_dc_mv and margin_ncs_dc_mv). Because the charge unit feeds the diode when nothing is clocked, the DC
-point now lies above the clocked one.
+**nSF 15 % low in the clocked circuit at ss_cold (H1).** Symptom: i_nsf_track_ua 853 uA at ss_cold in CI's sfdr run
+against about 1000 uA at DC, while bw, headroom and noise judged the DC point. Causes: the nCS gate line is grounded
+in every hold and recharged from vbn in track, so the vbn diode gave up the line's charge every cycle and its leg ran
+347 uA against 400 uA (i_leg_ua); the 16 um gate switch also left the line 3.5 mV under vbn at the sampling edge
+(gl_short_mv). Both from `make track_start` on commit 3d90c18's cells at ss_cold. Fix: a 50 uA unit of its own (XMr5
+in cells/bias.sp) feeds vbnc with the line's charge, and the gate switch is 32 um a half with its local buffer
+doubled: i_leg_ua 384 uA and gl_short_mv 1.0 mV (`make track_start`, ss_cold). The project rows track_current_nsf and
+track_current_pcs now hold both currents at 900 uA or more at every corner, and bandwidth_clocked holds the held
+response at 1023 MHz against 117 MHz (benches/bwclk.sp). With the round-2 4 um gate switch the nSF runs 530 uA at
+ss_cold and track_current_nsf fails (`make h1_gate_switch`); the clocked bandwidth row still passes there (-2.35 dB),
+so the current row is the one that catches it. Headroom and noise now print the clocked currents beside the DC ones
+(dc_over_clk_nsf_pct, dc_over_clk_pcs_pct), and the headroom rows judge the margins late in a clocked track phase
+(margin_pcs_mv, margin_ncs_mv; the DC ones print as margin_pcs_dc_mv and margin_ncs_dc_mv). Because the charge unit
+feeds the diode when nothing is clocked, the DC point now lies above the clocked one.
 
-**vbp cancellation late by a third of a nanosecond (H2).** Symptom: pcd, the two-inverter copy of pcut that drove
-the cancelling capacitor, rose 367 ps behind pcut at ss_cold and 389 ps at ss_hot; vbp rose 35 mV (ss_cold) and 40
-mV (ss_hot) in the first 0.5 ns of track, and the pCS reached 90 % of its current 292 ps and 399 ps after hold fell
-(`make track_start`, commit 3d90c18's cells). Cause: the second inverter drove 223 fF at a fan-out of about 37.
-Fix: the capacitor sits on pcut itself and the inverters are gone. vbp now dips 63 mV (ss_cold) and 55 mV (ss_hot)
-at the start of track, because the capacitor's edge is faster than the pCS sources' own kick, and the pCS reaches
-90 % after 224 ps and 236 ps (`make track_start`). vbp now sits 4.3 mV (ss_cold) and 7.4 mV (ss_hot) above its
-late-track value through the hold, against 5.2 and 4.4 mV below before. The pcut load grows by the capacitor; the
-clock rows still hold (clkgen bench). Smaller capacitors on pcut, tried in scratch copies of the sfdr deck, left
-vbp high through track and starved the pCS; 223 fF is kept.
+**vbp cancellation late by a third of a nanosecond (H2).** Symptom: pcd, the two-inverter copy of pcut that drove the
+cancelling capacitor, rose 367 ps behind pcut at ss_cold and 389 ps at ss_hot; vbp rose 35 mV (ss_cold) and 40 mV
+(ss_hot) in the first 0.5 ns of track, and the pCS reached 90 % of its current 292 ps and 399 ps after hold fell
+(`make track_start`, commit 3d90c18's cells). Cause: the second inverter drove 223 fF at a fan-out of about 37. Fix:
+the capacitor sits on pcut itself and the inverters are gone. vbp now dips 63 mV (ss_cold) and 55 mV (ss_hot) at the
+start of track, because the capacitor's edge is faster than the pCS sources' own kick, and the pCS reaches 90 % after
+224 ps and 236 ps (`make track_start`). vbp now sits 4.3 mV (ss_cold) and 7.4 mV (ss_hot) above its late-track value
+through the hold, against 5.2 and 4.4 mV below before. The pcut load grows by the capacitor; the clock rows still hold
+(clkgen bench). Smaller capacitors on pcut, tried in hand-run copies of the sfdr deck (not kept), left vbp high
+through track and starved the pCS, so 223 fF is kept.
 
-**vbn recovery at the start of track (H3).** vbn dips about 0.25 V as the grounded gate line reconnects and comes
-back within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.30 ns with the charge unit and
-the wider gate switch (`make track_start`). The mirror gate no longer pays for the line on average, but the line is
-still recharged from vbn itself; a follower from vdd that would make vbn a low-impedance source does not fit under
-vbn (about 0.52 V at ss_cold) at 1.14 V. After a stretched hold of 16 periods the first four tracks run 986, 968,
-971 and 973 uA against 977 uA steady, and the first held value moves 0.03 mV (`make stretch_recovery`, ss_cold).
+**vbn recovery at the start of track (H3).** vbn dips about 0.25 V as the grounded gate line reconnects and comes back
+within 1 mV 1.48 ns after hold falls at ss_cold on commit 3d90c18's cells, 1.30 ns with the charge unit and the wider
+gate switch (`make track_start`). The mirror gate no longer pays for the line on average, but the line is still
+recharged from vbn itself; a follower from vdd that would make vbn a low-impedance source does not fit under vbn at
+ss_cold. After a stretched hold of 16 periods the first four tracks run 986, 968, 971 and 973 uA against 977 uA
+steady, and the first held value moves 0.03 mV (`make stretch_recovery`, ss_cold).
 
-**Held value still moving 1 ns into the hold (W1).** Symptom: 0.08 to 0.11 mV rms early-to-late change at every
-corner but tt, linear in the held value (CI's sfdr run). Causes, from benches/hold_tail.sp (the change from 0.5 ns
-to 1.9 ns after the edge, fitted to the held value) at ff_hot: when the nCS gate line falls, its overlap pulls the
-nCS source nodes xp and xn to about ground, and nCS then leaks about 0.5 uA from each hold node for the rest of the
-hold while those nodes recover (i_ncs_hold_na 521 nA, x_hold_mv 10.9 mV, 1.75 mV per V as drawn). Removing Cx
-(2.94 mV per V) or doubling S1 (2.76 mV per V) makes the tail larger, so neither Cx nor vgp's tail is the path.
-At ss_hot the kick driver was still rising 0.5 ns into the hold in a scratch copy of the deck, which moves
-the held difference through the hold nodes' nonlinear capacitance. Fix kept: the kick driver's second inverter at
-16/48 um and its first at 2/4 um. Fix found and not kept: a cap_cmim from kick to each nCS source node returns
-the gate line's charge and keeps those nodes up, so nCS stays off (2 um square: 0.60 mV per V and 125 nA; 3 um:
-0.10 mV per V and 17 nA; `make hold_tail`). It takes away the late-window part of the HD3 cancellation, so
-sfdr falls to 65.3 dBc at ff_hot and 64.4 dBc at ss_hot with the 2 um pair (`make attempts`, group w1), too
-little margin for the extracted core; the cancellation needs retuning with it (a wider Cx helped little in a
-scratch copy). Cut switches of 90 um cut the leak by a third (349 nA, 1.29 mV per V) and load ncut.
+**Held value still moving 1 ns into the hold (W1).** Symptom: 0.08 to 0.11 mV rms early-to-late change at every corner
+but tt, linear in the held value (CI's sfdr run). Causes, from `make hold_tail` (benches/hold_tail.sp, the change from
+0.5 ns to 1.9 ns after the edge, fitted to the held value) at ff_hot: when the nCS gate line falls, its overlap pulls
+the nCS source nodes xp and xn to about ground, and nCS then leaks about 0.5 uA from each hold node for the rest of
+the hold while those nodes recover (i_ncs_hold_na 521 nA, x_hold_mv 10.9 mV, 1.75 mV per V as drawn). Removing Cx
+(2.94 mV per V) or doubling S1 (2.76 mV per V) makes the tail larger, so neither Cx nor vgp's tail is the path. At
+ss_hot the kick driver was still rising early in the hold in a hand-run copy of the deck (not kept), which moves the
+held difference through the hold nodes' nonlinear capacitance. Fix kept: the kick driver's second inverter at 16/48 um
+and its first at 2/4 um. Fix found and not kept: a cap_cmim from kick to each nCS source node returns the gate line's
+charge and keeps those nodes up, so nCS stays off (2 um square: 0.60 mV per V and 125 nA; 3 um: 0.10 mV per V and
+17 nA; `make hold_tail`). It takes away the late-window part of the HD3 cancellation, so sfdr falls to 65.3 dBc at
+ff_hot and 64.4 dBc at ss_hot with the 2 um pair (`make attempts`, group w1), too little margin for the extracted
+core; the cancellation needs retuning with it (a wider Cx helped little in a hand-run copy, not kept). Cut switches of
+90 um cut the leak by a third (349 nA, 1.29 mV per V, `make hold_tail`) and load ncut.
 
 **Ripple sidebands at -59 dBc (R9).** Symptom: 25 mV of ripple on vdd puts sidebands beside a full-scale tone at
--59.0 dBc (`make psrr_signal` on commit 3d90c18's cells, tt), against -62 dBc wanted. The project row
-ripple_sidebands now judges them with a 64-hold record (benches/ripple.sp, 11.7 MHz ripple). Trace (`make
-ripple_trace`, tt): as drawn -59.1 dBc; with bias, the pCS with its cut switches and the nSF drains on a clean
-supply -55.9 dBc; with clkgen, the kick driver and the test path on a clean supply -58.2 dBc. Neither group alone
-is the cause: the followers' bias path and the clock and kick path each give sidebands near -56 to -58 dBc that
-partly cancel. Not fixed. In scratch copies, a cascode gate on vbn for the pCS's bias copy (so that vbp follows the
-pCS's own Vsd) made them larger, and the bias block alone on a clean supply made them smaller, which points at the
-pCS current's supply dependence as one of the two terms.
+-59.0 dBc (`make psrr_signal` on commit 3d90c18's cells, tt), against -62 dBc wanted. The project row ripple_sidebands
+now judges them with a 64-hold record (benches/ripple.sp, 11.7 MHz ripple). Trace (`make ripple_trace`, tt): as drawn
+-59.1 dBc; with bias, the pCS with its cut switches and the nSF drains on a clean supply -55.9 dBc; with clkgen, the
+kick driver and the test path on a clean supply -58.2 dBc. Neither group alone is the cause: the followers' bias path
+and the clock and kick path each give sidebands near -56 to -58 dBc that partly cancel. Not fixed. In hand-run copies
+(not kept), a cascode gate on vbn for the pCS's bias copy (so that vbp follows the pCS's own Vsd) made them larger,
+and the bias block alone on a clean supply made them smaller, which points at the pCS current's supply dependence as
+one of the two terms.
 
-## Clocking (clkgen, seq)
+## 2 Clocking (clkgen, seq)
 
 **Control-block measures could not see .param values.** Symptom: "Cannot evaluate vh". Cause: `.param vdd` is not
 visible in `.control`. Fix: `.csparam`. Run: signoff sim clkgen tt.
@@ -153,23 +152,24 @@ visible in `.control`. Fix: `.csparam`. Run: signoff sim clkgen tt.
 inverter driving 6 um of gate and a heavy pcut NAND on the split node. Fix: L = 0.13 um and a chain sized at
 fan-out 2 to 4 from the delay table: 104 ps and 106 ps. Run: signoff sim clkgen tt.
 
-**Skew moved 5 to 6 ps between ss_cold and ff_hot, whatever the sizing.** Cause: the transmission gate that stands
-for an inverter's delay in the complementary split had its gates on the weak latch nodes, whose kick-back
-changed its conductance by a corner-dependent amount. Fix: the transmission gate's gates tied to the rails and
-the latched stretch moved into the first-stage NOR: spread 0.7 ps. A cross-coupled pair on the split outputs was
-tried and dropped (13 ps more delay, no cure). Run: scratch variants of clkgen at four corners.
+**Skew moved between ss_cold and ff_hot, whatever the sizing.** Cause: the transmission gate that stands for an
+inverter's delay in the complementary split had its gates on the weak latch nodes, whose kick-back changed its
+conductance by a corner-dependent amount. Fix: the transmission gate's gates tied to the rails and the latched stretch
+moved into the first-stage NOR, which left the skew nearly the same at every corner. A cross-coupled pair on the split
+outputs was tried and dropped (more delay, no cure). Run: hand-run variants of clkgen at four corners, not kept.
 
-**Latch comes up metastable at the operating point** (q = 0.62 V). It resolves in the first clk-high phase;
+**Latch comes up metastable at the operating point** (q near mid-rail). It resolves in the first clk-high phase;
 benches measure from the second period on.
 
-**The first clkgen on its real loads.** Symptom: skew -8.9 ps, pcut 100 ps behind hold, non-overlap 138 ps, track
-edge 151 ps at tt. Cause: the switch gates were 2 to 5 times the first estimates (ncut about 265 fF, pcut about
-495 fF). Fix: drivers resized, and pcut given its own transmission gate from the first stage so its heavy NAND does
-not load hold's path; the clkgen bench now drives the real bias, pfollower and sfcore. A first resize gave -16 ps
-(the y inverter at fan-out 3.4); y at 16/32 um. Run: signoff sim clkgen, four corners.
+**The first clkgen on its real loads.** Symptom: skew -8.9 ps, pcut 100 ps behind hold, non-overlap 138 ps, track edge
+151 ps at tt. Cause: the switch gates were far larger than the first estimates. Fix: drivers resized, and pcut given
+its own transmission gate from the first stage so its heavy NAND does not load hold's path; the clkgen bench now
+drives the real bias, pfollower and sfcore. A first resize gave -16 ps (the y inverter at fan-out 3.4); y at 16/32 um.
+Run: signoff sim clkgen, four corners.
 
-**Widening the skew-trim gate moved the skew the wrong way.** Cause: 5.2 um changed the nMOS from one finger to
-two, which changes the kit's default junction areas. Fix: trim with the finger counts held. Run: scratch, tt.
+**Widening the skew-trim gate moved the skew the wrong way.** Cause: 5.2 um changed the nMOS from one finger to two,
+which changes the kit's default junction areas. Fix: trim with the finger counts held. Run: a hand-run deck at tt, not
+kept.
 
 **The clkgen bench printed nothing.** Cause: figures computed before `linearize` were lost in the new plot. Fix:
 print before linearize.
@@ -177,15 +177,16 @@ print before linearize.
 **A hand run loaded the wrong kit's device models.** Cause: PDK was not set, so the kit set-up file pointed
 elsewhere. Fix: export PDK=ihp-sg13g2 for every hand-run deck.
 
-**tsel switched inside a hold** (review H5). Symptom: the sequencer registered tsel on clk's rising edge, so the
-amux joined the buffer input to the hold node 0.26 ns into a hold: that hold read 8.3 mV below the one before and
-10.2 mV below the value four periods later, at tt. Fix: tsel and tbuf_en are registered on clk's falling edge, half
-a period after the state machine asks, so tsel moves 2.26 ns after the rising clock crossing, in track. The ordering
-rule holds (tsel at least 226 ns before stretch, falling only after it). Now the first hold after the edge reads
-0.22 mV from the one before; the held value then moves 1.9 mV over about four periods while the buffer's loop
-settles, a lasting change with the test path reading (the pads follow it within 0.16 mV). Runs: signoff sim droop tt
-(tsel_phase_ns, tsel_sample_mv, tsel_shift_mv), and the same bench on the previous seq.sv (commit 3d90c18) in a
-copy of the project; droop at the ff 1.14 V crossing: tsel at 2.26 ns, 0.07 mV from the hold before.
+**tsel switched inside a hold** (review H5). Symptom: the sequencer registered tsel on clk's rising edge, so the amux
+joined the buffer input to the hold node early in a hold, and that hold read below the one before and below the value
+four periods later, at tt. Fix: tsel and tbuf_en are registered on clk's falling edge, half a period after the state
+machine asks, so tsel moves 2.26 ns after the rising clock crossing, in track. The ordering rule holds (tsel at least
+226 ns before stretch, falling only after it). Now the first hold after the edge reads 0.22 mV from the one before;
+the held value then moves 1.9 mV over about four periods while the buffer's loop settles, a lasting change with the
+test path reading (the pads follow it within 0.16 mV). Runs: signoff sim droop tt (tsel_phase_ns, tsel_sample_mv,
+tsel_shift_mv), and `make crossings` for droop at the ff 1.14 V crossing (ff_hot_lv): tsel at 2.26 ns, 0.07 mV from
+the hold before. The symptom came from the same bench on the previous seq.sv (commit 3d90c18) in a hand-made copy of
+the project, not kept.
 
 **A stopped clock at power-up leaves the first hold stale** (open, clkgen). Symptom: after vdd ramps from 0 in 1 us
 with the clock stopped, the first held sample after the clock starts reads 3.4 mV at ss_cold and 55.0 mV at ff_hot
@@ -195,46 +196,45 @@ stays high from power-up until the first clk-high phase and the core holds what 
 here: the latch is in cells/clkgen.sp. The project row startup_sample holds it. Run: signoff sim startup ss_cold
 and ff_hot (the bench prints hold_before_clock_v and latch_before_clock_v, both at vdd).
 
-## Test path (ota, amux)
+## 3 Test path (ota, amux)
 
-**OTA output stuck at vdd.** Cause: inp was on the mirror's diode side, which makes it the inverting input. Fix:
-inn on the diode side, inp on the second stage's gate. Run: scratch operating point, tt.
+**OTA output stuck at vdd.** Cause: inp was on the mirror's diode side, which makes it the inverting input. Fix: inn
+on the diode side, inp on the second stage's gate. Run: a hand-run deck, not kept (operating point, tt).
 
-**A notch and a second 0 dB crossing in the loop gain** (first crossing read 104 deg). Cause: the two copies of
-the double-injection bench shared one vbota node and coupled through the second stage's Cgd. Fix: a bias block
-for each copy, and a check in benches/buffer_loop.sp that the loop gain stays below 0 dB beyond twice the crossing.
+**A notch and a second 0 dB crossing in the loop gain.** Cause: the two copies of the double-injection bench shared
+one vbota node and coupled through the second stage's Cgd. Fix: a bias block for each copy, and a check in
+benches/buffer_loop.sp that the loop gain stays below 0 dB beyond twice the crossing.
 
-**66 deg instead of 85 deg at tt.** Cause: the two copies shared the input node and coupled through the input pair's
-Cgs. Fix: an input resistor for each copy.
+**Phase margin lower than expected at tt.** Cause: the two copies shared the input node and coupled through the input
+pair's Cgs. Fix: an input resistor for each copy.
 
 **ngspice control lines wrote files.** Symptom: `let x = a > b` made a file named b. Cause: `<` and `>` are
 redirections in the control language. Fix: `gt`, `lt`, `ge`, `le` (benches/buffer_loop.sp, benches/droop.sp).
 
-**First current mirror too small for offset.** L = 0.5 um, W = 2 um gave 4.6 mV input-referred sigma (estimate
-from the kit's mismatch coefficient). Fix: L = 1 um (2.8 mV sigma over 20 seeded samples at tt).
+**First current mirror too small for offset.** L = 0.5 um, W = 2 um gave 4.6 mV input-referred sigma (estimate from
+the kit's mismatch coefficient). Fix: L = 1 um. Run: 20 seeded mismatch samples at tt in a hand-run deck, not kept.
 
-**The test buffer's tail ran out of headroom at the top of the hold range** (review H4). Symptom: with 0.56 V in
-at ss_cold the tail's Vds - Vdsat read -149 mV and its current 9.8 uA against 15.6 uA at 0.30 V, while the phase
-margin still read 88 deg. Cause: the hold-mode lift takes the hold nodes to 0.32 to 0.56 V, above the 0.1 to 0.45 V
-the OTA was sized for. The tail, a copy of the vbota diode, had 0.25 V of Vdsat, and the input pair needed 0.48 to
-0.51 V of Vsg. Fix: the tail copies one vbota unit through a local 160 um / 1 um diode (Vdsat 0.10 V), and the input
-pair is 64 um at L 0.3 in weak inversion (Vsg 0.43 V): 56.0 mV of margin at 0.56 V, ss_cold. Attempts (tail / pair
-width, margin at 0.56 V, ss_cold): 40 / 8 um -42 mV, 40 / 32 um 11 mV, 80 / 32 um 25 mV, 80 / 64 um 47 mV, 240 / 64 um
-59 mV. The wider pair raised the GBW to 25 MHz and cut the margin at ff_hot to 69.8 deg; Cc 1.59 to 2.4 pF brought it
-back to 81.9 deg (93.5 deg at ss_cold). Runs: signoff sim buffer_loop ss_cold and four corners (the bench now prints
-each input case); the variants were scratch copies of cells/ota.sp. The project row buffer_tail holds the tail at
-50 mV over the input cases at every corner. The wider pair hangs more charge on the hold node in test mode: droop at
-ss_cold rose from 0.32 to 1.14 mV (limit 3 mV) and read 1.04 mV at tt, while the pad error fell to 0.13 mV at ss_cold
-and 0.16 mV at tt; power at tt is 4.09 mW. Runs: signoff sim droop tt and ss_cold, signoff sim power tt; droop was not
-rerun at ss_hot and ff_hot.
+**The test buffer's tail ran out of headroom at the top of the hold range** (review H4). Symptom: with 0.56 V in at
+ss_cold the tail's Vds - Vdsat read -149 mV and its current 9.8 uA against 15.6 uA at 0.30 V, while the phase margin
+still read 88 deg. Cause: the hold-mode lift takes the hold nodes to 0.32 to 0.56 V, above the 0.1 to 0.45 V the OTA
+was sized for. The tail, a copy of the vbota diode, had 0.25 V of Vdsat, and the input pair needed 0.48 to 0.51 V of
+Vsg. Fix: the tail copies one vbota unit through a local 160 um / 1 um diode (Vdsat 0.10 V), and the input pair is
+64 um at L 0.3 in weak inversion (Vsg 0.43 V): 56.0 mV of margin at 0.56 V, ss_cold. Wider tails and wider pairs each
+raised the margin in hand-run copies of cells/ota.sp, not kept. The wider pair raised the GBW to 25 MHz and cut the
+margin at ff_hot to 69.8 deg; Cc 1.59 to 2.4 pF brought it back to 81.9 deg (93.5 deg at ss_cold). Runs: signoff sim
+buffer_loop ss_cold and four corners (the bench now prints each input case). The project row buffer_tail holds the
+tail at 50 mV over the input cases at every corner. The wider pair hangs more charge on the hold node in test mode:
+droop at ss_cold rose from 0.32 to 1.14 mV (limit 3 mV) and read 1.04 mV at tt, while the pad error fell to 0.13 mV at
+ss_cold and 0.16 mV at tt; power at tt is 4.09 mW. Runs: signoff sim droop tt and ss_cold, signoff sim power tt; droop
+was not rerun at ss_hot and ff_hot.
 
 **Test buffer's tail at 44 mV at ss_cold with 0.56 V in.** Symptom: row buffer_tail missed in a whole signoff run
-(43.99 mV against 50). Cause: the vbota sink at L 0.5 brought the vbota unit at ss_cold from about 16 to 22 uA,
-and the tail copies one unit, so the pair's Vsg rose to 0.434 V. Fix: the input pair at 128 um (deep weak
-inversion): Vsg 0.413 V, tail margin 65.4 mV at ss_cold, phase margin 79.2 to 96.6 deg. Run: signoff sim
-buffer_loop, four corners.
+(`make signoff`, 43.99 mV against 50). Cause: the vbota sink at L 0.5 raised the vbota unit at ss_cold (section 1),
+and the tail copies one unit, so the pair's Vsg rose to 0.434 V. Fix: the input pair at 128 um (deep weak inversion):
+Vsg 0.413 V, tail margin 65.4 mV at ss_cold, phase margin 79.2 to 96.6 deg. Run: signoff sim buffer_loop, four
+corners.
 
-## Benches
+## 4 Benches
 
 **The droop bench found no stretch.** Symptom: every droop measure failed at tt. Cause: the sequencer takes start
 only once the test path has settled (about 290 ns after test_en), and the bench pulsed start at 20 to 40 ns.
@@ -252,7 +252,7 @@ intended; the least of 30 mismatch samples at ss_cold, ss_hot and ff_hot reads 2
 **A crossings run refused its folder.** Cause: `signoff sim --out` empties only a folder that signoff wrote, and
 build/crossings held a hand run's logs. Fix: hand runs go to other folders.
 
-## Crossings
+## 5 Crossings
 
 The crossings between the locked corners were run once with `make crossings` (benches/crossings.toml, schematic,
 2026-12-21), each block with its shortest bench against the limits of signoff/minthold.toml: headroom for the signal
@@ -278,13 +278,13 @@ that run; sf and fs use typical resistors and capacitors, and misses are marked.
 
 Limits: headroom 50 mV, skew 3 ps, pcut lag 0 ps, non-overlap 50 ps, no glitch, phase margin 60 deg, tail 50 mV,
 droop 3 mV, pad error 10 mV, sfdr 62 dBc, SINAD 50 dB, psrr 40 dB. The test buffer met every crossing after its
-tail was mended (Test path, above). Three misses are in blocks outside the test path and stay open. The nCS margin
+tail was mended (section 3). Three misses are in blocks outside the test path and stay open. The nCS margin
 falls to 5.5 mV at sf_hot and 34.6 mV at ff_hot_wcs, where the hold node sits lowest against the fast pMOS; sfdr
 still reads 68.4 dBc at sf_hot, and R1 requires the margin only at ss_cold and the mos_sf crossing (sf_cold:
 60.1 mV). The clock skew reads 3.03 ps at fs_cold and 3.00 ps at ss_cold_bcs against 3 ps. psrr is met at every
 corner; its common-mode rejection stays under 20 dB (cm_rejection in signoff/pending).
 
-## Layout
+## 6 Layout
 
 **NBL.a at every n-well tie.** Symptom: six 'Min. nBuLay width = 1.00' errors in the first DRC of the drawn core.
 Cause: the ntap1 PCell draws its own nBuLay 0.24 um around the tie, and the deck adds a generated nBuLay (the
@@ -300,11 +300,11 @@ nodes through unity-gain controlled sources; noise.py sums every cap_cmim from o
 headroom ss_cold gave the same nCS margin (124.34 mV) and nSF current (997.9 uA) on the schematic and on the layout.
 
 **The held value moved twice as much inside a hold on the extracted core.** Symptom: hold_change 0.218 mV and SINAD
-53.4 dB at ss_hot against 0.090 mV and 60.4 dB on the schematic; the change followed the held value (correlation
--0.97). Cause: node X (xp, xn), which creeps in hold, had its Metal2 track beside the hold node's over the nCS row:
-13.9 fF from outp to xp. Fix: the X tracks moved to the far side of the row, with vss between outp and outn (10.0 fF
-from outp to xp, the rest inside the nCS devices): 0.172 mV and SINAD 55.3 dB. Runs: signoff sim sfdr ss_hot
---samples 0, on the first cut and on the reordered rows (a scratch copy of the project), and with --schematic.
+53.4 dB at ss_hot against 0.090 mV and 60.4 dB on the schematic, and the change followed the held value. Cause: node X
+(xp, xn), which creeps in hold, had its Metal2 track beside the hold node's over the nCS row. Fix: the X tracks moved
+to the far side of the row, with vss between outp and outn: 0.172 mV and SINAD 55.3 dB. Runs: signoff sim sfdr ss_hot
+--samples 0 on the first cut, on the reordered rows (in a copy of the project before they were committed), and with
+--schematic.
 
 **Kick coupled more into outn.** Symptom: 4.83 fF from kick to outn against 3.93 fF to outp (signoff extract). Cause:
 the kick line on Metal4 ran under the Topmetal1 column of outn at x = 6.2 um. Fix: kick runs on the axis, clear of
