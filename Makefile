@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts plots clean crossings mismatch
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts startup_latch plots clean crossings mismatch
 
 all: venv rtl
 
@@ -63,9 +63,12 @@ hold_tail: venv
 # R9: ripple sidebands at tt with groups of blocks on a clean supply, in copies under build/ripple_trace/
 ripple_trace: venv
 	bash benches/ripple_trace.sh tt
-# R5, R6, R12 and the vbota unit: three recorded attempts each, in copies under build/variants/
+# R5, R6, R12, the vbota unit and the start-up latch: recorded attempts, in copies under build/variants/
 attempts: venv
 	bash benches/attempts.sh all
+# the stretch latch at power-up: the startup bench on the latch as drawn and as before, ss_cold and ff_hot
+startup_latch: venv rtl
+	bash benches/attempts.sh startup
 # H3: the track current in the first four tracks after a stretched hold (schematic core: the deck
 # probes the nSF itself)
 stretch_recovery: venv rtl

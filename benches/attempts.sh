@@ -48,3 +48,15 @@ if [ "$group" = all ] || [ "$group" = vbota ]; then
     "$v" vbota_sink_l025_$c bias 's/^(XMr3m .*)w=2.4u( +)l=0.5u /\1w=2.4u\2l=0.25u/' track_start $c
   done
 fi
+
+if [ "$group" = all ] || [ "$group" = startup ]; then
+  echo "== Stretch latch at power-up, startup bench at ss_cold and ff_hot"
+  loop_q='s/^(XMtf[np] +m +clkb? +)qf /\1q  /; /^XMi3[pn] /d'
+  unskew='s/^(XMi1p .*)w=4u  /\1w=2u  /; s/^(XMi1n .*)w=0.5u/\1w=1u  /'
+  for c in ss_cold ff_hot; do
+    "$v" startup_as_drawn_$c clkgen - startup $c
+    "$v" startup_before_$c clkgen "$loop_q; $unskew" startup $c
+    "$v" startup_skew_only_$c clkgen "$loop_q" startup $c
+    "$v" startup_loop_only_$c clkgen "$unskew; s/^(XMi3p .*)w=0.5u/\1w=1u  /; s/^(XMi3n .*)w=2u  /\1w=0.5u/" startup $c
+  done
+fi

@@ -6,17 +6,23 @@
 * ---- stretch latch, transparent while clk high -----------------------------
 * q is stretch latched while clk is high, so hold = clk OR q only changes
 * with clk. stretch must settle within clk high.
+* The loop closes through its own small inverter (qf), not through q. The
+* gate of XMap2 couples q to vdd on a supply ramp and powered the latch up
+* set; XMi1 skewed up and XMi3 skewed down make it power up clear (startup
+* bench; make startup_latch).
 XMlcp   clkb  clk   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMlcn   clkb  clk   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtin   m     clk   stretch vss sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtip   m     clkb  stretch vdd sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XMi1p   qb    m     vdd   vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XMi1n   qb    m     vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XMi1p   qb    m     vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u  ng=1
+XMi1n   qb    m     vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMi3p   qf    qb    vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XMi3n   qf    qb    vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XMtfn   m     clkb  qf    vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMtfp   m     clk   qf    vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * q moves only inside clk high, long before it is used: fan-out 10 is enough
 XMi2p   q     qb    vdd   vdd   sg13_lv_pmos  w=8u    l=0.13u  ng=2
 XMi2n   q     qb    vss   vss   sg13_lv_nmos  w=4u    l=0.13u  ng=1
-XMtfn   m     clkb  q     vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XMtfp   m     clk   q     vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- stage 1, a = NOR2(clk, q) ---------------------------------------------
 * clk pulls a down at the sampling edge, fan-out about 2

@@ -187,13 +187,25 @@ settles, a lasting change with the test path reading (the pads follow it within 
 (tsel_phase_ns, tsel_sample_mv, tsel_shift_mv), and the same bench on the previous seq.sv (commit 3d90c18) in a
 copy of the project; droop at the ff 1.14 V crossing: tsel at 2.26 ns, 0.07 mV from the hold before.
 
-**A stopped clock at power-up leaves the first hold stale** (open, clkgen). Symptom: after vdd ramps from 0 in 1 us
-with the clock stopped, the first held sample after the clock starts reads 3.4 mV at ss_cold and 55.0 mV at ff_hot
-against 151.9 and 142.6 mV, while every bias line is within 0.072 mV of its DC value and the second sample is right
-(0.21 mV and 0.001 mV off). Cause: the stretch latch powers up set (q at vdd), and with clk low it holds, so hold
-stays high from power-up until the first clk-high phase and the core holds what it had at power-up. Not mended
-here: the latch is in cells/clkgen.sp. The project row startup_sample holds it. Run: signoff sim startup ss_cold
-and ff_hot (the bench prints hold_before_clock_v and latch_before_clock_v, both at vdd).
+**A stopped clock at power-up left the first hold stale.** Symptom: after vdd ramps from 0 in 1 us with the clock
+stopped, the first held sample after the clock starts read 148.5 mV off at ss_cold and 87.6 mV off at ff_hot, while
+every bias line was within 0.08 mV of its DC value and the second sample was right (0.21 mV off). Cause: the stretch
+latch powered up set (q at vdd), and with clk low it holds, so hold = clk OR q stayed high from power-up and the
+first hold held the power-up value. On the ramp the gate of XMap2 (120 um, the stage-1 NOR's pMOS on q) couples q
+towards vdd through its n-well, and the latch nodes follow the ramp below threshold until the loop resolves set,
+near 0.64 V of vdd at ss_cold. Fix: the latch loop closes through its own small inverter (qf) instead of q, so XMap2
+no longer loads the loop, and its inverters are skewed towards the clear state (XMi1 4 / 0.5 um, qb pulled up; XMi3
+0.5 / 2 um, qf pulled down). Attempts (`make startup_latch`, schematic core, first_sample_error_mv at ss_cold and
+ff_hot): as before, 149.0 and 86.3 mV; XMi1 skewed alone, 146.1 and 0.007 mV; the loop through qf alone, 145.8 and
+0.007 mV; both, 0.016 and 0.009 mV. On the extracted core (signoff sim startup ss_cold and ff_hot) the first sample
+is 0.084 mV and 0.023 mV off, and hold sits at 4 nV and 2.7 uV before the clock starts. The clock rows hold on the
+extracted core (signoff sim clkgen, four corners): skew 0.02 to 0.72 ps, pcut after hold by 30.3 to 55.8 ps, non-
+overlap 79.0 to 142.8 ps, no hold glitch through the latch. sfdr reads 76.5 dBc at tt and 67.2 dBc at ss_hot
+(signoff sim sfdr, no mismatch samples), and 76.5 dBc at tt with the latch as before (the same run on a copy of the
+project). A scratch run of clkgen alone on a supply ramp (ramps of 0.1, 1 and 10 us, clock stopped, at ss_cold, tt,
+ss_hot, ff_hot, ff at 1.26 V and -20 C, and sf and fs at 1.14 V and -20 C) left the latch clear in every case;
+before the fix it came up set in all but one (ff_hot, 10 us). The clock path is unchanged: q keeps its driver
+(XMi2), and only the latch's own devices moved.
 
 ## Test path (ota, amux)
 
