@@ -63,7 +63,7 @@ hold_tail: venv
 # R9: ripple sidebands at tt with groups of blocks on a clean supply, in copies under build/ripple_trace/
 ripple_trace: venv
 	bash benches/ripple_trace.sh tt
-# R5, R6, R12, the vbota unit and the start-up latch: recorded attempts, in copies under build/variants/
+# R5, R6, R9, R12, the vbota unit and the start-up latch: recorded attempts, in copies under build/variants/
 attempts: venv
 	bash benches/attempts.sh all
 # the stretch latch at power-up: the startup bench on the latch as drawn and as before, ss_cold and ff_hot

@@ -60,3 +60,19 @@ if [ "$group" = all ] || [ "$group" = startup ]; then
     "$v" startup_loop_only_$c clkgen "$unskew; s/^(XMi3p .*)w=0.5u/\1w=1u  /; s/^(XMi3n .*)w=2u  /\1w=0.5u/" startup $c
   done
 fi
+
+if [ "$group" = all ] || [ "$group" = r9 ]; then
+  echo "== R9: ripple sidebands, ripple bench at tt and ss_hot"
+  for c in tt ss_hot; do
+    "$v" r9_as_drawn_$c bias - ripple $c
+    "$v" r9_cdp_double_$c bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=51u\2l=51u/' ripple $c
+    "$v" r9_ck5_$c sfcore 's/^(XCk[pn][1-4] .*)w=5.75u l=5.75u/\1w=5u    l=5u/' ripple $c
+    "$v" r9_an1_20_$c clkgen 's/^(XMan1 .*)w=30u( +l=0.13u +)ng=6/\1w=20u\2ng=4/' ripple $c
+  done
+
+  # traces at tt: one cell, or the vbp leg alone, on a ripple-free vddc
+  vddc='s/^\.subckt.*/.global vddc\n&\nVddc vddc 0 {vdd}/'
+  "$v" r9_clkgen_clean_tt clkgen "/^\.subckt/!s/ vdd( |$)/ vddc\1/g; $vddc" ripple tt
+  "$v" r9_bias_clean_tt bias "/^\.subckt/!s/ vdd( |$)/ vddc\1/g; $vddc" ripple tt
+  "$v" r9_vbp_leg_clean_tt bias "$vddc; /^XM(r1s|r1|r1c) /s/ vdd( |$)/ vddc\1/g; /^XCdp /s/ vdd / vddc /" ripple tt
+fi

@@ -141,6 +141,17 @@ is the cause: the followers' bias path and the clock and kick path each give sid
 partly cancel. Not fixed. In scratch copies, a cascode gate on vbn for the pCS's bias copy (so that vbp follows the
 pCS's own Vsd) made them larger, and the bias block alone on a clean supply made them smaller, which points at the
 pCS current's supply dependence as one of the two terms.
+Three attempts at the cause (`make attempts`, group r9, schematic core; sideband_dbc at tt and ss_hot against -59.1
+and -55.1 dBc as drawn): vbp decoupling doubled to 3.9 pF, for the pCS current's supply dependence through vbp,
+-59.2 and -55.3 dBc; Ck at 5 um units (0.15 pF a side), for the kick amplitude that scales with vdd, -59.05 and
+-55.1 dBc, and it could not be kept in any case because the core is drawn; the stage-1 sampling device XMan1 at 20
+um, for the sampling instant through clkgen, -59.2 and -55.4 dBc. None reaches -62 dBc, so none is kept. Traces in
+the same group at tt: with clkgen alone on a clean supply the lower sideband stays at -59.0 dBc and the upper falls
+to -67.6 dBc; with the bias block alone on a clean supply they read -61.8 and -75.6 dBc; with only the vbp leg and
+its decoupling on a clean supply, so that the pCS and the pMOS sources of the nMOS legs see the whole ripple on
+their Vsg, they rise to -45.7 and -46.0 dBc. The pCS sees the whole ripple on its Vsg in both of the last two
+traces, so its current matters less than that of the nMOS legs (the nCS current), which points at that leg's
+residual supply dependence and at the sampling instant as the two terms to take out.
 
 ## Clocking (clkgen, seq)
 
