@@ -48,3 +48,31 @@ if [ "$group" = all ] || [ "$group" = vbota ]; then
     "$v" vbota_sink_l025_$c bias 's/^(XMr3m .*)w=2.4u( +)l=0.5u /\1w=2.4u\2l=0.25u/' track_start $c
   done
 fi
+
+if [ "$group" = all ] || [ "$group" = startup ]; then
+  echo "== Stretch latch at power-up, startup bench at ss_cold and ff_hot"
+  loop_q='s/^(XMtf[np] +m +clkb? +)qf /\1q  /; /^XMi3[pn] /d'
+  unskew='s/^(XMi1p .*)w=4u  /\1w=2u  /; s/^(XMi1n .*)w=0.5u/\1w=1u  /'
+  for c in ss_cold ff_hot; do
+    "$v" startup_as_drawn_$c clkgen - startup $c
+    "$v" startup_before_$c clkgen "$loop_q; $unskew" startup $c
+    "$v" startup_skew_only_$c clkgen "$loop_q" startup $c
+    "$v" startup_loop_only_$c clkgen "$unskew; s/^(XMi3p .*)w=0.5u/\1w=1u  /; s/^(XMi3n .*)w=2u  /\1w=0.5u/" startup $c
+  done
+fi
+
+if [ "$group" = all ] || [ "$group" = r9 ]; then
+  echo "== R9: ripple sidebands, ripple bench at tt and ss_hot"
+  for c in tt ss_hot; do
+    "$v" r9_as_drawn_$c bias - ripple $c
+    "$v" r9_cdp_double_$c bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=51u\2l=51u/' ripple $c
+    "$v" r9_ck5_$c sfcore 's/^(XCk[pn][1-4] .*)w=5.75u l=5.75u/\1w=5u    l=5u/' ripple $c
+    "$v" r9_an1_20_$c clkgen 's/^(XMan1 .*)w=30u( +l=0.13u +)ng=6/\1w=20u\2ng=4/' ripple $c
+  done
+
+  # traces at tt: one cell, or the vbp leg alone, on a ripple-free vddc
+  vddc='s/^\.subckt.*/.global vddc\n&\nVddc vddc 0 {vdd}/'
+  "$v" r9_clkgen_clean_tt clkgen "/^\.subckt/!s/ vdd( |$)/ vddc\1/g; $vddc" ripple tt
+  "$v" r9_bias_clean_tt bias "/^\.subckt/!s/ vdd( |$)/ vddc\1/g; $vddc" ripple tt
+  "$v" r9_vbp_leg_clean_tt bias "$vddc; /^XM(r1s|r1|r1c) /s/ vdd( |$)/ vddc\1/g; /^XCdp /s/ vdd / vddc /" ripple tt
+fi

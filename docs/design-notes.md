@@ -140,6 +140,15 @@ and the clock and kick path each give sidebands near -56 to -58 dBc that partly 
 (not kept), a cascode gate on vbn for the pCS's bias copy (so that vbp follows the pCS's own Vsd) made them larger,
 and the bias block alone on a clean supply made them smaller, which points at the pCS current's supply dependence as
 one of the two terms.
+Three attempts at the cause (`make attempts`, group r9, schematic core; sideband_dbc at tt and ss_hot against -59.1
+and -55.1 dBc as drawn): vbp decoupling doubled to 3.9 pF, for the pCS current's supply dependence through vbp,
+-59.2 and -55.3 dBc; Ck at 5 um units (0.15 pF a side), for the kick amplitude that scales with vdd, -59.05 and
+-55.1 dBc; the stage-1 sampling device XMan1 at 20 um, for the sampling instant through clkgen, -59.2 and -55.4 dBc.
+None reaches -62 dBc, so none is kept. Traces in the same group at tt: with clkgen alone on a clean supply the lower
+sideband stays at -59.0 dBc and the upper falls to -67.6 dBc; with the bias block alone on a clean supply they read
+-61.8 and -75.6 dBc; with only the vbp leg and its decoupling on a clean supply, so that the pCS and the pMOS sources
+of the nMOS legs see the whole ripple on their Vsg, they rise to -45.7 and -46.0 dBc. This points at the nMOS legs'
+residual supply dependence (the nCS current) and at the sampling instant as the two terms to take out.
 
 ## 2 Clocking (clkgen, seq)
 
@@ -188,13 +197,20 @@ tsel_shift_mv), and `make crossings` for droop at the ff 1.14 V crossing (ff_hot
 the hold before. The symptom came from the same bench on the previous seq.sv (commit 3d90c18) in a hand-made copy of
 the project, not kept.
 
-**A stopped clock at power-up leaves the first hold stale** (open, clkgen). Symptom: after vdd ramps from 0 in 1 us
-with the clock stopped, the first held sample after the clock starts reads 3.4 mV at ss_cold and 55.0 mV at ff_hot
-against 151.9 and 142.6 mV, while every bias line is within 0.072 mV of its DC value and the second sample is right
-(0.21 mV and 0.001 mV off). Cause: the stretch latch powers up set (q at vdd), and with clk low it holds, so hold
-stays high from power-up until the first clk-high phase and the core holds what it had at power-up. Not mended
-here: the latch is in cells/clkgen.sp. The project row startup_sample holds it. Run: signoff sim startup ss_cold
-and ff_hot (the bench prints hold_before_clock_v and latch_before_clock_v, both at vdd).
+**A stopped clock at power-up left the first hold stale.** Symptom: after vdd ramps from 0 in 1 us with the clock
+stopped, the first held sample after the clock starts read 148.5 mV off at ss_cold and 87.6 mV off at ff_hot, while
+every bias line was within 0.08 mV of its DC value and the second sample was right (signoff sim startup). Cause: the
+stretch latch powered up set (q at vdd), and with clk low it holds, so hold = clk OR q stayed high from power-up and
+the first hold held the power-up value. On the ramp the gate of XMap2 (120 um, the stage-1 NOR's pMOS on q) couples q
+towards vdd, and the latch nodes follow the ramp below threshold until the loop resolves set. Fix: the latch loop
+closes through its own small inverter (qf) instead of q, so XMap2 no longer loads the loop, and its inverters are
+skewed towards the clear state (XMi1 4 / 0.5 um, qb pulled up; XMi3 0.5 / 2 um, qf pulled down). Attempts (`make
+startup_latch`, schematic core, first_sample_error_mv at ss_cold and ff_hot): as before, 149.0 and 86.3 mV; XMi1
+skewed alone, 146.1 and 0.007 mV; the loop through qf alone, 145.8 and 0.007 mV; both, 0.016 and 0.009 mV. On the
+extracted core (signoff sim startup ss_cold and ff_hot) the first sample is 0.084 mV and 0.023 mV off. The clock
+rows hold on the extracted core (signoff sim clkgen, four corners). Hand-run decks of clkgen alone on ramps of 0.1,
+1 and 10 us at further corners (not kept) also left the latch clear. The clock path is unchanged: q keeps its driver
+(XMi2), and only the latch's own devices moved.
 
 ## 3 Test path (ota, amux)
 
