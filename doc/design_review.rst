@@ -296,8 +296,11 @@ The same reading left the smaller items below, each answered or listed.
      - The stretch latch in clkgen comes up set when the clock is stopped during the supply
        ramp, so the first hold after the clock starts holds the power-up value.
      - serious
-     - See signoff/pending (startup_sample) for the fix or its attempts.
-     - Project rows startup_bias and startup_sample (``startup``, ss_cold and ff_hot).
+     - The latch loop closes through its own small inverter instead of q, so the 120 um
+       stage-1 pMOS no longer pulls it towards vdd on the ramp, and its inverters are skewed
+       towards the clear state. The clock path is unchanged.
+     - Project rows startup_bias and startup_sample (``startup``, ss_cold and ff_hot);
+       ``make startup_latch`` (the attempts); clkgen rows at every corner.
 
 6 Review of the drawn core
 ==========================
