@@ -3,16 +3,19 @@
 minthold is a differential track-and-hold front end for the 250 MS/s pipelined ADC of a lidar receiver, in IHP
 SG13G2 with sg13_lv devices only (vdd 1.14 to 1.26 V, -20 to 85 C). A pMOS source follower drives a switched nMOS
 source follower onto cap_cmim hold capacitors. At the sampling edge, pull-down switches ground the follower gates
-and cut the followers' current sources: the hold pedestal from the follower's nonlinear gate-source capacitance
-cancels its track-mode third-order distortion (time-divided post-distortion cancellation), and a cross-coupled
-MOS-capacitor pair Cx trims the residue. A test mode stretches one hold to a programmed number of clock periods and
-routes the held nodes through unity-gain buffers to the test pads. Every analog block is hand-written SPICE on the
-kit's devices, sized from gm/ID and delay tables made in ngspice (`make tables`).
+and cut the followers' current sources. The hold pedestal from the follower's nonlinear gate-source capacitance
+then cancels its track-mode third-order distortion (time-divided post-distortion cancellation), and a
+cross-coupled MOS-capacitor pair Cx trims the residue. A test mode stretches one hold to a programmed number of
+clock periods and routes the held nodes through unity-gain buffers to the test pads. Every analog block is
+hand-written SPICE on the kit's devices, sized from gm/ID and delay tables made in ngspice (`make tables`). The
+switched-follower core is drawn as a common-centroid layout and every bench simulates it extracted.
 
 The technique follows "An Active Track and Hold Circuit With Linearity Enhancement Technique and Its Analysis Using
 Volterra Series", IEEE Access, 2024 (Sections III and IV).
 
-## Block diagram (positive side; the negative side mirrors it and Cx crosses)
+## 1 Block diagram
+
+The positive side is shown; the negative side mirrors it and Cx crosses.
 
 ```
             vdd                    vdd
@@ -20,10 +23,10 @@ Volterra Series", IEEE Access, 2024 (Sections III and IV).
   vbp,pcut -[pCS]                  [nSF]  drain vdd, gate vgp, source outp
              |                      |
              +------ vgp ----+------|
-             |               |      +------ outp --+-- C_H (cap_cmim)
- vinp -50R--[pSF]           [S1]-hold       |      +-- 0.2 pF (ADC, bench load)
-             |  well = vgp   |              |      +-- amux (tsel) -- ota (unity gain) -- testp, 5 pF
-            vss             vss      vbn -[nCS]
+             |               |      +------ outp --+-- C_H (cap_cmim, 4 units)
+ vinp -50R--[pSF]           [S1]-hold       |      +-- Ck to kick (hold-mode lift, 4 units)
+             |  well = vgp   |              |      +-- 0.2 pF (ADC, bench load)
+            vss             vss      vbn -[nCS]    +-- amux (tsel) -- ota (unity gain) -- testp, 5 pF
                                             |
                                    ncut -[cut switch]  (at the source of nCS)
                                             |
@@ -33,89 +36,123 @@ Volterra Series", IEEE Access, 2024 (Sections III and IV).
  test_en, start, hold_cycles[15:0], rst_n -> [seq] -> stretch, tsel, tbuf_en, busy
 ```
 
-Blocks, one subcircuit a file in `cells/`: `bias`, `pfollower`, `sfcore` (the core to be drawn), `clkgen`, `amux`,
-`ota`, and the top `minthold`. The test-mode sequencer is `rtl/seq.sv` (SystemVerilog); in the benches it runs in
+The blocks are one subcircuit a file in `cells/`: `bias`, `pfollower`, `sfcore` (the drawn core), `clkgen`, `amux`,
+`ota`, and the top `minthold`. The test-mode sequencer is `rtl/seq.sv` (SystemVerilog). In the benches it runs in
 Icarus through ngspice's d_cosim (`benches/seq_dcosim.sp`).
 
-## Results
+## 2 Results
 
-Every figure below comes from CI's run, `signoff run signoff/minthold.toml` on 2026-12-21 (all on the schematic,
-with junction areas and estimated wire loads: the core is not drawn yet, so no figure is from an extracted
-layout, and the model is not built). Worst corner first; the other corners in brackets as tt / ss_cold / ss_hot /
-ff_hot. The last line of that run is SIGNOFF OPEN: the rows marked "not built" are listed in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
+`signoff/minthold.toml` and `signoff/sfcore.toml`. The switched-follower core (sfcore) is simulated as extracted
+from its layout (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst
+corner comes first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. The model is not built.
+`signoff/sfcore.toml` ends SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are
+not met or not built listed in `signoff/pending`.
+
+The locked rows of the specification are listed in the table below.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| sfdr | >= 62 dBc | 67.8 dBc (79.8 / 76.8 / 67.8 / 71.2) | ss_hot | schematic | signoff run, bench sfdr |
-| sfdr_mismatch | >= 58 dBc | 77.5 dBc, worst of 10 samples | tt | schematic | signoff run, bench sfdr |
-| psrr | >= 40 dB | 47.1 dB, worst of 10 samples | tt | schematic | signoff run, bench psrr |
-| droop | <= 3 mV | 1.57 mV (1.05 / 0.32 / 1.57 / 1.32) | ss_hot | schematic | signoff run, bench droop |
-| bandwidth | >= 1 GHz | 1.205 GHz (1.527 / 1.570 / 1.205 / 1.446) | ss_hot | schematic | signoff run, bench bw |
-| noise | <= 200 uV | 176.1 uV (156.8 / 139.8 / 163.6 / 176.1), upper-bound estimate from .noise plus 2kT/C | ff_hot | schematic | signoff run, bench noise |
-| power | <= 11 mW | 3.99 mW, test buffers on | tt | schematic | signoff run, bench power |
-| function_tt | >= 50 dB | SINAD 75.4 dB | tt | schematic | signoff run, bench sfdr |
-| function | >= 50 dB | SINAD 58.7 dB (75.4 / 62.4 / 60.1 / 58.7) | ff_hot | schematic | signoff run, bench sfdr |
-| buffer_stability | >= 60 deg | 80.2 deg (84.6 / 88.0 / 84.4 / 80.2) | ff_hot | schematic | signoff run, bench buffer_loop |
-| sfdr_stretch (stretch) | >= 70 dBc | 79.8 dBc | tt | schematic | signoff run, bench sfdr |
+| sfdr | >= 62 dBc | 65.86 dBc (76.83 / 78.07 / 67.29 / 65.86) | ff_hot | extracted core | signoff run, bench sfdr |
+| sfdr_mismatch | >= 58 dBc | 73.86 dBc, worst of 10 samples | tt | extracted core | signoff run, bench sfdr |
+| psrr | >= 40 dB | 48.7 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
+| droop | <= 3 mV | 1.588 mV (0.5239 / 0.9195 / 1.588 / 1.56) | ss_hot | extracted core | signoff run, bench droop |
+| bandwidth | >= 1 GHz | 1.176 GHz (1.494 / 1.529 / 1.176 / 1.412) | ss_hot | extracted core | signoff run, bench bw (both configurations) |
+| noise | <= 200 uV | 173 uV (154.3 / 137.6 / 161 / 173), an upper-bound estimate from .noise plus 2kT/C | ff_hot | extracted core, estimate | signoff run, bench noise |
+| power | <= 11 mW | 4.49 mW, test buffers on | tt | extracted core | signoff run, bench power |
+| function_tt | >= 50 dB | SINAD 69.16 dB | tt | extracted core | signoff run, bench sfdr |
+| function | >= 50 dB | SINAD 57.03 dB (69.16 / 62.86 / 57.03 / 61.95) | ss_hot | extracted core | signoff run, bench sfdr |
+| buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
+| sfdr_stretch (stretch) | >= 70 dBc | 76.83 dBc | tt | extracted core | signoff run, bench sfdr |
 | model_agreement | <= 3 dB | not built | | model | |
 | seq_bench, seq_reset | 0 | not built | | logic | |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns | not built | | logic | |
 
-The project's own rows (same run): the pads carry the held value within 0.62 mV (pad_readback, <= 10 mV);
-clock skew 2.3 ps at worst (clock_skew, <= 3 ps); pcut after hold by 22 to 38 ps; non-overlap at hold-to-track
-76 to 125 ps (>= 50 ps); no hold glitch through the stretch latch; headroom at ss_cold 57.4 mV (pCS) and 124.3 mV
-(nCS) (>= 50 mV); the held value moves 0.014 to 0.113 mV rms inside a hold (hold_change, <= 0.5 mV). Other
-printed figures: gain -2.64 dB at tt (the followers' gain), hold-entry common-mode step +94 mV at tt, track-mode
-currents 990 uA (nSF) and 1098 uA (pCS) at tt against 1000 uA designed.
+The project's own rows come from the same run and are listed below. They are held like the locked rows.
 
-Recorded runs outside CI (same day, schematic): `make r4` at tt: 79.8 dBc as drawn, 68.0 dBc without the Cx pair,
-72.3 dBc with a conventional hold (SINAD 32.4 dB: it does not hold); `make psrr_signal` at tt: ripple sidebands
--59.0 dBc with a full-scale signal (open, R9); `make leakage` at ff_hot: 10.8 nA between hold nodes at 0.4 and
-0.2 V (open against the plan's 1 nA; the droop row is met). Open findings are listed in `signoff/pending` and
-answered finding by finding in `docs/review.md`.
+| row | limit | figure | corner |
+|---|---|---|---|
+| pad_readback | <= 10 mV | 0.1808 mV (0.148 / 0.1206 / 0.1808 / 0.0474) | ss_hot |
+| clock_skew | <= 3 ps | 0.772 ps (0.772 / 0.659 / 0.089 / 0.635) | tt |
+| pcut_after_hold | >= 0 ps | 30.33 ps (39.55 / 52.8 / 55.82 / 30.33) | ff_hot |
+| nonoverlap | >= 50 ps | 79.05 ps (103.3 / 138.6 / 142.9 / 79.05) | ff_hot |
+| hold_glitches | 0 | 0 at every corner | |
+| headroom_pcs, headroom_ncs | >= 50 mV | 59.19 mV (pCS), 123.8 mV (nCS), clocked | ss_cold |
+| hold_change | <= 0.2 mV | 0.139 mV (0.033 / 0.075 / 0.139 / 0.061) | ss_hot |
+| buffer_tail | >= 50 mV | 65.41 mV (188.8 / 65.41 / 121.5 / 330.3) | ss_cold |
+| startup_bias | <= 5 mV | under 1 uV at both corners | ss_cold, ff_hot |
+| startup_sample | <= 0.5 mV | 0.0846 mV (ff_hot 0.0193 mV) | ss_cold |
+| track_current_nsf | >= 900 uA | 972.2 uA (1113 / 972.2 / 1028 / 1143) | ss_cold |
+| track_current_pcs | >= 900 uA | 1013 uA (1094 / 1013 / 1047 / 1169) | ss_cold |
+| bandwidth_clocked | >= -3 dB | -2.492 dB (-1.598 / -1.599 / -2.492 / -1.771) | ss_hot |
+| ripple_sidebands | >= 62 dBc | 55.34 dBc, not met (signoff/pending) | ss_hot |
+
+The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its schematic in LVS. It measures
+7684 um2 (63.6 x 120.8 um), and its wiring adds 422 fF in all. The planted faults are caught: the pSF well tied to
+vdd fails headroom_pcs, and the Cx pair drawn uncrossed fails LVS.
+
+CI time on that clean clone with 8 cores was 27 minutes wall and 163 CPU-minutes (user and system time of
+`.ci/run`, both configurations), while a recorded run (`make crossings`) shared two of the cores.
+
+Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
+answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in
+docs/design-notes.md, section "Crossings".
 
 ![Held-sample spectrum at tt](docs/spectrum_tt.png)
 
-The held-sample spectrum at tt (from the sfdr bench's record in the run above; `make plots` draws it with
-`docs/plots.py`, which also draws `docs/gmid.png`, the nMOS gm/ID table the blocks were sized from).
+The held-sample spectrum at tt is drawn from the sfdr bench's record of the run above by `make plots`
+(`docs/plots.py`), which also draws `docs/gmid.png`, the nMOS gm/ID table that the blocks were sized from.
 
-## Input common mode
+![Layout of the drawn core](docs/sfcore_layout.png)
+
+The drawn core, bottom to top: the nMOS logic row (S1, gate-line switches, local buffers, kick driver), the pMOS
+row with the Cx pair at its ends, the cut switches, the nCS pair, the nSF pair, and the C_H and Ck arrays. The
+transistor pairs are interdigitated ABBA rows with dummies, and the capacitor units sit in columns ordered outp,
+outn, outn, outp. `make layout` writes it with `layout/sfcore.py`.
+
+## 3 Input common mode
 
 The input common mode is **0.26 V** (both inputs, every bench). It is set by the stacked headroom of the signal
-path (review finding R1): a higher common mode squeezes the pMOS follower's current source at ss_cold, a lower one
-the nSF's current source at the mos_sf crossing (nMOS slow, pMOS fast, 1.14 V, -20 C). At 0.26 V the least margins
-Vds - Vdsat are 57.4 mV (pCS, ss_cold, headroom bench in CI) and 60.1 mV (nCS, mos_sf, a hand run of the same
-deck), against 50 mV required. The held output sits at about 0.42 V common mode in hold at tt (the hold-mode lift
-that keeps the droop down raises it about 0.1 V above the track level), 0.2 V differential at full scale.
+path (review finding R1). A higher common mode squeezes the pMOS follower's current source at ss_cold, and a lower
+one squeezes the nSF's current source at the mos_sf crossing (nMOS slow, pMOS fast, 1.14 V, -20 C). At 0.26 V the
+least clocked margins Vds - Vdsat at ss_cold are given by the headroom rows above, against 50 mV required. The held
+output sits about 0.1 V above its track level in hold (the hold-mode lift that keeps the droop down), 0.2 V
+differential at full scale.
 
-## Set-up and use
+## 4 Set-up and use
 
-The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), python3 with
-venv, GNU make, and **signoff**, the project's sign-off command (installed on the machine; `signoff help`). Only
-signoff's last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending` with its reason.
+The project needs ngspice 45, Icarus Verilog 13, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`
+(`ihp-sg13g2`), python3 with venv, GNU make, and **signoff**, the project's sign-off command (installed on the
+machine; `signoff help`). Only signoff's last line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending` with its reason.
 
-Two commands do all the set-up on a fresh machine (each makes its Python venv in `build/venv` first):
+Two commands do all the set-up on a fresh machine. Each makes its Python venv in `build/venv` first and draws the
+core with `make layout`.
 
 ```
 make sfdr    # the main job: the SFDR bench at the typical corner (held-sample spectrum, whole circuit)
 make test    # the tests: pytest (the measurement code), then signoff run on each configuration in signoff/
 ```
 
-While designing: `make bench B=droop C=ff_hot` runs one bench at one corner; `make tables` writes the sizing
-tables to `build/sizing/`; `make leakage` (R6) and `make psrr_signal` (R9) are recorded runs outside CI. CI runs
-`.ci/run`: it checks the tools, runs `make test` and prints `signoff/pending`.
+While designing, `make bench B=droop C=ff_hot` runs one bench at one corner, and `make tables` writes the sizing
+tables to `build/sizing/`. The recorded runs outside CI are make targets: `crossings`, `mismatch` (100 and 30
+fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`,
+`attempts`, `startup_latch`, `leakage` and `psrr_signal`. The variant runs among them edit copies of the cells and
+run on the schematic core. CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
 
-## Repository
+## 5 Repository
+
+The folders hold the following.
 
 | folder | what |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, sizes with their reasons beside the devices |
-| `benches/` | plain ngspice decks, one a figure group, and the Python post scripts that measure what they wrote |
-| `layout/` | `sfcore.py`, the drawn core (gdstk on the kit's PCells; `make layout` writes `build/layout/sfcore.gds` and `docs/sfcore_layout.png`) |
+| `benches/` | plain ngspice decks, one a figure group, their post scripts, the variant scripts and `crossings.toml` |
+| `layout/` | `sfcore.py`, the drawn core (gdstk on the kit's PCells), and `plot.py`, its picture |
 | `minthold/` | product Python: `spectrum.py` (SFDR, SINAD, HD2, HD3, gain from a coherent record; record checks) |
 | `sizing/` | `tables.py`: gm/ID and inverter-delay tables made in ngspice, written to `build/sizing/` |
 | `rtl/` | `seq.sv`, the test-mode sequencer |
-| `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator) |
+| `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator), `faults/` the planted faults |
 | `signoff/` | `minthold.toml` (kind models), `sfcore.toml` (the drawn core, kind analog), the locked limits' copies, `pending` |
-| `docs/` | `design-notes.md` (each failure: symptom, cause, fix, run), `review.md` (the review's findings and their answers) |
+| `docs/` | `design-notes.md` (each failure: symptom, cause, fix, run), the plots and `plots.py` |
+| `doc/` | `design_review.rst`, the review table: each finding, its severity, the fix or the reason for none, its test or run |
