@@ -270,35 +270,37 @@ build/crossings held a hand run's logs. Fix: hand runs go to other folders.
 
 ## 5 Crossings
 
-The crossings between the locked corners were run once with `make crossings` (benches/crossings.toml, schematic,
-2026-12-21), each block with its shortest bench against the limits of signoff/minthold.toml: headroom for the signal
-path's margins, clkgen for the clock rows, buffer_loop for the test buffer (phase margin and tail margin, least over
-inputs of 0.30, 0.32 and 0.56 V), droop at the ff low-supply crossing, sfdr without mismatch at the sf and fs
-crossings, and psrr with 10 mismatch samples at ss_cold, ss_hot and ff_hot. The table below gives every figure of
-that run; sf and fs use typical resistors and capacitors, and misses are marked.
+The crossings between the locked corners were run with `make crossings` (benches/crossings.toml) on 2026-12-22,
+with the drawn core extracted as in every other bench, each block with its shortest bench against the limits of
+signoff/minthold.toml: headroom for the signal path's clocked margins, clkgen for the clock rows, buffer_loop for
+the test buffer (phase margin and tail margin, least over inputs of 0.30, 0.32 and 0.56 V), droop at the ff
+low-supply crossing, sfdr without mismatch at the sf and fs crossings, and psrr with 10 mismatch samples at
+ss_cold, ss_hot and ff_hot. The clkgen figures were taken before the stretch latch's power-up change, which left
+the clock path as it was. The table below gives every figure of that run; sf and fs use typical resistors and
+capacitors, and misses are marked.
 
 | crossing | headroom pCS / nCS (mV) | clkgen skew / pcut lag / non-overlap (ps), glitches | buffer PM (deg) / tail (mV) | other |
 |---|---|---|---|---|
-| ss_cold: ss, 1.14 V, -20 C, wcs | 57.4 / 124.3 | 2.34 / 36.8 / 119.2, 0 | 93.5 / 56.0 | psrr 47.98 dB worst of 10 (cm 21.7 dB) |
-| ss_cold_bcs: ss, 1.14 V, -20 C, bcs | 54.5 / 119.6 | 3.00 (missed) / 37.3 / 118.5, 0 | 85.2 / 54.0 | |
-| ff_hot_lv: ff, 1.14 V, 85 C, bcs | | | | droop 1.62 mV, pad error 0.14 mV |
-| ff_hot_wcs: ff, 1.26 V, 85 C, wcs | 331.7 / 34.6 (missed) | 0.08 / 21.9 / 76.2, 0 | 90.8 / 302.0 | |
-| sf_cold: sf, 1.14 V, -20 C | 152.3 / 60.1 | 0.88 / 30.8 / 100.5, 0 | 90.6 / 121.5 | sfdr 65.5 dBc, SINAD 63.9 dB |
-| fs_cold: fs, 1.14 V, -20 C | 88.6 / 150.6 | 3.03 (missed) / 31.5 / 100.9, 0 | 90.9 / 74.3 | sfdr 74.7 dBc, SINAD 70.5 dB |
-| sf_hot: sf, 1.26 V, 85 C | 297.0 / 5.5 (missed) | 1.63 / 25.7 / 86.3, 0 | 85.6 / 280.2 | sfdr 68.4 dBc, SINAD 64.5 dB |
-| fs_hot: fs, 1.26 V, 85 C | 228.0 / 96.5 | 1.72 / 27.2 / 89.3, 0 | 85.8 / 230.7 | sfdr 83.2 dBc, SINAD 69.7 dB |
-| tt_cold_bcs: tt, 1.2 V, -20 C, cap bcs | | | 88.6 / 154.7 | |
-| ff_cold_bcs: ff, 1.26 V, -20 C, cap bcs | | | 90.2 / 257.0 | |
-| ss_hot: ss, 1.14 V, 85 C, wcs | | | | psrr 46.81 dB worst of 10 (cm 18.8 dB) |
-| ff_hot: ff, 1.26 V, 85 C, bcs | | | | psrr 49.23 dB worst of 10 (cm 17.7 dB) |
+| ss_cold: ss, 1.14 V, -20 C, wcs | 59.2 / 123.9 | 0.66 / 52.8 / 138.6, 0 | 96.6 / 65.4 | psrr 48.57 dB worst of 10 (cm 22.4 dB) |
+| ss_cold_bcs: ss, 1.14 V, -20 C, bcs | 64.8 / 115.1 | 1.34 / 50.0 / 137.9, 0 | 85.8 / 63.5 | |
+| ff_hot_lv: ff, 1.14 V, 85 C, bcs | | | | droop 1.87 mV, pad error 0.06 mV |
+| ff_hot_wcs: ff, 1.26 V, 85 C, wcs | 322.7 / 27.1 (missed) | 1.04 / 32.1 / 79.4, 0 | 89.1 / 331.5 | |
+| sf_cold: sf, 1.14 V, -20 C | 154.7 / 53.3 | 0.36 / 41.3 / 105.4, 0 | 92.2 / 132.5 | sfdr 62.40 dBc, SINAD 61.2 dB |
+| fs_cold: fs, 1.14 V, -20 C | 93.2 / 140.4 | 1.37 / 44.6 / 120.6, 0 | 92.2 / 85.7 | sfdr 74.70 dBc, SINAD 68.5 dB |
+| sf_hot: sf, 1.26 V, 85 C | 292.4 / -2.0 (missed) | 0.55 / 35.7 / 90.4, 0 | 83.9 / 307.1 | sfdr 62.44 dBc, SINAD 61.9 dB |
+| fs_hot: fs, 1.26 V, 85 C | 225.7 / 86.2 | 0.23 / 39.4 / 103.8, 0 | 83.9 / 258.3 | sfdr 78.68 dBc, SINAD 70.1 dB |
+| tt_cold_bcs: tt, 1.2 V, -20 C, cap bcs | | | 88.8 / 166.1 | |
+| ff_cold_bcs: ff, 1.26 V, -20 C, cap bcs | | | 89.2 / 270.9 | |
+| ss_hot: ss, 1.14 V, 85 C, wcs | | | | psrr 48.26 dB worst of 10 (cm 20.5 dB) |
+| ff_hot: ff, 1.26 V, 85 C, bcs | | | | psrr 50.77 dB worst of 10 (cm 18.3 dB) |
 
 Limits: headroom 50 mV, skew 3 ps, pcut lag 0 ps, non-overlap 50 ps, no glitch, phase margin 60 deg, tail 50 mV,
-droop 3 mV, pad error 10 mV, sfdr 62 dBc, SINAD 50 dB, psrr 40 dB. The test buffer met every crossing after its
-tail was mended (section 3). Three misses are in blocks outside the test path and stay open. The nCS margin
-falls to 5.5 mV at sf_hot and 34.6 mV at ff_hot_wcs, where the hold node sits lowest against the fast pMOS; sfdr
-still reads 68.4 dBc at sf_hot, and R1 requires the margin only at ss_cold and the mos_sf crossing (sf_cold:
-60.1 mV). The clock skew reads 3.03 ps at fs_cold and 3.00 ps at ss_cold_bcs against 3 ps. psrr is met at every
-corner; its common-mode rejection stays under 20 dB (cm_rejection in signoff/pending).
+droop 3 mV, pad error 10 mV, sfdr 62 dBc, SINAD 50 dB, psrr 40 dB. Every row is met at every crossing except the
+nCS margin at the two hot, fast-pMOS crossings (27.1 mV at ff_hot_wcs and -2.0 mV at sf_hot), where the hold node
+sits lowest against the fast pMOS follower. R1 requires the margin at ss_cold and at the mos_sf crossing, where it
+is met (sf_cold: 53.3 mV). sfdr is met at both sf crossings with 0.4 dB of margin (62.40 and 62.44 dBc), the least
+anywhere. The two skew misses of the schematic core (3.00 and 3.03 ps) are gone on the drawn core. Common-mode
+rejection stays under 20 dB at ff_hot (cm_rejection in signoff/pending).
 
 ## 6 Layout
 
