@@ -239,7 +239,8 @@ its clocked waveforms. Its findings and the answers are listed below.
      - A quoted CI time was not what a clean clone takes (13.5 minutes, 82 CPU-minutes,
        against 2 minutes stated).
      - minor
-     - The README quotes the time of a timed ``.ci/run`` on a clean clone.
+     - The README quotes the time of a timed ``.ci/run`` on a clean clone (27 minutes,
+       163 CPU-minutes with the drawn core).
      - ``.ci/run`` on a clean clone, timed (README, section "Results").
 
 5 Smaller items of the same review
@@ -352,8 +353,10 @@ on clk's falling edge) were reviewed on the extracted netlist. The findings are 
      - CI's CPU time roughly tripled with the extracted core and new benches (estimated 195
        CPU-minutes against 82) and was not recorded.
      - minor
-     - Measured on a clean clone and quoted in the README.
-     - ``.ci/run`` on a clean clone, timed.
+     - Measured on a clean clone: 27 minutes wall and 163 CPU-minutes, under the 200
+       CPU-minutes a two-core machine allows within CI's 120 minutes, and quoted in the
+       README.
+     - ``.ci/run`` on a clean clone, timed (README, section "Results").
    * - D5
      - Figures in the documents were the schematic core's (bandwidth_clocked -2.22 dB at
        ss_hot against -2.49 dB on the drawn core; hold_change 0.172 mV against 0.138 mV).
