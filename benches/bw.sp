@@ -1,8 +1,7 @@
-* bw: track-mode bandwidth of the signal path (bias + pfollower + sfcore) from the 100 ohm
-* differential source (50 ohm a side, input common mode vincm) to v(outp) - v(outn).
-* Loads: 0.2 pF on each hold node (the ADC) and 20 fF a side for the amux / ota input.
-* Track mode as DC levels: hold = 0, pcut = 0, ncut = vdd.
-* bw_ghz: the -3 dB point relative to the gain at 1 MHz; the run fails if it is not found.
+* bw.sp  Track-mode bandwidth, source to held differential output
+* ============================================================================
+* Track mode as DC levels (hold 0, pcut 0, ncut vdd); loads 0.2 pF and 20 fF
+* a side. The -3 dB point is taken against the gain at 1 MHz.
 .param vincm=0.26
 Vdd vdd 0 {vdd}
 Iref iref 0 50u

@@ -1,24 +1,12 @@
-clkgen: sampling-edge skew, non-overlap, clock-to-hold delay and the stretch latch
-* clkgen driving its real next stage: bias (50 uA sunk from iref), pfollower (inputs at the
-* input common mode through 50 ohm a side) and sfcore (0.2 pF of ADC load on each hold
-* node), wired as in cells/minthold.sp with the top's wire loads (10 fF cparasitic on each
-* of hold, pcut, ncut). The cut switches' Miller charge and the S1 pull-downs' gate charge
-* are therefore the real ones, at the operating points the core sets.
-* clk: 250 MHz, 50 % duty, 100 ps edges, from a 50 ohm source. stretch: a 0 to vddd step
-* with 100 ps edges behind 500 ohm (seq's output), raised 0.3 ns after the rising clk edge
-* of cycle 3 and dropped 0.3 ns after that of cycle 6, as seq does; hold must then stay high
-* from cycle 3's rising edge to cycle 6's falling edge.
-* Figures (at vdd/2, cycle 2 unless said):
-*   t_clk_hold_ps   clk rising to hold rising
-*   skew_ps         hold rising minus ncut falling (signed); skew_abs_ps = abs(skew_ps)
-*                   (R8 wants abs <= 3 ps)
-*   pcut_lag_ps     pcut rising minus hold rising
-*   nonoverlap_ps   hold falling to the earlier of pcut falling and ncut rising
-*   ncut_lag_ps, pcut_fall_lag_ps   hold falling to ncut rising, to pcut falling
-*   t_clk_track_ps  clk falling to hold falling (the track edge)
-*   stretch_glitches  hold edges not within 300 ps after a clk edge of their own direction,
-*                   plus hold edges inside the stretched hold (0 expected)
-* A meas that fails leaves its vector undefined; the guard below then prints no figure.
+* clkgen.sp  Sampling-edge skew, non-overlap and the stretch latch
+* ============================================================================
+* clkgen drives the real bias, pfollower and sfcore with the top's wire loads,
+* so the switch gates' Miller charge is the real one. stretch rises 0.3 ns after
+* the clk edge of cycle 3 and falls after that of cycle 6, as seq drives it.
+* Figures at vdd/2, cycle 2 unless said; skew_ps is hold rising minus ncut
+* falling, and stretch_glitches counts hold edges not within 300 ps after a clk
+* edge of their own direction. A failed meas leaves its vector undefined, and
+* the guard below then prints no figure.
 .param vincm=0.26
 
 Vdd vdd 0 {vdd}

@@ -1,18 +1,11 @@
-* headroom: DC operating points of the signal path (bias + pfollower + sfcore) in track mode at
-* the input's two differential peaks (vincm +- 0.1 V a side, from 50 ohm a side). Prints the
-* smallest Vds - Vdsat of the pMOS current sources (pCS) and of the nMOS current sources (nCS)
-* over both sides and both peaks (R1: at least 50 mV at ss_cold and at the mos_sf crossing), the
-* track-mode currents per side at the positive peak (R3: design 1000 uA each) and the node
-* capacitances of vgp and outp from an .ac admittance at 100 MHz (R5); c_out_ff includes the
-* bench's 0.2 pF load and 20 fF for the amux / ota input.
-* Track mode as DC levels: hold = 0, pcut = 0, ncut = vdd.
-* The DC point is not the clocked one: the nCS gate line's charge unit (cells/bias.sp) feeds
-* the vbn diode when nothing is clocked. So a copy of the whole minthold (X1), clocked at
-* 250 MHz with the input held at the positive peak, gives the rows' figures: margin_pcs_mv and
-* margin_ncs_mv are the least margins over both sides late in the fifth track phase (the last
-* 0.6 ns before the sampling edge), and i_nsf_clk_ua, i_pcs_clk_ua the positive side's currents
-* there. The DC margins print as margin_pcs_dc_mv and margin_ncs_dc_mv, and dc_over_clk_nsf_pct
-* and dc_over_clk_pcs_pct state how far the DC currents lie from the clocked ones.
+* headroom.sp  Current-source margins at both input peaks, DC and clocked
+* ============================================================================
+* The DC point is not the clocked one, because the nCS gate line's charge unit
+* feeds the vbn diode when nothing is clocked. The rows judge a clocked copy of
+* the whole top (X1), input at the positive peak, late in its fifth track phase;
+* the DC margins and the DC-to-clocked current difference print beside them.
+* Node capacitances come from an .ac admittance at 100 MHz; c_out_ff includes
+* the bench's 0.2 pF and 20 fF loads.
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 ain=0.1 pk=1 tclk=4n
 Vdd vdd 0 {vdd}

@@ -1,21 +1,12 @@
 #!/usr/bin/env python3
-"""noise: command bench. Track-mode .noise of the signal path (bias + pfollower + sfcore) from
-the 100 ohm differential source to v(outp) - v(outn), integrated from 1 kHz to 20 GHz (more
-than 10x the bandwidth), plus 2kT/C of each hold node, C = the netlist's C_H (its cap_cmim units
-from outp to vss, w x l x the corner's cap_carea) + the bench's 0.2 pF + 20 fF for the amux / ota
-input.
-
-An upper-bound estimate (R2): the follower's own noise is counted in the track-mode integral
-and again through kT/C on the sampled node. ngspice has no periodic noise analysis.
-Prints noise_uv (rms, differential) and each group's share of the total power in percent. The
-extracted core's devices are renumbered, so on it the core's groups read zero and its devices
-count under share_other_pct.
-The .noise runs at the DC track point, which is not the clocked one (the nCS gate line's charge
-unit in cells/bias.sp feeds the vbn diode when nothing is clocked): a second deck clocks the
-whole minthold at the same input and dc_over_clk_nsf_pct, dc_over_clk_pcs_pct print how far the
-DC track currents lie from the clocked ones late in track.
-Exits non-zero if ngspice fails or any figure is missing or not finite.
-"""
+# ============================================================================
+# noise.py  Track-mode noise plus 2kT/C, an upper bound
+# ============================================================================
+# Command bench. The follower's own noise counts in the track-mode integral and
+# again through kT/C on the sampled node, so the figure is an upper bound;
+# ngspice has no periodic noise analysis. A second deck clocks the whole top
+# and prints how far the DC track currents lie from the clocked ones. On the
+# extracted core the core's devices are renumbered and count as "other".
 import math
 import os
 import re

@@ -1,11 +1,8 @@
-* psrr: rejection of 50 mVpp, 10 MHz ripple on vdd at the differential held output
-* The whole minthold as transistors, zero differential input (both inputs at the input
-* common mode 0.26 V through 50 ohm), clock 250 MHz through 50 ohm with 100 ps edges,
-* 0.2 pF on each hold node, 5 pF on each pad, test path parked. vdd carries 25 mV peak
-* at 10 MHz. After 8 start-up periods, 25 holds (one whole ripple period) are read late
-* in each hold (1.5 to 1.9 ns after the clock's rising crossing); ripple.txt gets one
-* line a hold: differential and common-mode held value. benches/psrr_post.py measures it.
-* Only mismatch makes a differential ripple: the row runs with the kit's mismatch models.
+* psrr.sp  Supply rejection, 25 mV at 10 MHz on vdd, zero input
+* ============================================================================
+* 25 holds cover one ripple period, read late in each hold into ripple.txt for
+* benches/psrr_post.py. Only mismatch makes a differential ripple, so the row
+* runs with the kit's mismatch models and the post script fails without them.
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 tclk=4n tdel=1n
 Vsp vinp_s 0 {vincm}

@@ -1,10 +1,7 @@
-* psrr_signal: supply-ripple sidebands with a full-scale signal (R9); recorded outside CI
-* The whole minthold as transistors, as in benches/sfdr.sp, but with a 128-hold coherent
-* record: fin = 61/128 fs = 119.14 MHz, 400 mVpp differential, and 25 mV peak ripple on vdd at
-* 5/128 fs = 9.77 MHz (the specification's 10 MHz moved onto a bin of the record). Ripple that
-* moves the sampling instant (the clock chain's delay on vdd) shows as sidebands at
-* fin +- fripple (bins 56 and 66, which folds to 62). held.txt as in sfdr.sp;
-* benches/psrr_signal_post.py measures it.
+* psrr_signal.sp  Ripple sidebands with a full-scale signal, outside CI
+* ============================================================================
+* A 128-hold record: fin = 61/128 fs, ripple at 5/128 fs (the 10 MHz of the
+* psrr row moved onto a bin). The sidebands fall in bins 56 and 66.
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 ain=0.1 fin=119.140625e6 tclk=4n tdel=1n
 Vsp sp 0 sin({vincm} {ain} {fin} 0 0 0)

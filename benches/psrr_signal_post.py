@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Measures what benches/psrr_signal.sp wrote: ripple sidebands beside a full-scale tone (R9).
-
-Reads $SIGNOFF_DIR/held.txt (128 holds: early and late differential readings and two
-common-mode columns) and prints sideband_dbc, the larger of the two bins at fin +- fripple
-relative to the tone, with sfdr_dbc and sinad_db of the same record. Exits non-zero,
-printing no figure, when the record cannot be measured.
-"""
+# ============================================================================
+# psrr_signal_post.py  Ripple sidebands from what psrr_signal.sp wrote
+# ============================================================================
 import math
 import os
 import sys

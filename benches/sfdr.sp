@@ -1,19 +1,11 @@
-* sfdr: spectrum of held samples, 250 MS/s, 400 mVpp differential at 31/64 fs = 121.09 MHz
-* The whole minthold as transistors. Input from 100 ohm differential (50 ohm a side)
-* around the input common mode 0.26 V; clock 250 MHz through 50 ohm with 100 ps edges
-* (high = hold); 0.2 pF of ADC load on each hold node, 5 pF on each test pad; the test
-* path is parked (tsel, tbuf_en low) and stretch is low.
-* 8 start-up periods, then 64 holds. In each hold the differential output is averaged
-* over an early window (0.6 to 0.9 ns after the clock's 50 % rising crossing) and a late
-* one (1.5 to 1.9 ns); held.txt gets one line a hold: early, late (V), and the common
-* mode just before the edge and in the early window. benches/sfdr_post.py measures it.
-* R3: the track-mode currents of the nSF and the pCS (positive side), averaged over the last
-* 0.6 ns of track before the first recorded edge, print as i_nsf_track_ua and i_pcs_track_ua
-* (design: 1000 uA each, cells/sfcore.sp and cells/pfollower.sp). The extracted core's devices
-* are renumbered, so the nSF current is read from a copy of XMsfp whose gate and source follow
-* vgp and outp through unity-gain controlled sources (same size, same terminal voltages).
-* i_vbota_ua is the bias block's vbota unit (design 20 uA) averaged over the same clock period,
-* with the test buffers off.
+* sfdr.sp  Held-sample spectrum, 400 mVpp at 121 MHz
+* ============================================================================
+* 64 holds after 8 start-up periods. Each hold is read in an early (0.6 to
+* 0.9 ns) and a late (1.5 to 1.9 ns) window into held.txt, and the change
+* between them counts as error in benches/sfdr_post.py.
+* The extracted core's devices are renumbered, so the nSF's track current is
+* read from a copy of XMsfp whose gate and source follow vgp and outp through
+* unity-gain controlled sources.
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26 ain=0.1 fin=121.09375e6 tclk=4n tdel=1n
 Vsp sp 0 sin({vincm} {ain} {fin} 0 0 0)

@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Measures what benches/sfdr.sp wrote: the held-sample spectrum and the hold-entry step.
-
-Reads $SIGNOFF_DIR/held.txt (one hold a line: early and late differential readings,
-common mode before the edge and early in the hold) and prints, as `name = number`:
-sfdr_dbc, sinad_db (early-to-late change counted as error), hd2_dbc, hd3_dbc,
-gain_db (late fundamental against the 0.2 V differential input amplitude), hold_change_mv
-and hold_step_mv (mean common-mode step from just before the sampling edge into the hold).
-Exits non-zero, printing no figure, when the record cannot be measured.
-"""
+# ============================================================================
+# sfdr_post.py  Held-sample spectrum from what sfdr.sp wrote
+# ============================================================================
 import os
 import sys
 from pathlib import Path

@@ -1,11 +1,9 @@
-* minthold: differential switched-source-follower track-and-hold, the whole IP.
-* Ports as in the architecture. Never listed in a signoff configuration: benches
-* .include this file, and signoff supplies the leaf blocks (cells/*.sp).
-* Positive side: vinp -> pfollower (pSF) -> vgp -> sfcore (nSF, S1, cut nCS, Cx, C_H)
-* -> outp -> amux (tsel) -> ota (unity gain) -> testp; the negative side mirrors it.
-* Estimated wire loads (the kit's cparasitic, which follows the cap corner) on the long
-* nets between blocks, at about 0.1 fF/um of Metal2 over substrate: clock lines from
-* clkgen to the core (about 100 um each) and the hold nodes' run to the test path (50 um).
+* ============================================================================
+* minthold.sp  Track-and-hold top, both sides and the test path
+* ============================================================================
+* Benches include this file; signoff supplies the leaf blocks, so it is never
+* listed in a configuration. The wire loads are estimates (0.1 fF/um of Metal2)
+* of the runs between blocks: clock lines about 100 um, hold nodes 50 um.
 .subckt minthold vdd vss vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn
 Xbias vdd vss iref vbp vbn vbota vpark bias
 Xpf vdd vss vinp vinn vgp vgn vbp pcut pfollower
