@@ -2,9 +2,9 @@
 .. design_review.rst  Review findings, fixes and covering runs
 .. ============================================================================
 
-=====================
+======================
 minthold design review
-=====================
+======================
 
 1 Scope
 =======

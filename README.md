@@ -115,7 +115,8 @@ outn, outn, outp. `make layout` writes it with `layout/sfcore.py`.
 The input common mode is **0.26 V** (both inputs, every bench). It is set by the stacked headroom of the signal
 path (review finding R1). A higher common mode squeezes the pMOS follower's current source at ss_cold, and a lower
 one squeezes the nSF's current source at the mos_sf crossing (nMOS slow, pMOS fast, 1.14 V, -20 C). At 0.26 V the
-least clocked margins Vds - Vdsat at ss_cold are given by the headroom rows above, against 50 mV required. The held
+least clocked margins Vds - Vdsat at ss_cold are given by the headroom rows above, and the nCS margin at the
+mos_sf crossing is 53.3 mV (`make crossings`), against 50 mV required. The held
 output sits about 0.1 V above its track level in hold (the hold-mode lift that keeps the droop down), 0.2 V
 differential at full scale.
 
