@@ -302,6 +302,21 @@ is met (sf_cold: 53.3 mV). sfdr is met at both sf crossings with 0.4 dB of margi
 anywhere. The two skew misses of the schematic core (3.00 and 3.03 ps) are gone on the drawn core. Common-mode
 rejection stays under 20 dB at ff_hot (cm_rejection in signoff/pending).
 
+## 5a Mismatch runs
+
+`make mismatch` (benches/mismatch.py) runs the fixed-seed mismatch series of signoff: sfdr and psrr with 100
+samples at tt and sfdr with 30 at ss_hot. The full counts need about 900 CPU-minutes on the drawn core and were not
+completed. The runs were started on 2026-12-22 with the drawn core (`signoff sim signoff/minthold.toml psrr --corner
+tt --samples 100` and `sfdr --corner ss_hot --samples 30`) and stopped when the session's time ran out; the samples
+that finished are summarised below. The series is the one CI draws, so its first ten psrr samples are CI's.
+
+| run | samples finished | mean | sigma | worst (sample) | under the limit |
+|---|---|---|---|---|---|
+| psrr at tt | 1 to 32 of 100 | 60.68 dB | 6.67 dB | 48.14 dB (20) | 0 under 40 dB |
+| sfdr at ss_hot | 1 to 8 of 30 | 67.10 dBc | 0.52 dB | 66.34 dBc (6) | 0 under 62 dBc, 0 under 58 dBc |
+
+The sfdr series at tt (100 samples) was not run. CI's ten samples at tt read 73.86 dBc at worst.
+
 ## 6 Layout
 
 **NBL.a at every n-well tie.** Symptom: six 'Min. nBuLay width = 1.00' errors in the first DRC of the drawn core.
