@@ -302,7 +302,7 @@ is met (sf_cold: 53.3 mV). sfdr is met at both sf crossings with 0.4 dB of margi
 anywhere. The two skew misses of the schematic core (3.00 and 3.03 ps) are gone on the drawn core. Common-mode
 rejection stays under 20 dB at ff_hot (cm_rejection in signoff/pending).
 
-## 5a Mismatch runs
+## 6 Mismatch runs
 
 `make mismatch` (benches/mismatch.py) runs the fixed-seed mismatch series of signoff: sfdr and psrr with 100
 samples at tt and sfdr with 30 at ss_hot. The full counts need about 900 CPU-minutes on the drawn core and were not
@@ -317,7 +317,7 @@ that finished are summarised below. The series is the one CI draws, so its first
 
 The sfdr series at tt (100 samples) was not run. CI's ten samples at tt read 73.86 dBc at worst.
 
-## 6 Layout
+## 7 Layout
 
 **NBL.a at every n-well tie.** Symptom: six 'Min. nBuLay width = 1.00' errors in the first DRC of the drawn core.
 Cause: the ntap1 PCell draws its own nBuLay 0.24 um around the tie, and the deck adds a generated nBuLay (the
