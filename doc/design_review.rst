@@ -354,7 +354,8 @@ on clk's falling edge) were reviewed on the extracted netlist. The findings are 
        CPU-minutes against 82) and was not recorded.
      - minor
      - Measured on a clean clone: 27 minutes wall and 163 CPU-minutes, under the 200
-       CPU-minutes a two-core machine allows within CI's 120 minutes, and quoted in the
+       CPU-minutes a two-core machine allows within CI's 120 minutes (192 CPU-minutes in the
+       final quiet run), and quoted in the
        README.
      - ``.ci/run`` on a clean clone, timed (README, section "Results").
    * - D5

@@ -92,9 +92,10 @@ The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its sc
 vdd fails headroom_pcs, and the Cx pair drawn uncrossed fails LVS.
 
 CI time on that clean clone with 8 cores was 27 minutes wall and 163 CPU-minutes (user and system time of
-`.ci/run`, both configurations), while a recorded run (`make crossings`) shared two of the cores. A second clean
-clone with nothing beside it also passed (signoff reports the lock as not compared there); it shared the machine
-with the mismatch runs, about 15 processes on 8 cores, and took 46 minutes and 200 CPU-minutes.
+`.ci/run`, both configurations), while a recorded run (`make crossings`) shared two of the cores. The final
+commit's run on a quiet clean clone took 27 minutes wall and 192 CPU-minutes, close to the 200 CPU-minutes that a
+two-core machine allows within CI's 120 minutes. A clean clone with nothing beside it also passed (signoff reports
+the lock as not compared there), sharing the machine with other runs (46 minutes, 200 CPU-minutes).
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in
