@@ -29,5 +29,6 @@ meas ac f3 when h=lim fall=1
 let bw_ghz = f3 / 1e9
 echo "gain_lf_db = $&g0"
 echo "bw_ghz = $&bw_ghz"
+wrdata bw_response.txt h
 .endc
 .end

@@ -108,5 +108,21 @@ if edges_ok & held_ok
 else
   echo "droop: no figure: one clean stretched hold around both reads ($&edges_ok) holding +150 to +250 mV ($&held_ok) is required"
 end
+
+* ---- trace through the hold, 4 ns apart ---------------------------------------
+* linearize makes a new plot, so it comes after every figure.
+let first = floor((t0 - 20n) / 10p)
+set first = "$&first"
+linearize vd vt
+echo "# t_ns diff_v pads_v" > droop_trace.txt
+let k = 0
+while k < 271
+  let j = $first + k * 400
+  let tj = time[j] * 1e9
+  let dj = vd[j]
+  let pj = vt[j]
+  echo "$&tj $&dj $&pj" >> droop_trace.txt
+  let k = k + 1
+end
 .endc
 .end

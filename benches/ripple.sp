@@ -46,12 +46,14 @@ let c28 = 0
 let s28 = 0
 let c30 = 0
 let s30 = 0
+echo "# late_v" > ripple_held.txt
 let k = 0
 while k < 64
   let tr = t0 + k * 4n
   let b1 = tr + 1.5n
   let b2 = tr + 1.9n
   meas tran vl avg vd from=$&b1 to=$&b2
+  echo "$&vl" >> ripple_held.txt
   let ph = 2 * pi * k / 64
   let c31 = c31 + vl * cos(31 * ph)
   let s31 = s31 + vl * sin(31 * ph)
