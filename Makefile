@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts startup_latch plots clean crossings mismatch
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts startup_latch plots clean crossings mismatch datasheet_runs
 
 all: venv rtl
 
@@ -86,10 +86,21 @@ mismatch: venv rtl layout
 	-signoff sim signoff/minthold.toml sfdr --corner ss_hot --samples $(MISMATCH_HOT) -j 2 --out build/mismatch/ss_hot
 	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_hot
 
-# the README's plots (docs/*.png) from the last sfdr run and the sizing tables; not part of CI
+# the runs behind docs/datasheet.md and its plots, outside CI: each bench at the corners it is
+# plotted at, on the drawn core; psrr with CI's ten mismatch samples
+DATASHEET := build/datasheet
+datasheet_runs: venv rtl layout
+	-signoff sim signoff/minthold.toml sfdr --corner tt,ff_hot --samples 0 -j 2 --out $(DATASHEET)/sfdr
+	-signoff sim signoff/minthold.toml bw --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out $(DATASHEET)/bw
+	-signoff sim signoff/minthold.toml psrr --corner tt --samples 10 -j 2 --out $(DATASHEET)/psrr
+	-signoff sim signoff/minthold.toml ripple --corner tt,ss_hot --samples 0 -j 2 --out $(DATASHEET)/ripple
+	-signoff sim signoff/minthold.toml droop --corner tt,ss_hot,ff_hot --samples 0 -j 2 --out $(DATASHEET)/droop
+
+# the datasheet's and README's plots (docs/*.png) from make datasheet_runs and make tables; not
+# part of CI. make plots P="droop psrr" draws some of them.
 plots: venv
 	$(VENV)/bin/pip install -q matplotlib
-	$(PYTHON) docs/plots.py
+	$(PYTHON) docs/plots.py $(P)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

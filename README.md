@@ -49,6 +49,9 @@ corner comes first, with the four corners in brackets as tt / ss_cold / ss_hot /
 `signoff/sfcore.toml` ends SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are
 not met or not built listed in `signoff/pending`.
 
+The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of this run (CI on commit 87464f7) as min,
+typ and max over the corners, with the typical curves, the test-mode timing and the drawn core.
+
 The locked rows of the specification are listed in the table below.
 
 | row | limit | figure | corner | view | run |
@@ -103,8 +106,10 @@ docs/design-notes.md, section "Crossings".
 
 ![Held-sample spectrum at tt](docs/spectrum_tt.png)
 
-The held-sample spectrum at tt is drawn from the sfdr bench's record of the run above by `make plots`
-(`docs/plots.py`), which also draws `docs/gmid.png`, the nMOS gm/ID table that the blocks were sized from.
+The held-sample spectrum at tt is drawn by `make plots` (`docs/plots.py`) from the sfdr record of `make
+datasheet_runs`, which reran the datasheet's benches on the same circuit and read the same figures at tt
+(76.83 dBc). The same script draws the datasheet's other curves and `docs/gmid.png`, the nMOS gm/ID table that the
+blocks were sized from.
 
 ![Layout of the drawn core](docs/sfcore_layout.png)
 
@@ -141,8 +146,9 @@ make test    # the tests: pytest (the measurement code), then signoff run on eac
 While designing, `make bench B=droop C=ff_hot` runs one bench at one corner, and `make tables` writes the sizing
 tables to `build/sizing/`. The recorded runs outside CI are make targets: `crossings`, `mismatch` (100 and 30
 fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`,
-`attempts`, `startup_latch`, `leakage` and `psrr_signal`. The variant runs among them edit copies of the cells and
-run on the schematic core. CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
+`attempts`, `startup_latch`, `leakage`, `psrr_signal` and `datasheet_runs` (then `make plots`). The variant runs
+among them edit copies of the cells and run on the schematic core. CI runs `.ci/run`, which checks the tools, runs
+`make test` and prints `signoff/pending`.
 
 ## 5 Repository
 
@@ -158,5 +164,5 @@ The folders hold the following.
 | `rtl/` | `seq.sv`, the test-mode sequencer |
 | `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator), `faults/` the planted faults |
 | `signoff/` | `minthold.toml` (kind models), `sfcore.toml` (the drawn core, kind analog), the locked limits' copies, `pending` |
-| `docs/` | `design-notes.md` (each failure: symptom, cause, fix, run), the plots and `plots.py` |
+| `docs/` | `datasheet.md`, `design-notes.md` (each failure: symptom, cause, fix, run), the plots and `plots.py` |
 | `doc/` | `design_review.rst`, the review table: each finding, its severity, the fix or the reason for none, its test or run |

@@ -1,0 +1,373 @@
+# minthold datasheet
+
+Differential track-and-hold front end for a 250 MS/s pipelined ADC, IHP SG13G2.
+
+## 1 Description
+
+minthold samples a 400 mVpp differential input near Nyquist at 250 MS/s and holds it on cap_cmim capacitors for
+the first stage of a pipelined ADC on a lidar receiver chip. Every device is an sg13_lv transistor or one of the
+kit's passives, and the circuit works from 1.14 to 1.26 V and from -20 to 85 C.
+
+A pMOS source follower (pSF) drives a switched nMOS source follower (nSF) onto the hold capacitors C_H. At the
+rising clock edge, pull-down switches S1 ground the nSF gates, and the current sources of both followers are cut.
+The hold pedestal from the nSF's nonlinear gate-source capacitance then cancels the follower's track-mode
+third-order distortion (time-divided post-distortion cancellation), and a cross-coupled MOS-capacitor pair Cx
+trims the residue. Once the nSF is off, a capacitor Ck on each hold node lifts both nodes in common mode, so that
+they hold about 0.08 V above their track level, where the off follower leaks less. The technique follows "An Active Track and Hold Circuit With
+Linearity Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024 (Sections III and IV).
+
+At the worst of the four corners the extracted circuit reaches 65.86 dBc of SFDR, 1.176 GHz of track-mode
+bandwidth and 1.588 mV of droop over a 1 us test-mode hold. The noise estimate is at most 173 uV rms, and the
+power at tt is 4.49 mW with the test buffers on. The sidebands of supply ripple beside a full-scale tone miss a
+project row of the design (section 4.5).
+
+A test mode stretches one hold to a programmed number of clock periods and routes the held nodes through
+unity-gain buffers to the test pads. A synthesisable SystemVerilog sequencer orders the test path and the
+stretched hold.
+
+The block diagram below shows the positive side. The negative side mirrors it, and Cx crosses between the two.
+
+```
+            vdd                    vdd
+             |                      |
+  vbp,pcut -[pCS]                  [nSF]  drain vdd, gate vgp, source outp
+             |                      |
+             +------ vgp ----+------|
+             |               |      +------ outp --+-- C_H (cap_cmim, 4 units)
+ vinp -50R--[pSF]           [S1]-hold       |      +-- Ck to kick (hold-mode lift, 4 units)
+             |  well = vgp   |              |      +-- 0.2 pF (ADC)
+            vss             vss      vbn -[nCS]    +-- amux (tsel) -- ota (unity gain) -- testp, 5 pF
+                                            |
+                                   ncut -[cut switch]  (at the source of nCS)
+                                            |
+                                           vss
+ Cx (MOS capacitors): vgp to outn, vgn to outp
+ clk, stretch -> [clkgen] -> hold, pcut, ncut          iref -> [bias] -> vbp, vbn, vbota, vpark
+ test_en, start, hold_cycles[15:0], rst_n -> [seq] -> stretch, tsel, tbuf_en, busy
+```
+
+The blocks are listed below. Each analog block is one hand-written subcircuit in `cells/`.
+
+| block | file | function |
+|---|---|---|
+| bias | cells/bias.sp | vbp, vbn, vbota and vpark from the 50 uA reference, each leg copying its output at the output's Vds |
+| pfollower | cells/pfollower.sp | pSF pair, each in its own n-well tied to its source, with cut current sources (pCS) |
+| sfcore | cells/sfcore.sp | the drawn core: nSF pair, cut current sources (nCS), S1, Cx, C_H, Ck and its kick driver |
+| clkgen | cells/clkgen.sp | hold, pcut and ncut from clk, with the stretch latch |
+| amux | cells/amux.sp | selects the hold node or vpark for each test buffer |
+| ota | cells/ota.sp | two-stage Miller OTA, unity-gain test buffer into the pad |
+| minthold | cells/minthold.sp | the top, both sides and the test path |
+| seq | rtl/seq.sv | test-mode sequencer |
+
+## 2 Pins
+
+The top cell `minthold` has the ports below, in netlist order.
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| vdd | supply | analog | 1.14 to 1.26 V |
+| vss | ground | analog | |
+| vinp, vinn | input | analog | differential input, common mode 0.26 V, from a 50 ohm source a side |
+| outp, outn | output | analog | hold nodes, each loaded by the ADC's 0.2 pF |
+| clk | input | vdd logic | sampling clock, tracking while low and holding while high, sampled on the rising edge |
+| iref | input | analog | reference current, 50 uA drawn out of the pin to vss |
+| stretch | input | vdd logic | from seq, keeps hold high past the clock, taken only while clk is high |
+| tsel | input | vdd logic | from seq, connects each hold node to its test buffer (low parks the buffer input at vpark) |
+| tbuf_en | input | vdd logic | from seq, biases the test buffers (low cuts their current) |
+| testp, testn | output | analog | test pads, unity-gain copies of outp and outn, 5 pF each |
+
+The sequencer `seq` runs on the standard-cell supply vddd and shares clk with the top. Its ports are listed below.
+
+| pin | direction | description |
+|---|---|---|
+| clk | input | the sampling clock |
+| rst_n | input | synchronous reset, active low |
+| test_en | input | enters test mode, turning the test path on and then selecting it |
+| start | input | asks for one stretched hold once the test path has settled, and must fall before the next |
+| hold_cycles[15:0] | input | length of the stretched hold in clock periods (0 takes start without a hold) |
+| stretch | output | to the top's stretch |
+| tsel | output | to the top's tsel, registered on clk's falling edge |
+| tbuf_en | output | to the top's tbuf_en, registered on clk's falling edge |
+| busy | output | high from stretch's rise to one period after its fall |
+
+## 3 Operating conditions
+
+The circuit is specified and simulated under the conditions below.
+
+| parameter | min | typ | max | unit | condition |
+|---|---|---|---|---|---|
+| supply vdd | 1.14 | 1.2 | 1.26 | V | vddd equal to vdd in the benches |
+| temperature | -20 | 27 | 85 | C | |
+| input common mode | | 0.26 | | V | both inputs, set by the headroom of the signal path |
+| input amplitude | | | 400 | mVpp | differential, 100 mV peak a side |
+| source impedance | | 100 | | ohm | differential, 50 ohm a side |
+| clock frequency | | 250 | | MHz | 50 % duty |
+| clock edges | | 100 | | ps | from 0 to vdd through 50 ohm |
+| reference current | | 50 | | uA | sunk from iref |
+| load on each hold node | | 0.2 | | pF | the ADC's first stage |
+| load on each test pad | | 5 | | pF | |
+
+Every figure is simulated at the four corners below, which are those of the specification's limits. The
+passives follow the process, with the worst-case resistors and capacitors at the slow corners and the best-case
+ones at ff_hot.
+
+| corner | MOS | vdd (V) | temperature (C) | resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.20 | 27 | typical |
+| ss_cold | slow | 1.14 | -20 | wcs |
+| ss_hot | slow | 1.14 | 85 | wcs |
+| ff_hot | fast | 1.26 | 85 | bcs |
+
+## 4 Electrical characteristics
+
+The figures below come from the runs listed here. typ is the tt corner, and min and max are the least and greatest
+of the four corners, with the corner in brackets. A figure taken at fewer corners, or from a mismatch run, says so
+in its condition.
+
+| run | what was run |
+|---|---|
+| [1] | `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml`, CI on commit 87464f7 (the README's results) |
+| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit and benches of commit 6d0a76e, which are those of run [1] with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
+| [3] | `make crossings` on the drawn core, 2026-12-22 (docs/design-notes.md, section Crossings) |
+| [4] | `make mismatch` on the drawn core, unfinished (docs/design-notes.md, section Mismatch runs) |
+
+Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed.
+
+The view of each figure is given as E or S. E is the switched-follower core extracted from its layout
+(capacitance only) inside the rest of the circuit, whose blocks are schematics with junction areas and estimated
+wire loads. S is the schematic of the block alone. No figure in this edition comes from the model.
+
+### 4.1 Sampling and linearity
+
+The held-sample figures are taken at fs = 250 MS/s with 400 mVpp at 121.09 MHz (31/64 fs) on a 64-hold
+coherent record. Each hold is read early (0.6 to 0.9 ns) and late (1.5 to 1.9 ns). The late reading is the held
+value, and the change between the two counts as error in SINAD.
+
+| parameter | condition | min | typ | max | unit | limit | view, run |
+|---|---|---|---|---|---|---|---|
+| SFDR | | 65.86 (ff_hot) | 76.83 | 78.07 (ss_cold) | dBc | >= 62 | E [1] |
+| SFDR with mismatch | worst of 10 samples, tt | 73.86 | | | dBc | >= 58 | E [1] |
+| SFDR with mismatch | samples 1 to 8 of 30, ss_hot | 66.34 | 67.10 (mean) | | dBc | | E [4] |
+| SFDR, stretch goal | tt | | 76.83 | | dBc | >= 70 | E [1] |
+| SFDR at the crossings | sf and fs at 1.14 V, -20 C and at 1.26 V, 85 C | 62.40 (sf, 1.14 V, -20 C) | | 78.68 (fs, 1.26 V, 85 C) | dBc | | E [3] |
+| SINAD | early-to-late change counted | 57.03 (ss_hot) | 69.16 | 69.16 (tt) | dB | >= 50 | E [1] |
+| HD3 | tt and ff_hot only | -76.83 (tt) | -76.83 | -65.86 (ff_hot) | dBc | | E [2] |
+| HD2 | tt and ff_hot only | -92.71 (tt) | -92.71 | -84.48 (ff_hot) | dBc | | E [2] |
+| gain at 121 MHz | held output over the source's open-circuit voltage, tt and ff_hot only | -3.03 (ff_hot) | -2.68 | -2.68 (tt) | dB | | E [2] |
+| change inside a hold | rms, early to late reading | 0.033 (tt) | 0.033 | 0.139 (ss_hot) | mV | <= 0.2 | E [1] |
+| hold-entry common-mode step | mean, tt and ff_hot only | 77.91 (ff_hot) | 81.16 | 81.16 (tt) | mV | | E [2] |
+| track-mode bandwidth | -3 dB from the 100 ohm source to outp - outn | 1.176 (ss_hot) | 1.494 | 1.529 (ss_cold) | GHz | >= 1 | E [1] |
+| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.256 (ss_hot) | -2.108 | -2.052 (ss_cold) | dB | | E [2] |
+| clocked response | held 1023 MHz tone against one at 117 MHz | -2.492 (ss_hot) | -1.598 | -1.598 (tt) | dB | >= -3 | E [1] |
+| output noise | differential, track-mode .noise plus 2kT/C, an upper bound | 137.6 (ss_cold) | 154.3 | 173 (ff_hot) | uV rms | <= 200 | E, estimate [1] |
+| nSF track current | late in a clocked track phase | 972.2 (ss_cold) | 1113 | 1143 (ff_hot) | uA | >= 900 | E [1] |
+| pCS track current | late in a clocked track phase | 1013 (ss_cold) | 1094 | 1169 (ff_hot) | uA | >= 900 | E [1] |
+
+The noise figure counts the follower's own noise twice, once in the track-mode integral and again through kT/C,
+because ngspice has no periodic noise analysis. It is an estimate and an upper bound.
+
+### 4.2 Supply
+
+The supply figures are listed below. PSRR is taken with zero input, where only mismatch makes a differential
+ripple, so its row runs with the kit's mismatch models.
+
+| parameter | condition | min | typ | max | unit | limit | view, run |
+|---|---|---|---|---|---|---|---|
+| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 48.7 | | | dB | >= 40 | E [1] |
+| PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 48.26 (ss_hot) | | 50.77 (ff_hot) | dB | | E [3] |
+| PSRR | samples 1 to 32 of 100, tt | 48.14 | 60.68 (mean) | | dB | | E [4] |
+| ripple common-mode rejection | common mode of the held output, worst of 10 samples, tt | 18.45 | | | dB | | E [2] |
+| ripple sidebands | 25 mV at 11.72 MHz on vdd, 400 mVpp at 121.09 MHz, tt and ss_hot only | 55.34 (ss_hot) | 59.04 | | dBc | >= 62, not met | E [1], [2] |
+| power | tt, test buffers on | | 4.49 | | mW | <= 11 | E [1] |
+
+### 4.3 Hold, test path and start-up
+
+The figures of the stretched hold and the test path are listed below. Droop is read inside a test-mode hold of
+hold_cycles = 260 (section 6).
+
+| parameter | condition | min | typ | max | unit | limit | view, run |
+|---|---|---|---|---|---|---|---|
+| droop | +200 mV held, reads at t0 + 22 ns and t0 + 1022 ns | 0.5239 (tt) | 0.5239 | 1.588 (ss_hot) | mV | <= 3 | E [1] |
+| droop | ff, 1.14 V, 85 C, bcs | | | 1.87 | mV | | E [3] |
+| pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0474 (ff_hot) | 0.148 | 0.1808 (ss_hot) | mV | <= 10 | E [1] |
+| test buffer phase margin | unity gain into 5 pF | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
+| test buffer tail margin | Vds - Vdsat, least of 0.30, 0.32 and 0.56 V in | 65.41 (ss_cold) | 188.8 | 330.3 (ff_hot) | mV | >= 50 | S [1] |
+| bias error after start-up | vdd ramped in 1 us, 200 ns after the ramp, ss_cold and ff_hot only | | | < 0.001 | mV | <= 5 | E [1] |
+| first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0193 (ff_hot) | | 0.0846 (ss_cold) | mV | <= 0.5 | E [1] |
+
+### 4.4 Clock and bias
+
+The clock figures are taken with clkgen driving the real switch gates of the signal path, and the headroom
+figures late in a clocked track phase at both input peaks.
+
+| parameter | condition | min | typ | max | unit | limit | view, run |
+|---|---|---|---|---|---|---|---|
+| skew of hold against ncut | abs, at vdd / 2 | 0.089 (ss_hot) | 0.772 | 0.772 (tt) | ps | <= 3 | E [1] |
+| pcut after hold | at the sampling edge | 30.33 (ff_hot) | 39.55 | 55.82 (ss_hot) | ps | >= 0 | E [1] |
+| non-overlap | hold falling to the sources switching on | 79.05 (ff_hot) | 103.3 | 142.9 (ss_hot) | ps | >= 50 | E [1] |
+| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [1] |
+| pCS margin | Vds - Vdsat, ss_cold only | 59.19 | | | mV | >= 50 | E [1] |
+| nCS margin | Vds - Vdsat, ss_cold only | 123.8 | | | mV | >= 50 | E [1] |
+| nCS margin | mos_sf crossing: sf, 1.14 V, -20 C | 53.3 | | | mV | >= 50 | E [3] |
+
+### 4.5 Unmet rows and open items
+
+The rows and findings below are not met, or not built, in this edition. Each stands in signoff/pending with its
+reason and best figure.
+
+| item | best figure | limit or target | status |
+|---|---|---|---|
+| ripple_sidebands (project row) | 59.04 dBc at tt, 55.34 dBc at ss_hot | >= 62 dBc at tt and ss_hot | Not met. Of three recorded attempts the best reached 59.2 dBc at tt and 55.4 dBc at ss_hot (schematic core), and none is kept. |
+| model_agreement | none | <= 3 dB at tt | The model and its bench are not built (section 8). |
+| seq_bench, seq_reset, flow_violations, flow_setup, flow_hold | none | 0 failures, 0 unknown outputs, 0 violations, slack >= 0 ns | The sequencer's bench, reset test and flow are not built. |
+| nCS margin at the hot fast-pMOS crossings | 27.1 mV at ff, 1.26 V, 85 C, wcs, and -2.0 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR at the sf crossing is 62.44 dBc [3]. |
+| ripple common-mode rejection | 18.45 dB at tt | 20 dB (design target) | Open. The differential psrr row is met. |
+| off-core leakage difference | 10.8 nA at ff_hot | 1 nA (design target) | Open. The droop row is met. |
+| vgp capacitance | 646 fF at ss_cold | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
+| mismatch series | psrr 32 of 100 samples at tt, sfdr 8 of 30 at ss_hot, sfdr at tt not run | 100 and 30 samples | Unfinished [4]. |
+
+## 5 Typical performance curves
+
+The curves below are drawn by `make plots` (docs/plots.py) from the records of run [2]. The spectra are measured
+with minthold/spectrum.py, the code that the sfdr bench uses.
+
+![Held-sample spectrum at tt](spectrum_tt.png)
+
+The held-sample spectrum at tt. HD3 sets the SFDR, and HD2 and the other spurs lie below -90 dBc.
+
+![Held-sample spectrum at ff_hot](spectrum_ff_hot.png)
+
+The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -65.9 dBc, while HD2 stays at -84.5 dBc.
+
+![Track-mode response at the four corners](track_response.png)
+
+The track-mode response from the source to the differential hold node at the four corners, with each -3 dB point
+marked. ss_hot is the slowest corner.
+
+![Held output with 25 mV of supply ripple and zero input](psrr.png)
+
+The held output over one period of 25 mV, 10 MHz ripple on vdd with zero input, for CI's 10 mismatch samples at
+tt. The upper panel shows the differential held value of each sample, without its offset, and the lower panel
+the common mode of the worst sample against the ripple.
+
+![Ripple sidebands beside a full-scale tone](ripple_sidebands.png)
+
+The held-sample spectrum with 25 mV of 11.72 MHz ripple on vdd and 400 mVpp at 121.09 MHz, at tt and ss_hot. The
+sidebands at fin - fr and fin + fr (bins 28 and 30, the upper one folded about fs / 2) miss the project row's
+-62 dBc at both corners.
+
+![Droop over the 1 us test-mode hold](droop.png)
+
+The held differential value through the stretched hold at tt, ss_hot and ff_hot, referred to its value at the
+first read. The dotted lines mark the two reads of the droop bench.
+
+## 6 Test mode and timing
+
+In normal operation the circuit tracks while clk is low and holds while clk is high, and the rising edge is the
+sampling instant. clkgen makes hold and ncut from one final complementary stage, so S1 grounds the nSF gates and
+the nCS source is cut on the same edge (skew in section 4.4). pcut follows hold, so the pSF current is cut only
+after S1 starts pulling its node down. At the end of the hold, hold falls at least 50 ps before the current
+sources switch on again.
+
+The test mode holds one sample for hold_cycles clock periods and reads it at the pads. The sequence below is the
+one that rtl/seq.sv makes, counted in clock periods T (4 ns).
+
+| step | event | timing |
+|---|---|---|
+| 1 | test_en is taken at a rising clk edge | |
+| 2 | tbuf_en rises | 0.5 T later, at the falling edge |
+| 3 | tsel rises, joining each hold node to its buffer | 16 T after tbuf_en (64 ns of buffer settling) |
+| 4 | stretch and busy rise at the first rising clk edge with start high, and that edge samples the held value (t0) | at least 56.5 T (226 ns) after tsel |
+| 5 | stretch falls | hold_cycles T after t0 |
+| 6 | hold falls with clk, ending the stretched hold | hold_cycles T + 0.5 T after t0 |
+| 7 | busy falls | 1 T after stretch |
+| 8 | start falls, which re-arms the sequencer for the next stretched hold | |
+| 9 | test_en falls, then tsel falls at the next falling edge and tbuf_en 16 T later | not before a stretched hold has ended |
+
+tsel and tbuf_en move on clk's falling edge, in the track phase. The mux then switches while the core drives the
+hold node, and no held sample shares charge with the buffer input. The buffer input then loads the hold node,
+and the held value at constant input changes by 3.65 mV at tt (2.54 mV at ff_hot, 3.88 mV at ss_hot) between the
+hold before tsel's edge and the fifth hold after it, a lasting change that the pads follow (run [2], droop bench,
+tsel_shift_mv). A test reading is therefore compared only with other readings taken in test mode.
+
+stretch enters clkgen through a latch that is transparent while clk is high, so hold changes only with clk
+whatever stretch or reset do, and a stretched hold always begins at a clock edge. With hold_cycles = 260 the
+hold lasts 1042 ns, and the droop bench reads the held difference at t0 + 22 ns and t0 + 1022 ns, then the pads
+at the second read. The bench steps the input to the opposite full scale once stretch is up, so a hold that ends
+early re-samples about -200 mV and voids the run. The droop and pad readback figures are in section 4.3.
+
+## 7 The drawn core
+
+The switched-follower core sfcore is drawn by one gdstk script (layout/sfcore.py, `make layout`) from the kit's
+PCells. It measures 63.6 x 120.8 um (7684 um2), passes DRC with no error and matches its schematic in LVS
+(`signoff run signoff/sfcore.toml`, run [1]). Its extracted wiring adds 422 fF in all, and every bench of the
+whole circuit simulates it extracted.
+
+![Layout of the drawn core](sfcore_layout.png)
+
+From bottom to top, the core contains the nMOS logic row (S1, the gate-line switches, the local ncut buffer and
+the kick driver's nMOS), the pMOS row with the Cx pair at its ends, the nCS cut switches, the nCS pair, the nSF
+pair, and the C_H and Ck arrays. Substrate ties run between the rows.
+
+The matched devices are drawn as follows:
+
+- The nSF, nCS and cut-switch pairs are interdigitated in a palindromic ABBA order, so both halves of a pair
+  share one centroid, with a dummy at each end of every row.
+- C_H (four 10.8 um units a side, 0.70 pF) and Ck (four 5.75 um units a side, 0.20 pF) sit in four columns
+  ordered outp, outn, outn, outp, which puts the two sides on a common centroid.
+- The Cx pair is crossed (vgp to outn, vgn to outp) and sits 6.2 um from each hold node's strap, in n-wells of
+  their own tied to the hold nodes.
+- vdd tracks shield the hold-node tracks from kick, and kick reaches the Ck plates on Metal4 along the axis, so it
+  couples alike into both sides (3.91 fF into outp, 4.18 fF into outn).
+- The tracks of the nCS source nodes run on the far side of the nCS row, with vss between outp and outn, because
+  those nodes creep in hold and would couple into the held value.
+
+The tracks of the nCS source nodes are still one-sided (4.45 fF from the gate line into xp against 2.29 fF into
+xn). No effect on the held value was shown, and they are to be mirrored when the rows are next drawn (review item
+D6). A planted layout fault, the Cx pair drawn uncrossed, fails LVS in CI.
+
+## 8 The model
+
+A Python model of the errors and noise sits beside the transistor-level circuit, for the records that are too
+long for CI. It implements the follower's track-mode Volterra kernels, the charge-sharing hold term (the
+pedestal) and the Cx term, in the notation of Section IV of the reference, and adds kT/C noise and the
+followers' noise. Its coefficients (the expansions of gm, Cgs and Cx) are fitted at each corner from ngspice sweeps
+of the same devices, made through the same corner set-up as the benches. From them it predicts SFDR against input
+amplitude and frequency.
+
+An ADC designer uses the model to carry the front end's SFDR and noise to amplitudes and input frequencies that
+the single bench point does not cover, corner by corner, and to see which term sets the distortion. The
+specification requires the model to agree with the transistors within 3 dB on SFDR at tt. That comparison is
+the locked row model_agreement, and it stays in signoff/pending until the model and its bench are in.
+
+The model's predictions are drawn by `make sweeps`.
+
+![SFDR against input amplitude](sfdr_vs_amplitude.png)
+
+![SFDR against input frequency](sfdr_vs_frequency.png)
+
+The model's figures and its agreement with the transistors are not in this edition.
+
+## 9 Design review
+
+minthold was reviewed four times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
+first built (H1 to H5, W1, W2, X1 to X6) and the drawn core (D1 to D6). No limit was eased to answer a finding.
+doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that covers it. The
+table below sums up what was found and what stays open.
+
+| review | found | answered and covered by a row or run | open |
+|---|---|---|---|
+| plan | 14 (R1 to R14), all serious | all 14 | the design targets of R5, R6 and R12, the sidebands of R9 with signal (X1), the term table of R4 (model) |
+| second reading | 2 (S1, S2), both serious | both, by the pad_readback and hold_change rows | none |
+| circuit as built | 13 (H1 to H5, W1, W2, X1 to X6), 6 serious | H1, H2, H4, H5, W2 and X2 to X6 | H3 and W1 in part, X1 |
+| drawn core | 6 (D1 to D6), 2 serious | D1 to D5 | D6 |
+
+The findings still open are listed below with their present state.
+
+| finding | severity | state |
+|---|---|---|
+| X1 (R9), ripple sidebands with signal | serious | Not met (section 4.5). Tracing with groups of blocks on a clean supply shows two terms of similar size, the followers' bias and drains and the clock and kick drivers, which partly cancel. |
+| H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state, but vbn still recharges the line. |
+| W1, held value moving inside the hold | serious | Answered in part. hold_change is met (0.139 mV at ss_hot against 0.2 mV). A kick capacitor on each nCS source stops the remaining leak but costs 4 to 6 dB of SFDR, so it is not kept. |
+| R5, R6, R12, design targets | serious | vgp carries 646 fF against 0.2 pF planned, the off core's leakage differs by 10.8 nA against 1 nA, and the ripple's common mode is rejected by 18.45 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
+| D6, one-sided nCS source tracks | minor | No effect on the held value was shown. The tracks are to be mirrored at the next redraw. |
