@@ -11,10 +11,11 @@ kit's passives, and the circuit works from 1.14 to 1.26 V and from -20 to 85 C.
 A pMOS source follower (pSF) drives a switched nMOS source follower (nSF) onto the hold capacitors C_H. At the
 rising clock edge, pull-down switches S1 ground the nSF gates, and the current sources of both followers are cut.
 The hold pedestal from the nSF's nonlinear gate-source capacitance then cancels the follower's track-mode
-third-order distortion (time-divided post-distortion cancellation), and a cross-coupled MOS-capacitor pair Cx
-trims the residue. Once the nSF is off, a capacitor Ck on each hold node lifts both nodes in common mode, so that
-they hold about 0.08 V above their track level, where the off follower leaks less. The technique follows "An Active Track and Hold Circuit With
-Linearity Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024 (Sections III and IV).
+third-order distortion (time-divided post-distortion cancellation), and a cross-coupled MOS-capacitor pair Cx trims
+the residue. Once the nSF is off, a capacitor Ck on each hold node lifts both nodes in common mode, so that they
+hold about 0.08 V above their track level, where the off follower leaks less. The technique follows "An Active Track
+and Hold Circuit With Linearity Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024
+(Sections III and IV).
 
 At the worst of the four corners the extracted circuit reaches 65.86 dBc of SFDR, 1.176 GHz of track-mode
 bandwidth and 1.588 mV of droop over a 1 us test-mode hold. The noise estimate is at most 173 uV rms, and the
