@@ -43,6 +43,13 @@ sfdr: venv rtl layout
 bench: venv rtl layout
 	signoff sim signoff/minthold.toml $(B) --corner $(or $(C),tt)
 
+# the sequencer: Icarus bench and reset test (tb/), and the kit's stock OpenROAD flow (flow/)
+.PHONY: seq flow
+seq: venv
+	signoff sim signoff/minthold.toml seq --out build/seqsim
+flow: venv
+	signoff sim signoff/minthold.toml flow --out build/flowsim
+
 # recorded runs outside CI: the off core's leakage at ff_hot (R6), ripple sidebands with signal (R9)
 leakage: venv layout
 	signoff sim signoff/minthold.toml leakage --corner ff_hot

@@ -99,8 +99,10 @@ row that covers each one.
      - stretch could glitch hold, and reset could cut a hold.
      - serious
      - stretch enters clkgen through a latch transparent while clk is high; seq releases reset
-       synchronously.
-     - ``clkgen`` bench, project row hold_glitches; ``droop`` bench's edge count.
+       synchronously, and tsel and tbuf_en take reset through their requests, so they fall
+       after stretch.
+     - ``clkgen`` bench, project row hold_glitches; ``droop`` bench's edge count; ``seq``
+       bench (row seq_bench); stretch's output delay in flow/constraint.sdc (row flow_setup).
    * - R11
      - ss_cold is not the worst case for difference-set rows; the buffer is least stable cold
        with cap bcs.
@@ -116,7 +118,8 @@ row that covers each one.
      - The buffer park floated, and tsel was unordered against stretch.
      - serious
      - Park at vpark from bias; seq raises tbuf_en, then tsel, at least 200 ns before stretch.
-     - ``droop`` bench with the sequencer acting; project row pad_readback.
+     - ``droop`` bench with the sequencer acting; project row pad_readback; ``seq`` bench
+       checks the order at every clk edge (row seq_bench).
    * - R14
      - The droop window ran past the stretched hold.
      - serious

@@ -135,14 +135,12 @@ module seq #(
     // Test path outputs on the falling edge. tsel and tbuf_en move half a period after
     // the state machine asks, in the track phase: the amux then switches while the core
     // drives the hold node, and no held sample shares charge with the buffer input.
+    // They take reset only through the requests, so a reset in a stretch drops them half
+    // a period after stretch, never before it. rst_n must therefore be low over a rising
+    // edge of clk and the falling edge after it.
     always_ff @(negedge clk) begin
-        if (!rst_n) begin
-            tsel    <= 1'b0;
-            tbuf_en <= 1'b0;
-        end else begin
-            tsel    <= sel_req;
-            tbuf_en <= buf_req;
-        end
+        tsel    <= sel_req;
+        tbuf_en <= buf_req;
     end
 
 endmodule

@@ -65,8 +65,9 @@ The locked rows of the specification are listed in the table below.
 | buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
 | sfdr_stretch (stretch) | >= 70 dBc | 76.83 dBc | tt | extracted core | signoff run, bench sfdr |
 | model_agreement | <= 3 dB | not built | | model | |
-| seq_bench, seq_reset | 0 | not built | | logic | |
-| flow_violations, flow_setup, flow_hold | 0, >= 0 ns | not built | | logic | |
+| seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff sim seq (`make seq`), not the CI run above |
+| seq_reset | 0 outputs | 0 unknown outputs | none (Icarus) | RTL | signoff sim seq (`make seq`), not the CI run above |
+| flow_violations, flow_setup, flow_hold | 0, >= 0 ns | 0 violations, setup 0.159 ns, hold 0.190 ns | slow and fast Liberty, 5 % derate | routed and extracted block | signoff sim flow (`make flow`), not the CI run above |
 
 The project's own rows come from the same run and are listed below. They are held like the locked rows.
 
@@ -126,7 +127,8 @@ differential at full scale.
 ## 4 Set-up and use
 
 The project needs ngspice 45, Icarus Verilog 13, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`
-(`ihp-sg13g2`), python3 with venv, GNU make, and **signoff**, the project's sign-off command (installed on the
+(`ihp-sg13g2`), OpenROAD, Yosys and the OpenROAD flow scripts with their `ihp-sg13g2` platform under `$FLOW_HOME`,
+python3 with venv, GNU make, and **signoff**, the project's sign-off command (installed on the
 machine; `signoff help`). Only signoff's last line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending` with its reason.
 
@@ -144,6 +146,13 @@ fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, 
 `attempts`, `startup_latch`, `leakage` and `psrr_signal`. The variant runs among them edit copies of the cells and
 run on the schematic core. CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
 
+The sequencer's two command benches run on their own as make targets, and `make test` runs them too.
+
+```
+make seq     # tb/run.sh: the self-checking Icarus bench against the cycle model, and the reset test
+make flow    # flow/run.sh: rtl/seq.sv through the kit's stock OpenROAD flow, slow and fast corners, 5 % derate
+```
+
 ## 5 Repository
 
 The folders hold the following.
@@ -156,6 +165,8 @@ The folders hold the following.
 | `minthold/` | product Python: `spectrum.py` (SFDR, SINAD, HD2, HD3, gain from a coherent record; record checks) |
 | `sizing/` | `tables.py`: gm/ID and inverter-delay tables made in ngspice, written to `build/sizing/` |
 | `rtl/` | `seq.sv`, the test-mode sequencer |
+| `tb/` | the sequencer's cycle model, its self-checking bench, the reset test and `run.sh` (Icarus) |
+| `flow/` | `config.mk`, `constraint.sdc` and `run.sh`, the sequencer through the kit's stock OpenROAD flow |
 | `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator), `faults/` the planted faults |
 | `signoff/` | `minthold.toml` (kind models), `sfcore.toml` (the drawn core, kind analog), the locked limits' copies, `pending` |
 | `docs/` | `design-notes.md` (each failure: symptom, cause, fix, run), the plots and `plots.py` |

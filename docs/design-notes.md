@@ -212,6 +212,17 @@ rows hold on the extracted core (signoff sim clkgen, four corners). Hand-run dec
 1 and 10 us at further corners (not kept) also left the latch clear. The clock path is unchanged: q keeps its driver
 (XMi2), and only the latch's own devices moved.
 
+**A reset inside a stretch dropped tsel before stretch.** Symptom: the seq bench on seq.sv of commit 53fc1b2 read
+failures = 93, of which 78 were outputs unlike the cycle model's and 15 were order errors: tsel and tbuf_en low
+while stretch was still high, and once stretch rising 14 ns after tsel. Cause: tsel and tbuf_en took rst_n
+directly at clk's falling edge, half a period before the state machine took it at the rising edge. A reset
+asserted after a rising edge dropped the test path while stretch stayed high, and a reset pulse that spanned a
+falling edge alone dropped tsel for one period while the state machine kept going. Fix: the falling-edge registers
+follow the requests alone, which reset clears at the rising edge, so on reset tsel and tbuf_en fall half a period
+after stretch. rst_n must now be low over a rising edge of clk and the falling edge after it, and the reset test
+holds it for exactly that. Runs: signoff sim seq on that seq.sv (failures 93) and on the fixed one (failures 0,
+unknown_outputs 0).
+
 ## 3 Test path (ota, amux)
 
 **OTA output stuck at vdd.** Cause: inp was on the mirror's diode side, which makes it the inverting input. Fix: inn
@@ -267,6 +278,15 @@ intended; the least of 30 mismatch samples at ss_cold, ss_hot and ff_hot reads 2
 
 **A crossings run refused its folder.** Cause: `signoff sim --out` empties only a folder that signoff wrote, and
 build/crossings held a hand run's logs. Fix: hand runs go to other folders.
+
+**The reset test counted every output as unknown.** Symptom: each output was counted unknown while it printed 0.
+Cause: in Icarus 13, `$isunknown` on a bit-select with a variable index returns 1 whatever the bit holds. Fix: each
+output is compared with 0 and 1 by `!==` on its own. Run: a hand run of the reset test, then signoff sim seq.
+
+**The flow's timing run stopped at its first corner.** Symptom: "invalid command name sta::find_corner". Cause:
+the OpenSTA in OpenROAD 26Q2 names its corners scenes (`report_checks -scenes`, `sta::find_scene`), though
+`define_corners` and `read_liberty -corner` still work. Fix: flow/run.sh asks for the worst slack of each scene.
+Run: signoff sim flow.
 
 ## 5 Crossings
 
