@@ -66,8 +66,10 @@ meas tran pb find vt at=$&tb
 * before tsel rose, of the first whose late window starts after it, and of the
 * hold four periods after that. The input is constant here: tsel_sample_mv is
 * the disturbance of that first hold, tsel_shift_mv the lasting change of the
-* held value once the buffer input hangs on the hold node.
-meas tran tts when v(tsel)=$&half rise=1
+* held value once the buffer input hangs on the hold node. tsel sits at
+* vddd/2 (unknown) until the first falling clk edge under reset, so its rise
+* is searched from rst_n's release on.
+meas tran tts when v(tsel)=$&half rise=1 from=10n
 let kk = floor((tts - 1.05n) / tclk)
 let phase = tts - 1.05n - kk * tclk
 let before = kk - 1 + (phase gt 2n)

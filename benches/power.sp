@@ -41,7 +41,8 @@ let tclk = 4n
 * 0 to 2 ns after the rising clock crossing is hold, 2 to 4 ns track
 meas tran vddv find v(vdd) at=1n
 let half = vddv / 2
-meas tran tts when v(tsel)=$&half rise=1
+* tsel is unknown (vddd/2) until the first falling clk edge under reset
+meas tran tts when v(tsel)=$&half rise=1 from=10n
 let kk = floor((tts - 1.05n) / tclk)
 let phase = tts - 1.05n - kk * tclk
 let tsel_phase_ns = phase * 1e9

@@ -17,8 +17,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # ---- tracks and layer adjustment -------------------------------------------------
-# Tracks on the cells' grid (0.48 um in x, 0.42 um in y) route in about a third
-# of the time of the platform's own.
+# The platform's tracks miss the cells' grid: Metal1 to Metal5 get 0.48 um in x
+# and 0.42 um in y, and global routing a lighter layer adjustment.
 cat > "$work/make_tracks.tcl" <<'EOF'
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42

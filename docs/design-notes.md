@@ -223,6 +223,12 @@ after stretch. rst_n must now be low over a rising edge of clk and the falling e
 holds it for exactly that. Runs: signoff sim seq on that seq.sv (failures 93) and on the fixed one (failures 0,
 unknown_outputs 0).
 
+**The droop bench took the power-up for tsel's edge.** Symptom: after the reset fix, signoff sim droop tt found
+tsel rising at 3.06 ns and printed tsel_phase_ns 2.008 with tsel_sample_mv and tsel_shift_mv near zero, read
+around the wrong edge. Cause: tsel and tbuf_en are now unknown until the first falling clk edge under reset, and
+d_cosim drives an unknown output at vddd/2, the level that the measure looks for. Fix: the droop and power benches
+search for tsel's rise from rst_n's release (10 ns) on. Runs: signoff sim droop tt and signoff sim power tt.
+
 ## 3 Test path (ota, amux)
 
 **OTA output stuck at vdd.** Cause: inp was on the mirror's diode side, which makes it the inverting input. Fix: inn
