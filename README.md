@@ -40,6 +40,12 @@ The blocks are one subcircuit a file in `cells/`: `bias`, `pfollower`, `sfcore` 
 `ota`, and the top `minthold`. The test-mode sequencer is `rtl/seq.sv` (SystemVerilog). In the benches it runs in
 Icarus through ngspice's d_cosim (`benches/seq_dcosim.sp`).
 
+The benches run the RTL, not the flow's gate-level netlist. The routed netlist (6_final.v in the kit's cells) was
+run once in place of the RTL in a copy of the project, at tt: droop 0.5239 mV, pad error 0.148 mV and power 4.4903
+mW, equal to the RTL's figures, in about the same run time. It is not used in CI because the flow (about 2 min)
+would then have to run before every bench, and Icarus 13 compiles the kit's cell models only in a copy with their
+specify blocks removed (their delays are all zero). That copy and run are not kept.
+
 ## 2 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
