@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py  Volterra model against the transistors, SFDR at 121 MHz
+# ============================================================================
+# Command bench. One clocked run of the sfdr bench's circuit gives the
+# transistors' figure and the track-mode operating point; the sweeps of
+# minthold/fit.py run at that point and the model predicts at the same
+# conditions. The sfdr deck is read from benches/sfdr.sp so that both benches
+# simulate the same circuit; only probes of the operating point are added.
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from minthold import fit, volterra  # noqa: E402
+from minthold.spectrum import RecordError, analyze_held, read_record  # noqa: E402
+
+N = 64              # holds in the record
+CYCLES = 31         # fin = 31/64 fs
+FS = 250e6
+AIN = 0.1           # V, per-side peak at the source (400 mVpp differential)
+TOP_CELLS = ("bias", "pfollower", "sfcore", "clkgen", "amux", "ota")
+
+OP_PROBES = """
+* ---- operating point for the model: late in the track before the first record ----
+let m_t1 = t0 - 0.7n
+let m_t2 = t0 - 0.1n
+let m_h1 = t0 + 1.5n
+let m_h2 = t0 + 1.9n
+let m_vgp = (v(x1.vgp) + v(x1.vgn)) / 2
+let m_vs = (v(outp) + v(outn)) / 2
+let m_vin = (v(vinp) + v(vinn)) / 2
+let m_vgl = v(x1.xsf.gl)
+let m_vbp = v(x1.vbp)
+meas tran op_vgp avg m_vgp from=$&m_t1 to=$&m_t2
+meas tran op_vs avg m_vs from=$&m_t1 to=$&m_t2
+meas tran op_vin avg m_vin from=$&m_t1 to=$&m_t2
+meas tran op_vgl avg m_vgl from=$&m_t1 to=$&m_t2
+meas tran op_vbp avg m_vbp from=$&m_t1 to=$&m_t2
+meas tran op_vs_hold avg m_vs from=$&m_h1 to=$&m_h2
+echo "model_op $&op_vin $&op_vgp $&op_vs $&op_vgl $&op_vbp $&op_vs_hold"
+"""
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum")
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def includes(netlist):
+    """Cells the netlist lacks come from their schematics in cells/."""
+    text = open(netlist).read().lower()
+    return [str(ROOT / "cells" / f"{c}.sp") for c in TOP_CELLS if f".subckt {c} " not in text]
+
+
+def record_deck(header, netlist):
+    """benches/sfdr.sp with the models, the cells and the operating-point probes."""
+    deck = (ROOT / "benches" / "sfdr.sp").read_text()
+    top = ".include $ROOT/cells/minthold.sp"
+    if deck.count(top) != 1 or deck.count(".endc") != 1 or len(re.findall(r"^save ", deck, re.M)) != 1:
+        fail("benches/sfdr.sp no longer has one top include, one save line and one .endc")
+    inc = [header, netlist] + includes(netlist) + [str(ROOT / "cells" / "minthold.sp")]
+    deck = deck.replace(top, "".join(f".include {p}\n" for p in inc).rstrip("\n"))
+    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp vinp vinn", deck, flags=re.M)
+    return deck.replace(".endc", OP_PROBES.lstrip("\n") + ".endc")
+
+
+def run(deck_path, log_path, what):
+    p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    log_path.write_text(log)
+    if p.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        fail(f"ngspice failed on the {what} (exit {p.returncode}); see {log_path}")
+    return log
+
+
+def main():
+    env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP")}
+    if not all(env[k] for k in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")):
+        fail("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+    folder = Path(env["DIR"])
+    corner = env["CORNER"] or "?"
+
+    # ---- transistors: the sfdr bench's circuit, record and measurement ----
+    deck = folder / "record.sp"
+    deck.write_text(record_deck(env["HEADER"], env["NETLIST"]))
+    log = run(deck, folder / "record.log", "transistor record")
+    try:
+        rec = read_record(folder / "held.txt", 4)
+        tr = analyze_held(rec[:, 0], rec[:, 1], CYCLES, n_expected=N, amplitude_in=2 * AIN)
+    except (RecordError, OSError) as e:
+        fail(f"transistor record: {e}")
+    m = re.search(r"^model_op((?:\s+[-+0-9.eE]+){6})\s*$", log, re.M)
+    if not m:
+        fail("the record printed no operating point (model_op)")
+    vin, vgp, vs, vgl, vbp, vs_hold = (float(v) for v in m.group(1).split())
+    op = fit.OperatingPoint(vdd=float(env["VDD"]), vin=vin, vgp=vgp, vs=vs, vgl=vgl, vbp=vbp,
+                            vs_hold=vs_hold, temp=float(env["TEMP"]))
+
+    # ---- sweeps and fits at that operating point ----
+    (folder / "devices.sp").write_text(fit.device_deck(op, env["HEADER"], corner))
+    (folder / "ports.sp").write_text(fit.port_deck(op, env["HEADER"], env["NETLIST"], includes(env["NETLIST"]), corner))
+    try:
+        fit.run_ngspice(str(folder / "devices.sp"), str(folder / "devices.log"))
+        fit.run_ngspice(str(folder / "ports.sp"), str(folder / "ports.log"))
+        coef = fit.fit_folder(str(folder), op)
+    except fit.SweepError as e:
+        fail(str(e))
+    model = fit.model(coef)
+    volterra.save(model, folder / "model.json")
+
+    # ---- prediction at the sfdr bench's conditions ----
+    fin = CYCLES / N * FS
+    k1, terms = volterra.held_kernels(model, 2 * math.pi * fin)
+    sfdr = float(volterra.sfdr_dbc(model, AIN, fin))
+    c_h = coef.c_hold
+    figures = {
+        "sfdr_dbc": sfdr,
+        "transistor_sfdr_dbc": tr["sfdr_dbc"],
+        "error_db": abs(sfdr - tr["sfdr_dbc"]),
+        "hd3_dbc": -sfdr,
+        "transistor_hd3_dbc": tr["hd3_dbc"],
+        "transistor_hd2_dbc": tr["hd2_dbc"],
+        "gain_db": 20 * math.log10(float(volterra.gain(model, fin))),
+        "transistor_gain_db": tr["gain_db"],
+    }
+    for name in TERMS:
+        figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
+        figures[f"{name}_deg"] = float(np.degrees(np.angle(terms[name] / k1 ** 3)))
+    figures["c_hold_ff"] = c_h * 1e15
+    figures["ktc_noise_uv"] = 1e6 * math.sqrt(volterra.ktc_noise_v2(c_h, op.temp))
+    figures["follower_noise_uv"] = 1e6 * math.sqrt(volterra.follower_noise_v2(model))
+    for k, v in figures.items():
+        if not math.isfinite(v):
+            fail(f"{k} is not finite")
+
+    print(f"# model at {corner}: Volterra kernels from ngspice sweeps at the clocked track point; "
+          "transistors: the sfdr bench's circuit and measurement")
+    print("# HD3 terms at 400 mVpp, 121.09 MHz: size against the fundamental, phase against its cube")
+    for k, v in figures.items():
+        print(f"{k} = {v:.4g}")
+    table(coef, op)
+    return 0
+
+
+def table(coef, op):
+    """The fitted coefficients as comment lines, each with its source."""
+    rows = [("op", f"vin {op.vin:.4f} V, vgp {op.vgp:.4f} V, hold node {op.vs:.4f} V in track and "
+                   f"{op.vs_hold:.4f} V in hold, gate line {op.vgl:.4f} V, vbp {op.vbp:.4f} V", "")]
+    rows.append(("gm", " ".join(f"{v:.4g}" for v in coef.gm) + " A/V^k", coef.source["gm"]))
+    rows.append(("gmb", " ".join(f"{v:.4g}" for v in coef.gmb) + " A/V^k", coef.source["gmb"]))
+    rows.append(("gds", " ".join(f"{v:.4g}" for v in coef.gds) + " A/V^k", coef.source["gds"]))
+    rows.append(("gcs", " ".join(f"{v:.4g}" for v in coef.gcs) + " A/V^k", coef.source["ncs"]))
+    rows.append(("nsf", " ".join(f"c{i}{j} {v:.4g}" for (i, j), v in sorted(coef.nsf.items()) if i + j), coef.source["nsf"]))
+    rows.append(("psf", " ".join(f"c{i}{j} {v:.4g}" for (i, j), v in sorted(coef.psf.items()) if i + j), coef.source["psf"]))
+    rows.append(("pcs", " ".join(f"{v:.4g}" for v in coef.pcs[1:]) + " A/V^k", coef.source["pcs"]))
+    for name in ("cgs_on", "cgd_on", "cgs_p", "c_load", "c_load_p", "c_hold"):
+        rows.append((name, f"{getattr(coef, name) * 1e15:.1f} fF", coef.source.get(name, "")))
+    rows.append(("g_port", f"{coef.g_port * 1e3:.3f} mS (nSF node from the fits {1e3 * (coef.nsf[(1, 0)] - coef.nsf[(0, 1)] - coef.ncs[1]):.3f} mS)", "sfcore port outp in track, real admittance"))
+    rows.append(("cgs_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cgs_hold) + " fF/V^k", coef.source["cgs_hold"]))
+    rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
+    rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
+    for name, value, source in rows:
+        print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

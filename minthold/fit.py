@@ -1,0 +1,496 @@
+# ==============================================================================
+# fit.py  Volterra coefficients from ngspice sweeps of the blocks
+# ==============================================================================
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from minthold import volterra
+
+
+class SweepError(ValueError):
+    """A sweep file is missing, empty, garbled or holds a non-finite value."""
+
+
+F_AC = 121.09375e6      # Hz, admittances and C-V at the sfdr bench's tone
+DC_STEP = 0.002         # V, 1-D DC sweeps
+DC_SPAN = 0.15          # V, either side of the operating point
+GRID_STEP = 0.01        # V, 2-D DC sweeps
+GRID_SPAN = 0.1         # V
+CV_STEP = 0.01          # V, C-V sweeps
+WINDOW = 0.06           # V, fit window for the conductance derivatives
+ORDER = 5               # least-squares order behind a third-order Taylor set
+GRID_ORDER = 5          # total degree of the 2-D fits
+CV_WINDOW = 0.1         # V, fit window of the C-V curves
+CV_ORDER = 4
+
+# Device copies, sizes as drawn in cells/sfcore.sp and cells/pfollower.sp.
+NSF = "sg13_lv_nmos w=160u l=0.5u ng=16"
+NCS = "sg13_lv_nmos w=120u l=0.25u ng=24"
+NCUT = "sg13_lv_nmos w=60u l=0.13u ng=20"
+PSF = "sg13_lv_pmos w=360u l=0.13u ng=36"
+PCS = "sg13_lv_pmos w=300u l=0.2u ng=40"
+PCUT = "sg13_lv_pmos w=120u l=0.13u ng=20"
+CX = "sg13_lv_pmos w=5u l=1u ng=1"
+
+
+# ------------------------------------------------------------------------------
+# operating point and coefficient records
+# ------------------------------------------------------------------------------
+@dataclass
+class OperatingPoint:
+    """Track-mode node voltages (common mode) late in track, and the held level."""
+    vdd: float
+    vin: float          # pSF gate
+    vgp: float          # pSF source, nSF gate
+    vs: float           # hold node in track
+    vgl: float          # nCS gate line in track
+    vbp: float          # pCS gate
+    vs_hold: float      # hold node late in hold
+    temp: float = 27.0
+
+
+@dataclass
+class Coefficients:
+    """Fitted coefficients of one corner, SI units, and what each was fitted from."""
+    op: OperatingPoint
+    nsf: dict           # node current of the nSF in (u, v): {(i, j): A/V^(i+j)}
+    ncs: list           # node current of the nCS stack in v, orders 0..3
+    psf: dict           # node current of the pSF in (u, v)
+    pcs: list           # node current of the pCS stack in v
+    gm: list            # nSF d^k id / k! dvgs^k, k = 1..3
+    gmb: list           # nSF in vbs
+    gds: list           # nSF in vds
+    gcs: list           # nCS stack output conductance in vds
+    cgs_on: float       # nSF gate-to-source transcapacitance in track
+    cgd_on: float       # nSF gate-to-drain
+    cgs_p: float        # pSF gate-to-source
+    cgg_p: float        # pSF gate
+    c_load: float       # hold node in track, without the nSF's own Cgs
+    c_load_p: float     # vgp node in track, without the pSF's own Cgs
+    g_port: float       # real part of the hold node's admittance in track (check of the fits)
+    c_hold: float       # hold node in hold (C_H of the hold-mode terms, and kT/C)
+    cgs_hold: list      # Cgs0, Cgs1, Cgs2 (the reference's equation 10), gate grounded
+    cx_track: list      # Cx0, Cx1, Cx2 (equation 15) at the track bias
+    cx_hold: list       # Cx0, Cx1, Cx2 at the hold bias, gate grounded
+    vs_port: float      # hold node from the track port deck (check of the operating point)
+    source: dict = field(default_factory=dict)
+
+
+# ------------------------------------------------------------------------------
+# reading sweep files
+# ------------------------------------------------------------------------------
+def read_sweep(path, names):
+    """Read a sweep file: a header naming its columns, then rows of numbers."""
+    if not os.path.isfile(path):
+        raise SweepError(f"{path}: missing")
+    with open(path) as f:
+        lines = [s for s in f.read().splitlines() if s.strip()]
+    if not lines:
+        raise SweepError(f"{path}: empty")
+    head = lines[0].lstrip("#").split()
+    if [h.lower() for h in head] != [n.lower() for n in names]:
+        raise SweepError(f"{path}: columns {head}, expected {list(names)}")
+    rows = []
+    for lineno, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SweepError(f"{path}:{lineno}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(v) for v in fields])
+        except ValueError:
+            raise SweepError(f"{path}:{lineno}: not a number: {line.strip()!r}") from None
+    if len(rows) < 5:
+        raise SweepError(f"{path}: {len(rows)} rows, too few to fit")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SweepError(f"{path}: a non-finite value")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# polynomial fits
+# ------------------------------------------------------------------------------
+def taylor(x, y, x0, window, order=ORDER, terms=4):
+    """Taylor coefficients y0, y1, y2, y3 at x0 from a least-squares polynomial in (x - x0)."""
+    dx = np.asarray(x, float) - x0
+    inside = np.abs(dx) <= window + 1e-12
+    if inside.sum() < order + 3:
+        raise SweepError(f"{inside.sum()} points within {window} V of {x0:.4f} V, too few for order {order}")
+    c = np.polynomial.polynomial.polyfit(dx[inside], np.asarray(y, float)[inside], order)
+    return [float(v) for v in c[:terms]]
+
+
+def taylor2(u, v, z, window, degree=GRID_ORDER):
+    """Coefficients {(i, j): c} of z = sum c u^i v^j, i + j <= 3, from a 2-D least-squares fit."""
+    u = np.asarray(u, float)
+    v = np.asarray(v, float)
+    inside = (np.abs(u) <= window + 1e-12) & (np.abs(v) <= window + 1e-12)
+    powers = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)]
+    if inside.sum() < 2 * len(powers):
+        raise SweepError(f"{inside.sum()} grid points within {window} V, too few for degree {degree}")
+    a = np.array([u[inside] ** i * v[inside] ** j for i, j in powers]).T
+    c, *_ = np.linalg.lstsq(a, np.asarray(z, float)[inside], rcond=None)
+    return {p: float(x) for p, x in zip(powers, c) if sum(p) <= 3}
+
+
+def reference_cv(c_incremental, sign):
+    """Incremental C-V Taylor set (c0, c1, c2 in the node voltage) to the reference's equation 10.
+
+    Equations 10 to 17 write the charge as C(vgs) times the voltage, so the second-order
+    coefficient is c2 / 3 and the first c1 / 2. sign = -1 where the reference's variable
+    (vgs) runs against the node voltage.
+    """
+    c0, c1, c2 = c_incremental[:3]
+    return [c0, sign * c1 / 2, c2 / 3]
+
+
+# ------------------------------------------------------------------------------
+# the sweep deck
+# ------------------------------------------------------------------------------
+def _unrolled_ac(lines_per_point):
+    """AC points one after another: ngspice drops loop vectors with each new analysis's plot."""
+    out = []
+    for lines in lines_per_point:
+        out += lines + ["destroy all"]
+    return "\n".join(out)
+
+
+def device_deck(op, header, corner):
+    """Deck of the device copies' DC and AC sweeps; it writes sweep_*.txt in its folder."""
+    g = GRID_SPAN
+    k = 2 * math.pi * F_AC
+    cv = ['echo "v c_sg_hold c_x" > sweep_cv.txt']
+    cv.append(_unrolled_ac(
+        [[f"alter vhs dc = {v:.4f}", f"alter vxn dc = {v:.4f}", f"ac lin 1 {F_AC} {F_AC}",
+          f"let c1 = imag(i(vhs)) / {k:.9e}", f"let c2 = imag(i(vxn)) / {k:.9e}",
+          f'echo "{v:.4f} $&c1 $&c2" >> sweep_cv.txt']
+         for v in np.arange(-0.8, 0.8 + CV_STEP / 2, CV_STEP)]))
+    cv = "\n".join(cv)
+    return f"""* model sweeps: device copies, {corner}
+.include {header}
+.param vgp0={op.vgp:.6f} vs0={op.vs:.6f} vgl0={op.vgl:.6f} vbp0={op.vbp:.6f} vin0={op.vin:.6f} vsh0={op.vs_hold:.6f}
+
+* ---- nSF copy, gate and source on a grid (follower path) ---------------------
+Vnd nd 0 {{vdd}}
+Vnu nu 0 0
+Vns ns 0 {{vs0}}
+Eng ng 0 vol='vgp0 - vs0 + v(nu) + v(ns)'
+XMn nd ng ns 0 {NSF}
+* bulk and drain alone
+Vbd bd 0 {{vdd}}
+Vbg bg 0 {{vgp0}}
+Vbs bs 0 {{vs0}}
+Vbb bb 0 0
+XMnb bd bg bs bb {NSF}
+Vdx dd 0 {{vdd}}
+Vdg dg 0 {{vgp0}}
+Vds ds 0 {{vs0}}
+XMnd dd dg ds 0 {NSF}
+
+* ---- nCS stack copy, gate line at its track level ---------------------------
+Vcd cd 0 {{vs0}}
+Vcg cg 0 {{vgl0}}
+Vct ct 0 {{vdd}}
+XMc cd cg cx 0 {NCS}
+XMct cx ct 0 0 {NCUT}
+
+* ---- pSF copy in its own well, gate and source on a grid ---------------------
+Vpu pu 0 0
+Vps ps 0 {{vgp0}}
+Epg pg 0 vol='vin0 - vgp0 + v(pu) + v(ps)'
+XMp 0 pg ps ps {PSF}
+
+* ---- pCS stack copy ----------------------------------------------------------
+Vqd qd 0 {{vgp0}}
+Vqg qg 0 {{vbp0}}
+Vqs qs 0 0
+Vqv qv 0 {{vdd}}
+XMq qd qg qx qv {PCS}
+XMqs qx qs qv qv {PCUT}
+
+* ---- AC copies: nSF and pSF at the operating point ---------------------------
+Van ad 0 {{vdd}}
+Vag ag 0 dc {{vgp0}} ac 1
+Vas as 0 {{vs0}}
+XMa ad ag as 0 {NSF}
+Vpg2 pg2 0 dc {{vin0}} ac 1
+Vps2 ps2 0 {{vgp0}}
+XMp2 0 pg2 ps2 ps2 {PSF}
+
+* ---- AC copies: nSF with its gate grounded, Cx -------------------------------
+Vhd hd 0 {{vdd}}
+Vhg hg 0 dc 0 ac 1
+Vhs hs 0 {{vsh0}}
+XMh hd hg hs 0 {NSF}
+Vxg xg 0 dc 0 ac 1
+Vxn xn 0 0
+XMx xn xg xn xn {CX}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ---- conductances ----
+dc vnu {-g} {g} {GRID_STEP} vns {op.vs - g:.6f} {op.vs + g:.6f} {GRID_STEP}
+let i_nsf = i(vns)
+let v_nsf = v(ns)
+wrdata sweep_nsf_grid.txt v_nsf i_nsf
+dc vbb {-DC_SPAN} {DC_SPAN} {DC_STEP}
+let i_nsf_bulk = i(vbs)
+wrdata sweep_nsf_bulk.txt i_nsf_bulk
+dc vdx {op.vdd - DC_SPAN:.6f} {op.vdd + DC_SPAN:.6f} {DC_STEP}
+let i_nsf_drain = i(vds)
+wrdata sweep_nsf_drain.txt i_nsf_drain
+dc vcd {op.vs - DC_SPAN:.6f} {op.vs + DC_SPAN:.6f} {DC_STEP}
+let i_ncs = i(vcd)
+wrdata sweep_ncs.txt i_ncs
+dc vpu {-g} {g} {GRID_STEP} vps {op.vgp - g:.6f} {op.vgp + g:.6f} {GRID_STEP}
+let i_psf = i(vps)
+let v_psf = v(ps)
+wrdata sweep_psf_grid.txt v_psf i_psf
+dc vqd {op.vgp - DC_SPAN:.6f} {op.vgp + DC_SPAN:.6f} {DC_STEP}
+let i_pcs = i(vqd)
+wrdata sweep_pcs.txt i_pcs
+
+* ---- capacitances at the operating point ----
+ac lin 1 {F_AC} {F_AC}
+let cgs_on = imag(i(vas)) / {k:.9e}
+let cgd_on = imag(i(van)) / {k:.9e}
+let cgs_p = imag(i(vps2)) / {k:.9e}
+let cgg_p = -imag(i(vpg2)) / {k:.9e}
+echo "cgs_on cgd_on cgs_p cgg_p" > sweep_caps.txt
+echo "$&cgs_on $&cgd_on $&cgs_p $&cgg_p" >> sweep_caps.txt
+destroy all
+
+* ---- C-V: nSF with its gate grounded, Cx ----
+{cv}
+.endc
+.end
+"""
+
+
+def port_deck(op, header, netlist, includes, corner):
+    """Deck of the block ports (sfcore as simulated, pfollower); it writes port_*.txt."""
+    k = 2 * math.pi * F_AC
+    inc = "".join(f".include {p}\n" for p in includes)
+    hold = ['echo "v c_hold" > port_hold.txt', "alter ihp acmag = 1"]
+    hold.append(_unrolled_ac(
+        [[f"alter vhl dc = {v:.6f}", f"ac lin 1 {F_AC} {F_AC}",
+          f"let c3 = imag(1 / v(houtp)) / {k:.9e}", f'echo "{v:.6f} $&c3" >> port_hold.txt']
+         for v in op.vs_hold + np.arange(-0.15, 0.15 + CV_STEP / 2, CV_STEP)]))
+    hold = "\n".join(hold)
+    return f"""* model sweeps: block ports, {corner}
+.include {header}
+.include {netlist}
+{inc}.param vgp0={op.vgp:.6f} vgl0={op.vgl:.6f} vbp0={op.vbp:.6f} vin0={op.vin:.6f} vsh0={op.vs_hold:.6f}
+Vdd vdd 0 {{vdd}}
+Vtk park 0 {{vdd/4}}
+Vzero zero 0 0
+Vone one 0 {{vdd}}
+
+* ---- hold node in track: sfcore with its gates held, bench loads, amux off ----
+Vtg tgp 0 {{vgp0}}
+Vtb tbn 0 {{vgl0}}
+Xtrack vdd 0 tgp tgp toutp toutn tbn zero one sfcore
+Xtmux vdd 0 toutp park zero typ amux
+Xtwp toutp 0 cparasitic c=5f
+Xtwn toutn 0 cparasitic c=5f
+Ctl toutp 0 0.2p
+Ctn toutn 0 0.2p
+Itp 0 toutp dc 0 ac 1
+
+* ---- hold node in hold: gates grounded, kick high, level set through 100 kohm ----
+Vhl hl 0 {{vsh0}}
+Rhp hl houtp 100k
+Rhn hl houtn 100k
+Xhold vdd 0 zero zero houtp houtn tbn one zero sfcore
+Xhmux vdd 0 houtp park zero hyp amux
+Xhwp houtp 0 cparasitic c=5f
+Xhwn houtn 0 cparasitic c=5f
+Chl houtp 0 0.2p
+Chn houtn 0 0.2p
+Ihp 0 houtp dc 0 ac 0
+
+* ---- vgp in track: pfollower and sfcore, differential drive ----
+Vgi gi 0 {{vin0}}
+Rgp gi ginp 50
+Rgn gi ginn 50
+Vgb gbp 0 {{vbp0}}
+Xgpf vdd 0 ginp ginn ggp ggn gbp zero pfollower
+Xgsf vdd 0 ggp ggn goutp goutn tbn zero one sfcore
+Xgwp goutp 0 cparasitic c=5f
+Xgwn goutn 0 cparasitic c=5f
+Cgl goutp 0 0.2p
+Cgn goutn 0 0.2p
+Igp 0 ggp dc 0 ac 0
+Ign ggn 0 dc 0 ac 0
+
+.control
+op
+let vs_port = v(toutp)
+let vgp_port = v(ggp)
+echo "vs_port vgp_port" > port_op.txt
+echo "$&vs_port $&vgp_port" >> port_op.txt
+ac lin 1 {F_AC} {F_AC}
+let y_track = 1 / v(toutp)
+let c_track = imag(y_track) / {k:.9e}
+let g_track = real(y_track)
+echo "c_track g_track" > port_track.txt
+echo "$&c_track $&g_track" >> port_track.txt
+destroy all
+alter itp acmag = 0
+alter igp acmag = 1
+alter ign acmag = 1
+ac lin 1 {F_AC} {F_AC}
+let c_vgp = imag(1 / v(ggp)) / {k:.9e}
+echo "c_vgp" > port_vgp.txt
+echo "$&c_vgp" >> port_vgp.txt
+destroy all
+alter igp acmag = 0
+alter ign acmag = 0
+{hold}
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    """Run one deck in its folder; raise when ngspice fails or reports an error."""
+    folder = os.path.dirname(os.path.abspath(deck_path))
+    p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(log_path, "w") as f:
+        f.write(log)
+    if p.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        raise SweepError(f"ngspice failed on {deck_path} (exit {p.returncode}); see {log_path}")
+    return log
+
+
+# ------------------------------------------------------------------------------
+# fitting one corner
+# ------------------------------------------------------------------------------
+def _node_current(grid, x0, window, what):
+    """2-D fit of a follower's node current; columns: u (gate less source), source, current."""
+    c = taylor2(grid[:, 0], grid[:, 1] - x0, grid[:, 2], window)
+    if what == "nsf" and not c[(1, 0)] > 0:
+        raise SweepError(f"the nSF copy has no transconductance at the operating point: {c[(1, 0)]}")
+    return c
+
+
+def fit_folder(folder, op):
+    """Coefficients from the sweep files that sweep_deck's deck wrote in folder."""
+    p = lambda name: os.path.join(folder, name)  # noqa: E731
+    grid_n = read_sweep(p("sweep_nsf_grid.txt"), ["v-sweep", "v_nsf", "i_nsf"])
+    bulk = read_sweep(p("sweep_nsf_bulk.txt"), ["v-sweep", "i_nsf_bulk"])
+    drain = read_sweep(p("sweep_nsf_drain.txt"), ["v-sweep", "i_nsf_drain"])
+    ncs = read_sweep(p("sweep_ncs.txt"), ["v-sweep", "i_ncs"])
+    grid_p = read_sweep(p("sweep_psf_grid.txt"), ["v-sweep", "v_psf", "i_psf"])
+    pcs = read_sweep(p("sweep_pcs.txt"), ["v-sweep", "i_pcs"])
+    caps = read_sweep_row(p("sweep_caps.txt"), ["cgs_on", "cgd_on", "cgs_p", "cgg_p"])
+    cv = read_sweep(p("sweep_cv.txt"), ["v", "c_sg_hold", "c_x"])
+    ports = read_sweep_row(p("port_op.txt"), ["vs_port", "vgp_port"])
+    c_track, g_track = read_sweep_row(p("port_track.txt"), ["c_track", "g_track"])
+    vgp_port = read_sweep_row(p("port_vgp.txt"), ["c_vgp"])
+    hold = read_sweep(p("port_hold.txt"), ["v", "c_hold"])
+
+    nsf = _node_current(grid_n, op.vs, GRID_SPAN, "nsf")
+    psf = _node_current(grid_p, op.vgp, GRID_SPAN, "psf")
+    gm = [nsf[(k, 0)] for k in (1, 2, 3)]
+    gmb = taylor(bulk[:, 0], bulk[:, 1], 0.0, WINDOW)[1:]
+    gds = taylor(drain[:, 0], drain[:, 1], op.vdd, WINDOW)[1:]
+    ncs_c = taylor(ncs[:, 0], ncs[:, 1], op.vs, WINDOW)
+    pcs_c = taylor(pcs[:, 0], pcs[:, 1], op.vgp, WINDOW)
+    gcs = [-c for c in ncs_c[1:]]
+
+    cgs_on, cgd_on, cgs_p, cgg_p = caps
+    c_hold = taylor(hold[:, 0], hold[:, 1], op.vs_hold, CV_WINDOW, CV_ORDER, 1)[0]
+
+    # C-V: the nSF's source with its gate grounded (w = vs), Cx with w = node - gate
+    c_sg = taylor(cv[:, 0], cv[:, 1], op.vs_hold, CV_WINDOW, CV_ORDER, 3)
+    cx_t = taylor(cv[:, 0], cv[:, 2], op.vs - op.vgp, CV_WINDOW, CV_ORDER, 3)
+    cx_h = taylor(cv[:, 0], cv[:, 2], op.vs_hold, CV_WINDOW, CV_ORDER, 3)
+    for name, value in (("C_H", c_hold), ("Cgs0", c_sg[0]), ("Cx0", cx_t[0]), ("load", c_track - cgs_on)):
+        if not value > 0:
+            raise SweepError(f"{name} is not positive: {value}")
+
+    return Coefficients(
+        op=op, nsf=nsf, ncs=ncs_c, psf=psf, pcs=pcs_c, gm=gm, gmb=gmb, gds=gds, gcs=gcs,
+        cgs_on=cgs_on, cgd_on=cgd_on, cgs_p=cgs_p, cgg_p=cgg_p,
+        c_load=c_track - cgs_on, c_load_p=vgp_port[0] - cgs_p, g_port=g_track,
+        c_hold=c_hold,
+        cgs_hold=reference_cv(c_sg, -1),
+        cx_track=reference_cv(cx_t, -1),
+        cx_hold=reference_cv(cx_h, -1),
+        vs_port=ports[0],
+        source=SOURCES)
+
+
+def follower(node, source, c_load, c_gs):
+    """volterra.Follower from a follower's grid fit and its current source's Taylor set."""
+    c = dict(node)
+    for j in (1, 2, 3):
+        c[(0, j)] = c.get((0, j), 0.0) + source[j]
+    names = {(1, 0): "c10", (0, 1): "c01", (2, 0): "c20", (1, 1): "c11", (0, 2): "c02",
+             (3, 0): "c30", (2, 1): "c21", (1, 2): "c12", (0, 3): "c03"}
+    return volterra.Follower(**{n: c[k] for k, n in names.items()}, c_load=c_load, c_gs=c_gs)
+
+
+def model(coef):
+    """The volterra.Model of one corner."""
+    return volterra.Model(
+        r_source=50.0, c_gate=coef.cgg_p, c_gate_source=coef.cgs_p,
+        psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p),
+        nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on),
+        c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
+        temp=coef.op.temp)
+
+
+def read_sweep_row(path, names):
+    """A sweep file of one row (an operating point or one AC point)."""
+    if not os.path.isfile(path):
+        raise SweepError(f"{path}: missing")
+    with open(path) as f:
+        lines = [s for s in f.read().splitlines() if s.strip()]
+    if len(lines) != 2 or [h.lower() for h in lines[0].split()] != [n.lower() for n in names]:
+        raise SweepError(f"{path}: expected a header {names} and one row")
+    try:
+        row = [float(v) for v in lines[1].split()]
+    except ValueError:
+        raise SweepError(f"{path}: not a number: {lines[1]!r}") from None
+    if len(row) != len(names) or not all(math.isfinite(v) for v in row):
+        raise SweepError(f"{path}: {len(row)} finite values, {len(names)} expected")
+    return row
+
+
+# what each coefficient is fitted from, printed beside it by the model bench
+SOURCES = {
+    "nsf": f"nSF copy, gate and source on a {GRID_STEP * 1e3:.0f} mV grid within {GRID_SPAN} V of the "
+           f"track point, drain vdd, bulk 0; degree-{GRID_ORDER} fit in (vgs, vs), terms to third order",
+    "gm": "the (vgs) terms of the nSF grid fit",
+    "gmb": f"nSF copy, bulk swept within {WINDOW} V of 0, order-{ORDER} fit",
+    "gds": f"nSF copy, drain swept within {WINDOW} V of vdd, order-{ORDER} fit",
+    "ncs": f"nCS and cut-switch copies, drain swept within {WINDOW} V of the hold node's track level, "
+           f"gate at the gate line's track level, order-{ORDER} fit",
+    "psf": f"pSF copy in its own well, gate and source on a {GRID_STEP * 1e3:.0f} mV grid within "
+           f"{GRID_SPAN} V of the track point, degree-{GRID_ORDER} fit",
+    "pcs": f"pCS and cut-switch copies, drain swept within {WINDOW} V of vgp, gate at vbp, order-{ORDER} fit",
+    "cgs_on": f"nSF copy at the track point, AC on the gate at {F_AC / 1e6:.2f} MHz, source current",
+    "cgd_on": "the same run, drain current",
+    "cgs_p": "pSF copy at the track point, AC on the gate, source current",
+    "c_load": "sfcore port outp in track (gates held at the track point, bench loads, amux off), "
+              "imaginary admittance less cgs_on",
+    "c_load_p": "pfollower and sfcore port vgp in track, differential AC drive, less cgs_p",
+    "c_hold": f"sfcore port outp in hold (gates grounded, kick high), level swept through 100 kohm, "
+              f"order-{CV_ORDER} fit within {CV_WINDOW} V of the late-hold level",
+    "cgs_hold": f"nSF copy with its gate grounded, source swept, AC gate-to-source; order-{CV_ORDER} "
+                f"fit within {CV_WINDOW} V of the late-hold level; equation 10 (charge over voltage)",
+    "cx_track": f"Cx copy, node-to-gate voltage swept, AC; order-{CV_ORDER} fit within {CV_WINDOW} V of "
+                "the track bias (hold node less vgn); equation 15",
+    "cx_hold": "the same sweep at the hold bias (gate grounded, hold node at its late-hold level)",
+}

@@ -1,0 +1,233 @@
+# ==============================================================================
+# volterra.py  Track and hold error and noise model, Volterra kernels
+# ==============================================================================
+# Section IV of "An Active Track and Hold Circuit With Linearity Enhancement
+# Technique and Its Analysis Using Volterra Series", IEEE Access, 2024, per side
+# of the differential circuit. A follower node obeys
+#     C dv/dt = F(u, v) + Cgs du/dt,   u = x - v (gate less source),
+#     F = sum c_ij u^i v^j,  i + j <= 3,
+# which is the reference's equation 3 with the node's own conductance (body
+# effect, output conductance of the follower and of its current source) and
+# their cross terms added. With c01 = c02 = ... = 0 the kernels below reduce to
+# its equations 5 to 8. Angular frequencies w in rad/s, voltages in V.
+import json
+import math
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+K_BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Follower:
+    """One follower node: node-current polynomial, load and gate-source capacitance."""
+    c10: float
+    c01: float
+    c20: float
+    c11: float
+    c02: float
+    c30: float
+    c21: float
+    c12: float
+    c03: float
+    c_load: float       # F, node to ground, without the follower's own Cgs
+    c_gs: float         # F, gate to source of the follower
+
+
+@dataclass
+class Model:
+    """The signal path of one side: 50 ohm source, pSF (vgp), nSF (hold node)."""
+    r_source: float     # ohm
+    c_gate: float       # F, pSF gate with its source held
+    c_gate_source: float  # F, pSF gate to source (bootstrapped part of c_gate)
+    psf: Follower
+    nsf: Follower
+    c_h: float          # F, hold node in hold
+    cgs: list           # Cgs0, Cgs1, Cgs2, nSF gate grounded (equation 10)
+    cx_track: list      # Cx0, Cx1, Cx2 at the track bias (equation 15)
+    cx_hold: list       # Cx0, Cx1, Cx2 with its gate grounded in hold
+    temp: float = 27.0  # C
+
+
+def save(model, path):
+    with open(path, "w") as f:
+        json.dump(asdict(model), f, indent=1)
+
+
+def load(path):
+    with open(path) as f:
+        d = json.load(f)
+    d["psf"] = Follower(**d["psf"])
+    d["nsf"] = Follower(**d["nsf"])
+    return Model(**d)
+
+
+# ------------------------------------------------------------------------------
+# track mode, one follower (IV.A)
+# ------------------------------------------------------------------------------
+def loop_gain(f, w):
+    """T(jw), equation 4: (gm1 + jw Cgs) / (jw C_H), with the node's own conductance."""
+    s = 1j * np.asarray(w, float)
+    return (f.c10 + s * f.c_gs) / (-f.c01 + s * f.c_load)
+
+
+def denominator(f, w):
+    """[1 + T(jw)] (jw C_H + g_node): the loop's return difference times the node admittance."""
+    s = 1j * np.asarray(w, float)
+    return f.c10 - f.c01 + s * (f.c_load + f.c_gs)
+
+
+def h1(f, w):
+    """Equation 5: H1 = T / (1 + T)."""
+    t = loop_gain(f, w)
+    return t / (1 + t)
+
+
+def h2(f, wa, wb):
+    """Equation 6, with the v and uv terms: second-order kernel at (wa, wb)."""
+    ua, ub = 1 - h1(f, wa), 1 - h1(f, wb)
+    va, vb = h1(f, wa), h1(f, wb)
+    n2 = f.c20 * ua * ub + f.c11 * (ua * vb + va * ub) / 2 + f.c02 * va * vb
+    return n2 / denominator(f, np.asarray(wa) + np.asarray(wb))
+
+
+def h3(f, w):
+    """Equations 7 and 8 at wa = wb = wc = w, with the v terms and their cross terms."""
+    u, v = 1 - h1(f, w), h1(f, w)
+    k2 = h2(f, w, w)
+    n3 = (f.c30 * u ** 3 + f.c21 * u ** 2 * v + f.c12 * u * v ** 2 + f.c03 * v ** 3
+          + k2 * (-2 * f.c20 * u + f.c11 * (u - v) + 2 * f.c02 * v))
+    return n3 / denominator(f, 3 * np.asarray(w))
+
+
+# ------------------------------------------------------------------------------
+# track mode, the chain: source, pSF, nSF
+# ------------------------------------------------------------------------------
+def source_transfer(m, w):
+    """50 ohm into the pSF gate, whose source follows by H1 of the pSF (linear)."""
+    s = 1j * np.asarray(w, float)
+    c_in = m.c_gate - m.c_gate_source * h1(m.psf, w)
+    return 1 / (1 + s * m.r_source * c_in)
+
+
+def track_kernels(m, w):
+    """Chain kernels from the source voltage to the hold node: K1, K3 and vgp's X1.
+
+    Cascade of two nodes: K3 = H1n(3w) H3p + 2 H2n(w, 2w) H1p H2p + H3n H1p^3.
+    """
+    w = np.asarray(w, float)
+    a = source_transfer(m, w)
+    x1 = a * h1(m.psf, w)
+    x2 = a ** 2 * h2(m.psf, w, w)
+    x3 = a ** 3 * h3(m.psf, w)
+    k1 = x1 * h1(m.nsf, w)
+    k3 = h1(m.nsf, 3 * w) * x3 + 2 * h2(m.nsf, w, 2 * w) * x1 * x2 + h3(m.nsf, w) * x1 ** 3
+    return k1, k3, x1
+
+
+def static_track(m, w):
+    """The DC nonlinearity (body effect, output conductance, cross terms) acting on the
+    linear response at w: K3(0) [K1(w) / K1(0)]^3."""
+    k1_dc, k3_dc, _ = track_kernels(m, 0.0)
+    return k3_dc * (track_kernels(m, w)[0] / k1_dc) ** 3
+
+
+# ------------------------------------------------------------------------------
+# hold mode (IV.B)
+# ------------------------------------------------------------------------------
+def h3_cgs(m, k1):
+    """Equation 13: [Cgs2 / C_H] H1^3, the nSF's gate pulled to ground."""
+    return m.cgs[2] / m.c_h * k1 ** 3
+
+
+def h3_cx(m, k1, x1):
+    """Equation 17: [Cx2 / C_H] (1 + H1)^3, the charge Cx stores in track."""
+    return m.cx_track[2] / m.c_h * (k1 + x1) ** 3
+
+
+def h3_cx_hold(m, k1):
+    """Cx with its gate grounded by S1: charge sharing as in equations 11 to 13."""
+    return m.cx_hold[2] / m.c_h * k1 ** 3
+
+
+def held_kernels(m, w):
+    """Equation 18, K1 and each third-order term of the held value."""
+    k1, k3, x1 = track_kernels(m, w)
+    k3_static = static_track(m, w)
+    terms = {
+        "dynamic_track": k3 - k3_static,
+        "static_track": k3_static,
+        "pedestal_cgs": -h3_cgs(m, k1),
+        "cx_track": h3_cx(m, k1, x1),
+        "cx_hold": -h3_cx_hold(m, k1),
+    }
+    terms["sum"] = sum(terms.values())
+    return k1, terms
+
+
+# ------------------------------------------------------------------------------
+# harmonics and SFDR against amplitude and frequency
+# ------------------------------------------------------------------------------
+def hd3(m, amplitude, frequency, term="sum"):
+    """Equation 9: HD3 = |K3| / |4 K1| a^2 (a: per-side peak at the source, V; frequency in Hz)."""
+    a = np.asarray(amplitude, float)
+    k1, terms = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
+    return np.abs(terms[term]) / np.abs(4 * k1) * a ** 2
+
+
+def hd3_phase_deg(m, frequency, term="sum"):
+    """Phase of a third-order term against the fundamental's cube, deg."""
+    k1, terms = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
+    return np.degrees(np.angle(terms[term] / k1))
+
+
+def sfdr_dbc(m, amplitude, frequency):
+    """SFDR of the differential held output; the second harmonic cancels by symmetry."""
+    return -20 * np.log10(hd3(m, amplitude, frequency))
+
+
+def gain(m, frequency):
+    k1, _ = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
+    return np.abs(k1)
+
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+def ktc_noise_v2(c_h, temp_c):
+    """kT/C of both hold nodes, differential, V^2."""
+    return 2 * K_BOLTZMANN * (temp_c + 273.15) / c_h
+
+
+def follower_noise_v2(m, gamma=1.0, f_max=20e9, points=4000):
+    """Track-mode noise of both sides at the hold node, differential, V^2.
+
+    Channel noise 4kT gamma g of each follower and of its current source (taken as
+    its node conductance share), and the 50 ohm source, through the chain.
+    """
+    t = m.temp + 273.15
+    f = np.linspace(1e6, f_max, points)
+    w = 2 * math.pi * f
+    hp, hn = h1(m.psf, w), h1(m.nsf, w)
+    a = source_transfer(m, w)
+    zp = 1 / denominator(m.psf, w)
+    zn = 1 / denominator(m.nsf, w)
+    source = 4 * K_BOLTZMANN * t * m.r_source * np.abs(a * hp * hn) ** 2
+    psf = 4 * K_BOLTZMANN * t * gamma * (m.psf.c10 - m.psf.c01) * np.abs(zp * hn) ** 2
+    nsf = 4 * K_BOLTZMANN * t * gamma * (m.nsf.c10 - m.nsf.c01) * np.abs(zn) ** 2
+    density = source + psf + nsf
+    return 2 * float(np.trapezoid(density, f))
+
+
+def noise_uv(track_v2, c_h, temp_c):
+    """Differential output noise, uV rms: track-mode noise plus kT/C of the hold nodes."""
+    return 1e6 * math.sqrt(track_v2 + ktc_noise_v2(c_h, temp_c))
+
+
+def sinad_db(m, amplitude, frequency, noise_v2):
+    """SINAD of the differential held output against noise_v2 (V^2, differential)."""
+    a = np.asarray(amplitude, float)
+    fund = (2 * gain(m, frequency) * a) ** 2 / 2
+    dist = fund * hd3(m, a, frequency) ** 2
+    return 10 * np.log10(fund / (dist + noise_v2))
