@@ -66,6 +66,8 @@ class Coefficients:
     gmb: list           # nSF in vbs
     gds: list           # nSF in vds
     gcs: list           # nCS stack output conductance in vds
+    gm_ncs: float       # nCS transconductance (its channel noise)
+    gm_pcs: float       # pCS transconductance
     cgs_on: float       # nSF gate-to-source transcapacitance in track
     cgd_on: float       # nSF gate-to-drain
     cgs_p: float        # pSF gate-to-source
@@ -198,6 +200,11 @@ Vcg cg 0 {{vgl0}}
 Vct ct 0 {{vdd}}
 XMc cd cg cx 0 {NCS}
 XMct cx ct 0 0 {NCUT}
+* gate swept, for its channel noise
+Vkd kd 0 {{vs0}}
+Vkg kg 0 {{vgl0}}
+XMk kd kg kx 0 {NCS}
+XMkt kx ct 0 0 {NCUT}
 
 * ---- pSF copy in its own well, gate and source on a grid ---------------------
 Vpu pu 0 0
@@ -212,6 +219,10 @@ Vqs qs 0 0
 Vqv qv 0 {{vdd}}
 XMq qd qg qx qv {PCS}
 XMqs qx qs qv qv {PCUT}
+Vrd rd 0 {{vgp0}}
+Vrg rg 0 {{vbp0}}
+XMr rd rg rx qv {PCS}
+XMrs rx qs qv qv {PCUT}
 
 * ---- AC copies: nSF and pSF at the operating point ---------------------------
 Van ad 0 {{vdd}}
@@ -249,6 +260,12 @@ wrdata sweep_nsf_drain.txt i_nsf_drain
 dc vcd {op.vs - DC_SPAN:.6f} {op.vs + DC_SPAN:.6f} {DC_STEP}
 let i_ncs = i(vcd)
 wrdata sweep_ncs.txt i_ncs
+dc vkg {op.vgl - DC_SPAN:.6f} {op.vgl + DC_SPAN:.6f} {DC_STEP}
+let i_ncs_gate = i(vkd)
+wrdata sweep_ncs_gate.txt i_ncs_gate
+dc vrg {op.vbp - DC_SPAN:.6f} {op.vbp + DC_SPAN:.6f} {DC_STEP}
+let i_pcs_gate = i(vrd)
+wrdata sweep_pcs_gate.txt i_pcs_gate
 dc vpu {-g} {g} {GRID_STEP} vps {op.vgp - g:.6f} {op.vgp + g:.6f} {GRID_STEP}
 let i_psf = i(vps)
 let v_psf = v(ps)
@@ -392,6 +409,8 @@ def fit_folder(folder, op):
     ncs = read_sweep(p("sweep_ncs.txt"), ["v-sweep", "i_ncs"])
     grid_p = read_sweep(p("sweep_psf_grid.txt"), ["v-sweep", "v_psf", "i_psf"])
     pcs = read_sweep(p("sweep_pcs.txt"), ["v-sweep", "i_pcs"])
+    ncs_gate = read_sweep(p("sweep_ncs_gate.txt"), ["v-sweep", "i_ncs_gate"])
+    pcs_gate = read_sweep(p("sweep_pcs_gate.txt"), ["v-sweep", "i_pcs_gate"])
     caps = read_sweep_row(p("sweep_caps.txt"), ["cgs_on", "cgd_on", "cgs_p", "cgg_p"])
     cv = read_sweep(p("sweep_cv.txt"), ["v", "c_sg_hold", "c_x"])
     ports = read_sweep_row(p("port_op.txt"), ["vs_port", "vgp_port"])
@@ -407,6 +426,8 @@ def fit_folder(folder, op):
     ncs_c = taylor(ncs[:, 0], ncs[:, 1], op.vs, WINDOW)
     pcs_c = taylor(pcs[:, 0], pcs[:, 1], op.vgp, WINDOW)
     gcs = [-c for c in ncs_c[1:]]
+    gm_ncs = abs(taylor(ncs_gate[:, 0], ncs_gate[:, 1], op.vgl, WINDOW)[1])
+    gm_pcs = abs(taylor(pcs_gate[:, 0], pcs_gate[:, 1], op.vbp, WINDOW)[1])
 
     cgs_on, cgd_on, cgs_p, cgg_p = caps
     c_hold = taylor(hold[:, 0], hold[:, 1], op.vs_hold, CV_WINDOW, CV_ORDER, 1)[0]
@@ -421,6 +442,7 @@ def fit_folder(folder, op):
 
     return Coefficients(
         op=op, nsf=nsf, ncs=ncs_c, psf=psf, pcs=pcs_c, gm=gm, gmb=gmb, gds=gds, gcs=gcs,
+        gm_ncs=gm_ncs, gm_pcs=gm_pcs,
         cgs_on=cgs_on, cgd_on=cgd_on, cgs_p=cgs_p, cgg_p=cgg_p,
         c_load=c_track - cgs_on, c_load_p=vgp_port[0] - cgs_p, g_port=g_track,
         c_hold=c_hold,
@@ -431,22 +453,22 @@ def fit_folder(folder, op):
         source=SOURCES)
 
 
-def follower(node, source, c_load, c_gs):
+def follower(node, source, c_load, c_gs, g_noise):
     """volterra.Follower from a follower's grid fit and its current source's Taylor set."""
     c = dict(node)
     for j in (1, 2, 3):
         c[(0, j)] = c.get((0, j), 0.0) + source[j]
     names = {(1, 0): "c10", (0, 1): "c01", (2, 0): "c20", (1, 1): "c11", (0, 2): "c02",
              (3, 0): "c30", (2, 1): "c21", (1, 2): "c12", (0, 3): "c03"}
-    return volterra.Follower(**{n: c[k] for k, n in names.items()}, c_load=c_load, c_gs=c_gs)
+    return volterra.Follower(**{n: c[k] for k, n in names.items()}, c_load=c_load, c_gs=c_gs, g_noise=g_noise)
 
 
 def model(coef):
     """The volterra.Model of one corner."""
     return volterra.Model(
         r_source=50.0, c_gate=coef.cgg_p, c_gate_source=coef.cgs_p,
-        psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p),
-        nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on),
+        psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p, coef.psf[(1, 0)] + coef.gm_pcs),
+        nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, coef.nsf[(1, 0)] + coef.gm_ncs),
         c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
         temp=coef.op.temp)
 
@@ -480,6 +502,8 @@ SOURCES = {
     "psf": f"pSF copy in its own well, gate and source on a {GRID_STEP * 1e3:.0f} mV grid within "
            f"{GRID_SPAN} V of the track point, degree-{GRID_ORDER} fit",
     "pcs": f"pCS and cut-switch copies, drain swept within {WINDOW} V of vgp, gate at vbp, order-{ORDER} fit",
+    "gm_ncs": f"nCS and cut-switch copies, gate swept within {WINDOW} V of the gate line's track level",
+    "gm_pcs": f"pCS and cut-switch copies, gate swept within {WINDOW} V of vbp",
     "cgs_on": f"nSF copy at the track point, AC on the gate at {F_AC / 1e6:.2f} MHz, source current",
     "cgd_on": "the same run, drain current",
     "cgs_p": "pSF copy at the track point, AC on the gate, source current",

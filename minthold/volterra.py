@@ -33,6 +33,7 @@ class Follower:
     c03: float
     c_load: float       # F, node to ground, without the follower's own Cgs
     c_gs: float         # F, gate to source of the follower
+    g_noise: float = 0.0  # S, channel-noise transconductance at the node (follower and source)
 
 
 @dataclass
@@ -79,9 +80,9 @@ def denominator(f, w):
 
 
 def h1(f, w):
-    """Equation 5: H1 = T / (1 + T)."""
-    t = loop_gain(f, w)
-    return t / (1 + t)
+    """Equation 5: H1 = T / (1 + T) = (gm1 + jw Cgs) / D(w)."""
+    s = 1j * np.asarray(w, float)
+    return (f.c10 + s * f.c_gs) / denominator(f, w)
 
 
 def h2(f, wa, wb):
@@ -111,10 +112,11 @@ def source_transfer(m, w):
     return 1 / (1 + s * m.r_source * c_in)
 
 
-def track_kernels(m, w):
-    """Chain kernels from the source voltage to the hold node: K1, K3 and vgp's X1.
+def chain(m, w):
+    """Chain kernels from the source voltage: X1, X2 at vgp and K1, K2, K3 at the hold node.
 
-    Cascade of two nodes: K3 = H1n(3w) H3p + 2 H2n(w, 2w) H1p H2p + H3n H1p^3.
+    Cascade of two nodes: K2 = H1n(2w) X2 + H2n(w, w) X1^2,
+    K3 = H1n(3w) X3 + 2 H2n(w, 2w) X1 X2 + H3n X1^3.
     """
     w = np.asarray(w, float)
     a = source_transfer(m, w)
@@ -122,8 +124,15 @@ def track_kernels(m, w):
     x2 = a ** 2 * h2(m.psf, w, w)
     x3 = a ** 3 * h3(m.psf, w)
     k1 = x1 * h1(m.nsf, w)
+    k2 = h1(m.nsf, 2 * w) * x2 + h2(m.nsf, w, w) * x1 ** 2
     k3 = h1(m.nsf, 3 * w) * x3 + 2 * h2(m.nsf, w, 2 * w) * x1 * x2 + h3(m.nsf, w) * x1 ** 3
-    return k1, k3, x1
+    return {"x1": x1, "x2": x2, "k1": k1, "k2": k2, "k3": k3}
+
+
+def track_kernels(m, w):
+    """K1, K3 and vgp's X1 of the track-mode chain."""
+    c = chain(m, w)
+    return c["k1"], c["k3"], c["x1"]
 
 
 def static_track(m, w):
@@ -182,9 +191,26 @@ def hd3_phase_deg(m, frequency, term="sum"):
     return np.degrees(np.angle(terms[term] / k1))
 
 
-def sfdr_dbc(m, amplitude, frequency):
-    """SFDR of the differential held output; the second harmonic cancels by symmetry."""
-    return -20 * np.log10(hd3(m, amplitude, frequency))
+def held_k2(m, w):
+    """Second-order kernel of one side's held value: track K2 and the C-V terms of equations 12 and 16."""
+    c = chain(m, w)
+    k1, x1 = c["k1"], c["x1"]
+    return (c["k2"] + m.cgs[1] / m.c_h * k1 ** 2 - m.cx_track[1] / m.c_h * (k1 + x1) ** 2
+            + m.cx_hold[1] / m.c_h * k1 ** 2)
+
+
+def hd2(m, amplitude, frequency, mismatch=0.0):
+    """HD2 of the differential output: one side's |K2| / |2 K1| a, times the sides' relative
+    mismatch of K2 (zero for the symmetric circuit)."""
+    a = np.asarray(amplitude, float)
+    w = 2 * math.pi * np.asarray(frequency, float)
+    return mismatch * np.abs(held_k2(m, w)) / np.abs(2 * chain(m, w)["k1"]) * a
+
+
+def sfdr_dbc(m, amplitude, frequency, mismatch=0.0):
+    """SFDR of the differential held output, the larger of HD2 and HD3."""
+    spur = np.maximum(hd3(m, amplitude, frequency), hd2(m, amplitude, frequency, mismatch))
+    return -20 * np.log10(spur)
 
 
 def gain(m, frequency):
@@ -203,8 +229,8 @@ def ktc_noise_v2(c_h, temp_c):
 def follower_noise_v2(m, gamma=1.0, f_max=20e9, points=4000):
     """Track-mode noise of both sides at the hold node, differential, V^2.
 
-    Channel noise 4kT gamma g of each follower and of its current source (taken as
-    its node conductance share), and the 50 ohm source, through the chain.
+    Channel noise 4kT gamma g_noise at each node (follower and its current source) and
+    the 50 ohm source, through the chain, integrated to f_max.
     """
     t = m.temp + 273.15
     f = np.linspace(1e6, f_max, points)
@@ -214,8 +240,8 @@ def follower_noise_v2(m, gamma=1.0, f_max=20e9, points=4000):
     zp = 1 / denominator(m.psf, w)
     zn = 1 / denominator(m.nsf, w)
     source = 4 * K_BOLTZMANN * t * m.r_source * np.abs(a * hp * hn) ** 2
-    psf = 4 * K_BOLTZMANN * t * gamma * (m.psf.c10 - m.psf.c01) * np.abs(zp * hn) ** 2
-    nsf = 4 * K_BOLTZMANN * t * gamma * (m.nsf.c10 - m.nsf.c01) * np.abs(zn) ** 2
+    psf = 4 * K_BOLTZMANN * t * gamma * m.psf.g_noise * np.abs(zp * hn) ** 2
+    nsf = 4 * K_BOLTZMANN * t * gamma * m.nsf.g_noise * np.abs(zn) ** 2
     density = source + psf + nsf
     return 2 * float(np.trapezoid(density, f))
 
@@ -225,9 +251,9 @@ def noise_uv(track_v2, c_h, temp_c):
     return 1e6 * math.sqrt(track_v2 + ktc_noise_v2(c_h, temp_c))
 
 
-def sinad_db(m, amplitude, frequency, noise_v2):
+def sinad_db(m, amplitude, frequency, noise_v2, mismatch=0.0):
     """SINAD of the differential held output against noise_v2 (V^2, differential)."""
     a = np.asarray(amplitude, float)
     fund = (2 * gain(m, frequency) * a) ** 2 / 2
-    dist = fund * hd3(m, a, frequency) ** 2
+    dist = fund * (hd3(m, a, frequency) ** 2 + hd2(m, a, frequency, mismatch) ** 2)
     return 10 * np.log10(fund / (dist + noise_v2))

@@ -1,0 +1,199 @@
+# ==============================================================================
+# test_fit.py  Tests of the sweep reading and the coefficient fits
+# ==============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from minthold import fit
+from minthold.fit import SweepError
+
+CASES = Path(__file__).resolve().parent / "cases"
+OP = fit.OperatingPoint(vdd=1.2, vin=0.26, vgp=0.73, vs=0.32, vgl=0.46, vbp=0.66, vs_hold=0.40)
+
+
+# ------------------------------------------------------------------------------
+# sweep files
+# ------------------------------------------------------------------------------
+def test_good_sweep_and_its_taylor_set():
+    # sweep_good.txt holds y = 0.5 + 2 d + 3 d^2 + 4 d^3, d = v - 0.3, at v = 0.20 .. 0.40
+    d = fit.read_sweep(CASES / "sweep_good.txt", ["v-sweep", "i_ncs"])
+    assert d.shape == (11, 2)
+    assert fit.taylor(d[:, 0], d[:, 1], 0.3, 0.1) == pytest.approx([0.5, 2, 3, 4], rel=1e-6)
+    # about 0.35: y = 0.608 + 2.33 e + 3.6 e^2 + 4 e^3 (hand expansion, e = v - 0.35)
+    assert fit.taylor(d[:, 0], d[:, 1], 0.35, 0.06, order=3) == pytest.approx([0.608, 2.33, 3.6, 4], rel=1e-6)
+
+
+@pytest.mark.parametrize("name,words", [
+    ("sweep_garbled.txt", "not a number"),
+    ("sweep_cut.txt", "1 fields, 2 expected"),
+    ("sweep_wrong_columns.txt", "columns"),
+    ("sweep_missing.txt", "missing"),
+])
+def test_damaged_sweep_fails(name, words):
+    with pytest.raises(SweepError, match=words):
+        fit.read_sweep(CASES / name, ["v-sweep", "i_ncs"])
+
+
+def test_empty_short_and_nan_sweeps_fail(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    (tmp_path / "short.txt").write_text(" v-sweep i_ncs\n 0.1 1\n 0.2 2\n")
+    (tmp_path / "nan.txt").write_text(" v-sweep i_ncs\n" + "".join(f" 0.{k} {'nan' if k == 3 else k}\n" for k in range(8)))
+    for name, words in (("empty.txt", "empty"), ("short.txt", "too few"), ("nan.txt", "non-finite")):
+        with pytest.raises(SweepError, match=words):
+            fit.read_sweep(tmp_path / name, ["v-sweep", "i_ncs"])
+
+
+def test_one_row_files(tmp_path):
+    (tmp_path / "ok.txt").write_text("c_track g_track\n1.5e-12 0.015\n")
+    (tmp_path / "bad.txt").write_text("c_track g_track\n1.5e-12 no_such_vector\n")
+    (tmp_path / "two.txt").write_text("c_track g_track\n1 2\n3 4\n")
+    assert fit.read_sweep_row(tmp_path / "ok.txt", ["c_track", "g_track"]) == [1.5e-12, 0.015]
+    with pytest.raises(SweepError, match="not a number"):
+        fit.read_sweep_row(tmp_path / "bad.txt", ["c_track", "g_track"])
+    with pytest.raises(SweepError, match="one row"):
+        fit.read_sweep_row(tmp_path / "two.txt", ["c_track", "g_track"])
+
+
+def test_too_few_points_in_the_window():
+    with pytest.raises(SweepError, match="too few"):
+        fit.taylor(np.linspace(0, 1, 11), np.zeros(11), 0.5, 0.05)
+
+
+# ------------------------------------------------------------------------------
+# fits
+# ------------------------------------------------------------------------------
+def test_two_dimensional_fit_recovers_each_term():
+    u, v = np.meshgrid(np.arange(-0.1, 0.1001, 0.01), np.arange(-0.1, 0.1001, 0.01))
+    u, v = u.ravel(), v.ravel()
+    z = 1e-3 + 0.0125 * u - 0.0025 * v + 0.05 * u ** 2 - 0.012 * u * v + 0.001 * v ** 2 \
+        + 0.03 * u ** 3 - 0.015 * u ** 2 * v + 0.003 * u * v ** 2 - 0.0004 * v ** 3 + 0.2 * u ** 4 * v
+    c = fit.taylor2(u, v, z, 0.1)
+    want = {(0, 0): 1e-3, (1, 0): 0.0125, (0, 1): -0.0025, (2, 0): 0.05, (1, 1): -0.012, (0, 2): 0.001,
+            (3, 0): 0.03, (2, 1): -0.015, (1, 2): 0.003, (0, 3): -0.0004}
+    for k, value in want.items():
+        assert c[k] == pytest.approx(value, rel=1e-6, abs=1e-12), k
+
+
+def test_cv_to_the_reference_convention():
+    # Q = 50f v + 10f v^2 + 3f v^3 about 0.4 V: dQ/dv = 59.44f, Q''/2 = 13.6f, Q'''/6 = 3f.
+    # Sampled as C(v) = dQ/dv = 50f + 20f v + 9f v^2; equation 10 in vgs = -v:
+    # Cgs0 = 59.44f, Cgs1 = -13.6f, Cgs2 = 3f.
+    v = np.arange(0.2, 0.6001, 0.01)
+    c = 50e-15 + 20e-15 * v + 9e-15 * v ** 2
+    inc = fit.taylor(v, c, 0.4, 0.1, order=4, terms=3)
+    assert fit.reference_cv(inc, -1) == pytest.approx([59.44e-15, -13.6e-15, 3e-15], rel=1e-6)
+    assert fit.reference_cv(inc, 1)[1] == pytest.approx(13.6e-15, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# a whole folder of sweeps with known coefficients
+# ------------------------------------------------------------------------------
+NSF = {(0, 0): 1.1e-3, (1, 0): 0.0125, (0, 1): -0.0017, (2, 0): 0.046, (1, 1): -0.0125, (0, 2): 0.0009,
+       (3, 0): 0.037, (2, 1): -0.015, (1, 2): 0.0029, (0, 3): -0.0004}
+PSF = {(0, 0): -1.1e-3, (1, 0): 0.017, (0, 1): -0.0008, (2, 0): -0.09, (1, 1): 0.01, (0, 2): -0.0001,
+       (3, 0): 0.1, (2, 1): -0.03, (1, 2): -0.0004, (0, 3): -0.00005}
+
+
+def write(folder, name, header, rows):
+    with open(folder / name, "w") as f:
+        f.write(" " + "  ".join(header) + "\n")
+        for r in rows:
+            f.write(" " + "  ".join(f"{x:.12e}" for x in r) + "\n")
+
+
+def poly(c, u, v):
+    return sum(k * u ** i * v ** j for (i, j), k in c.items())
+
+
+def sweeps(folder):
+    """Sweep files as ngspice writes them, from known polynomials."""
+    grid = np.arange(-0.1, 0.1001, 0.01)
+    line = np.arange(-0.15, 0.1501, 0.002)
+    rows = [(u, OP.vs + v, poly(NSF, u, v)) for v in grid for u in grid]
+    write(folder, "sweep_nsf_grid.txt", ["v-sweep", "v_nsf", "i_nsf"], rows)
+    rows = [(u, OP.vgp + v, poly(PSF, u, v)) for v in grid for u in grid]
+    write(folder, "sweep_psf_grid.txt", ["v-sweep", "v_psf", "i_psf"], rows)
+    write(folder, "sweep_nsf_bulk.txt", ["v-sweep", "i_nsf_bulk"],
+          [(x, 1.1e-3 + 1.25e-3 * x + 7.8e-4 * x ** 2 + 3.8e-4 * x ** 3) for x in line])
+    write(folder, "sweep_nsf_drain.txt", ["v-sweep", "i_nsf_drain"],
+          [(OP.vdd + x, 1.1e-3 + 4e-4 * x - 1e-4 * x ** 2 + 4e-5 * x ** 3) for x in line])
+    # the nCS sinks current: the current into the node is negative
+    write(folder, "sweep_ncs.txt", ["v-sweep", "i_ncs"],
+          [(OP.vs + x, -(1.1e-3 + 7.6e-4 * x - 5e-4 * x ** 2 + 1.3e-3 * x ** 3)) for x in line])
+    write(folder, "sweep_ncs_gate.txt", ["v-sweep", "i_ncs_gate"], [(OP.vgl + x, -(1.1e-3 + 0.0115 * x)) for x in line])
+    write(folder, "sweep_pcs.txt", ["v-sweep", "i_pcs"],
+          [(OP.vgp + x, 1.1e-3 - 3.3e-4 * x - 2.3e-4 * x ** 2 - 4e-4 * x ** 3) for x in line])
+    write(folder, "sweep_pcs_gate.txt", ["v-sweep", "i_pcs_gate"], [(OP.vbp + x, 1.1e-3 - 0.0102 * x) for x in line])
+    (folder / "sweep_caps.txt").write_text("cgs_on cgd_on cgs_p cgg_p\n3.0e-13 2.1e-13 2.3e-13 3.9e-13\n")
+    # C-V: the nSF's C_sg = 64f - 10f v + 2f v^2; Cx = 30f + 40f v + 60f v^2 - 90f v^3
+    v = np.arange(-0.8, 0.8001, 0.01)
+    write(folder, "sweep_cv.txt", ["v", "c_sg_hold", "c_x"],
+          [(x, 64e-15 - 10e-15 * x + 2e-15 * x * x, 30e-15 + 40e-15 * x + 60e-15 * x * x - 90e-15 * x ** 3) for x in v])
+    (folder / "port_op.txt").write_text("vs_port vgp_port\n0.32 0.73\n")
+    (folder / "port_track.txt").write_text("c_track g_track\n1.72e-12 0.0148\n")
+    (folder / "port_vgp.txt").write_text("c_vgp\n5.2e-13\n")
+    write(folder, "port_hold.txt", ["v", "c_hold"],
+          [(OP.vs_hold + x, 1.44e-12 + 20e-15 * x) for x in np.arange(-0.15, 0.1501, 0.01)])
+
+
+def test_folder_fit_gives_the_known_coefficients(tmp_path):
+    sweeps(tmp_path)
+    c = fit.fit_folder(tmp_path, OP)
+    for k, value in NSF.items():
+        if sum(k):
+            assert c.nsf[k] == pytest.approx(value, rel=1e-6), k
+    for k, value in PSF.items():
+        if sum(k):
+            assert c.psf[k] == pytest.approx(value, rel=1e-6), k
+    assert c.gm == pytest.approx([0.0125, 0.046, 0.037], rel=1e-6)
+    assert c.gmb == pytest.approx([1.25e-3, 7.8e-4, 3.8e-4], rel=1e-6)
+    assert c.gds == pytest.approx([4e-4, -1e-4, 4e-5], rel=1e-6)
+    assert c.gcs == pytest.approx([7.6e-4, -5e-4, 1.3e-3], rel=1e-6)
+    assert c.gm_ncs == pytest.approx(0.0115, rel=1e-6)
+    assert c.gm_pcs == pytest.approx(0.0102, rel=1e-6)
+    assert c.c_load == pytest.approx(1.42e-12, rel=1e-9)
+    assert c.c_load_p == pytest.approx(2.9e-13, rel=1e-9)
+    assert c.c_hold == pytest.approx(1.44e-12, rel=1e-6)
+    # C_sg about 0.40 V: 60.32f - 8.4f d + 2f d^2, so Cgs0 60.32f, Cgs1 +4.2f (in vgs), Cgs2 0.6667f
+    assert c.cgs_hold == pytest.approx([60.32e-15, 4.2e-15, 2e-15 / 3], rel=1e-6)
+    # Cx about -0.41 V (track): C = 29.88889f - 54.587f d + 170.7f d^2 - 90f d^3
+    assert c.cx_track == pytest.approx([29.88889e-15, 54.587e-15 / 2, 170.7e-15 / 3], rel=1e-6)
+    # Cx about 0.40 V (hold): 49.84f + 44.8f d - 48f d^2 - 90f d^3
+    assert c.cx_hold == pytest.approx([49.84e-15, -44.8e-15 / 2, -48e-15 / 3], rel=1e-6)
+
+
+def test_follower_record_adds_the_current_source():
+    c = {(1, 0): 0.0125, (0, 1): -0.0017, (0, 2): 0.0009, (0, 3): -0.0004,
+         (2, 0): 0.0, (1, 1): 0.0, (3, 0): 0.0, (2, 1): 0.0, (1, 2): 0.0}
+    f = fit.follower(c, [-1.1e-3, -7.6e-4, 5e-4, -1.3e-3], 1.42e-12, 3e-13, 0.024)
+    # the source's own conductance adds to the v terms: -0.0017 - 0.00076, 0.0009 + 0.0005, ...
+    assert (f.c01, f.c02, f.c03) == pytest.approx((-0.00246, 0.0014, -0.0017), rel=1e-9)
+    assert (f.c10, f.c_load, f.c_gs, f.g_noise) == (0.0125, 1.42e-12, 3e-13, 0.024)
+
+
+@pytest.mark.parametrize("name", ["sweep_nsf_grid.txt", "sweep_cv.txt", "port_hold.txt", "port_track.txt"])
+def test_folder_fit_fails_on_a_missing_file(tmp_path, name):
+    sweeps(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(SweepError, match="missing"):
+        fit.fit_folder(tmp_path, OP)
+
+
+def test_folder_fit_fails_on_a_garbled_file(tmp_path):
+    sweeps(tmp_path)
+    p = tmp_path / "sweep_ncs.txt"
+    lines = p.read_text().splitlines()
+    lines[40] = lines[40][:20]
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SweepError, match="sweep_ncs.txt:41"):
+        fit.fit_folder(tmp_path, OP)
+
+
+def test_folder_fit_fails_without_transconductance(tmp_path):
+    sweeps(tmp_path)
+    rows = [(u, OP.vs + v, 1e-3) for v in np.arange(-0.1, 0.1001, 0.01) for u in np.arange(-0.1, 0.1001, 0.01)]
+    write(tmp_path, "sweep_nsf_grid.txt", ["v-sweep", "v_nsf", "i_nsf"], rows)
+    with pytest.raises(SweepError, match="no transconductance"):
+        fit.fit_folder(tmp_path, OP)

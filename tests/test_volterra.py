@@ -1,0 +1,193 @@
+# ==============================================================================
+# test_volterra.py  Tests of the Volterra kernels against hand results
+# ==============================================================================
+# Each expected value was worked out by hand from the reference's equations 4 to
+# 18 (or the node equation they come from), not from the code under test.
+import math
+
+import numpy as np
+import pytest
+
+from minthold import volterra as V
+
+W = 1e10            # rad/s
+C = 1e-12           # F
+G1 = 0.01           # S
+
+
+def node(c_load=C, c_gs=0.0, **c):
+    names = ("c10", "c01", "c20", "c11", "c02", "c30", "c21", "c12", "c03")
+    return V.Follower(**{n: c.get(n, 0.0) for n in names}, c_load=c_load, c_gs=c_gs)
+
+
+def ideal_psf():
+    # H1 = 1 at DC exactly; no nonlinearity
+    return node(c10=1e3)
+
+
+def model(nsf, psf=None, c_h=1e-12, cgs=(0, 0, 0), cx_track=(0, 0, 0), cx_hold=(0, 0, 0)):
+    return V.Model(r_source=50.0, c_gate=1e-12, c_gate_source=0.0, psf=psf or ideal_psf(), nsf=nsf,
+                   c_h=c_h, cgs=list(cgs), cx_track=list(cx_track), cx_hold=list(cx_hold))
+
+
+# ------------------------------------------------------------------------------
+# track mode, one follower driving C_H (equations 4 to 8)
+# ------------------------------------------------------------------------------
+def test_h1_is_t_over_one_plus_t():
+    # T = 0.01 / (j 1e10 1e-12) = -j, so H1 = -j / (1 - j) = 0.5 - 0.5j
+    f = node(c10=G1)
+    assert V.loop_gain(f, W) == pytest.approx(-1j)
+    assert V.h1(f, W) == pytest.approx(0.5 - 0.5j, rel=1e-12)
+
+
+def test_h1_with_gate_source_capacitance():
+    # (g + jwCgs) / (g + jw(C + Cgs)) with Cgs = 1 pF: (0.01 + 0.01j) / (0.01 + 0.02j) = 0.6 - 0.2j
+    assert V.h1(node(c10=G1, c_gs=1e-12), W) == pytest.approx(0.6 - 0.2j, rel=1e-12)
+
+
+def test_h2_equation_6():
+    # g2 / (j 2w C) / [(1 + T(w))^2 (1 + T(2w))] = 0.05 (20 + 10j) = 1 + 0.5j
+    assert V.h2(node(c10=G1, c20=0.05), W, W) == pytest.approx(1 + 0.5j, rel=1e-12)
+
+
+def test_h3_equation_8_cubic_transconductance():
+    # g3 / [j 3w C (1 + T(w))^3 (1 + T(3w))] = 0.02 / (0.04 - 0.08j) = 0.1 + 0.2j
+    assert V.h3(node(c10=G1, c30=0.02), W) == pytest.approx(0.1 + 0.2j, rel=1e-12)
+
+
+def test_h3_equation_8_second_order_product():
+    # numerator g3 - 2 g2^2 / (g1 + j2wC) = 0.02 - (0.1 - 0.2j); over 0.04 - 0.08j: -2.4 + 0.2j
+    assert V.h3(node(c10=G1, c20=0.05, c30=0.02), W) == pytest.approx(-2.4 + 0.2j, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# static track terms: node conductance and cross terms, at DC
+# ------------------------------------------------------------------------------
+# g = 10 mS, node conductance 2.5 mS: H1 = 0.8, U = 1 - H1 = 0.2, D = 12.5 mS
+@pytest.mark.parametrize("term,value,h3", [
+    ("c03", -0.01, -0.01 * 0.512 / 0.0125),           # v^3: -0.4096
+    ("c21", 0.1, 0.1 * 0.04 * 0.8 / 0.0125),          # u^2 v: 0.256
+    ("c12", 0.05, 0.05 * 0.2 * 0.64 / 0.0125),        # u v^2: 0.512
+    ("c30", 0.02, 0.02 * 0.008 / 0.0125),             # u^3: 0.0128
+    ("c02", 0.05, 2.56 * 2 * 0.05 * 0.8 / 0.0125),    # H2 = 2.56, then 2 c02 V H2 / D: 16.384
+    ("c11", 0.02, 0.256 * 0.02 * (0.2 - 0.8) / 0.0125),  # H2 = 0.256, then c11 (U - V) H2 / D
+])
+def test_static_third_order_terms(term, value, h3):
+    f = node(c10=G1, c01=-0.0025, **{term: value})
+    assert V.h1(f, 0.0) == pytest.approx(0.8, rel=1e-12)
+    assert V.h3(f, 0.0) == pytest.approx(h3, rel=1e-9)
+
+
+def test_static_split_keeps_the_whole_track_term():
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01, c30=0.02))
+    k1, terms = V.held_kernels(m, 2 * math.pi * 121e6)
+    _, k3, _ = V.track_kernels(m, 2 * math.pi * 121e6)
+    assert terms["static_track"] + terms["dynamic_track"] == pytest.approx(k3, rel=1e-12)
+    # at DC the whole track term is static: -0.4096 + 0.0128
+    k1, terms = V.held_kernels(m, 0.0)
+    assert terms["static_track"] == pytest.approx(-0.3968, rel=1e-9)
+    assert abs(terms["dynamic_track"]) < 1e-12
+
+
+def test_static_term_follows_the_linear_response():
+    # ideal source and pSF; H1n(w) / H1n(0) = 1 / (1 + 0.8j) at 1e10 rad/s, so the static term
+    # is K3(0) / (1 + 0.8j)^3 = -0.4096 / (-0.92 + 1.888j)
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01), psf=node(c10=1e3, c_load=0.0))
+    m.c_gate = 0.0
+    assert V.static_track(m, W) == pytest.approx(-0.4096 / (-0.92 + 1.888j), rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# the chain: 50 ohm source, pSF, nSF
+# ------------------------------------------------------------------------------
+def test_source_transfer_50_ohm():
+    # 1 / (1 + j w R C) = 1 / (1 + 0.5j) = 0.8 - 0.4j
+    assert V.source_transfer(model(node(c10=G1)), W) == pytest.approx(0.8 - 0.4j, rel=1e-9)
+
+
+def test_cascade_third_order():
+    # pSF: H1 0.8, H2 2.56, H3 16.384 (c02 = 0.05); nSF the same:
+    # K3 = 0.8 16.384 + 2 (2.56 0.8 2.56) + 16.384 0.8^3 = 31.981568
+    stage = node(c10=G1, c01=-0.0025, c02=0.05)
+    k1, k3, x1 = V.track_kernels(model(stage, psf=stage), 0.0)
+    assert k1 == pytest.approx(0.64, rel=1e-12)
+    assert x1 == pytest.approx(0.8, rel=1e-12)
+    assert k3 == pytest.approx(31.981568, rel=1e-9)
+
+
+def test_cascade_carries_the_first_stage_cubic():
+    # pSF cubic only (-0.4096), nSF linear 0.8: K3 = -0.32768
+    k1, k3, _ = V.track_kernels(model(node(c10=G1, c01=-0.0025), psf=node(c10=G1, c01=-0.0025, c03=-0.01)), 0.0)
+    assert k3 == pytest.approx(-0.32768, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# hold mode (equations 12 to 18)
+# ------------------------------------------------------------------------------
+def test_hold_terms_and_their_signs():
+    # H1 = 0.8, X1 = 1, C_H = 1 pF
+    # pedestal: -(Cgs2 / C_H) H1^3 = -(2e-3) 0.512 = -1.024e-3 (equation 14's minus)
+    # Cx in track: +(Cx2 / C_H) (1 + H1)^3 = +1e-3 5.832 = 5.832e-3 (equation 18's plus)
+    # Cx gate grounded in hold: -(Cx2h / C_H) H1^3 = -(-0.3) 0.512 = +0.1536
+    m = model(node(c10=G1, c01=-0.0025), cgs=(60e-15, 5e-15, 2e-15), cx_track=(20e-15, 0, 1e-15),
+              cx_hold=(45e-15, 0, -300e-15))
+    k1, terms = V.held_kernels(m, 0.0)
+    assert terms["pedestal_cgs"] == pytest.approx(-1.024e-3, rel=1e-9)
+    assert terms["cx_track"] == pytest.approx(5.832e-3, rel=1e-9)
+    assert terms["cx_hold"] == pytest.approx(0.1536, rel=1e-9)
+    assert terms["sum"] == pytest.approx(0.158408, rel=1e-9)
+
+
+def test_held_second_order_terms():
+    # K2 = 0 (linear chain); +Cgs1 H1^2 - Cx1 (1 + H1)^2 + Cx1h H1^2, over C_H:
+    # 1e-3 0.64 - 2e-3 3.24 + 4e-3 0.64 = -3.28e-3
+    m = model(node(c10=G1, c01=-0.0025), cgs=(0, 1e-15, 0), cx_track=(0, 2e-15, 0), cx_hold=(0, 4e-15, 0))
+    assert V.held_k2(m, 0.0) == pytest.approx(-3.28e-3, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# harmonics (equation 9), SFDR, noise
+# ------------------------------------------------------------------------------
+def test_hd3_equation_9_and_sfdr():
+    # |K3| / |4 K1| a^2 = 0.4096 / 3.2 0.01 = 1.28e-3, SFDR 57.856 dBc
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01))
+    assert V.hd3(m, 0.1, 0.0) == pytest.approx(1.28e-3, rel=1e-9)
+    assert V.sfdr_dbc(m, 0.1, 0.0) == pytest.approx(57.8558, abs=1e-3)
+    # arrays of amplitude: HD3 goes with a^2
+    assert V.hd3(m, np.array([0.05, 0.2]), 0.0) == pytest.approx([3.2e-4, 5.12e-3], rel=1e-9)
+
+
+def test_hd2_with_mismatch():
+    # one side |K2| / |2 K1| a = 0.16 / 1.6 0.1 = 0.01 (c20 = 0.05: H2 = 0.05 0.04 / 0.0125);
+    # a mismatch of K2 between the sides of 1 % gives 1e-4, of 10 % 1e-3. The same c20 makes
+    # H3 = -2 c20 U H2 / D = -0.256, HD3 8e-4 (61.94 dBc), so SFDR follows HD2 only above it.
+    m = model(node(c10=G1, c01=-0.0025, c20=0.05))
+    assert V.hd2(m, 0.1, 0.0) == 0.0
+    assert V.hd2(m, 0.1, 0.0, mismatch=0.01) == pytest.approx(1e-4, rel=1e-9)
+    assert V.sfdr_dbc(m, 0.1, 0.0, mismatch=0.01) == pytest.approx(61.9382, abs=1e-3)
+    assert V.sfdr_dbc(m, 0.1, 0.0, mismatch=0.1) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_ktc_noise():
+    # 2 k 300.15 K / 1 pF = 8.28804e-9 V^2, 91.04 uV; with 100 uV of track noise: 135.23 uV
+    assert V.ktc_noise_v2(1e-12, 27.0) == pytest.approx(8.28804e-9, rel=1e-5)
+    assert V.noise_uv(1e-8, 1e-12, 27.0) == pytest.approx(135.23, abs=0.01)
+
+
+def test_follower_noise_is_gamma_kt_over_c():
+    # one node, white current noise 4kT g into 1 / (G + jwC): kT/C (g / G) per side, here
+    # g = G; the integral stops at 20 GHz against a 1.99 GHz pole: (2 / pi) atan(10.05)
+    psf = node(c10=1e3, c_load=1.0)
+    nsf = V.Follower(**{**node(c10=G1, c01=-0.0025).__dict__, "g_noise": 0.0125})
+    m = model(nsf, psf=psf)
+    kt_c = 1.380649e-23 * 300.15 / 1e-12
+    expected = 2 * kt_c * (2 / math.pi) * math.atan(20e9 / (0.0125 / (2 * math.pi * 1e-12)))
+    assert V.follower_noise_v2(m) == pytest.approx(expected, rel=2e-3)
+
+
+def test_model_saves_and_loads(tmp_path):
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01), cgs=(1e-15, 2e-15, 3e-15))
+    V.save(m, tmp_path / "m.json")
+    back = V.load(tmp_path / "m.json")
+    assert back == m
+    assert V.sfdr_dbc(back, 0.1, 121e6) == pytest.approx(V.sfdr_dbc(m, 0.1, 121e6))
