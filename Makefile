@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts startup_latch plots clean crossings mismatch
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts startup_latch plots clean crossings mismatch model_corners sweeps
 
 all: venv rtl
 
@@ -90,6 +90,21 @@ mismatch: venv rtl layout
 plots: venv
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) docs/plots.py
+
+# the model against the transistors at the four corners (row model_agreement holds tt), outside CI
+model_corners: venv rtl layout
+	-signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
+
+# SFDR against amplitude and frequency: the model of each corner with sfdr bench points at 200 and
+# 600 mVpp and at 35.2 and 199.2 MHz (k = 9 and 51 of 64), plotted by docs/sweeps.py; not CI
+SWEEP_RUN := signoff sim signoff/minthold.toml sfdr --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2
+sweeps: model_corners
+	$(VENV)/bin/pip install -q matplotlib
+	-$(SWEEP_RUN) --at ain=0.05 --out build/sweeps/ain_0.05
+	-$(SWEEP_RUN) --at ain=0.15 --out build/sweeps/ain_0.15
+	-$(SWEEP_RUN) --at fin=35.15625e6 --out build/sweeps/fin_35
+	-$(SWEEP_RUN) --at fin=199.21875e6 --out build/sweeps/fin_199
+	$(PYTHON) docs/sweeps.py
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from minthold import fit, volterra  # noqa: E402
-from minthold.spectrum import RecordError, analyze_held, read_record  # noqa: E402
+from minthold.spectrum import RecordError, analyze_held, hd3_phase_deg, read_record  # noqa: E402
 
 N = 64              # holds in the record
 CYCLES = 31         # fin = 31/64 fs
@@ -95,6 +95,7 @@ def main():
     try:
         rec = read_record(folder / "held.txt", 4)
         tr = analyze_held(rec[:, 0], rec[:, 1], CYCLES, n_expected=N, amplitude_in=2 * AIN)
+        tr["hd3_deg"] = hd3_phase_deg(rec[:, 1], CYCLES, n_expected=N)
     except (RecordError, OSError) as e:
         fail(f"transistor record: {e}")
     m = re.search(r"^model_op((?:\s+[-+0-9.eE]+){6})\s*$", log, re.M)
@@ -105,7 +106,11 @@ def main():
                             vs_hold=vs_hold, temp=float(env["TEMP"]))
 
     # ---- sweeps and fits at that operating point ----
-    (folder / "devices.sp").write_text(fit.device_deck(op, env["HEADER"], corner))
+    try:
+        sizes = fit.device_sizes(str(ROOT / "cells"))
+    except fit.SweepError as e:
+        fail(str(e))
+    (folder / "devices.sp").write_text(fit.device_deck(op, env["HEADER"], sizes, corner))
     (folder / "ports.sp").write_text(fit.port_deck(op, env["HEADER"], env["NETLIST"], includes(env["NETLIST"]), corner))
     try:
         fit.run_ngspice(str(folder / "devices.sp"), str(folder / "devices.log"))
@@ -127,6 +132,7 @@ def main():
         "error_db": abs(sfdr - tr["sfdr_dbc"]),
         "hd3_dbc": -sfdr,
         "transistor_hd3_dbc": tr["hd3_dbc"],
+        "transistor_hd3_deg": tr["hd3_deg"],
         "transistor_hd2_dbc": tr["hd2_dbc"],
         "gain_db": 20 * math.log10(float(volterra.gain(model, fin))),
         "transistor_gain_db": tr["gain_db"],

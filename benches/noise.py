@@ -4,16 +4,21 @@
 # ============================================================================
 # Command bench. The follower's own noise counts in the track-mode integral and
 # again through kT/C on the sampled node, so the figure is an upper bound;
-# ngspice has no periodic noise analysis. A second deck clocks the whole top
-# and prints how far the DC track currents lie from the clocked ones. On the
-# extracted core the core's devices are renumbered and count as "other".
+# ngspice has no periodic noise analysis. The kT/C term is the model's
+# (minthold/volterra.py) on the hold node's capacitance, measured with the core
+# in hold at the corner. A second deck clocks the whole top and prints how far
+# the DC track currents lie from the clocked ones. On the extracted core the
+# core's devices are renumbered and count as "other".
 import math
 import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
-K = 1.380649e-23
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from minthold import fit, volterra  # noqa: E402
+
 DECK = """* noise: track-mode .noise of bias + pfollower + sfcore, {corner}
 .include {header}
 .include {netlist}
@@ -41,8 +46,10 @@ XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
 op
 let idn = @n.xmrsf.nsg13_lv_nmos[ids]
 let idp = @n.xp.xmcsp.nsg13_lv_pmos[ids]
+let vout = v(outp)
 echo "i_nsf_dc = $&idn"
 echo "i_pcs_dc = $&idp"
+echo "v_outp_dc = $&vout"
 noise v(outp,outn) vsp dec 20 1k 20g 1
 setplot noise2
 print all
@@ -87,6 +94,12 @@ meas tran i_pcs_clk avg ipcs from=20.45n to=21.05n
 GROUPS = [("share_nsf_pct", r"\.xs\.xmsf[pn]\."), ("share_ncs_pct", r"\.xs\.xmc[st][pn]\.|\.xs\.xmg[sd]\."),
           ("share_psf_pct", r"\.xp\.xmsf[pn]\."), ("share_pcs_pct", r"\.xp\.xm(cs|sw)[pn]\."),
           ("share_rsource_pct", r"^onoise_total_rs[pn]_"), ("share_bias_pct", r"\.xb\.")]
+
+
+HOLD_LOADS = """Clp outp 0 0.2p
+Cln outn 0 0.2p
+Cmp outp 0 20f
+Cmn outn 0 20f"""
 
 
 def fail(msg):
@@ -153,20 +166,22 @@ def main():
         fail("no per-device noise found")
     if abs(p_dev - vn_track ** 2) > 0.05 * vn_track ** 2:
         fail(f"the parts ({math.sqrt(p_dev):.4g} V) do not add up to onoise_total ({vn_track:.4g} V)")
-    # C per side from the netlist's C_H: every cap_cmim from outp to vss (one or more units)
-    net = open(netlist).read()
-    area = 0.0
-    for m in re.finditer(r"^\s*x\S*\s+outp\s+vss\s+cap_cmim\s+(.*)$", net, re.M | re.I):
-        size = dict(re.findall(r"\b([wl])=([0-9.]+)u", m.group(1).lower()))
-        area += float(size["w"]) * float(size["l"])
-    if area == 0:
-        fail("C_H (cap_cmim from outp to vss) not found in the netlist")
-    carea = {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_hot": 0.9}.get(corner, 1.0) * 1.5e-15
-    c_h = area * carea
-    c_node = c_h + 0.2e-12 + 20e-15
-    t = temp + 273.15
-    v2_ktc = 2 * K * t / c_node              # both hold nodes, differential
-    total = math.sqrt(vn_track ** 2 + v2_ktc)
+    # C per side: the hold node with the core in hold, at its track level, this bench's loads
+    m = re.search(r"^\s*v_outp_dc\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m:
+        fail("v_outp_dc missing from the ngspice output")
+    deck3 = os.path.join(d, "noise_hold.sp")
+    with open(deck3, "w") as f:
+        f.write(fit.hold_node_deck(header, netlist, [], float(m.group(1)), HOLD_LOADS, corner))
+    try:
+        fit.run_ngspice(deck3, os.path.join(d, "noise_hold.log"))
+        c_node = fit.read_sweep_row(os.path.join(d, "hold_node.txt"), ["c_hold"])[0]
+    except fit.SweepError as e:
+        fail(str(e))
+    if not c_node > 0:
+        fail(f"hold node capacitance not positive: {c_node}")
+    v2_ktc = volterra.ktc_noise_v2(c_node, temp)   # both hold nodes, differential
+    total = 1e-6 * volterra.noise_uv(vn_track ** 2, c_node, temp)
     print("# noise: upper-bound estimate, track-mode .noise plus 2kT/C; it counts the follower's "
           "sampled noise twice (R2)")
     out = {"noise_uv": total * 1e6, "track_noise_uv": vn_track * 1e6, "ktc_noise_uv": math.sqrt(v2_ktc) * 1e6,

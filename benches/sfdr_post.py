@@ -12,13 +12,29 @@ from minthold.spectrum import RecordError, analyze_held, read_record  # noqa: E4
 N = 64          # holds in the record
 CYCLES = 31     # fin = 31/64 fs
 AMPLITUDE_IN = 0.2  # V, differential peak at the source (400 mVpp)
+FS = 250e6
+
+
+def conditions():
+    """Tone bin and differential input peak; signoff sim --at ain=... or fin=... moves them."""
+    cycles, amplitude = CYCLES, AMPLITUDE_IN
+    if os.environ.get("SIGNOFF_AIN"):
+        amplitude = 2 * float(os.environ["SIGNOFF_AIN"])
+    if os.environ.get("SIGNOFF_FIN"):
+        k = float(os.environ["SIGNOFF_FIN"]) * N / FS
+        if abs(k - round(k)) > 1e-6 or round(k) % 2 == 0:
+            raise RecordError(f"fin = {os.environ['SIGNOFF_FIN']} Hz is not an odd number of cycles in {N} holds")
+        k = int(round(k)) % N
+        cycles = min(k, N - k)  # a tone above fs/2 folds back
+    return cycles, amplitude
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        cycles, amplitude = conditions()
         rec = read_record(folder / "held.txt", 4)
-        r = analyze_held(rec[:, 0], rec[:, 1], CYCLES, n_expected=N, amplitude_in=AMPLITUDE_IN)
+        r = analyze_held(rec[:, 0], rec[:, 1], cycles, n_expected=N, amplitude_in=amplitude)
     except (RecordError, OSError) as e:
         print(f"sfdr_post: {e}", file=sys.stderr)
         return 1

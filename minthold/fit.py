@@ -28,14 +28,16 @@ GRID_ORDER = 5          # total degree of the 2-D fits
 CV_WINDOW = 0.1         # V, fit window of the C-V curves
 CV_ORDER = 4
 
-# Device copies, sizes as drawn in cells/sfcore.sp and cells/pfollower.sp.
-NSF = "sg13_lv_nmos w=160u l=0.5u ng=16"
-NCS = "sg13_lv_nmos w=120u l=0.25u ng=24"
-NCUT = "sg13_lv_nmos w=60u l=0.13u ng=20"
-PSF = "sg13_lv_pmos w=360u l=0.13u ng=36"
-PCS = "sg13_lv_pmos w=300u l=0.2u ng=40"
-PCUT = "sg13_lv_pmos w=120u l=0.13u ng=20"
-CX = "sg13_lv_pmos w=5u l=1u ng=1"
+# Device copies: instance of each in its cell file
+COPIES = {
+    "nsf": ("sfcore", "XMsfp"),
+    "ncs": ("sfcore", "XMcsp"),
+    "ncut": ("sfcore", "XMctp"),
+    "cx": ("sfcore", "XMxp"),
+    "psf": ("pfollower", "XMsfp"),
+    "pcs": ("pfollower", "XMcsp"),
+    "pcut": ("pfollower", "XMswp"),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -81,6 +83,27 @@ class Coefficients:
     cx_hold: list       # Cx0, Cx1, Cx2 at the hold bias, gate grounded
     vs_port: float      # hold node from the track port deck (check of the operating point)
     source: dict = field(default_factory=dict)
+
+
+# ------------------------------------------------------------------------------
+# device sizes from the cells
+# ------------------------------------------------------------------------------
+def device_sizes(cells_dir):
+    """Model name and size of each copied device, read from its cell (model w= l= ng=)."""
+    sizes = {}
+    for key, (cell, instance) in COPIES.items():
+        path = os.path.join(cells_dir, f"{cell}.sp")
+        if not os.path.isfile(path):
+            raise SweepError(f"{path}: missing")
+        found = [line.split() for line in open(path) if line.split()[:1] == [instance]]
+        if len(found) != 1 or len(found[0]) < 6:
+            raise SweepError(f"{path}: {len(found)} lines for {instance}, one expected")
+        fields = found[0][5:]
+        params = dict(f.split("=", 1) for f in fields[1:] if "=" in f)
+        if not fields[0].startswith("sg13_") or not all(k in params for k in ("w", "l", "ng")):
+            raise SweepError(f"{path}: {instance} has no model with w, l and ng: {' '.join(fields)}")
+        sizes[key] = f"{fields[0]} w={params['w']} l={params['l']} ng={params['ng']}"
+    return sizes
 
 
 # ------------------------------------------------------------------------------
@@ -162,8 +185,10 @@ def _unrolled_ac(lines_per_point):
     return "\n".join(out)
 
 
-def device_deck(op, header, corner):
+def device_deck(op, header, sizes, corner):
     """Deck of the device copies' DC and AC sweeps; it writes sweep_*.txt in its folder."""
+    NSF, NCS, NCUT, CX = sizes["nsf"], sizes["ncs"], sizes["ncut"], sizes["cx"]
+    PSF, PCS, PCUT = sizes["psf"], sizes["pcs"], sizes["pcut"]
     g = GRID_SPAN
     k = 2 * math.pi * F_AC
     cv = ['echo "v c_sg_hold c_x" > sweep_cv.txt']
@@ -371,6 +396,36 @@ destroy all
 alter igp acmag = 0
 alter ign acmag = 0
 {hold}
+.endc
+.end
+"""
+
+
+def hold_node_deck(header, netlist, includes, level, loads, corner):
+    """Deck of the hold node's capacitance with sfcore in hold, its level set through 100 kohm.
+
+    loads: SPICE lines that load outp and outn as the calling bench does. Writes hold_node.txt.
+    """
+    k = 2 * math.pi * F_AC
+    inc = "".join(f".include {p}\n" for p in includes)
+    return f"""* hold node capacitance, sfcore in hold, {corner}
+.include {header}
+.include {netlist}
+{inc}Vdd vdd 0 {{vdd}}
+Vone one 0 {{vdd}}
+Vzero zero 0 0
+Vbn vbn 0 0.45
+Vl level 0 {level:.6f}
+Rp level outp 100k
+Rn level outn 100k
+Xhold vdd 0 zero zero outp outn vbn one zero sfcore
+{loads}
+Ip 0 outp dc 0 ac 1
+.control
+ac lin 1 {F_AC} {F_AC}
+let c_hold = imag(1 / v(outp)) / {k:.9e}
+echo "c_hold" > hold_node.txt
+echo "$&c_hold" >> hold_node.txt
 .endc
 .end
 """

@@ -82,6 +82,17 @@ def analyze(x, cycles, n_expected=None, amplitude_in=None):
     return out
 
 
+def hd3_phase_deg(x, cycles, n_expected=None):
+    """Phase of the third harmonic against the cube of the fundamental, deg (-180 to 180].
+
+    The same for any time origin of the record. A compressive static cubic reads 180, an
+    expansive one 0.
+    """
+    x, n, c = _check(x, cycles, n_expected)
+    spec = np.fft.fft(x)
+    return math.degrees(np.angle(spec[(3 * c) % n] / spec[c] ** 3))
+
+
 def tone_amplitude(x, cycles, n_expected=None):
     """Peak amplitude (V) of the tone that completes `cycles` periods in the record.
 

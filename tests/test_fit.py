@@ -61,6 +61,20 @@ def test_too_few_points_in_the_window():
         fit.taylor(np.linspace(0, 1, 11), np.zeros(11), 0.5, 0.05)
 
 
+def test_device_sizes_come_from_the_cells(tmp_path):
+    sizes = fit.device_sizes(CASES / "cells")
+    assert sizes["nsf"] == "sg13_lv_nmos w=80u l=0.5u ng=8"
+    assert sizes["cx"] == "sg13_lv_pmos w=5u l=1u ng=1"
+    assert sizes["pcut"] == "sg13_lv_pmos w=120u l=0.13u ng=20"
+    (tmp_path / "sfcore.sp").write_text((CASES / "cells" / "sfcore.sp").read_text().replace("XMctp", "XMcut"))
+    (tmp_path / "pfollower.sp").write_text((CASES / "cells" / "pfollower.sp").read_text())
+    with pytest.raises(SweepError, match="0 lines for XMctp"):
+        fit.device_sizes(tmp_path)
+    (tmp_path / "sfcore.sp").write_text((CASES / "cells" / "sfcore.sp").read_text().replace(" ng=24", ""))
+    with pytest.raises(SweepError, match="XMcsp has no model with w, l and ng"):
+        fit.device_sizes(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # fits
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from minthold.spectrum import RecordError, analyze, analyze_held, read_record, tone_amplitude
+from minthold.spectrum import RecordError, analyze, analyze_held, hd3_phase_deg, read_record, tone_amplitude
 
 CASES = Path(__file__).resolve().parent / "cases"
 N, C = 64, 31
@@ -124,3 +124,20 @@ def test_tone_amplitude_reads_peak_volts_among_larger_content():
 def test_tone_amplitude_rejects_a_truncated_record():
     with pytest.raises(RecordError, match="truncated"):
         tone_amplitude(np.ones(24), 1, n_expected=25)
+
+
+@pytest.mark.parametrize("k3,want", [(-0.01, 180.0), (0.01, 0.0)])
+def test_hd3_phase_of_a_static_cubic_any_origin(k3, want):
+    # y = x + k3 x^3: a compressive cubic (k3 < 0) puts the third harmonic at 180 deg against
+    # the fundamental's cube, an expansive one at 0, wherever the record starts
+    for origin in (0.0, 0.7, 2.1):
+        x = A * np.sin(2 * np.pi * C * n / N + origin)
+        got = hd3_phase_deg(x + k3 * x ** 3, C)
+        assert abs((got - want + 180) % 360 - 180) < 1e-6
+
+
+def test_hd3_phase_of_a_quadrature_term():
+    # a third harmonic leading the fundamental's cube by 90 deg
+    phi = 0.4
+    x = A * np.cos(2 * np.pi * C * n / N + phi) + 1e-4 * np.cos(3 * (2 * np.pi * C * n / N + phi) + np.pi / 2)
+    assert hd3_phase_deg(x, C) == pytest.approx(90.0, abs=1e-6)
