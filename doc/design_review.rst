@@ -65,7 +65,7 @@ row that covers each one.
      - Current set by bandwidth and noise; the hold pedestal cancels the static track HD3;
        Cx sized on the sfdr bench at the slow and fast corners.
      - ``make r4`` (as drawn, without Cx, conventional hold). The term table with phases is
-       the model's and is listed in signoff/pending (model).
+       the ``model`` bench's (row model_agreement at tt; ``make model_corners``).
    * - R5
      - The vgp node was undercounted (0.2 pF planned).
      - serious

@@ -45,7 +45,8 @@ Icarus through ngspice's d_cosim (`benches/seq_dcosim.sp`).
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
 `signoff/minthold.toml` and `signoff/sfcore.toml`. The switched-follower core (sfcore) is simulated as extracted
 from its layout (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst
-corner comes first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. The model is not built.
+corner comes first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. The model (section 6) came
+later and was not part of that run.
 `signoff/sfcore.toml` ends SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are
 not met or not built listed in `signoff/pending`.
 
@@ -64,7 +65,7 @@ The locked rows of the specification are listed in the table below.
 | function | >= 50 dB | SINAD 57.03 dB (69.16 / 62.86 / 57.03 / 61.95) | ss_hot | extracted core | signoff run, bench sfdr |
 | buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
 | sfdr_stretch (stretch) | >= 70 dBc | 76.83 dBc | tt | extracted core | signoff run, bench sfdr |
-| model_agreement | <= 3 dB | not built | | model | |
+| model_agreement | <= 3 dB | 1.30 dB (model 75.53 dBc, transistors 76.83 dBc) | tt | model, extracted core | signoff sim model tt, not that run |
 | seq_bench, seq_reset | 0 | not built | | logic | |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns | not built | | logic | |
 
@@ -153,10 +154,40 @@ The folders hold the following.
 | `cells/` | one hand-written subcircuit a block, sizes with their reasons beside the devices |
 | `benches/` | plain ngspice decks, one a figure group, their post scripts, the variant scripts and `crossings.toml` |
 | `layout/` | `sfcore.py`, the drawn core (gdstk on the kit's PCells), and `plot.py`, its picture |
-| `minthold/` | product Python: `spectrum.py` (SFDR, SINAD, HD2, HD3, gain from a coherent record; record checks) |
+| `minthold/` | product Python: `spectrum.py` (SFDR, SINAD, HD2, HD3, gain from a coherent record; record checks), `volterra.py` (the error and noise model), `fit.py` (its coefficients from ngspice sweeps) |
 | `sizing/` | `tables.py`: gm/ID and inverter-delay tables made in ngspice, written to `build/sizing/` |
 | `rtl/` | `seq.sv`, the test-mode sequencer |
 | `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator), `faults/` the planted faults |
 | `signoff/` | `minthold.toml` (kind models), `sfcore.toml` (the drawn core, kind analog), the locked limits' copies, `pending` |
 | `docs/` | `design-notes.md` (each failure: symptom, cause, fix, run), the plots and `plots.py` |
 | `doc/` | `design_review.rst`, the review table: each finding, its severity, the fix or the reason for none, its test or run |
+
+## 6 Model
+
+`minthold/volterra.py` predicts HD2, HD3, SFDR and SINAD of the held output against amplitude and frequency from
+third-order Volterra kernels of the two followers and the charge-sharing terms of the hold (the reference's Section
+IV), and adds kT/C and the followers' noise. `minthold/fit.py` fits its coefficients from short ngspice sweeps of
+device copies and block ports at one corner. The `model` bench runs both, writes the fitted model to `model.json` in
+its run folder, and compares it with a clocked run of the sfdr bench's circuit (row model_agreement, typical corner).
+`make model_corners` runs it at the four corners, and docs/design-notes.md (section 8) holds the term table, the
+fits and the figures. The model is met at typical in size but not in phase, and it is optimistic at the hot corners
+(signoff/pending, model_terms).
+
+An ADC designer calls it with the fitted model of a corner. Amplitudes are the peak at each source (0.1 V is
+400 mVpp differential) and frequencies are in Hz; both may be numpy arrays.
+
+```
+import numpy as np
+from minthold import volterra
+
+m = volterra.load("build/model_corners/spec/model/tt/model.json")
+volterra.sfdr_dbc(m, np.array([0.025, 0.05, 0.1, 0.15]), 121.09375e6)      # dBc against amplitude
+volterra.hd3(m, 0.1, np.array([35e6, 121e6, 199e6]))                      # against frequency
+k1, terms = volterra.held_kernels(m, 2 * np.pi * 121.09375e6)             # the HD3 terms, equation 18
+noise = volterra.follower_noise_v2(m) + volterra.ktc_noise_v2(m.c_h, m.temp)
+volterra.sinad_db(m, 0.1, 121.09375e6, noise)
+```
+
+A model can also be fitted from a folder of sweeps: `fit.model(fit.fit_folder(folder, op))`, where `op` is the
+`fit.OperatingPoint` that the sweep decks (`fit.device_deck`, `fit.port_deck`) were written for.
+

@@ -342,3 +342,103 @@ to the far side of the row, with vss between outp and outn: 0.172 mV and SINAD 5
 **Kick coupled more into outn.** Symptom: 4.83 fF from kick to outn against 3.93 fF to outp (signoff extract). Cause:
 the kick line on Metal4 ran under the Topmetal1 column of outn at x = 6.2 um. Fix: kick runs on the axis, clear of
 the columns: 4.31 and 3.91 fF.
+
+## 8 Model
+
+`minthold/volterra.py` is the error and noise model of one side of the signal path, after Section IV of "An
+Active Track and Hold Circuit With Linearity Enhancement Technique and Its Analysis Using Volterra Series", IEEE
+Access, 2024. The pSF node (vgp) and the nSF node (the hold node) are each a follower node whose current is a
+third-order polynomial in the gate-source voltage u and the node voltage v. The reference's equation 3 keeps the u
+terms only; the v terms and the cross terms carry the body effect and the output conductance of the follower and of
+its current source, which set the static track term. With them removed the kernels reduce to equations 5 to 8,
+which the tests check. The 50 ohm source is a linear pole on the pSF gate. The held value follows equation 18: the
+track kernels, the nSF's Cgs with its gate grounded (equations 10 to 13), the charge Cx stores in track (equations
+15 to 17), and the charge of Cx once S1 grounds its gate. The last term is not in the reference and has the form of
+equation 13. The static track term is the DC kernel carried by the linear response, K3(0) [K1(w) / K1(0)]^3, and
+the dynamic term is the rest. First-order charge sharing is left out as in the reference, so the model's gain reads
+about 0.5 dB above the transistors' (gain_db and transistor_gain_db below). kT/C is taken on the hold node's
+capacitance in hold, and the followers' channel noise and the source's noise are integrated through the chain.
+
+`minthold/fit.py` takes the coefficients from two short ngspice runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+(about 10 s at tt). The extracted core's devices are renumbered, so the conductances and the device C-V curves come
+from copies of the devices, with the sizes read from cells/sfcore.sp and cells/pfollower.sp, held at the operating
+point that the bench's own clocked record measures late in track. The node capacitances come from the block ports,
+with the extracted core and the sfdr bench's loads. The coefficients and their sources are listed below.
+
+| coefficient | sweep | bias | fit |
+|---|---|---|---|
+| nSF c_ij (gm1..3 are c10, c20, c30) | nSF copy, gate and source on a 10 mV grid | +-0.1 V about the track point, drain vdd, bulk 0 | 2-D least squares, degree 5, terms to third order |
+| gmb1..3, gds1..3 | nSF copy, bulk or drain alone, 2 mV steps | track point | order 5 within 60 mV (printed, not used) |
+| nCS stack v terms | nCS and cut-switch copies, drain swept | gate at the gate line's track level | order 5 within 60 mV |
+| pSF c_ij | pSF copy in its own well, gate and source on a grid | track point | as the nSF |
+| pCS stack v terms | pCS and cut-switch copies, drain swept | gate at vbp | order 5 within 60 mV |
+| nCS, pCS gm (noise) | the same copies, gate swept | track point | order 5 within 60 mV |
+| Cgs, Cgd of nSF and pSF | copies at the track point, AC on the gate at 121 MHz | track point | one point |
+| C_load of each node | port outp (gates held) and port vgp (differential drive), imaginary admittance less the follower's Cgs | track point | one point |
+| C_H | port outp in hold (gates grounded, kick high), level swept through 100 kohm | late-hold level | order 4 within 0.1 V |
+| Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form (Cgs1 = c1 / 2, Cgs2 = c2 / 3) |
+| Cx0..2 track, hold | Cx copy, node-to-gate voltage swept, AC | hold node less vgn in track; late-hold level with the gate grounded | as Cgs |
+
+The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
+point added, measures it with minthold/spectrum.py as benches/sfdr_post.py does, fits, and predicts at 400 mVpp and
+121.09 MHz. The term table at tt from `make model_corners` on 2026-12-22 (drawn core extracted) is below; each size
+is against the fundamental and each phase against the fundamental's cube.
+
+| term | size (dBc) | phase (deg) |
+|---|---|---|
+| dynamic track | -90.27 | 6.4 |
+| static track | -72.46 | 180 |
+| pedestal, nSF Cgs (equation 13) | -130.7 | 0 |
+| Cx in track (equation 17) | -81.23 | 6.6 |
+| Cx with its gate grounded | -70.82 | 0 |
+| sum | -75.53 | 4.6 |
+
+The same run at the four corners is listed below. The row holds tt only.
+
+| corner | model SFDR (dBc) | transistors (dBc) | error_db | model HD3 phase (deg) | transistor HD3 phase (deg) |
+|---|---|---|---|---|---|
+| tt | 75.53 | 76.83 | 1.30 | 4.6 | -161.3 |
+| ss_cold | 77.90 | 78.07 | 0.17 | -1.4 | -122.9 |
+| ss_hot | 83.02 | 67.29 | 15.73 | 151.5 | -168.2 |
+| ff_hot | 72.44 | 65.86 | 6.57 | 162.7 | 178.4 |
+
+**The pedestal of equation 13 is negligible here.** With its gate grounded the nSF sits near vgs = -0.4 V, where its
+gate-source capacitance is nearly linear (pedestal_cgs_dbc -130.7 at tt). The hold-mode term that works against the
+track term is the Cx pair's: once S1 grounds its gate, the pMOS capacitor sits at the onset of inversion at the held
+level, where its C-V curve is steep. The model carries it as the Cx term with its gate grounded. Run: make
+model_corners.
+
+**The model's HD3 residue has the wrong sign at tt and ss_cold, and the model misses at the hot corners.** Symptom:
+the size agrees at tt (error 1.30 dB) and ss_cold (0.17 dB), but the model's residue lies near 0 deg, on the Cx
+side, while the transistors' lies near 180 deg, on the track side; at ss_hot and ff_hot the model is 15.7 and 6.6 dB
+too optimistic. Cause, in part: in hand-run copies of the sfdr deck at a low input frequency (3.9 MHz), with and
+without the Cx pair (not kept), the held HD3 without Cx came out above the static track HD3, so a hold-mode term in
+phase with the track term exists apart from Cx, and the model has none. Its likely source is the charge that the
+nSF's channel and the cut nCS move while the gates fall, which no C-V term of the reference describes. Not fixed.
+The row model_agreement is met at tt; the open item stands in signoff/pending (model_terms).
+
+**A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
+third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
+follower with its current source. Cause: the body effect changes gm (the u v cross terms), and in a follower the
+gate-source swing is a small part of the input swing, so the cross terms weigh as much as gm3. Fix: the copy's gate and
+source swept on a grid and fitted in two variables; the third-order coefficient then agreed with the follower's DC
+sweep. gmb and gds are still fitted and printed. Run: hand-run decks at tt, not kept.
+
+**The current source's Taylor set moved with the fit window.** The nCS sits near its triode edge, and its
+third-order coefficient (the largest static term at tt) changed with the window. Fix: order 5 within 60 mV, a window
+inside the hold node's swing at 400 mVpp. Run: hand-run decks at tt, not kept.
+
+**C-V loops in ngspice lost their loop variable.** Cause: vectors belong to the plot of the analysis that made them,
+and each AC point makes a new plot. Fix: fit.py writes the AC points one after another (unrolled).
+
+**The noise estimate fell from 154.3 to 143.4 uV at tt.** The noise row now takes kT/C from the model on the hold
+node's capacitance measured with the core in hold (1442 fF at tt). The old estimate took C_H from the cap_cmim area
+with fixed corner factors plus the loads and left out Ck, Cx, the junctions and the nSF's Cgs. Run: signoff sim
+noise tt.
+
+**Planted fault nsf_half_width.** tests/faults/nsf_half_width.patch halves the nSF pair in cells/sfcore.sp and in
+layout/sfcore.py's table, so LVS still matches (signoff run signoff/sfcore.toml --only lvs in the patched copy). In a
+copy under /tmp with the patch applied and `make layout` rerun, signoff sim bw read 1.2385 / 1.2485 / 0.9717 / 1.1891
+GHz at tt / ss_cold / ss_hot / ff_hot, so the bandwidth row fails at ss_hot. The model bench at tt in that copy read
+sfdr_dbc 75.06 (75.53 as drawn), static_track_dbc -64.48 (-72.46), cx_hold_dbc -71.33 (-70.82), against
+transistor_sfdr_dbc 61.20 (76.83), so error_db 13.86 and model_agreement fails there too.
