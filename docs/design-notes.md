@@ -431,10 +431,12 @@ inside the hold node's swing at 400 mVpp. Run: hand-run decks at tt, not kept.
 **C-V loops in ngspice lost their loop variable.** Cause: vectors belong to the plot of the analysis that made them,
 and each AC point makes a new plot. Fix: fit.py writes the AC points one after another (unrolled).
 
-**The noise estimate fell from 154.3 to 143.4 uV at tt.** The noise row now takes kT/C from the model on the hold
-node's capacitance measured with the core in hold (1442 fF at tt). The old estimate took C_H from the cap_cmim area
-with fixed corner factors plus the loads and left out Ck, Cx, the junctions and the nSF's Cgs. Run: signoff sim
-noise tt.
+**The noise estimate fell at every corner.** The noise row now takes kT/C from the model on the hold node's
+capacitance measured with the core in hold. The old estimate took C_H from the cap_cmim area with fixed corner
+factors plus the loads and left out Ck, Cx, the junctions and the nSF's Cgs. With signoff sim noise at the four
+corners, noise_uv reads 143.4 / 128.3 / 149.6 / 159.8 uV at tt / ss_cold / ss_hot / ff_hot on 1442 / 1523 / 1536 /
+1363 fF, against 154.3 / 137.6 / 161 / 173 uV in CI's last run. The estimate still counts the follower's sampled
+noise twice.
 
 **Planted fault nsf_half_width.** tests/faults/nsf_half_width.patch halves the nSF pair in cells/sfcore.sp and in
 layout/sfcore.py's table, so LVS still matches (signoff run signoff/sfcore.toml --only lvs in the patched copy). In a
@@ -442,3 +444,30 @@ copy under /tmp with the patch applied and `make layout` rerun, signoff sim bw r
 GHz at tt / ss_cold / ss_hot / ff_hot, so the bandwidth row fails at ss_hot. The model bench at tt in that copy read
 sfdr_dbc 75.06 (75.53 as drawn), static_track_dbc -64.48 (-72.46), cx_hold_dbc -71.33 (-70.82), against
 transistor_sfdr_dbc 61.20 (76.83), so error_db 13.86 and model_agreement fails there too.
+
+**SFDR against amplitude and frequency.** `make sweeps` (docs/sweeps.py) draws the model of each corner from `make
+model_corners` and puts on the same axes the sfdr bench's figures at 200 and 600 mVpp (121.09 MHz) and at 35.16 and
+199.22 MHz (k = 9 and 51 of 64, 400 mVpp), each run with signoff sim sfdr --at at the four corners, beside the
+bench's own point at 400 mVpp and 121.09 MHz. It was run once on 2026-12-22 (52 minutes wall, 102 CPU-minutes on
+two cores). The transistor points are listed below against the model.
+
+| corner | 200 mVpp | 600 mVpp | 35.16 MHz | 199.22 MHz |
+|---|---|---|---|---|
+| tt | 95.24 (model 87.57) | 64.71 (68.49) | 75.62 (77.10) | 80.14 (72.83) |
+| ss_cold | 88.54 (89.94) | 62.42 (70.86) | 79.93 (83.54) | 79.42 (71.43) |
+| ss_hot | 80.93 (95.07) | 59.28 (75.98) | 66.68 (78.52) | 70.25 (84.58) |
+| ff_hot | 77.98 (84.48) | 59.07 (65.39) | 65.41 (71.62) | 67.00 (74.27) |
+
+Figures are SFDR in dBc. At 600 mVpp the sfdr row's 62 dBc is missed at ss_hot and ff_hot and hold_change (0.2 mV)
+at ss_hot; the track_current_nsf row reads 784 uA at ss_cold with the 199 MHz tone. These conditions lie outside the
+specification's and are recorded only. The model's error is largest where the transistors' residue is largest (the
+hot corners), as the open item above describes.
+
+![SFDR against amplitude](sfdr_vs_amplitude.png)
+
+![SFDR against frequency](sfdr_vs_frequency.png)
+
+**signoff runs the model bench at tt only.** `signoff sim signoff/minthold.toml model --samples 0`, with no corner
+given, ran the bench at tt alone (4.6 minutes), because the row model_agreement names corners = ["tt"] and no other
+row reads the bench. A whole `signoff run` was not run here.
+
