@@ -46,7 +46,7 @@ meas tran op_vbp avg m_vbp from=$&m_t1 to=$&m_t2
 meas tran op_vs_hold avg m_vs from=$&m_h1 to=$&m_h2
 echo "model_op $&op_vin $&op_vgp $&op_vs $&op_vgl $&op_vbp $&op_vs_hold"
 """
-TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum")
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum", "reference")
 
 
 def fail(msg):

@@ -110,14 +110,14 @@ def device_sizes(cells_dir):
 # reading sweep files
 # ------------------------------------------------------------------------------
 def read_sweep(path, names):
-    """Read a sweep file: a header naming its columns, then rows of numbers."""
+    """Read a sweep file: a header naming its columns, then rows of numbers; '#' starts a comment line."""
     if not os.path.isfile(path):
         raise SweepError(f"{path}: missing")
     with open(path) as f:
-        lines = [s for s in f.read().splitlines() if s.strip()]
+        lines = [s for s in f.read().splitlines() if s.strip() and not s.lstrip().startswith("#")]
     if not lines:
         raise SweepError(f"{path}: empty")
-    head = lines[0].lstrip("#").split()
+    head = lines[0].split()
     if [h.lower() for h in head] != [n.lower() for n in names]:
         raise SweepError(f"{path}: columns {head}, expected {list(names)}")
     rows = []

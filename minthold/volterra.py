@@ -172,6 +172,8 @@ def held_kernels(m, w):
         "cx_hold": -h3_cx_hold(m, k1),
     }
     terms["sum"] = sum(terms.values())
+    # equation 18 as the reference writes it, without the grounded-gate Cx term
+    terms["reference"] = terms["sum"] - terms["cx_hold"]
     return k1, terms
 
 

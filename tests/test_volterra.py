@@ -136,6 +136,8 @@ def test_hold_terms_and_their_signs():
     assert terms["cx_track"] == pytest.approx(5.832e-3, rel=1e-9)
     assert terms["cx_hold"] == pytest.approx(0.1536, rel=1e-9)
     assert terms["sum"] == pytest.approx(0.158408, rel=1e-9)
+    # equation 18 alone: 0.158408 - 0.1536
+    assert terms["reference"] == pytest.approx(0.004808, rel=1e-9)
 
 
 def test_held_second_order_terms():

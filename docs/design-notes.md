@@ -413,9 +413,15 @@ the size agrees at tt (error 1.30 dB) and ss_cold (0.17 dB), but the model's res
 side, while the transistors' lies near 180 deg, on the track side; at ss_hot and ff_hot the model is 15.7 and 6.6 dB
 too optimistic. Cause, in part: in hand-run copies of the sfdr deck at a low input frequency (3.9 MHz), with and
 without the Cx pair (not kept), the held HD3 without Cx came out above the static track HD3, so a hold-mode term in
-phase with the track term exists apart from Cx, and the model has none. Its likely source is the charge that the
-nSF's channel and the cut nCS move while the gates fall, which no C-V term of the reference describes. Not fixed.
-The row model_agreement is met at tt; the open item stands in signoff/pending (model_terms).
+phase with the track term exists apart from Cx, and the model has none; the same runs put the Cx pair's own
+share near the model's two Cx terms. A candidate source is the charge that the cut nCS keeps drawing from the hold
+node while it turns off, through the output conductance that also sets the static track term; the charge moved by
+the nSF's channel while its gate falls is another. Neither is a C-V term of the reference, and neither was tried.
+Equation 18 as the reference writes it, without the grounded-gate Cx term (the figure reference_dbc of the bench,
+computed here with minthold/volterra.py from the model.json files of the same run), reads 78.28 / 76.21 / 72.49 /
+68.29 dBc at 174 / -179 / 172 / 169 deg at tt / ss_cold / ss_hot / ff_hot, nearer the transistors at the hot
+corners only because two missing terms of opposite sign then partly cancel, so it is not kept. Not fixed. The row
+model_agreement is met at tt; the open item stands in signoff/pending (model_terms).
 
 **A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
 third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
