@@ -68,7 +68,7 @@ def load(path):
 # track mode, one follower (IV.A)
 # ------------------------------------------------------------------------------
 def loop_gain(f, w):
-    """T(jw), equation 4: (gm1 + jw Cgs) / (jw C_H), with the node's own conductance."""
+    """T(jw) = (gm1 + jw Cgs) / (g_node + jw C_H); equation 4 where g_node and Cgs are zero."""
     s = 1j * np.asarray(w, float)
     return (f.c10 + s * f.c_gs) / (-f.c01 + s * f.c_load)
 

@@ -376,7 +376,7 @@ with the extracted core and the sfdr bench's loads. The coefficients and their s
 | Cgs, Cgd of nSF and pSF | copies at the track point, AC on the gate at 121 MHz | track point | one point |
 | C_load of each node | port outp (gates held) and port vgp (differential drive), imaginary admittance less the follower's Cgs | track point | one point |
 | C_H | port outp in hold (gates grounded, kick high), level swept through 100 kohm | late-hold level | order 4 within 0.1 V |
-| Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form (Cgs1 = c1 / 2, Cgs2 = c2 / 3) |
+| Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form in vgs (Cgs1 = -c1 / 2, Cgs2 = c2 / 3) |
 | Cx0..2 track, hold | Cx copy, node-to-gate voltage swept, AC | hold node less vgn in track; late-hold level with the gate grounded | as Cgs |
 
 The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
