@@ -402,7 +402,7 @@ with the extracted core and the sfdr bench's loads. The coefficients and their s
 | Cgs, Cgd of nSF and pSF | copies at the track point, AC on the gate at 121 MHz | track point | one point |
 | C_load of each node | port outp (gates held) and port vgp (differential drive), imaginary admittance less the follower's Cgs | track point | one point |
 | C_H | port outp in hold (gates grounded, kick high), level swept through 100 kohm | late-hold level | order 4 within 0.1 V |
-| Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form (Cgs1 = c1 / 2, Cgs2 = c2 / 3) |
+| Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form in vgs (Cgs1 = -c1 / 2, Cgs2 = c2 / 3) |
 | Cx0..2 track, hold | Cx copy, node-to-gate voltage swept, AC | hold node less vgn in track; late-hold level with the gate grounded | as Cgs |
 
 The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
@@ -439,9 +439,15 @@ the size agrees at tt (error 1.30 dB) and ss_cold (0.17 dB), but the model's res
 side, while the transistors' lies near 180 deg, on the track side; at ss_hot and ff_hot the model is 15.7 and 6.6 dB
 too optimistic. Cause, in part: in hand-run copies of the sfdr deck at a low input frequency (3.9 MHz), with and
 without the Cx pair (not kept), the held HD3 without Cx came out above the static track HD3, so a hold-mode term in
-phase with the track term exists apart from Cx, and the model has none. Its likely source is the charge that the
-nSF's channel and the cut nCS move while the gates fall, which no C-V term of the reference describes. Not fixed.
-The row model_agreement is met at tt; the open item stands in signoff/pending (model_terms).
+phase with the track term exists apart from Cx, and the model has none; the same runs put the Cx pair's own
+share near the model's two Cx terms. A candidate source is the charge that the cut nCS keeps drawing from the hold
+node while it turns off, through the output conductance that also sets the static track term; the charge moved by
+the nSF's channel while its gate falls is another. Neither is a C-V term of the reference, and neither was tried.
+Equation 18 as the reference writes it, without the grounded-gate Cx term (the figure reference_dbc of the bench,
+computed here with minthold/volterra.py from the model.json files of the same run), reads 78.28 / 76.21 / 72.49 /
+68.29 dBc at 174 / -179 / 172 / 169 deg at tt / ss_cold / ss_hot / ff_hot, nearer the transistors at the hot
+corners only because two missing terms of opposite sign then partly cancel, so it is not kept. Not fixed. The row
+model_agreement is met at tt; the open item stands in signoff/pending (model_terms).
 
 **A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
 third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
@@ -457,10 +463,12 @@ inside the hold node's swing at 400 mVpp. Run: hand-run decks at tt, not kept.
 **C-V loops in ngspice lost their loop variable.** Cause: vectors belong to the plot of the analysis that made them,
 and each AC point makes a new plot. Fix: fit.py writes the AC points one after another (unrolled).
 
-**The noise estimate fell from 154.3 to 143.4 uV at tt.** The noise row now takes kT/C from the model on the hold
-node's capacitance measured with the core in hold (1442 fF at tt). The old estimate took C_H from the cap_cmim area
-with fixed corner factors plus the loads and left out Ck, Cx, the junctions and the nSF's Cgs. Run: signoff sim
-noise tt.
+**The noise estimate fell at every corner.** The noise row now takes kT/C from the model on the hold node's
+capacitance measured with the core in hold. The old estimate took C_H from the cap_cmim area with fixed corner
+factors plus the loads and left out Ck, Cx, the junctions and the nSF's Cgs. With signoff sim noise at the four
+corners, noise_uv reads 143.4 / 128.3 / 149.6 / 159.8 uV at tt / ss_cold / ss_hot / ff_hot on 1442 / 1523 / 1536 /
+1363 fF, against 154.3 / 137.6 / 161 / 173 uV in CI's last run. The estimate still counts the follower's sampled
+noise twice.
 
 **Planted fault nsf_half_width.** tests/faults/nsf_half_width.patch halves the nSF pair in cells/sfcore.sp and in
 layout/sfcore.py's table, so LVS still matches (signoff run signoff/sfcore.toml --only lvs in the patched copy). In a
@@ -468,3 +476,30 @@ copy under /tmp with the patch applied and `make layout` rerun, signoff sim bw r
 GHz at tt / ss_cold / ss_hot / ff_hot, so the bandwidth row fails at ss_hot. The model bench at tt in that copy read
 sfdr_dbc 75.06 (75.53 as drawn), static_track_dbc -64.48 (-72.46), cx_hold_dbc -71.33 (-70.82), against
 transistor_sfdr_dbc 61.20 (76.83), so error_db 13.86 and model_agreement fails there too.
+
+**SFDR against amplitude and frequency.** `make sweeps` (docs/sweeps.py) draws the model of each corner from `make
+model_corners` and puts on the same axes the sfdr bench's figures at 200 and 600 mVpp (121.09 MHz) and at 35.16 and
+199.22 MHz (k = 9 and 51 of 64, 400 mVpp), each run with signoff sim sfdr --at at the four corners, beside the
+bench's own point at 400 mVpp and 121.09 MHz. It was run once on 2026-12-22 (52 minutes wall, 102 CPU-minutes on
+two cores). The transistor points are listed below against the model.
+
+| corner | 200 mVpp | 600 mVpp | 35.16 MHz | 199.22 MHz |
+|---|---|---|---|---|
+| tt | 95.24 (model 87.57) | 64.71 (68.49) | 75.62 (77.10) | 80.14 (72.83) |
+| ss_cold | 88.54 (89.94) | 62.42 (70.86) | 79.93 (83.54) | 79.42 (71.43) |
+| ss_hot | 80.93 (95.07) | 59.28 (75.98) | 66.68 (78.52) | 70.25 (84.58) |
+| ff_hot | 77.98 (84.48) | 59.07 (65.39) | 65.41 (71.62) | 67.00 (74.27) |
+
+Figures are SFDR in dBc. At 600 mVpp the sfdr row's 62 dBc is missed at ss_hot and ff_hot and hold_change (0.2 mV)
+at ss_hot; the track_current_nsf row reads 784 uA at ss_cold with the 199 MHz tone. These conditions lie outside the
+specification's and are recorded only. The model's error is largest where the transistors' residue is largest (the
+hot corners), as the open item above describes.
+
+![SFDR against amplitude](sfdr_vs_amplitude.png)
+
+![SFDR against frequency](sfdr_vs_frequency.png)
+
+**signoff runs the model bench at tt only.** `signoff sim signoff/minthold.toml model --samples 0`, with no corner
+given, ran the bench at tt alone (4.6 minutes), because the row model_agreement names corners = ["tt"] and no other
+row reads the bench. A whole `signoff run` was not run here.
+
