@@ -139,7 +139,8 @@ def main():
     }
     for name in TERMS:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
-        figures[f"{name}_deg"] = float(np.degrees(np.angle(terms[name] / k1 ** 3)))
+        figures[f"{name}_deg"] = float(volterra.hd3_phase_deg(model, fin, name))
+    figures["model_bw_ghz"] = volterra.bandwidth_hz(model) / 1e9
     figures["c_hold_ff"] = c_h * 1e15
     figures["ktc_noise_uv"] = 1e6 * math.sqrt(volterra.ktc_noise_v2(c_h, op.temp))
     figures["follower_noise_uv"] = 1e6 * math.sqrt(volterra.follower_noise_v2(model))

@@ -190,7 +190,7 @@ def hd3(m, amplitude, frequency, term="sum"):
 def hd3_phase_deg(m, frequency, term="sum"):
     """Phase of a third-order term against the fundamental's cube, deg."""
     k1, terms = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
-    return np.degrees(np.angle(terms[term] / k1))
+    return np.degrees(np.angle(terms[term] / k1 ** 3))
 
 
 def held_k2(m, w):
@@ -218,6 +218,23 @@ def sfdr_dbc(m, amplitude, frequency, mismatch=0.0):
 def gain(m, frequency):
     k1, _ = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
     return np.abs(k1)
+
+
+def bandwidth_hz(m, f_low=1e6, f_high=1e12):
+    """Track-mode -3 dB frequency of the chain's K1 against its value at DC, Hz."""
+    target = abs(chain(m, 0.0)["k1"]) / math.sqrt(2)
+    below = lambda f: abs(chain(m, 2 * math.pi * f)["k1"]) < target  # noqa: E731
+    f = np.geomspace(f_low, f_high, 241)
+    first = next((i for i, x in enumerate(f) if below(x)), None)
+    if first is None or first == 0:
+        raise ValueError(f"K1 does not cross -3 dB once between {f_low:g} and {f_high:g} Hz")
+
+    # bisection in log frequency between the grid points around the crossing
+    lo, hi = f[first - 1], f[first]
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (lo, mid) if below(mid) else (mid, hi)
+    return math.sqrt(lo * hi)
 
 
 # ------------------------------------------------------------------------------

@@ -97,8 +97,8 @@ def test_cv_to_the_reference_convention():
     v = np.arange(0.2, 0.6001, 0.01)
     c = 50e-15 + 20e-15 * v + 9e-15 * v ** 2
     inc = fit.taylor(v, c, 0.4, 0.1, order=4, terms=3)
-    assert fit.reference_cv(inc, -1) == pytest.approx([59.44e-15, -13.6e-15, 3e-15], rel=1e-6)
-    assert fit.reference_cv(inc, 1)[1] == pytest.approx(13.6e-15, rel=1e-6)
+    assert fit.reference_cv(inc, -1) == pytest.approx([59.44e-15, -13.6e-15, 3e-15], rel=1e-6, abs=0)
+    assert fit.reference_cv(inc, 1)[1] == pytest.approx(13.6e-15, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -167,15 +167,15 @@ def test_folder_fit_gives_the_known_coefficients(tmp_path):
     assert c.gcs == pytest.approx([7.6e-4, -5e-4, 1.3e-3], rel=1e-6)
     assert c.gm_ncs == pytest.approx(0.0115, rel=1e-6)
     assert c.gm_pcs == pytest.approx(0.0102, rel=1e-6)
-    assert c.c_load == pytest.approx(1.42e-12, rel=1e-9)
-    assert c.c_load_p == pytest.approx(2.9e-13, rel=1e-9)
-    assert c.c_hold == pytest.approx(1.44e-12, rel=1e-6)
+    assert c.c_load == pytest.approx(1.42e-12, rel=1e-9, abs=0)
+    assert c.c_load_p == pytest.approx(2.9e-13, rel=1e-9, abs=0)
+    assert c.c_hold == pytest.approx(1.44e-12, rel=1e-6, abs=0)
     # C_sg about 0.40 V: 60.32f - 8.4f d + 2f d^2, so Cgs0 60.32f, Cgs1 +4.2f (in vgs), Cgs2 0.6667f
-    assert c.cgs_hold == pytest.approx([60.32e-15, 4.2e-15, 2e-15 / 3], rel=1e-6)
+    assert c.cgs_hold == pytest.approx([60.32e-15, 4.2e-15, 2e-15 / 3], rel=1e-6, abs=0)
     # Cx about -0.41 V (track): C = 29.88889f - 54.587f d + 170.7f d^2 - 90f d^3
-    assert c.cx_track == pytest.approx([29.88889e-15, 54.587e-15 / 2, 170.7e-15 / 3], rel=1e-6)
+    assert c.cx_track == pytest.approx([29.88889e-15, 54.587e-15 / 2, 170.7e-15 / 3], rel=1e-6, abs=0)
     # Cx about 0.40 V (hold): 49.84f + 44.8f d - 48f d^2 - 90f d^3
-    assert c.cx_hold == pytest.approx([49.84e-15, -44.8e-15 / 2, -48e-15 / 3], rel=1e-6)
+    assert c.cx_hold == pytest.approx([49.84e-15, -44.8e-15 / 2, -48e-15 / 3], rel=1e-6, abs=0)
 
 
 def test_follower_record_adds_the_current_source():
@@ -211,3 +211,15 @@ def test_folder_fit_fails_without_transconductance(tmp_path):
     write(tmp_path, "sweep_nsf_grid.txt", ["v-sweep", "v_nsf", "i_nsf"], rows)
     with pytest.raises(SweepError, match="no transconductance"):
         fit.fit_folder(tmp_path, OP)
+
+
+def test_model_record_from_the_folder_fit(tmp_path):
+    # channel-noise transconductance of each node: follower gm plus its current source's gm,
+    # nSF 12.5 mS + 11.5 mS, pSF 17 mS + 10.2 mS; capacitances straight from the fit
+    sweeps(tmp_path)
+    m = fit.model(fit.fit_folder(tmp_path, OP))
+    assert m.nsf.g_noise == pytest.approx(0.024, rel=1e-6)
+    assert m.psf.g_noise == pytest.approx(0.0272, rel=1e-6)
+    assert (m.nsf.c_load, m.nsf.c_gs) == pytest.approx((1.42e-12, 3.0e-13), rel=1e-9, abs=0)
+    assert (m.c_gate, m.c_gate_source) == pytest.approx((3.9e-13, 2.3e-13), rel=1e-9, abs=0)
+    assert m.c_h == pytest.approx(1.44e-12, rel=1e-6, abs=0)

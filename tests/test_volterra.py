@@ -115,6 +115,42 @@ def test_cascade_third_order():
     assert k3 == pytest.approx(31.981568, rel=1e-9)
 
 
+# pSF without load: H1p 0.8, H2p 2.56, H3p 16.384 at every frequency (c02 = 0.05, as above).
+# nSF g = 10 mS into 1 pF at w = 1e10: H1n(kw) = 1 / (1 + jk); with c20 = 0.05,
+# H2n(w, w) = 1 + 0.5j, H2n(w, 2w) = c20 (j / (1 + j)) (2j / (1 + 2j)) / (0.01 (1 + 3j)) = 1,
+# H3n = -2 c20 U H2n(w, w) / D(3w) = -2.5
+def flat_psf():
+    return node(c10=G1, c01=-0.0025, c02=0.05, c_load=0.0)
+
+
+def test_cascade_kernels_away_from_dc():
+    m = model(node(c10=G1, c20=0.05), psf=flat_psf())
+    m.c_gate = 0.0
+    c = V.chain(m, W)
+    # K1 = 0.8 / (1 + j)
+    assert c["k1"] == pytest.approx(0.4 - 0.4j, rel=1e-12)
+    # K2 = H1n(2w) X2 + H2n(w, w) X1^2 = 2.56 / (1 + 2j) + 0.64 (1 + 0.5j)
+    assert c["k2"] == pytest.approx(1.152 - 0.704j, rel=1e-12)
+    # K3 = H1n(3w) X3 + 2 H2n(w, 2w) X1 X2 + H3n X1^3 = 16.384 / (1 + 3j) + 4.096 - 1.28
+    assert c["k3"] == pytest.approx(4.4544 - 4.9152j, rel=1e-12)
+
+
+def test_cascade_linear_second_stage_away_from_dc():
+    # nSF linear: K2 = 2.56 / (1 + 2j), K3 = 16.384 / (1 + 3j)
+    m = model(node(c10=G1), psf=flat_psf())
+    m.c_gate = 0.0
+    c = V.chain(m, W)
+    assert c["k2"] == pytest.approx(0.512 - 1.024j, rel=1e-12)
+    assert c["k3"] == pytest.approx(1.6384 - 4.9152j, rel=1e-12)
+
+
+def test_source_transfer_with_the_bootstrapped_gate():
+    # Miller: C_in = 1 pF - 0.5 pF 0.8 = 0.6 pF; 1 / (1 + j 1e10 50 0.6 pF) = 1 / (1 + 0.3j)
+    m = model(node(c10=G1), psf=flat_psf())
+    m.c_gate_source = 0.5e-12
+    assert V.source_transfer(m, W) == pytest.approx(1 / (1 + 0.3j), rel=1e-12)
+
+
 def test_cascade_carries_the_first_stage_cubic():
     # pSF cubic only (-0.4096), nSF linear 0.8: K3 = -0.32768
     k1, k3, _ = V.track_kernels(model(node(c10=G1, c01=-0.0025), psf=node(c10=G1, c01=-0.0025, c03=-0.01)), 0.0)
@@ -145,6 +181,32 @@ def test_held_second_order_terms():
     # 1e-3 0.64 - 2e-3 3.24 + 4e-3 0.64 = -3.28e-3
     m = model(node(c10=G1, c01=-0.0025), cgs=(0, 1e-15, 0), cx_track=(0, 2e-15, 0), cx_hold=(0, 4e-15, 0))
     assert V.held_k2(m, 0.0) == pytest.approx(-3.28e-3, rel=1e-9)
+
+
+def test_held_second_order_with_a_nonlinear_chain():
+    # nSF c20 = 0.05 at DC: K2 = c20 U^2 / D = 0.05 0.04 / 0.0125 = 0.16; with the pedestal
+    # term +Cgs1 H1^2 / C_H = 1e-3 0.64: 0.16064
+    m = model(node(c10=G1, c01=-0.0025, c20=0.05), cgs=(0, 1e-15, 0))
+    assert V.held_k2(m, 0.0) == pytest.approx(0.16064, rel=1e-9)
+
+
+def test_hd3_phase_against_the_fundamental_cube():
+    # ideal pSF without load, nSF H1 = 0.8 / (1 + 0.8j): the Cx term over K1^3 is
+    # (Cx2 / C_H) [(K1 + 1) / K1]^3 = 1e-3 (2.25 + j)^3, phase 3 atan(1 / 2.25)
+    m = model(node(c10=G1, c01=-0.0025), psf=node(c10=1e3, c_load=0.0), cx_track=(0, 0, 1e-15))
+    m.c_gate = 0.0
+    assert V.hd3_phase_deg(m, W / (2 * math.pi), "cx_track") == pytest.approx(71.88747, abs=1e-4)
+
+
+def test_track_bandwidth():
+    # nSF alone: 12.5 mS into 1 pF, 1.98944 GHz; with the 50 ohm source into 1 pF (pole at
+    # 3.18310 GHz) the -3 dB point solves (1 + x^2)(1 + 0.390625 x^2) = 2 in x = f / 1.98944 GHz,
+    # x^2 = 0.613408, x = 0.783203
+    m = model(node(c10=G1, c01=-0.0025), psf=node(c10=1e3, c_load=0.0))
+    m.c_gate = 0.0
+    assert V.bandwidth_hz(m) == pytest.approx(1.98944e9, rel=1e-5)
+    m.c_gate = 1e-12
+    assert V.bandwidth_hz(m) == pytest.approx(0.783203 * 1.98944e9, rel=1e-5)
 
 
 # ------------------------------------------------------------------------------
@@ -185,6 +247,30 @@ def test_follower_noise_is_gamma_kt_over_c():
     kt_c = 1.380649e-23 * 300.15 / 1e-12
     expected = 2 * kt_c * (2 / math.pi) * math.atan(20e9 / (0.0125 / (2 * math.pi * 1e-12)))
     assert V.follower_noise_v2(m) == pytest.approx(expected, rel=2e-3)
+
+
+def test_follower_noise_each_path():
+    # every node without capacitance, so each density is flat and the trapezoid exact to
+    # f_max - 1 MHz = 1 GHz. pSF 20 mS, node 5 mS: H1p 0.8, D 25 mS; nSF H1n 0.8, D 12.5 mS.
+    # per 4kT: source 50 (0.8 0.8)^2 = 20.48; pSF 0.03 (0.8 / 0.025)^2 = 30.72;
+    # nSF 0.02 / 0.0125^2 = 128; total 179.2, both sides 2 1e9 4kT 179.2
+    psf = V.Follower(**{**node(c10=0.02, c01=-0.005, c_load=0.0).__dict__, "g_noise": 0.03})
+    nsf = V.Follower(**{**node(c10=G1, c01=-0.0025, c_load=0.0).__dict__, "g_noise": 0.02})
+    m = model(nsf, psf=psf)
+    m.c_gate = 0.0
+    four_kt = 4 * 1.380649e-23 * 300.15
+    assert V.follower_noise_v2(m, f_max=1.001e9, points=11) == pytest.approx(2e9 * four_kt * 179.2, rel=1e-9)
+    m.psf.g_noise, m.nsf.g_noise = 0.0, 0.0
+    assert V.follower_noise_v2(m, f_max=1.001e9, points=11) == pytest.approx(2e9 * four_kt * 20.48, rel=1e-9)
+    m.psf.g_noise = 0.03
+    assert V.follower_noise_v2(m, f_max=1.001e9, points=11) == pytest.approx(2e9 * four_kt * 51.2, rel=1e-9)
+
+
+def test_sinad_against_noise():
+    # linear chain, K1 = 0.8 at DC: differential peak 2 0.8 0.1 = 0.16 V, power 12.8 mV^2;
+    # against 1.28 uV^2 of noise, 40 dB
+    m = model(node(c10=G1, c01=-0.0025))
+    assert V.sinad_db(m, 0.1, 0.0, 1.28e-6) == pytest.approx(40.0, abs=1e-9)
 
 
 def test_model_saves_and_loads(tmp_path):
