@@ -25,6 +25,7 @@ N = 64              # holds in the record
 CYCLES = 31         # fin = 31/64 fs
 FS = 250e6
 AIN = 0.1           # V, per-side peak at the source (400 mVpp differential)
+T_FIRST_EDGE = 33.05e-9  # s, the first recorded hold edge (t0 of benches/sfdr.sp)
 TOP_CELLS = ("bias", "pfollower", "sfcore", "clkgen", "amux", "ota")
 
 OP_PROBES = """
@@ -45,8 +46,14 @@ meas tran op_vgl avg m_vgl from=$&m_t1 to=$&m_t2
 meas tran op_vbp avg m_vbp from=$&m_t1 to=$&m_t2
 meas tran op_vs_hold avg m_vs from=$&m_h1 to=$&m_h2
 echo "model_op $&op_vin $&op_vgp $&op_vs $&op_vgl $&op_vbp $&op_vs_hold"
+* ---- gate lines at the hold edges, for the hold-edge copies ----
+let m_vgcm = (v(x1.vgp) + v(x1.vgn)) / 2
+let m_ncut = v(x1.ncut)
+set wr_singlescale
+set wr_vecnames
+wrdata edge.txt m_vgcm m_vgl m_ncut
 """
-TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum", "reference")
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "sum", "reference")
 
 
 def fail(msg):
@@ -68,7 +75,7 @@ def record_deck(header, netlist):
         fail("benches/sfdr.sp no longer has one top include, one save line and one .endc")
     inc = [header, netlist] + includes(netlist) + [str(ROOT / "cells" / "minthold.sp")]
     deck = deck.replace(top, "".join(f".include {p}\n" for p in inc).rstrip("\n"))
-    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp vinp vinn", deck, flags=re.M)
+    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp x1.ncut vinp vinn", deck, flags=re.M)
     return deck.replace(".endc", OP_PROBES.lstrip("\n") + ".endc")
 
 
@@ -116,6 +123,10 @@ def main():
         fit.run_ngspice(str(folder / "devices.sp"), str(folder / "devices.log"))
         fit.run_ngspice(str(folder / "ports.sp"), str(folder / "ports.log"))
         coef = fit.fit_folder(str(folder), op)
+        t, waves = fit.edge_waveforms(str(folder / "edge.txt"), T_FIRST_EDGE, 1 / FS, N)
+        (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
+        fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
+        coef.hold_edge = fit.fit_hold_edge(str(folder / "hold_edge.txt"))
     except fit.SweepError as e:
         fail(str(e))
     model = fit.model(coef)
@@ -174,6 +185,7 @@ def table(coef, op):
     rows.append(("cgs_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cgs_hold) + " fF/V^k", coef.source["cgs_hold"]))
     rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
     rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
+    rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
 

@@ -83,6 +83,7 @@ class Coefficients:
     cx_hold: list       # Cx0, Cx1, Cx2 at the hold bias, gate grounded
     vs_port: float      # hold node from the track port deck (check of the operating point)
     source: dict = field(default_factory=dict)
+    hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, in the track level
 
 
 # ------------------------------------------------------------------------------
@@ -431,6 +432,70 @@ echo "$&c_hold" >> hold_node.txt
 """
 
 
+EDGE_BEFORE = 2.0e-9    # s, track before the hold edge in the edge copies
+EDGE_AFTER = 1.9e-9     # s, to the end of the late read
+EDGE_STEP = 10e-12      # s, PWL step of the recorded gate lines
+EDGE_LEVELS = np.arange(-0.12, 0.12 + 1e-9, 0.02)   # V, gate offsets of the copies
+EDGE_WINDOW = 0.1       # V, fit window in the track level
+EDGE_ORDER = 4
+
+
+def edge_waveforms(path, t_first, period, count):
+    """nSF gate, nCS gate line and ncut about the hold edges of a clocked record, averaged over count edges.
+
+    path: wrdata file with columns time, gate common mode, gate line, ncut. Returns the time from the
+    window's start and the three waveforms on an EDGE_STEP grid.
+    """
+    data = read_sweep(path, ["time", "m_vgcm", "m_vgl", "m_ncut"])
+    t = np.arange(-EDGE_BEFORE, EDGE_AFTER + EDGE_STEP / 2, EDGE_STEP)
+    if t_first - EDGE_BEFORE < data[0, 0] or t_first + (count - 1) * period + EDGE_AFTER > data[-1, 0]:
+        raise SweepError(f"{path}: the record does not cover {count} hold edges from {t_first:g} s")
+    waves = np.zeros((3, t.size))
+    for k in range(count):
+        for j in range(3):
+            waves[j] += np.interp(t_first + k * period + t, data[:, 0], data[:, j + 1]) / count
+    return t + EDGE_BEFORE, waves
+
+
+def _pwl(name, node, t, v):
+    points = [f"{a:.4e} {b:.6f}" for a, b in zip(t, v)]
+    rows = ["+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "\n".join([f"{name} {node} 0 pwl("] + rows + ["+ )"])
+
+
+def hold_edge_deck(header, sizes, corner, t, waves, c_node):
+    """Deck of the hold-edge copies: nSF and nCS stack on a floating node of c_node, gate lines from
+    the clocked record, the nSF gate offset by each of EDGE_LEVELS; it writes hold_edge.txt."""
+    NSF, NCS, NCUT = sizes["nsf"], sizes["ncs"], sizes["ncut"]
+    vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
+    lines = [f"* hold-edge copies, {corner}", f".include {header}", ".options reltol=1e-5",
+             "Vdd dd 0 {vdd}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vgl", "glr", t, waves[1]),
+             _pwl("Vnc", "ncr", t, waves[2])]
+    for k, dv in enumerate(EDGE_LEVELS):
+        lines += [f"Eg{k} g{k} 0 grec 0 {1 + dv / vg0:.9f}",
+                  f"XMn{k} dd g{k} s{k} 0 {NSF}",
+                  f"XMc{k} s{k} glr x{k} 0 {NCS}",
+                  f"XMt{k} x{k} ncr 0 0 {NCUT}",
+                  f"C{k} s{k} 0 {c_node:.6e}"]
+    tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    # echo prints six digits, so the step is written on its own rather than the held level
+    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg v_track v_step" > hold_edge.txt']
+    for k, dv in enumerate(EDGE_LEVELS):
+        control += [f"meas tran vt{k} avg v(s{k}) from={tr[0]:.4e} to={tr[1]:.4e}",
+                    f"meas tran vh{k} avg v(s{k}) from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let vd{k} = vh{k} - vt{k}",
+                    f'echo "{vg0 + dv:.6f} $&vt{k} $&vd{k}" >> hold_edge.txt']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def fit_hold_edge(path):
+    """Held less track level (the step) in the track level about the middle copy: [d0, d1, d2, d3]."""
+    data = read_sweep(path, ["vg", "v_track", "v_step"])
+    mid = len(data) // 2
+    return taylor(data[:, 1] - data[mid, 1], data[:, 2], 0.0, EDGE_WINDOW, EDGE_ORDER, 4)
+
+
 def run_ngspice(deck_path, log_path):
     """Run one deck in its folder; raise when ngspice fails or reports an error."""
     folder = os.path.dirname(os.path.abspath(deck_path))
@@ -525,7 +590,7 @@ def model(coef):
         psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p, coef.psf[(1, 0)] + coef.gm_pcs),
         nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, coef.nsf[(1, 0)] + coef.gm_ncs),
         c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
-        temp=coef.op.temp)
+        hold_edge=list(coef.hold_edge), temp=coef.op.temp)
 
 
 def read_sweep_row(path, names):
@@ -572,4 +637,8 @@ SOURCES = {
     "cx_track": f"Cx copy, node-to-gate voltage swept, AC; order-{CV_ORDER} fit within {CV_WINDOW} V of "
                 "the track bias (hold node less vgn); equation 15",
     "cx_hold": "the same sweep at the hold bias (gate grounded, hold node at its late-hold level)",
+    "hold_edge": "nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the "
+                 f"record's hold edges (mean of the 64), nSF gate offset {EDGE_LEVELS[0]:+.2f} to "
+                 f"{EDGE_LEVELS[-1]:+.2f} V; late-hold less late-track level, order-{EDGE_ORDER} fit within "
+                 f"{EDGE_WINDOW} V of the middle copy's track level",
 }

@@ -12,7 +12,7 @@
 # its equations 5 to 8. Angular frequencies w in rad/s, voltages in V.
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -48,6 +48,7 @@ class Model:
     cgs: list           # Cgs0, Cgs1, Cgs2, nSF gate grounded (equation 10)
     cx_track: list      # Cx0, Cx1, Cx2 at the track bias (equation 15)
     cx_hold: list       # Cx0, Cx1, Cx2 with its gate grounded in hold
+    hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, d0..d3 in V^(1-k)
     temp: float = 27.0  # C
 
 
@@ -160,6 +161,11 @@ def h3_cx_hold(m, k1):
     return m.cx_hold[2] / m.c_h * k1 ** 3
 
 
+def h3_hold_edge(m, k1):
+    """d3 H1^3: the charge the nSF and the cut nCS move at the hold edge, third order in the held level."""
+    return m.hold_edge[3] * k1 ** 3
+
+
 def held_kernels(m, w):
     """Equation 18, K1 and each third-order term of the held value."""
     k1, k3, x1 = track_kernels(m, w)
@@ -170,10 +176,11 @@ def held_kernels(m, w):
         "pedestal_cgs": -h3_cgs(m, k1),
         "cx_track": h3_cx(m, k1, x1),
         "cx_hold": -h3_cx_hold(m, k1),
+        "hold_edge": h3_hold_edge(m, k1),
     }
     terms["sum"] = sum(terms.values())
-    # equation 18 as the reference writes it, without the grounded-gate Cx term
-    terms["reference"] = terms["sum"] - terms["cx_hold"]
+    # equation 18 as the reference writes it, without the grounded-gate Cx and hold-edge terms
+    terms["reference"] = terms["sum"] - terms["cx_hold"] - terms["hold_edge"]
     return k1, terms
 
 
@@ -198,7 +205,7 @@ def held_k2(m, w):
     c = chain(m, w)
     k1, x1 = c["k1"], c["x1"]
     return (c["k2"] + m.cgs[1] / m.c_h * k1 ** 2 - m.cx_track[1] / m.c_h * (k1 + x1) ** 2
-            + m.cx_hold[1] / m.c_h * k1 ** 2)
+            + m.cx_hold[1] / m.c_h * k1 ** 2 + m.hold_edge[2] * k1 ** 2)
 
 
 def hd2(m, amplitude, frequency, mismatch=0.0):

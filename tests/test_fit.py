@@ -223,3 +223,24 @@ def test_model_record_from_the_folder_fit(tmp_path):
     assert (m.nsf.c_load, m.nsf.c_gs) == pytest.approx((1.42e-12, 3.0e-13), rel=1e-9, abs=0)
     assert (m.c_gate, m.c_gate_source) == pytest.approx((3.9e-13, 2.3e-13), rel=1e-9, abs=0)
     assert m.c_h == pytest.approx(1.44e-12, rel=1e-6, abs=0)
+
+
+def test_hold_edge_fit(tmp_path):
+    # step = -70 mV + 0.05 u + 0.02 u^2 - 0.3 u^3 about the middle copy's track level 0.32 V
+    u = np.arange(-0.12, 0.1201, 0.02)
+    write(tmp_path, "hold_edge.txt", ["vg", "v_track", "v_step"],
+          [(0.73 + x, 0.32 + x, -0.07 + 0.05 * x + 0.02 * x * x - 0.3 * x ** 3) for x in u])
+    assert fit.fit_hold_edge(tmp_path / "hold_edge.txt") == pytest.approx([-0.07, 0.05, 0.02, -0.3], rel=1e-6)
+
+
+def test_edge_waveforms_average_the_edges(tmp_path):
+    # gate common mode 0.7 V + 0.01 V per edge: the mean of edges 0..3 is 0.715 V
+    t = np.arange(0, 30e-9, 5e-12)
+    write(tmp_path, "edge.txt", ["time", "m_vgcm", "m_vgl", "m_ncut"],
+          [(x, 0.7 + 0.01 * np.floor((x - 8e-9) / 4e-9 + 0.5), 0.46, 1.2) for x in t])
+    times, waves = fit.edge_waveforms(tmp_path / "edge.txt", 10e-9, 4e-9, 4)
+    assert times[0] == 0.0
+    assert waves[0][0] == pytest.approx(0.715, rel=1e-9)
+    assert waves[1] == pytest.approx(0.46, rel=1e-9)
+    with pytest.raises(SweepError, match="does not cover"):
+        fit.edge_waveforms(tmp_path / "edge.txt", 10e-9, 4e-9, 6)

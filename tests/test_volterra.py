@@ -176,6 +176,18 @@ def test_hold_terms_and_their_signs():
     assert terms["reference"] == pytest.approx(0.004808, rel=1e-9)
 
 
+def test_hold_edge_term():
+    # held step d(v) = d2 v^2 + d3 v^3 in the track level: +d3 H1^3 = 0.5 0.512 and +d2 H1^2 = 0.1 0.64;
+    # equation 18 as the reference writes it leaves the term out
+    m = model(node(c10=G1, c01=-0.0025))
+    m.hold_edge = [0.0, 0.0, 0.1, 0.5]
+    k1, terms = V.held_kernels(m, 0.0)
+    assert terms["hold_edge"] == pytest.approx(0.256, rel=1e-12)
+    assert terms["sum"] == pytest.approx(0.256, rel=1e-12)
+    assert terms["reference"] == pytest.approx(0.0, abs=1e-15)
+    assert V.held_k2(m, 0.0) == pytest.approx(0.064, rel=1e-12)
+
+
 def test_held_second_order_terms():
     # K2 = 0 (linear chain); +Cgs1 H1^2 - Cx1 (1 + H1)^2 + Cx1h H1^2, over C_H:
     # 1e-3 0.64 - 2e-3 3.24 + 4e-3 0.64 = -3.28e-3
