@@ -49,11 +49,13 @@ echo "model_op $&op_vin $&op_vgp $&op_vs $&op_vgl $&op_vbp $&op_vs_hold"
 * ---- gate lines at the hold edges, for the hold-edge copies ----
 let m_vgcm = (v(x1.vgp) + v(x1.vgn)) / 2
 let m_ncut = v(x1.ncut)
+let m_hold = v(x1.hold)
 set wr_singlescale
 set wr_vecnames
-wrdata edge.txt m_vgcm m_vgl m_ncut
+wrdata edge.txt m_vgcm m_vgl m_ncut m_hold
 """
-TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "sum", "reference")
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "core_step", "sum",
+         "reference", "sum_cv", "sum_cv_edge", "sum_core")
 
 
 def fail(msg):
@@ -75,7 +77,7 @@ def record_deck(header, netlist):
         fail("benches/sfdr.sp no longer has one top include, one save line and one .endc")
     inc = [header, netlist] + includes(netlist) + [str(ROOT / "cells" / "minthold.sp")]
     deck = deck.replace(top, "".join(f".include {p}\n" for p in inc).rstrip("\n"))
-    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp x1.ncut vinp vinn", deck, flags=re.M)
+    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp x1.ncut x1.hold vinp vinn", deck, flags=re.M)
     return deck.replace(".endc", OP_PROBES.lstrip("\n") + ".endc")
 
 
@@ -127,6 +129,10 @@ def main():
         (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
         fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
         coef.hold_edge = fit.fit_hold_edge(str(folder / "hold_edge.txt"))
+        (folder / "core_edge.sp").write_text(fit.core_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
+                                                                corner, t, waves, op.vgl))
+        fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
+        coef.core_step = fit.fit_core_edge(str(folder / "core_edge.txt"))
     except fit.SweepError as e:
         fail(str(e))
     model = fit.model(coef)
@@ -186,6 +192,7 @@ def table(coef, op):
     rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
     rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
     rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
+    rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
 

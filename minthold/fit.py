@@ -84,6 +84,7 @@ class Coefficients:
     vs_port: float      # hold node from the track port deck (check of the operating point)
     source: dict = field(default_factory=dict)
     hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, in the track level
+    core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for sfcore as simulated
 
 
 # ------------------------------------------------------------------------------
@@ -440,19 +441,22 @@ EDGE_WINDOW = 0.1       # V, fit window in the track level
 EDGE_ORDER = 4
 
 
-def edge_waveforms(path, t_first, period, count):
-    """nSF gate, nCS gate line and ncut about the hold edges of a clocked record, averaged over count edges.
+EDGE_NAMES = ("m_vgcm", "m_vgl", "m_ncut", "m_hold")
 
-    path: wrdata file with columns time, gate common mode, gate line, ncut. Returns the time from the
-    window's start and the three waveforms on an EDGE_STEP grid.
+
+def edge_waveforms(path, t_first, period, count, names=EDGE_NAMES):
+    """Gate lines about the hold edges of a clocked record, averaged over count edges.
+
+    path: wrdata file with columns time and names (nSF gate common mode, nCS gate line, ncut,
+    hold). Returns the time from the window's start and the waveforms on an EDGE_STEP grid.
     """
-    data = read_sweep(path, ["time", "m_vgcm", "m_vgl", "m_ncut"])
+    data = read_sweep(path, ["time", *names])
     t = np.arange(-EDGE_BEFORE, EDGE_AFTER + EDGE_STEP / 2, EDGE_STEP)
     if t_first - EDGE_BEFORE < data[0, 0] or t_first + (count - 1) * period + EDGE_AFTER > data[-1, 0]:
         raise SweepError(f"{path}: the record does not cover {count} hold edges from {t_first:g} s")
-    waves = np.zeros((3, t.size))
+    waves = np.zeros((len(names), t.size))
     for k in range(count):
-        for j in range(3):
+        for j in range(len(names)):
             waves[j] += np.interp(t_first + k * period + t, data[:, 0], data[:, j + 1]) / count
     return t + EDGE_BEFORE, waves
 
@@ -487,6 +491,48 @@ def hold_edge_deck(header, sizes, corner, t, waves, c_node):
                     f"let vd{k} = vh{k} - vt{k}",
                     f'echo "{vg0 + dv:.6f} $&vt{k} $&vd{k}" >> hold_edge.txt']
     return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+CORE_LEVELS = np.arange(-0.12, 0.12 + 1e-9, 0.03)   # V, differential gate offset of each core copy, per side
+
+
+def core_edge_deck(header, netlist, includes, corner, t, waves, vbn):
+    """Deck of sfcore copies as simulated, gates from the record's common mode offset differentially by
+    CORE_LEVELS, hold and ncut from the record, the sfdr bench's loads; it writes core_edge.txt."""
+    vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
+    inc = [f".include {p}" for p in includes]
+    lines = [f"* sfcore copies at the hold edge, {corner}", f".include {header}", f".include {netlist}", *inc,
+             ".options reltol=1e-5", "Vdd vdd 0 {vdd}", "Vzero zero 0 0", "Vpark park 0 {vdd/4}",
+             f"Vbn vbn 0 {vbn:.6f}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vnc", "ncr", t, waves[2]),
+             _pwl("Vho", "hor", t, waves[3])]
+    for k, dv in enumerate(CORE_LEVELS):
+        lines += [f"Egp{k} gp{k} 0 grec 0 {1 + dv / vg0:.9f}",
+                  f"Egn{k} gn{k} 0 grec 0 {1 - dv / vg0:.9f}",
+                  f"X{k} vdd 0 gp{k} gn{k} op{k} on{k} vbn hor ncr sfcore",
+                  f"Xmp{k} vdd 0 op{k} park zero yp{k} amux",
+                  f"Xmn{k} vdd 0 on{k} park zero yn{k} amux",
+                  f"Xwp{k} op{k} 0 cparasitic c=5f", f"Xwn{k} on{k} 0 cparasitic c=5f",
+                  f"Clp{k} op{k} 0 0.2p", f"Cln{k} on{k} 0 0.2p"]
+    tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg vd_track vd_step" > core_edge.txt']
+    for k, dv in enumerate(CORE_LEVELS):
+        control += [f"let d{k} = v(op{k}) - v(on{k})",
+                    f"meas tran vt{k} avg d{k} from={tr[0]:.4e} to={tr[1]:.4e}",
+                    f"meas tran vh{k} avg d{k} from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let vs{k} = vh{k} - vt{k}",
+                    f'echo "{dv:.6f} $&vt{k} $&vs{k}" >> core_edge.txt']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def fit_core_edge(path):
+    """Per-side held step in the per-side track level from the differential copies: [0, d1, 0, d3].
+
+    The differential step is d1 vd + (d3 / 4) vd^3 for a per-side step d1 v + d3 v^3 with vd = 2 v.
+    """
+    data = read_sweep(path, ["vg", "vd_track", "vd_step"])
+    c = taylor(data[:, 1], data[:, 2], 0.0, 2 * EDGE_WINDOW, EDGE_ORDER, 4)
+    return [0.0, c[1], 0.0, 4 * c[3]]
 
 
 def fit_hold_edge(path):
@@ -583,6 +629,9 @@ def follower(node, source, c_load, c_gs, g_noise):
     return volterra.Follower(**{n: c[k] for k, n in names.items()}, c_load=c_load, c_gs=c_gs, g_noise=g_noise)
 
 
+HOLD_MODE = "cv"        # the hold-mode terms of the kept model (volterra.Model.hold_mode)
+
+
 def model(coef):
     """The volterra.Model of one corner."""
     return volterra.Model(
@@ -590,7 +639,8 @@ def model(coef):
         psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p, coef.psf[(1, 0)] + coef.gm_pcs),
         nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, coef.nsf[(1, 0)] + coef.gm_ncs),
         c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
-        hold_edge=list(coef.hold_edge), temp=coef.op.temp)
+        hold_edge=list(coef.hold_edge), core_step=list(coef.core_step), hold_mode=HOLD_MODE,
+        temp=coef.op.temp)
 
 
 def read_sweep_row(path, names):
@@ -641,4 +691,8 @@ SOURCES = {
                  f"record's hold edges (mean of the 64), nSF gate offset {EDGE_LEVELS[0]:+.2f} to "
                  f"{EDGE_LEVELS[-1]:+.2f} V; late-hold less late-track level, order-{EDGE_ORDER} fit within "
                  f"{EDGE_WINDOW} V of the middle copy's track level",
+    "core_step": "sfcore copies as simulated with the sfdr bench's loads, gates from the record's common mode "
+                 f"offset differentially {CORE_LEVELS[0]:+.2f} to {CORE_LEVELS[-1]:+.2f} V a side, hold, ncut from "
+                 f"the record; late-hold less late-track difference, order-{EDGE_ORDER} fit within "
+                 f"{2 * EDGE_WINDOW} V, per side",
 }

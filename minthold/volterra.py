@@ -49,6 +49,8 @@ class Model:
     cx_track: list      # Cx0, Cx1, Cx2 at the track bias (equation 15)
     cx_hold: list       # Cx0, Cx1, Cx2 with its gate grounded in hold
     hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, d0..d3 in V^(1-k)
+    core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for the whole core
+    hold_mode: str = "cv"  # hold-mode terms in the sum: cv, cv_edge or core
     temp: float = 27.0  # C
 
 
@@ -177,10 +179,16 @@ def held_kernels(m, w):
         "cx_track": h3_cx(m, k1, x1),
         "cx_hold": -h3_cx_hold(m, k1),
         "hold_edge": h3_hold_edge(m, k1),
+        "core_step": m.core_step[3] * k1 ** 3,
     }
-    terms["sum"] = sum(terms.values())
-    # equation 18 as the reference writes it, without the grounded-gate Cx and hold-edge terms
-    terms["reference"] = terms["sum"] - terms["cx_hold"] - terms["hold_edge"]
+    track = terms["dynamic_track"] + terms["static_track"]
+
+    # equation 18 as the reference writes it, then the additions of each hold mode
+    terms["reference"] = track + terms["pedestal_cgs"] + terms["cx_track"]
+    terms["sum_cv"] = terms["reference"] + terms["cx_hold"]
+    terms["sum_cv_edge"] = terms["sum_cv"] + terms["hold_edge"]
+    terms["sum_core"] = track + terms["core_step"]
+    terms["sum"] = terms[f"sum_{m.hold_mode}"]
     return k1, terms
 
 
@@ -204,8 +212,11 @@ def held_k2(m, w):
     """Second-order kernel of one side's held value: track K2 and the C-V terms of equations 12 and 16."""
     c = chain(m, w)
     k1, x1 = c["k1"], c["x1"]
+    if m.hold_mode == "core":
+        return c["k2"] + m.core_step[2] * k1 ** 2
+    edge = m.hold_edge[2] * k1 ** 2 if m.hold_mode == "cv_edge" else 0.0
     return (c["k2"] + m.cgs[1] / m.c_h * k1 ** 2 - m.cx_track[1] / m.c_h * (k1 + x1) ** 2
-            + m.cx_hold[1] / m.c_h * k1 ** 2 + m.hold_edge[2] * k1 ** 2)
+            + m.cx_hold[1] / m.c_h * k1 ** 2 + edge)
 
 
 def hd2(m, amplitude, frequency, mismatch=0.0):

@@ -236,8 +236,8 @@ def test_hold_edge_fit(tmp_path):
 def test_edge_waveforms_average_the_edges(tmp_path):
     # gate common mode 0.7 V + 0.01 V per edge: the mean of edges 0..3 is 0.715 V
     t = np.arange(0, 30e-9, 5e-12)
-    write(tmp_path, "edge.txt", ["time", "m_vgcm", "m_vgl", "m_ncut"],
-          [(x, 0.7 + 0.01 * np.floor((x - 8e-9) / 4e-9 + 0.5), 0.46, 1.2) for x in t])
+    write(tmp_path, "edge.txt", ["time", "m_vgcm", "m_vgl", "m_ncut", "m_hold"],
+          [(x, 0.7 + 0.01 * np.floor((x - 8e-9) / 4e-9 + 0.5), 0.46, 1.2, 0.0) for x in t])
     times, waves = fit.edge_waveforms(tmp_path / "edge.txt", 10e-9, 4e-9, 4)
     assert times[0] == 0.0
     assert waves[0][0] == pytest.approx(0.715, rel=1e-9)

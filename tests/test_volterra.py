@@ -181,11 +181,19 @@ def test_hold_edge_term():
     # equation 18 as the reference writes it leaves the term out
     m = model(node(c10=G1, c01=-0.0025))
     m.hold_edge = [0.0, 0.0, 0.1, 0.5]
+    m.hold_mode = "cv_edge"
     k1, terms = V.held_kernels(m, 0.0)
     assert terms["hold_edge"] == pytest.approx(0.256, rel=1e-12)
     assert terms["sum"] == pytest.approx(0.256, rel=1e-12)
     assert terms["reference"] == pytest.approx(0.0, abs=1e-15)
     assert V.held_k2(m, 0.0) == pytest.approx(0.064, rel=1e-12)
+    # the whole core's step in place of every C-V term: core d3 = -0.25 gives -0.128
+    m.hold_mode = "core"
+    m.core_step = [0.0, 0.0, 0.0, -0.25]
+    m.cgs = [0.0, 0.0, 2e-15]
+    k1, terms = V.held_kernels(m, 0.0)
+    assert terms["sum"] == pytest.approx(-0.128, rel=1e-12)
+    assert terms["sum_cv"] == pytest.approx(-1.024e-3, rel=1e-12)
 
 
 def test_held_second_order_terms():
