@@ -54,8 +54,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata edge.txt m_vgcm m_vgl m_ncut m_hold
 """
-TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "core_step", "sum",
-         "reference", "sum_cv", "sum_cv_edge", "sum_core")
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "hold_slope", "core_step",
+         "sum", "reference", "sum_cv", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
 
 
 def fail(msg):
@@ -129,6 +129,9 @@ def main():
         (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
         fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
         coef.hold_edge = fit.fit_hold_edge(str(folder / "hold_edge.txt"))
+        (folder / "slope.sp").write_text(fit.hold_slope_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
+        fit.run_ngspice(str(folder / "slope.sp"), str(folder / "slope.log"))
+        coef.hold_slope = fit.fit_hold_slope(str(folder / "hold_slope.txt"))
         (folder / "core_edge.sp").write_text(fit.core_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
                                                                 corner, t, waves, op.vgl))
         fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
@@ -192,6 +195,7 @@ def table(coef, op):
     rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
     rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
     rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
+    rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
     rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))

@@ -85,6 +85,7 @@ class Coefficients:
     source: dict = field(default_factory=dict)
     hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, in the track level
     core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for sfcore as simulated
+    hold_slope: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # aperture delay in the track level
 
 
 # ------------------------------------------------------------------------------
@@ -535,6 +536,48 @@ def fit_core_edge(path):
     return [0.0, c[1], 0.0, 4 * c[3]]
 
 
+EDGE_SLOPE = 50e6       # V/s, gate slope into the hold edge (peak slope at 121 MHz is about 66 mV/ns)
+
+
+def hold_slope_deck(header, sizes, corner, t, waves, c_node):
+    """The hold-edge copies with the gate ramping at +-EDGE_SLOPE into the edge; it writes hold_slope.txt."""
+    NSF, NCS, NCUT = sizes["nsf"], sizes["ncs"], sizes["ncut"]
+    vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
+    lines = [f"* hold-edge copies with a gate slope, {corner}", f".include {header}", ".options reltol=1e-5",
+             "Vdd dd 0 {vdd}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vgl", "glr", t, waves[1]),
+             _pwl("Vnc", "ncr", t, waves[2])]
+    copies = [(k, dv, sign) for k, (dv, sign) in enumerate((dv, sign) for dv in EDGE_LEVELS for sign in (1, -1))]
+    for k, dv, sign in copies:
+        ramp = f"{dv:.6f} + {sign * EDGE_SLOPE:.6e} * (time - {EDGE_BEFORE:.4e})"
+        lines += [f"Bg{k} g{k} 0 v = v(grec) * (1 + ({ramp}) / {vg0:.6f})",
+                  f"XMn{k} dd g{k} s{k} 0 {NSF}",
+                  f"XMc{k} s{k} glr x{k} 0 {NCS}",
+                  f"XMt{k} x{k} ncr 0 0 {NCUT}",
+                  f"C{k} s{k} 0 {c_node:.6e}"]
+    ta, tb = EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg slope v_track v_step" > hold_slope.txt']
+    for k, dv, sign in copies:
+        control += [f"meas tran va{k} find v(s{k}) at={ta:.4e}",
+                    f"meas tran vb{k} find v(s{k}) at={tb:.4e}",
+                    f"meas tran vh{k} avg v(s{k}) from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let sl{k} = (vb{k} - va{k}) / {tb - ta:.4e}",
+                    f"let vd{k} = vh{k} - vb{k}",
+                    f'echo "{vg0 + dv:.6f} $&sl{k} $&vb{k} $&vd{k}" >> hold_slope.txt']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def fit_hold_slope(path):
+    """Aperture delay in the track level, [t0, t1, t2, t3] in s/V^k: the step's change with the node's slope
+    at each level, (step+ - step-) / (slope+ - slope-)."""
+    data = read_sweep(path, ["vg", "slope", "v_track", "v_step"])
+    up, down = data[0::2], data[1::2]
+    tau = (up[:, 3] - down[:, 3]) / (up[:, 1] - down[:, 1])
+    level = (up[:, 2] + down[:, 2]) / 2
+    mid = len(level) // 2
+    return taylor(level - level[mid], tau, 0.0, EDGE_WINDOW, EDGE_ORDER, 4)
+
+
 def fit_hold_edge(path):
     """Held less track level (the step) in the track level about the middle copy: [d0, d1, d2, d3]."""
     data = read_sweep(path, ["vg", "v_track", "v_step"])
@@ -639,7 +682,8 @@ def model(coef):
         psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p, coef.psf[(1, 0)] + coef.gm_pcs),
         nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, coef.nsf[(1, 0)] + coef.gm_ncs),
         c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
-        hold_edge=list(coef.hold_edge), core_step=list(coef.core_step), hold_mode=HOLD_MODE,
+        hold_edge=list(coef.hold_edge), core_step=list(coef.core_step), hold_slope=list(coef.hold_slope),
+        hold_mode=HOLD_MODE,
         temp=coef.op.temp)
 
 
@@ -691,6 +735,8 @@ SOURCES = {
                  f"record's hold edges (mean of the 64), nSF gate offset {EDGE_LEVELS[0]:+.2f} to "
                  f"{EDGE_LEVELS[-1]:+.2f} V; late-hold less late-track level, order-{EDGE_ORDER} fit within "
                  f"{EDGE_WINDOW} V of the middle copy's track level",
+    "hold_slope": f"the hold-edge copies with the gate ramping at +-{EDGE_SLOPE / 1e6:.0f} mV/ns into the edge; "
+                  "step change over node-slope change, order-4 fit in the track level",
     "core_step": "sfcore copies as simulated with the sfdr bench's loads, gates from the record's common mode "
                  f"offset differentially {CORE_LEVELS[0]:+.2f} to {CORE_LEVELS[-1]:+.2f} V a side, hold, ncut from "
                  f"the record; late-hold less late-track difference, order-{EDGE_ORDER} fit within "

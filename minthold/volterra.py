@@ -50,7 +50,8 @@ class Model:
     cx_hold: list       # Cx0, Cx1, Cx2 with its gate grounded in hold
     hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, d0..d3 in V^(1-k)
     core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for the whole core
-    hold_mode: str = "cv"  # hold-mode terms in the sum: cv, cv_edge or core
+    hold_slope: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # aperture delay in the level, s/V^k
+    hold_mode: str = "cv"  # hold-mode terms in the sum: cv, cv_edge, cv_edge_slope or core
     temp: float = 27.0  # C
 
 
@@ -180,6 +181,8 @@ def held_kernels(m, w):
         "cx_hold": -h3_cx_hold(m, k1),
         "hold_edge": h3_hold_edge(m, k1),
         "core_step": m.core_step[3] * k1 ** 3,
+        # held v(t + tau(v)): the tau2 v^2 dv/dt part, (1/3) d(v^3)/dt at 3w
+        "hold_slope": 1j * np.asarray(w) * m.hold_slope[2] * k1 ** 3,
     }
     track = terms["dynamic_track"] + terms["static_track"]
 
@@ -187,6 +190,7 @@ def held_kernels(m, w):
     terms["reference"] = track + terms["pedestal_cgs"] + terms["cx_track"]
     terms["sum_cv"] = terms["reference"] + terms["cx_hold"]
     terms["sum_cv_edge"] = terms["sum_cv"] + terms["hold_edge"]
+    terms["sum_cv_edge_slope"] = terms["sum_cv_edge"] + terms["hold_slope"]
     terms["sum_core"] = track + terms["core_step"]
     terms["sum"] = terms[f"sum_{m.hold_mode}"]
     return k1, terms
@@ -214,7 +218,7 @@ def held_k2(m, w):
     k1, x1 = c["k1"], c["x1"]
     if m.hold_mode == "core":
         return c["k2"] + m.core_step[2] * k1 ** 2
-    edge = m.hold_edge[2] * k1 ** 2 if m.hold_mode == "cv_edge" else 0.0
+    edge = m.hold_edge[2] * k1 ** 2 if m.hold_mode.startswith("cv_edge") else 0.0
     return (c["k2"] + m.cgs[1] / m.c_h * k1 ** 2 - m.cx_track[1] / m.c_h * (k1 + x1) ** 2
             + m.cx_hold[1] / m.c_h * k1 ** 2 + edge)
 
