@@ -244,3 +244,14 @@ def test_edge_waveforms_average_the_edges(tmp_path):
     assert waves[1] == pytest.approx(0.46, rel=1e-9)
     with pytest.raises(SweepError, match="does not cover"):
         fit.edge_waveforms(tmp_path / "edge.txt", 10e-9, 4e-9, 6)
+
+
+def test_hold_slope_fit(tmp_path):
+    # step = s (tau0 + tau2 u^2) at node slopes +40 and -45 mV/ns, tau0 200 ps, tau2 50 ps/V^2
+    rows = []
+    for x in np.arange(-0.12, 0.1201, 0.02):
+        for slope in (4e7, -4.5e7):
+            rows.append((0.73 + x, slope, 0.32 + x, -0.06 + slope * (200e-12 + 50e-12 * x * x)))
+    write(tmp_path, "hold_slope.txt", ["vg", "slope", "v_track", "v_step"], rows)
+    tau = fit.fit_hold_slope(tmp_path / "hold_slope.txt")
+    assert tau == pytest.approx([200e-12, 0.0, 50e-12, 0.0], rel=1e-6, abs=1e-18)

@@ -196,6 +196,19 @@ def test_hold_edge_term():
     assert terms["sum_cv"] == pytest.approx(-1.024e-3, rel=1e-12)
 
 
+def test_hold_slope_term():
+    # held v(t + tau(v)) with tau2 = 100 ps/V^2: tau2 v^2 dv/dt = (tau2 / 3) d(v^3)/dt, at 3w
+    # j 3w (tau2 / 3) K1^3 = j 1e10 1e-10 0.512 with K1 = 0.8 at every frequency (no load)
+    m = model(node(c10=G1, c01=-0.0025, c_load=0.0))
+    m.c_gate = 0.0
+    m.psf.c_load = 0.0
+    m.hold_slope = [0.0, 0.0, 1e-10, 0.0]
+    m.hold_mode = "cv_edge_slope"
+    k1, terms = V.held_kernels(m, W)
+    assert terms["hold_slope"] == pytest.approx(0.512j, rel=1e-12)
+    assert terms["sum"] == pytest.approx(0.512j, rel=1e-12)
+
+
 def test_held_second_order_terms():
     # K2 = 0 (linear chain); +Cgs1 H1^2 - Cx1 (1 + H1)^2 + Cx1h H1^2, over C_H:
     # 1e-3 0.64 - 2e-3 3.24 + 4e-3 0.64 = -3.28e-3
