@@ -375,3 +375,59 @@ on clk's falling edge) were reviewed on the extracted netlist. The findings are 
        held and 1.404 mV with -200 mV held), and the rows are met. The X tracks should be
        mirrored when the rows are next redrawn.
      - ``droop`` at ff_hot, both signs (a copy of the bench with the input inverted).
+
+7 Review of the model
+=====================
+
+The Volterra model (minthold/volterra.py, minthold/fit.py, benches/model.py) and its tests were
+reviewed against hand-worked cases and mutants of the code. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - M1
+     - The capacitance checks of tests/test_fit.py used pytest.approx with rel alone, whose
+       default absolute tolerance of 1e-12 swallows any error in F. A factor 3 in the hold
+       terms (model 75.53 to 60.76 dBc), the Cx track bias reversed and c_load keeping the
+       nSF's Cgs all passed the 62 tests.
+     - serious
+     - abs=0 on every capacitance check; the folder fit also checks the model record.
+     - ``make pytest``; the three mutants applied to a copy each fail.
+   * - M2
+     - model_agreement is met at tt by the near-cancellation of the static track term and the
+       grounded-gate Cx term, with the residue at +4.6 deg against the transistors' -161.3 deg,
+       and the model moves 0.47 dB where the nSF fault moves the transistors 15.6 dB.
+     - serious
+     - None kept. Three physical hold-mode terms were fitted from their own runs (the nSF and
+       nCS charge at the hold edge, the whole core's held step, the aperture delay). The first
+       has the expected phase and size and brings ss_hot to 3.40 dB, but each breaks the row
+       at tt, so the model is unchanged and the item stays open.
+     - ``signoff sim ... model`` at tt and the other corners (build/m2_a1_*, build/m2_a2_*,
+       build/m2_a3_*); docs/design-notes.md, section 8; signoff/pending (model_terms).
+   * - M5
+     - The volterra tests missed wrong frequency arguments of the chain kernels, the sign of
+       the Miller term, the sign of the track K2 in held_k2, factors of 2 on the noise paths
+       and on gm_ncs, and a factor 2 in the SINAD fundamental.
+     - minor
+     - Hand-worked cases at 1e10 rad/s, with c_gate_source = 0.5 pF, with a nonlinear chain,
+       with every noise path non-zero, and for SINAD.
+     - ``make pytest``; 16 mutants of fit.py and volterra.py applied to a copy each fail.
+   * - M6
+     - volterra.hd3_phase_deg divided by K1 where its phase is against K1 cubed; nothing
+       called it.
+     - minor
+     - Divides by K1 cubed; the model bench takes every phase from it.
+     - test_hd3_phase_against_the_fundamental_cube.
+   * - M7
+     - The model printed no bandwidth, so the nSF fault moved only its SFDR.
+     - minor
+     - The bench prints model_bw_ghz (-3 dB of the chain's K1): 1.386 GHz as drawn, 1.159 GHz
+       with the nSF at half width.
+     - test_track_bandwidth; model bench at tt as drawn and with
+       tests/faults/nsf_half_width.patch in a copy.

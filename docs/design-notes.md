@@ -404,29 +404,48 @@ with the extracted core and the sfdr bench's loads. The coefficients and their s
 | C_H | port outp in hold (gates grounded, kick high), level swept through 100 kohm | late-hold level | order 4 within 0.1 V |
 | Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form in vgs (Cgs1 = -c1 / 2, Cgs2 = c2 / 3) |
 | Cx0..2 track, hold | Cx copy, node-to-gate voltage swept, AC | hold node less vgn in track; late-hold level with the gate grounded | as Cgs |
+| hold_edge d0..d3 (not in the kept sum) | nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the mean of the record's 64 hold edges, 13 nSF gate offsets | -0.12 to +0.12 V about the track point | late-hold less late-track level, order 4 within 0.1 V |
+| hold_slope tau0..3 (not in the kept sum) | the same copies with the gate ramping at +-50 mV/ns into the edge | as hold_edge | step change over node-slope change, order 4 within 0.1 V |
+| core_step d1, d3 (not in the kept sum) | sfcore as simulated with the bench's loads, 9 differential gate offsets, hold and ncut from the record | -0.12 to +0.12 V a side | late-hold less late-track difference, order 4 within 0.2 V, per side |
 
 The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
-point added, measures it with minthold/spectrum.py as benches/sfdr_post.py does, fits, and predicts at 400 mVpp and
-121.09 MHz. The term table at tt from `make model_corners` on 2026-12-22 (drawn core extracted) is below; each size
-is against the fundamental and each phase against the fundamental's cube.
+point and of the gate lines at the hold edges added, measures it with minthold/spectrum.py as benches/sfdr_post.py
+does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model sums the reference's terms and the grounded-gate
+Cx term (fit.HOLD_MODE = "cv"). The bench also prints the three hold-mode terms tried below and the sum of each
+variant (sum_cv_edge, sum_cv_edge_slope, sum_core). The term table at tt from the model bench on the drawn core
+extracted (build/m2_a2_tt) is below; each size is against the fundamental and each phase against the
+fundamental's cube. The hold_slope figures come from the slope deck run on that run's record edges.
 
-| term | size (dBc) | phase (deg) |
-|---|---|---|
-| dynamic track | -90.27 | 6.4 |
-| static track | -72.46 | 180 |
-| pedestal, nSF Cgs (equation 13) | -130.7 | 0 |
-| Cx in track (equation 17) | -81.23 | 6.6 |
-| Cx with its gate grounded | -70.82 | 0 |
-| sum | -75.53 | 4.6 |
+| term | size (dBc) | phase (deg) | in the kept sum |
+|---|---|---|---|
+| dynamic track | -90.27 | 6.4 | yes |
+| static track | -72.46 | 180 | yes |
+| pedestal, nSF Cgs (equation 13) | -130.7 | 0 | yes |
+| Cx in track (equation 17) | -81.23 | 6.6 | yes |
+| Cx with its gate grounded | -70.82 | 0 | yes |
+| hold edge, nSF and nCS charge (attempt 1) | -76.15 | 180 | no |
+| aperture delay (attempt 3) | -87.19 | 90 | no |
+| whole core's held step (attempt 2, replaces the C-V terms) | -72.18 | 0 | no |
+| sum | -75.53 | 4.6 | |
 
-The same run at the four corners is listed below. The row holds tt only.
+The model bench at the four corners is listed below against the transistors. The row holds tt only. The kept
+model's figures are those of `make model_corners` on 2026-12-22; the runs named in the last column repeat them and
+add the attempts.
 
-| corner | model SFDR (dBc) | transistors (dBc) | error_db | model HD3 phase (deg) | transistor HD3 phase (deg) |
-|---|---|---|---|---|---|
-| tt | 75.53 | 76.83 | 1.30 | 4.6 | -161.3 |
-| ss_cold | 77.90 | 78.07 | 0.17 | -1.4 | -122.9 |
-| ss_hot | 83.02 | 67.29 | 15.73 | 151.5 | -168.2 |
-| ff_hot | 72.44 | 65.86 | 6.57 | 162.7 | 178.4 |
+Each cell gives the SFDR in dBc, the HD3 phase against the fundamental's cube in degrees, and in parentheses the
+error against the transistors in dB. Attempt 1 adds the hold-edge term to the kept model, attempt 2 puts the whole
+core's step in place of its hold-mode terms, and attempt 3 adds the aperture delay to attempt 1.
+
+| corner | transistors | kept model | attempt 1 | attempt 2 | attempt 3 | run |
+|---|---|---|---|---|---|---|
+| tt | 76.83 at -161.3 | 75.53 at 4.6 (1.30) | 95.30 at 50.9 (18.46) | 88.28 at 5.1 (11.45) | 84.73 at 79.2 (7.90) | build/m2_a2_tt |
+| ss_cold | 78.07 at -122.9 | 77.90 at -1.4 (0.17) | 84.25 at -2.9 (6.18) | 96.30 at -96.7 (18.23) | 82.17 at 38.2 (4.10) | build/m2_a3_ss_cold |
+| ss_hot | 67.29 at -168.2 | 83.02 at 151.5 (15.73) | 70.69 at 173.4 (3.40) | 74.98 at 175.1 (7.69) | 70.42 at 164.3 (3.13) | build/m2_a2_ss_hot |
+| ff_hot | 65.86 at 178.4 | 72.44 at 162.7 (6.57) | 69.06 at 168.4 (3.20) | 72.50 at 165.0 (6.64) | 68.71 at 160.1 (2.85) | build/m2_a3_ff_hot |
+
+The hold-edge term reads -76.15 / -83.60 / -72.84 / -78.63 dBc at 180 deg and the aperture term -87.19 / -85.80 /
+-86.45 / -85.42 dBc at 90 deg at tt / ss_cold / ss_hot / ff_hot. The model's bandwidth (model_bw_ghz) reads 1.386 /
+1.182 / 1.044 / 1.344 GHz in the same runs.
 
 **The pedestal of equation 13 is negligible here.** With its gate grounded the nSF sits near vgs = -0.4 V, where its
 gate-source capacitance is nearly linear (pedestal_cgs_dbc -130.7 at tt). The hold-mode term that works against the
@@ -437,17 +456,48 @@ model_corners.
 **The model's HD3 residue has the wrong sign at tt and ss_cold, and the model misses at the hot corners.** Symptom:
 the size agrees at tt (error 1.30 dB) and ss_cold (0.17 dB), but the model's residue lies near 0 deg, on the Cx
 side, while the transistors' lies near 180 deg, on the track side; at ss_hot and ff_hot the model is 15.7 and 6.6 dB
-too optimistic. Cause, in part: in hand-run copies of the sfdr deck at a low input frequency (3.9 MHz), with and
-without the Cx pair (not kept), the held HD3 without Cx came out above the static track HD3, so a hold-mode term in
-phase with the track term exists apart from Cx, and the model has none; the same runs put the Cx pair's own
-share near the model's two Cx terms. A candidate source is the charge that the cut nCS keeps drawing from the hold
-node while it turns off, through the output conductance that also sets the static track term; the charge moved by
-the nSF's channel while its gate falls is another. Neither is a C-V term of the reference, and neither was tried.
-Equation 18 as the reference writes it, without the grounded-gate Cx term (the figure reference_dbc of the bench,
-computed here with minthold/volterra.py from the model.json files of the same run), reads 78.28 / 76.21 / 72.49 /
-68.29 dBc at 174 / -179 / 172 / 169 deg at tt / ss_cold / ss_hot / ff_hot, nearer the transistors at the hot
-corners only because two missing terms of opposite sign then partly cancel, so it is not kept. Not fixed. The row
-model_agreement is met at tt; the open item stands in signoff/pending (model_terms).
+too optimistic. The agreement at tt is the difference of two nearly equal terms (static track -72.46 dBc at 180 deg,
+Cx with its gate grounded -70.82 dBc at 0 deg). In hand-run copies of the sfdr deck at 3.9 MHz, with and without
+the Cx pair (not kept), the held HD3 without Cx came out above the static track HD3, so a hold-mode term in phase
+with the track term exists apart from Cx. Equation 18 as the reference writes it, without the grounded-gate Cx term
+(reference_dbc), reads 78.28 / 76.21 / 72.49 / 68.29 dBc at 174 / -179 / 172 / 169 deg at tt / ss_cold / ss_hot /
+ff_hot (make model_corners), nearer the transistors at the hot corners only because two missing terms of opposite
+sign then partly cancel, so it is not kept. Three physical terms, each fitted from its own ngspice run at the
+corner and none set from the transistor SFDR, were tried. None is kept, because each breaks model_agreement at tt.
+The row is met at tt with the model as before; the open item stands in signoff/pending (model_terms).
+
+*Attempt 1, the charge at the hold edge.* Copies of the nSF and of the nCS with its cut switch share a floating node
+of C_H. Their gate, the nCS gate line and ncut follow the mean of the record's 64 hold edges, and 13 copies offset
+the nSF gate by -0.12 to +0.12 V. The late-hold level less the late-track level, fitted in the track level, holds
+both candidates of the hand runs: the charge that the cut nCS draws from the hold node as its gate line falls and
+its source is cut, and the nSF's channel charge as its gate falls. At tt the step is -63.4 mV - 0.0669 v + 0.0148
+v^2 - 0.102 v^3. Its first-order part accounts for the model's gain reading 0.54 dB above the transistors'. The
+third-order term d3 K1^3 lies at 180 deg, in phase with the track term as the hand runs showed: -76.15 dBc at tt
+and -72.84 dBc at ss_hot. With it the sum at tt falls to -95.30 dBc at 50.9 deg (error 18.46 dB, row missed),
+while at ss_hot it reads -70.69 dBc at 173.4 deg against the transistors' -67.29 dBc at -168.2 deg (error 3.40 dB
+from 15.73 dB). It also brings ff_hot from 6.57 to 3.20 dB and moves the phase towards the transistors' at both
+hot corners, but takes ss_cold from 0.17 to 6.18 dB. Runs: build/m2_a1_tt, build/m2_a1_ss_hot, and the same terms
+in the runs of the corner table.
+
+*Attempt 2, the whole core's held step.* Nine copies of sfcore as simulated (drawn core extracted) with the bench's
+loads take the gates from the record's common mode offset differentially by up to 0.12 V a side, and hold and ncut
+from the record. The per-side d3 (+0.161 /V^2 at tt, +0.120 at ss_hot) replaces every C-V term and attempt 1. At DC
+the model's C-V terms with attempt 1 give +0.143 /V^2 at tt, close to the core's, but only +0.044 at ss_hot. The sum
+reads -88.28 dBc at 5.1 deg at tt (error 11.45 dB) and -74.98 dBc at 175.1 deg at ss_hot (error 7.69 dB), and
+is worse than the kept model at ss_cold and ff_hot. Runs: those of the corner table.
+
+*Attempt 3, the aperture delay.* Attempt 1's copies with the gate ramping at +50 and -50 mV/ns into the edge give
+the sampling delay against the held level, tau(v), from the change of the step over the change of the node's slope.
+The held value v(t + tau(v)) carries tau2 v^2 dv/dt, which is j w tau2 K1^3 at the third harmonic. tau2 is 37.6
+ps/V^2 at tt and 42.7 ps/V^2 at ss_hot, so the term is small (-87.19 and -86.45 dBc at 90 deg). Added to attempt 1
+it gives -84.73 dBc at 79.2 deg at tt (error 7.90 dB) and -70.42 dBc at 164.3 deg at ss_hot (3.13 dB). Runs: the
+slope deck on the record edges of build/m2_a2_tt and build/m2_a2_ss_hot (under /tmp, not kept), and the bench at
+ss_cold and ff_hot (build/m2_a3_ss_cold, build/m2_a3_ff_hot).
+
+Attempt 1 is a real term of the size and phase the hand runs showed, and it brings the hot corners within 3.4 dB,
+but with it the model's hold-mode terms cancel the static track term at tt and ss_cold. The part of the transistors' residue that is
+then missing at tt was not traced; the static track term (whose nCS Taylor set moves with the fit window, below)
+and the grounded-gate Cx term are the terms it would change. Not fixed.
 
 **A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
 third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
@@ -476,6 +526,34 @@ copy under /tmp with the patch applied and `make layout` rerun, signoff sim bw r
 GHz at tt / ss_cold / ss_hot / ff_hot, so the bandwidth row fails at ss_hot. The model bench at tt in that copy read
 sfdr_dbc 75.06 (75.53 as drawn), static_track_dbc -64.48 (-72.46), cx_hold_dbc -71.33 (-70.82), against
 transistor_sfdr_dbc 61.20 (76.83), so error_db 13.86 and model_agreement fails there too.
+
+**The model printed no bandwidth, so the nSF fault moved only its SFDR.** The bench now prints model_bw_ghz,
+the -3 dB frequency of the chain's K1 (50 ohm source and pSF gate, pSF node, nSF node) against its value at DC
+(volterra.bandwidth_hz). The model bench at tt as drawn (build/m2_tt) and in a copy under /tmp with
+tests/faults/nsf_half_width.patch applied and `make layout` rerun (build/m2_fault_tt) printed the figures below.
+
+| figure | as drawn | nSF at half width |
+|---|---|---|
+| model_bw_ghz | 1.386 | 1.159 |
+| sfdr_dbc (model) | 75.53 | 75.06 |
+| transistor_sfdr_dbc | 76.83 | 61.20 |
+| static_track_dbc | -72.46 | -64.48 |
+| error_db | 1.30 | 13.86 |
+
+The model's bandwidth falls by 16.4 %, close to the bw bench's 17.1 % (1.494 GHz typical in the datasheet's run
+[1], 1.2385 GHz with the fault above). The model reads 7 % below the bw bench as drawn.
+
+**The fit tests passed with the C-V terms wrong by a factor of 3.** Symptom: with reference_cv returning c2 in
+place of c2 / 3 (model 75.53 to 60.76 dBc), with the Cx track bias taken as vgp less the hold node, or with
+c_load keeping the nSF's own Cgs, all 62 tests passed. Cause: pytest.approx with rel alone keeps its default
+absolute tolerance of 1e-12, which swallows any error on a capacitance in F. The cascade tests ran at DC only,
+every case had c_gate_source = 0, and the noise case loaded the pSF with 1 F. Fix: abs=0 on every capacitance
+check, and hand-worked cases for the cascade kernels at 1e10 rad/s, the Miller term of the pSF gate, held K2 with
+a nonlinear chain, each noise path on its own, SINAD, the hold-mode phase and the bandwidth. Each of 16 mutants of
+fit.py and volterra.py (the listed three, the kernel frequency arguments, the Miller sign, the K2 sign, the noise
+factors, the noise transconductances, the SINAD fundamental, the phase reference), applied to a scratch copy,
+now fails at least one test. volterra.hd3_phase_deg divided by K1 where its phase is against K1 cubed; it is
+fixed and the bench takes its phases from it. Run: make pytest (76 tests), the mutants in a copy under /tmp.
 
 **SFDR against amplitude and frequency.** `make sweeps` (docs/sweeps.py) draws the model of each corner from `make
 model_corners` and puts on the same axes the sfdr bench's figures at 200 and 600 mVpp (121.09 MHz) and at 35.16 and
