@@ -408,7 +408,7 @@ reviewed against hand-worked cases and mutants of the code. The findings are lis
        nCS charge at the hold edge, the whole core's held step, the aperture delay). The first
        has the expected phase and size and brings ss_hot to 3.40 dB, but each breaks the row
        at tt, so the model is unchanged and the item stays open.
-     - ``signoff sim ... model`` at tt and the other corners (build/m2_a1_*, build/m2_a2_*,
+     - ``signoff sim ... model`` at tt and the other corners (build/m2_a1_*, build/m2_final_*,
        build/m2_a3_*); docs/design-notes.md, section 8; signoff/pending (model_terms).
    * - M5
      - The volterra tests missed wrong frequency arguments of the chain kernels, the sign of

@@ -413,8 +413,8 @@ point and of the gate lines at the hold edges added, measures it with minthold/s
 does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model sums the reference's terms and the grounded-gate
 Cx term (fit.HOLD_MODE = "cv"). The bench also prints the three hold-mode terms tried below and the sum of each
 variant (sum_cv_edge, sum_cv_edge_slope, sum_core). The term table at tt from the model bench on the drawn core
-extracted (build/m2_a2_tt) is below; each size is against the fundamental and each phase against the
-fundamental's cube. The hold_slope figures come from the slope deck run on that run's record edges.
+extracted (build/m2_final_tt) is below; each size is against the fundamental and each phase against the
+fundamental's cube.
 
 | term | size (dBc) | phase (deg) | in the kept sum |
 |---|---|---|---|
@@ -438,9 +438,9 @@ core's step in place of its hold-mode terms, and attempt 3 adds the aperture del
 
 | corner | transistors | kept model | attempt 1 | attempt 2 | attempt 3 | run |
 |---|---|---|---|---|---|---|
-| tt | 76.83 at -161.3 | 75.53 at 4.6 (1.30) | 95.30 at 50.9 (18.46) | 88.28 at 5.1 (11.45) | 84.73 at 79.2 (7.90) | build/m2_a2_tt |
+| tt | 76.83 at -161.3 | 75.53 at 4.6 (1.30) | 95.30 at 50.9 (18.46) | 88.28 at 5.1 (11.45) | 84.73 at 79.2 (7.90) | build/m2_final_tt |
 | ss_cold | 78.07 at -122.9 | 77.90 at -1.4 (0.17) | 84.25 at -2.9 (6.18) | 96.30 at -96.7 (18.23) | 82.17 at 38.2 (4.10) | build/m2_a3_ss_cold |
-| ss_hot | 67.29 at -168.2 | 83.02 at 151.5 (15.73) | 70.69 at 173.4 (3.40) | 74.98 at 175.1 (7.69) | 70.42 at 164.3 (3.13) | build/m2_a2_ss_hot |
+| ss_hot | 67.29 at -168.2 | 83.02 at 151.5 (15.73) | 70.69 at 173.4 (3.40) | 74.98 at 175.1 (7.69) | 70.42 at 164.3 (3.13) | build/m2_final_ss_hot |
 | ff_hot | 65.86 at 178.4 | 72.44 at 162.7 (6.57) | 69.06 at 168.4 (3.20) | 72.50 at 165.0 (6.64) | 68.71 at 160.1 (2.85) | build/m2_a3_ff_hot |
 
 The hold-edge term reads -76.15 / -83.60 / -72.84 / -78.63 dBc at 180 deg and the aperture term -87.19 / -85.80 /
@@ -471,7 +471,7 @@ of C_H. Their gate, the nCS gate line and ncut follow the mean of the record's 6
 the nSF gate by -0.12 to +0.12 V. The late-hold level less the late-track level, fitted in the track level, holds
 both candidates of the hand runs: the charge that the cut nCS draws from the hold node as its gate line falls and
 its source is cut, and the nSF's channel charge as its gate falls. At tt the step is -63.4 mV - 0.0669 v + 0.0148
-v^2 - 0.102 v^3. Its first-order part accounts for the model's gain reading 0.54 dB above the transistors'. The
+v^2 - 0.102 v^3. Its first-order part (-0.60 dB) is close to the 0.54 dB by which the model's gain reads above the transistors'. The
 third-order term d3 K1^3 lies at 180 deg, in phase with the track term as the hand runs showed: -76.15 dBc at tt
 and -72.84 dBc at ss_hot. With it the sum at tt falls to -95.30 dBc at 50.9 deg (error 18.46 dB, row missed),
 while at ss_hot it reads -70.69 dBc at 173.4 deg against the transistors' -67.29 dBc at -168.2 deg (error 3.40 dB
@@ -490,9 +490,8 @@ is worse than the kept model at ss_cold and ff_hot. Runs: those of the corner ta
 the sampling delay against the held level, tau(v), from the change of the step over the change of the node's slope.
 The held value v(t + tau(v)) carries tau2 v^2 dv/dt, which is j w tau2 K1^3 at the third harmonic. tau2 is 37.6
 ps/V^2 at tt and 42.7 ps/V^2 at ss_hot, so the term is small (-87.19 and -86.45 dBc at 90 deg). Added to attempt 1
-it gives -84.73 dBc at 79.2 deg at tt (error 7.90 dB) and -70.42 dBc at 164.3 deg at ss_hot (3.13 dB). Runs: the
-slope deck on the record edges of build/m2_a2_tt and build/m2_a2_ss_hot (under /tmp, not kept), and the bench at
-ss_cold and ff_hot (build/m2_a3_ss_cold, build/m2_a3_ff_hot).
+it gives -84.73 dBc at 79.2 deg at tt (error 7.90 dB) and -70.42 dBc at 164.3 deg at ss_hot (3.13 dB). Runs: those
+of the corner table.
 
 Attempt 1 is a real term of the size and phase the hand runs showed, and it brings the hot corners within 3.4 dB,
 but with it the model's hold-mode terms cancel the static track term at tt and ss_cold. The part of the transistors' residue that is
