@@ -25,6 +25,7 @@ N = 64              # holds in the record
 CYCLES = 31         # fin = 31/64 fs
 FS = 250e6
 AIN = 0.1           # V, per-side peak at the source (400 mVpp differential)
+T_FIRST_EDGE = 33.05e-9  # s, the first recorded hold edge (t0 of benches/sfdr.sp)
 TOP_CELLS = ("bias", "pfollower", "sfcore", "clkgen", "amux", "ota")
 
 OP_PROBES = """
@@ -45,8 +46,16 @@ meas tran op_vgl avg m_vgl from=$&m_t1 to=$&m_t2
 meas tran op_vbp avg m_vbp from=$&m_t1 to=$&m_t2
 meas tran op_vs_hold avg m_vs from=$&m_h1 to=$&m_h2
 echo "model_op $&op_vin $&op_vgp $&op_vs $&op_vgl $&op_vbp $&op_vs_hold"
+* ---- gate lines at the hold edges, for the hold-edge copies ----
+let m_vgcm = (v(x1.vgp) + v(x1.vgn)) / 2
+let m_ncut = v(x1.ncut)
+let m_hold = v(x1.hold)
+set wr_singlescale
+set wr_vecnames
+wrdata edge.txt m_vgcm m_vgl m_ncut m_hold
 """
-TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum", "reference")
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "hold_slope", "core_step",
+         "sum", "reference", "sum_cv", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
 
 
 def fail(msg):
@@ -68,7 +77,7 @@ def record_deck(header, netlist):
         fail("benches/sfdr.sp no longer has one top include, one save line and one .endc")
     inc = [header, netlist] + includes(netlist) + [str(ROOT / "cells" / "minthold.sp")]
     deck = deck.replace(top, "".join(f".include {p}\n" for p in inc).rstrip("\n"))
-    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp vinp vinn", deck, flags=re.M)
+    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp x1.ncut x1.hold vinp vinn", deck, flags=re.M)
     return deck.replace(".endc", OP_PROBES.lstrip("\n") + ".endc")
 
 
@@ -116,6 +125,17 @@ def main():
         fit.run_ngspice(str(folder / "devices.sp"), str(folder / "devices.log"))
         fit.run_ngspice(str(folder / "ports.sp"), str(folder / "ports.log"))
         coef = fit.fit_folder(str(folder), op)
+        t, waves = fit.edge_waveforms(str(folder / "edge.txt"), T_FIRST_EDGE, 1 / FS, N)
+        (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
+        fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
+        coef.hold_edge = fit.fit_hold_edge(str(folder / "hold_edge.txt"))
+        (folder / "slope.sp").write_text(fit.hold_slope_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
+        fit.run_ngspice(str(folder / "slope.sp"), str(folder / "slope.log"))
+        coef.hold_slope = fit.fit_hold_slope(str(folder / "hold_slope.txt"))
+        (folder / "core_edge.sp").write_text(fit.core_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
+                                                                corner, t, waves, op.vgl))
+        fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
+        coef.core_step = fit.fit_core_edge(str(folder / "core_edge.txt"))
     except fit.SweepError as e:
         fail(str(e))
     model = fit.model(coef)
@@ -139,7 +159,8 @@ def main():
     }
     for name in TERMS:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
-        figures[f"{name}_deg"] = float(np.degrees(np.angle(terms[name] / k1 ** 3)))
+        figures[f"{name}_deg"] = float(volterra.hd3_phase_deg(model, fin, name))
+    figures["model_bw_ghz"] = volterra.bandwidth_hz(model) / 1e9
     figures["c_hold_ff"] = c_h * 1e15
     figures["ktc_noise_uv"] = 1e6 * math.sqrt(volterra.ktc_noise_v2(c_h, op.temp))
     figures["follower_noise_uv"] = 1e6 * math.sqrt(volterra.follower_noise_v2(model))
@@ -173,6 +194,9 @@ def table(coef, op):
     rows.append(("cgs_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cgs_hold) + " fF/V^k", coef.source["cgs_hold"]))
     rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
     rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
+    rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
+    rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
+    rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
 

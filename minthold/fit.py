@@ -83,6 +83,9 @@ class Coefficients:
     cx_hold: list       # Cx0, Cx1, Cx2 at the hold bias, gate grounded
     vs_port: float      # hold node from the track port deck (check of the operating point)
     source: dict = field(default_factory=dict)
+    hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, in the track level
+    core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for sfcore as simulated
+    hold_slope: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # aperture delay in the track level
 
 
 # ------------------------------------------------------------------------------
@@ -431,6 +434,157 @@ echo "$&c_hold" >> hold_node.txt
 """
 
 
+EDGE_BEFORE = 2.0e-9    # s, track before the hold edge in the edge copies
+EDGE_AFTER = 1.9e-9     # s, to the end of the late read
+EDGE_STEP = 10e-12      # s, PWL step of the recorded gate lines
+EDGE_LEVELS = np.arange(-0.12, 0.12 + 1e-9, 0.02)   # V, gate offsets of the copies
+EDGE_WINDOW = 0.1       # V, fit window in the track level
+EDGE_ORDER = 4
+
+
+EDGE_NAMES = ("m_vgcm", "m_vgl", "m_ncut", "m_hold")
+
+
+def edge_waveforms(path, t_first, period, count, names=EDGE_NAMES):
+    """Gate lines about the hold edges of a clocked record, averaged over count edges.
+
+    path: wrdata file with columns time and names (nSF gate common mode, nCS gate line, ncut,
+    hold). Returns the time from the window's start and the waveforms on an EDGE_STEP grid.
+    """
+    data = read_sweep(path, ["time", *names])
+    t = np.arange(-EDGE_BEFORE, EDGE_AFTER + EDGE_STEP / 2, EDGE_STEP)
+    if t_first - EDGE_BEFORE < data[0, 0] or t_first + (count - 1) * period + EDGE_AFTER > data[-1, 0]:
+        raise SweepError(f"{path}: the record does not cover {count} hold edges from {t_first:g} s")
+    waves = np.zeros((len(names), t.size))
+    for k in range(count):
+        for j in range(len(names)):
+            waves[j] += np.interp(t_first + k * period + t, data[:, 0], data[:, j + 1]) / count
+    return t + EDGE_BEFORE, waves
+
+
+def _pwl(name, node, t, v):
+    points = [f"{a:.4e} {b:.6f}" for a, b in zip(t, v)]
+    rows = ["+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "\n".join([f"{name} {node} 0 pwl("] + rows + ["+ )"])
+
+
+def hold_edge_deck(header, sizes, corner, t, waves, c_node):
+    """Deck of the hold-edge copies: nSF and nCS stack on a floating node of c_node, gate lines from
+    the clocked record, the nSF gate offset by each of EDGE_LEVELS; it writes hold_edge.txt."""
+    NSF, NCS, NCUT = sizes["nsf"], sizes["ncs"], sizes["ncut"]
+    vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
+    lines = [f"* hold-edge copies, {corner}", f".include {header}", ".options reltol=1e-5",
+             "Vdd dd 0 {vdd}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vgl", "glr", t, waves[1]),
+             _pwl("Vnc", "ncr", t, waves[2])]
+    for k, dv in enumerate(EDGE_LEVELS):
+        lines += [f"Eg{k} g{k} 0 grec 0 {1 + dv / vg0:.9f}",
+                  f"XMn{k} dd g{k} s{k} 0 {NSF}",
+                  f"XMc{k} s{k} glr x{k} 0 {NCS}",
+                  f"XMt{k} x{k} ncr 0 0 {NCUT}",
+                  f"C{k} s{k} 0 {c_node:.6e}"]
+    tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    # echo prints six digits, so the step is written on its own rather than the held level
+    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg v_track v_step" > hold_edge.txt']
+    for k, dv in enumerate(EDGE_LEVELS):
+        control += [f"meas tran vt{k} avg v(s{k}) from={tr[0]:.4e} to={tr[1]:.4e}",
+                    f"meas tran vh{k} avg v(s{k}) from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let vd{k} = vh{k} - vt{k}",
+                    f'echo "{vg0 + dv:.6f} $&vt{k} $&vd{k}" >> hold_edge.txt']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+CORE_LEVELS = np.arange(-0.12, 0.12 + 1e-9, 0.03)   # V, differential gate offset of each core copy, per side
+
+
+def core_edge_deck(header, netlist, includes, corner, t, waves, vbn):
+    """Deck of sfcore copies as simulated, gates from the record's common mode offset differentially by
+    CORE_LEVELS, hold and ncut from the record, the sfdr bench's loads; it writes core_edge.txt."""
+    vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
+    inc = [f".include {p}" for p in includes]
+    lines = [f"* sfcore copies at the hold edge, {corner}", f".include {header}", f".include {netlist}", *inc,
+             ".options reltol=1e-5", "Vdd vdd 0 {vdd}", "Vzero zero 0 0", "Vpark park 0 {vdd/4}",
+             f"Vbn vbn 0 {vbn:.6f}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vnc", "ncr", t, waves[2]),
+             _pwl("Vho", "hor", t, waves[3])]
+    for k, dv in enumerate(CORE_LEVELS):
+        lines += [f"Egp{k} gp{k} 0 grec 0 {1 + dv / vg0:.9f}",
+                  f"Egn{k} gn{k} 0 grec 0 {1 - dv / vg0:.9f}",
+                  f"X{k} vdd 0 gp{k} gn{k} op{k} on{k} vbn hor ncr sfcore",
+                  f"Xmp{k} vdd 0 op{k} park zero yp{k} amux",
+                  f"Xmn{k} vdd 0 on{k} park zero yn{k} amux",
+                  f"Xwp{k} op{k} 0 cparasitic c=5f", f"Xwn{k} on{k} 0 cparasitic c=5f",
+                  f"Clp{k} op{k} 0 0.2p", f"Cln{k} on{k} 0 0.2p"]
+    tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg vd_track vd_step" > core_edge.txt']
+    for k, dv in enumerate(CORE_LEVELS):
+        control += [f"let d{k} = v(op{k}) - v(on{k})",
+                    f"meas tran vt{k} avg d{k} from={tr[0]:.4e} to={tr[1]:.4e}",
+                    f"meas tran vh{k} avg d{k} from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let vs{k} = vh{k} - vt{k}",
+                    f'echo "{dv:.6f} $&vt{k} $&vs{k}" >> core_edge.txt']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def fit_core_edge(path):
+    """Per-side held step in the per-side track level from the differential copies: [0, d1, 0, d3].
+
+    The differential step is d1 vd + (d3 / 4) vd^3 for a per-side step d1 v + d3 v^3 with vd = 2 v.
+    """
+    data = read_sweep(path, ["vg", "vd_track", "vd_step"])
+    c = taylor(data[:, 1], data[:, 2], 0.0, 2 * EDGE_WINDOW, EDGE_ORDER, 4)
+    return [0.0, c[1], 0.0, 4 * c[3]]
+
+
+EDGE_SLOPE = 50e6       # V/s, gate slope into the hold edge (peak slope at 121 MHz is about 66 mV/ns)
+
+
+def hold_slope_deck(header, sizes, corner, t, waves, c_node):
+    """The hold-edge copies with the gate ramping at +-EDGE_SLOPE into the edge; it writes hold_slope.txt."""
+    NSF, NCS, NCUT = sizes["nsf"], sizes["ncs"], sizes["ncut"]
+    vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
+    lines = [f"* hold-edge copies with a gate slope, {corner}", f".include {header}", ".options reltol=1e-5",
+             "Vdd dd 0 {vdd}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vgl", "glr", t, waves[1]),
+             _pwl("Vnc", "ncr", t, waves[2])]
+    copies = [(k, dv, sign) for k, (dv, sign) in enumerate((dv, sign) for dv in EDGE_LEVELS for sign in (1, -1))]
+    for k, dv, sign in copies:
+        ramp = f"{dv:.6f} + {sign * EDGE_SLOPE:.6e} * (time - {EDGE_BEFORE:.4e})"
+        lines += [f"Bg{k} g{k} 0 v = v(grec) * (1 + ({ramp}) / {vg0:.6f})",
+                  f"XMn{k} dd g{k} s{k} 0 {NSF}",
+                  f"XMc{k} s{k} glr x{k} 0 {NCS}",
+                  f"XMt{k} x{k} ncr 0 0 {NCUT}",
+                  f"C{k} s{k} 0 {c_node:.6e}"]
+    ta, tb = EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg slope v_track v_step" > hold_slope.txt']
+    for k, dv, sign in copies:
+        control += [f"meas tran va{k} find v(s{k}) at={ta:.4e}",
+                    f"meas tran vb{k} find v(s{k}) at={tb:.4e}",
+                    f"meas tran vh{k} avg v(s{k}) from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let sl{k} = (vb{k} - va{k}) / {tb - ta:.4e}",
+                    f"let vd{k} = vh{k} - vb{k}",
+                    f'echo "{vg0 + dv:.6f} $&sl{k} $&vb{k} $&vd{k}" >> hold_slope.txt']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def fit_hold_slope(path):
+    """Aperture delay in the track level, [t0, t1, t2, t3] in s/V^k: the step's change with the node's slope
+    at each level, (step+ - step-) / (slope+ - slope-)."""
+    data = read_sweep(path, ["vg", "slope", "v_track", "v_step"])
+    up, down = data[0::2], data[1::2]
+    tau = (up[:, 3] - down[:, 3]) / (up[:, 1] - down[:, 1])
+    level = (up[:, 2] + down[:, 2]) / 2
+    mid = len(level) // 2
+    return taylor(level - level[mid], tau, 0.0, EDGE_WINDOW, EDGE_ORDER, 4)
+
+
+def fit_hold_edge(path):
+    """Held less track level (the step) in the track level about the middle copy: [d0, d1, d2, d3]."""
+    data = read_sweep(path, ["vg", "v_track", "v_step"])
+    mid = len(data) // 2
+    return taylor(data[:, 1] - data[mid, 1], data[:, 2], 0.0, EDGE_WINDOW, EDGE_ORDER, 4)
+
+
 def run_ngspice(deck_path, log_path):
     """Run one deck in its folder; raise when ngspice fails or reports an error."""
     folder = os.path.dirname(os.path.abspath(deck_path))
@@ -518,6 +672,9 @@ def follower(node, source, c_load, c_gs, g_noise):
     return volterra.Follower(**{n: c[k] for k, n in names.items()}, c_load=c_load, c_gs=c_gs, g_noise=g_noise)
 
 
+HOLD_MODE = "cv"        # the hold-mode terms of the kept model (volterra.Model.hold_mode)
+
+
 def model(coef):
     """The volterra.Model of one corner."""
     return volterra.Model(
@@ -525,6 +682,8 @@ def model(coef):
         psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p, coef.psf[(1, 0)] + coef.gm_pcs),
         nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, coef.nsf[(1, 0)] + coef.gm_ncs),
         c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
+        hold_edge=list(coef.hold_edge), core_step=list(coef.core_step), hold_slope=list(coef.hold_slope),
+        hold_mode=HOLD_MODE,
         temp=coef.op.temp)
 
 
@@ -572,4 +731,14 @@ SOURCES = {
     "cx_track": f"Cx copy, node-to-gate voltage swept, AC; order-{CV_ORDER} fit within {CV_WINDOW} V of "
                 "the track bias (hold node less vgn); equation 15",
     "cx_hold": "the same sweep at the hold bias (gate grounded, hold node at its late-hold level)",
+    "hold_edge": "nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the "
+                 f"record's hold edges (mean of the 64), nSF gate offset {EDGE_LEVELS[0]:+.2f} to "
+                 f"{EDGE_LEVELS[-1]:+.2f} V; late-hold less late-track level, order-{EDGE_ORDER} fit within "
+                 f"{EDGE_WINDOW} V of the middle copy's track level",
+    "hold_slope": f"the hold-edge copies with the gate ramping at +-{EDGE_SLOPE / 1e6:.0f} mV/ns into the edge; "
+                  "step change over node-slope change, order-4 fit in the track level",
+    "core_step": "sfcore copies as simulated with the sfdr bench's loads, gates from the record's common mode "
+                 f"offset differentially {CORE_LEVELS[0]:+.2f} to {CORE_LEVELS[-1]:+.2f} V a side, hold, ncut from "
+                 f"the record; late-hold less late-track difference, order-{EDGE_ORDER} fit within "
+                 f"{2 * EDGE_WINDOW} V, per side",
 }

@@ -12,7 +12,7 @@
 # its equations 5 to 8. Angular frequencies w in rad/s, voltages in V.
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -48,6 +48,10 @@ class Model:
     cgs: list           # Cgs0, Cgs1, Cgs2, nSF gate grounded (equation 10)
     cx_track: list      # Cx0, Cx1, Cx2 at the track bias (equation 15)
     cx_hold: list       # Cx0, Cx1, Cx2 with its gate grounded in hold
+    hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, d0..d3 in V^(1-k)
+    core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for the whole core
+    hold_slope: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # aperture delay in the level, s/V^k
+    hold_mode: str = "cv"  # hold-mode terms in the sum: cv, cv_edge, cv_edge_slope or core
     temp: float = 27.0  # C
 
 
@@ -160,6 +164,11 @@ def h3_cx_hold(m, k1):
     return m.cx_hold[2] / m.c_h * k1 ** 3
 
 
+def h3_hold_edge(m, k1):
+    """d3 H1^3: the charge the nSF and the cut nCS move at the hold edge, third order in the held level."""
+    return m.hold_edge[3] * k1 ** 3
+
+
 def held_kernels(m, w):
     """Equation 18, K1 and each third-order term of the held value."""
     k1, k3, x1 = track_kernels(m, w)
@@ -170,10 +179,20 @@ def held_kernels(m, w):
         "pedestal_cgs": -h3_cgs(m, k1),
         "cx_track": h3_cx(m, k1, x1),
         "cx_hold": -h3_cx_hold(m, k1),
+        "hold_edge": h3_hold_edge(m, k1),
+        "core_step": m.core_step[3] * k1 ** 3,
+        # held v(t + tau(v)): the tau2 v^2 dv/dt part, (1/3) d(v^3)/dt at 3w
+        "hold_slope": 1j * np.asarray(w) * m.hold_slope[2] * k1 ** 3,
     }
-    terms["sum"] = sum(terms.values())
-    # equation 18 as the reference writes it, without the grounded-gate Cx term
-    terms["reference"] = terms["sum"] - terms["cx_hold"]
+    track = terms["dynamic_track"] + terms["static_track"]
+
+    # equation 18 as the reference writes it, then the additions of each hold mode
+    terms["reference"] = track + terms["pedestal_cgs"] + terms["cx_track"]
+    terms["sum_cv"] = terms["reference"] + terms["cx_hold"]
+    terms["sum_cv_edge"] = terms["sum_cv"] + terms["hold_edge"]
+    terms["sum_cv_edge_slope"] = terms["sum_cv_edge"] + terms["hold_slope"]
+    terms["sum_core"] = track + terms["core_step"]
+    terms["sum"] = terms[f"sum_{m.hold_mode}"]
     return k1, terms
 
 
@@ -190,15 +209,18 @@ def hd3(m, amplitude, frequency, term="sum"):
 def hd3_phase_deg(m, frequency, term="sum"):
     """Phase of a third-order term against the fundamental's cube, deg."""
     k1, terms = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
-    return np.degrees(np.angle(terms[term] / k1))
+    return np.degrees(np.angle(terms[term] / k1 ** 3))
 
 
 def held_k2(m, w):
     """Second-order kernel of one side's held value: track K2 and the C-V terms of equations 12 and 16."""
     c = chain(m, w)
     k1, x1 = c["k1"], c["x1"]
+    if m.hold_mode == "core":
+        return c["k2"] + m.core_step[2] * k1 ** 2
+    edge = m.hold_edge[2] * k1 ** 2 if m.hold_mode.startswith("cv_edge") else 0.0
     return (c["k2"] + m.cgs[1] / m.c_h * k1 ** 2 - m.cx_track[1] / m.c_h * (k1 + x1) ** 2
-            + m.cx_hold[1] / m.c_h * k1 ** 2)
+            + m.cx_hold[1] / m.c_h * k1 ** 2 + edge)
 
 
 def hd2(m, amplitude, frequency, mismatch=0.0):
@@ -218,6 +240,23 @@ def sfdr_dbc(m, amplitude, frequency, mismatch=0.0):
 def gain(m, frequency):
     k1, _ = held_kernels(m, 2 * math.pi * np.asarray(frequency, float))
     return np.abs(k1)
+
+
+def bandwidth_hz(m, f_low=1e6, f_high=1e12):
+    """Track-mode -3 dB frequency of the chain's K1 against its value at DC, Hz."""
+    target = abs(chain(m, 0.0)["k1"]) / math.sqrt(2)
+    below = lambda f: abs(chain(m, 2 * math.pi * f)["k1"]) < target  # noqa: E731
+    f = np.geomspace(f_low, f_high, 241)
+    first = next((i for i, x in enumerate(f) if below(x)), None)
+    if first is None or first == 0:
+        raise ValueError(f"K1 does not cross -3 dB once between {f_low:g} and {f_high:g} Hz")
+
+    # bisection in log frequency between the grid points around the crossing
+    lo, hi = f[first - 1], f[first]
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (lo, mid) if below(mid) else (mid, hi)
+    return math.sqrt(lo * hi)
 
 
 # ------------------------------------------------------------------------------
