@@ -11,7 +11,8 @@ minthold design review
 
 minthold was reviewed three times before and during design: the plan (R1 to R14), a second
 reading of the plan (S1, S2), and the circuit as first built (H1 to H5, W1, W2, and the smaller
-items X1 to X5). The drawn core was reviewed once it passed DRC and LVS (D1 onwards). Each
+items X1 to X5). The drawn core was reviewed once it passed DRC and LVS (D1 onwards), and the
+model with the sequencer's bench and flow once they ran (M1 onwards). Each
 reviewer worked concrete cases at the worst corner with real loads and reported only faults it
 could show. No limit of the specification was eased to answer a finding.
 
@@ -222,10 +223,13 @@ its clocked waveforms. Its findings and the answers are listed below.
        one before at tt.
      - minor
      - tsel and tbuf_en are registered on clk's falling edge, in the track phase, and still
-       rise at least 200 ns before stretch. The first hold after the edge is within 0.22 mV
-       of the one before; the buffer then settles over about four periods.
-     - ``droop`` bench prints tsel_step_mv and tsel_phase_ns around tsel's edge, with the
-       sequencer acting.
+       rise at least 200 ns before stretch. The first hold after the edge lies 0.65 mV from
+       the hold four periods later at tt and -7.41 mV at ss_cold, where the core does not re-track the
+       buffer input's charge within the track phase; only that sample at test entry is
+       disturbed, at least 226 ns before the stretched hold. The buffer then settles over
+       about four periods (a lasting 2.5 to 4.7 mV change that the pads follow).
+     - ``droop`` bench prints tsel_phase_ns, tsel_sample_mv and tsel_shift_mv around tsel's
+       edge, with the sequencer acting (every corner in ``signoff run``).
    * - W1
      - The held value still moved inside the hold at every corner but tt (0.08 to 0.11 mV
        rms, linear in the held value), costing 13 to 17 dB of SINAD.
@@ -376,11 +380,17 @@ on clk's falling edge) were reviewed on the extracted netlist. The findings are 
        mirrored when the rows are next redrawn.
      - ``droop`` at ff_hot, both signs (a copy of the bench with the input inverted).
 
-7 Review of the model
-=====================
+7 Review of the model, the sequencer's bench and flow
+=====================================================
 
-The Volterra model (minthold/volterra.py, minthold/fit.py, benches/model.py) and its tests were
-reviewed against hand-worked cases and mutants of the code. The findings are listed below.
+The error and noise model with its fits and bench, the noise row on the model, the sequencer's
+bench, reset test and flow, the change to seq.sv (tsel and tbuf_en take reset only through their
+requests), the two new planted faults, the datasheet's bench writes and the datasheet were
+reviewed against the specification and the plan's review. The reviewer ran pytest, the
+sequencer's bench with six mutants of seq.sv (each caught, the planted one with 4932 failures),
+and the model, noise, flow and droop benches at tt. Corners other than tt for the model, the
+LVS of the fault patch, make sweeps and the plots were not part of that review. The findings are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -431,3 +441,35 @@ reviewed against hand-worked cases and mutants of the code. The findings are lis
        with the nSF at half width.
      - test_track_bandwidth; model bench at tt as drawn and with
        tests/faults/nsf_half_width.patch in a copy.
+   * - M3
+     - docs/datasheet.md still listed model_agreement, seq_bench, seq_reset and the flow rows as
+       not built, and linked the two sweep plots before they existed.
+     - minor
+     - The datasheet quotes the model, sequencer and flow figures of the CI run and names it.
+     - docs/datasheet.md, sections 4, 6 and 8.
+   * - M4
+     - The README and the datasheet printed the noise of the earlier bench (154.3 uV at tt),
+       which took C_H from the cap_cmim area (about 920 fF); the bench now takes kT/C on the
+       hold node's simulated capacitance (1442 fF at tt) and reads 143.4 uV.
+     - minor
+     - Both documents quote the noise row of the CI run on the model bench.
+     - ``signoff run`` (noise at every corner); README, section "Results".
+   * - M8
+     - The probe copies of the nSF in benches/sfdr.sp, benches/noise.py and
+       benches/headroom.sp are drawn at 160 um, so under a change of the nSF's size (the
+       nsf_half_width fault) i_nsf_track_ua reads the current of a 160 um device at the
+       nSF's bias, not the nSF's.
+     - minor
+     - None. The probes stand in for devices that the extracted core renumbers, and they follow
+       cells/sfcore.sp by hand. No row reads them under a fault; the fault is caught by the
+       bandwidth row, and the model reads its sizes from cells/.
+     - ``signoff run``, faults (nsf_half_width fails bandwidth at ss_hot, 0.972 GHz).
+   * - M9
+     - In the extracted core, the Cx device's n-well area appears as its source area, with
+       source and bulk on one net, so the n-well to substrate junction on outp and outn is not
+       in the netlist (nor in the schematic).
+     - minor
+     - None. Estimated, not simulated: about 42 um2 of n-well, roughly 10 to 15 fF on a
+       1.44 pF node, whose nonlinear part is a few tenths of a fF and acts on the held value
+       mainly through the kick step, common to both sides.
+     - Not covered by a run; stated here.

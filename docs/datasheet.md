@@ -18,7 +18,7 @@ and Hold Circuit With Linearity Enhancement Technique and Its Analysis Using Vol
 (Sections III and IV).
 
 At the worst of the four corners the extracted circuit reaches 65.86 dBc of SFDR, 1.176 GHz of track-mode
-bandwidth and 1.588 mV of droop over a 1 us test-mode hold. The noise estimate is at most 173 uV rms, and the
+bandwidth and 1.588 mV of droop over a 1 us test-mode hold. The noise estimate is at most 159.8 uV rms, and the
 power at tt is 4.49 mW with the test buffers on. The sidebands of supply ripple beside a full-scale tone miss a
 project row of the design (section 4.5).
 
@@ -127,7 +127,7 @@ in its condition.
 
 | run | what was run |
 |---|---|
-| [1] | `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml`, CI on commit 87464f7 (the README's results) |
+| [1] | `.ci/run` on a clean clone of commit 75627e6 with nothing beside it, which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` (the README's results); every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
 | [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit and benches of commit 6d0a76e, which are those of run [1] with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
 | [3] | `make crossings` on the drawn core, 2026-12-22 (docs/design-notes.md, section Crossings) |
 | [4] | `make mismatch` on the drawn core, unfinished (docs/design-notes.md, section Mismatch runs) |
@@ -136,7 +136,8 @@ Where runs [1] and [2] cover the same bench and corner, their figures agree to t
 
 The view of each figure is given as E or S. E is the switched-follower core extracted from its layout
 (capacitance only) inside the rest of the circuit, whose blocks are schematics with junction areas and estimated
-wire loads. S is the schematic of the block alone. No figure in this edition comes from the model.
+wire loads. S is the schematic of the block alone. M is the model (minthold/volterra.py) with its coefficients fitted
+from the extracted circuit at the corner.
 
 ### 4.1 Sampling and linearity
 
@@ -160,12 +161,14 @@ value, and the change between the two counts as error in SINAD.
 | track-mode bandwidth | -3 dB from the 100 ohm source to outp - outn | 1.176 (ss_hot) | 1.494 | 1.529 (ss_cold) | GHz | >= 1 | E [1] |
 | track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.256 (ss_hot) | -2.108 | -2.052 (ss_cold) | dB | | E [2] |
 | clocked response | held 1023 MHz tone against one at 117 MHz | -2.492 (ss_hot) | -1.598 | -1.598 (tt) | dB | >= -3 | E [1] |
-| output noise | differential, track-mode .noise plus 2kT/C, an upper bound | 137.6 (ss_cold) | 154.3 | 173 (ff_hot) | uV rms | <= 200 | E, estimate [1] |
+| output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 128.3 (ss_cold) | 143.4 | 159.8 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
+| model SFDR against the transistors | abs difference, tt | | 1.30 | | dB | <= 3 | M [1] |
 | nSF track current | late in a clocked track phase | 972.2 (ss_cold) | 1113 | 1143 (ff_hot) | uA | >= 900 | E [1] |
 | pCS track current | late in a clocked track phase | 1013 (ss_cold) | 1094 | 1169 (ff_hot) | uA | >= 900 | E [1] |
 
 The noise figure counts the follower's own noise twice, once in the track-mode integral and again through kT/C,
-because ngspice has no periodic noise analysis. It is an estimate and an upper bound.
+because ngspice has no periodic noise analysis. It is an estimate and an upper bound. Its kT/C term is the
+model's, on the hold node's capacitance simulated in hold at the corner (1442 fF at tt).
 
 ### 4.2 Supply
 
@@ -219,8 +222,7 @@ reason and best figure.
 | item | best figure | limit or target | status |
 |---|---|---|---|
 | ripple_sidebands (project row) | 59.04 dBc at tt, 55.34 dBc at ss_hot | >= 62 dBc at tt and ss_hot | Not met. Of three recorded attempts the best reached 59.2 dBc at tt and 55.4 dBc at ss_hot (schematic core), and none is kept. |
-| model_agreement | none | <= 3 dB at tt | The model and its bench are not built (section 8). |
-| seq_bench, seq_reset, flow_violations, flow_setup, flow_hold | none | 0 failures, 0 unknown outputs, 0 violations, slack >= 0 ns | The sequencer's bench, reset test and flow are not built. |
+| model terms (open item model_terms) | 1.30 dB at tt; 0.17, 15.73 and 6.57 dB at ss_cold, ss_hot and ff_hot | the row holds tt only | The row is met at tt, but the model's HD3 residue lies at +4.6 deg against the transistors' -161.3 deg. Three hold-mode terms were tried and none is kept (section 8). |
 | nCS margin at the hot fast-pMOS crossings | 27.1 mV at ff, 1.26 V, 85 C, wcs, and -2.0 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR at the sf crossing is 62.44 dBc [3]. |
 | ripple common-mode rejection | 18.45 dB at tt | 20 dB (design target) | Open. The differential psrr row is met. |
 | off-core leakage difference | 10.8 nA at ff_hot | 1 nA (design target) | Open. The droop row is met. |
@@ -291,6 +293,23 @@ and the held value at constant input changes by 3.65 mV at tt (2.54 mV at ff_hot
 hold before tsel's edge and the fifth hold after it, a lasting change that the pads follow (run [2], droop bench,
 tsel_shift_mv). A test reading is therefore compared only with other readings taken in test mode.
 
+rst_n is synchronous and must be low over one rising clk edge and the falling edge after it. Until then tsel and
+tbuf_en are unknown, and after it every output is low. A reset asserted during a stretched hold ends stretch at the
+next rising edge, and tsel and tbuf_en fall half a period later, so the test path is never cut under a held
+sample.
+
+The sequencer's verification is summarised below. The bench compares every output with a cycle model of the
+sequencer at every clk edge and checks the ordering rules of the test path on its own.
+
+| check | condition | result | limit | run |
+|---|---|---|---|---|
+| self-checking bench | directed hold_cycles 0, 1, 260 and 65535, start held high, test_en falling and reset in each of the 8 states, 100,000 random cycles with a fixed seed | 0 failures, 8 of 8 states visited | 0 failures | `seq` bench (tb/run.sh), run [1] |
+| reset test | every input unknown before reset | 0 unknown outputs after reset | 0 | `seq` bench, run [1] |
+| stock OpenROAD flow | ihp-sg13g2 cells, 250 MHz, slow and fast corners, 5 % derate | 0 routing violations, setup slack 0.159 ns, hold slack 0.190 ns | 0, >= 0 ns | `flow` bench (flow/run.sh), run [1] |
+
+The flow's constraint bounds stretch's output delay to 1 ns after the rising clk edge, inside the 2 ns for which
+clkgen's latch is transparent. This path sets the setup slack at the slow corner.
+
 stretch enters clkgen through a latch that is transparent while clk is high, so hold changes only with clk
 whatever stretch or reset do, and a stretched hold always begins at a clock edge. With hold_cycles = 260 the
 hold lasts 1042 ns, and the droop bench reads the held difference at t0 + 22 ns and t0 + 1022 ns, then the pads
@@ -330,29 +349,71 @@ D6). A planted layout fault, the Cx pair drawn uncrossed, fails LVS in CI.
 ## 8 The model
 
 A Python model of the errors and noise sits beside the transistor-level circuit, for the records that are too
-long for CI. It implements the follower's track-mode Volterra kernels, the charge-sharing hold term (the
-pedestal) and the Cx term, in the notation of Section IV of the reference, and adds kT/C noise and the
-followers' noise. Its coefficients (the expansions of gm, Cgs and Cx) are fitted at each corner from ngspice sweeps
-of the same devices, made through the same corner set-up as the benches. From them it predicts SFDR against input
-amplitude and frequency.
+long for CI. minthold/volterra.py implements the followers' first- and third-order track-mode Volterra kernels
+with the source impedance, the vgp node and the hold node, the charge-sharing hold term of the nSF's gate-source
+capacitance, and the Cx term, in the notation of Section IV of the reference, and adds kT/C and the followers'
+noise. A second Cx term, for the Cx pair once S1 grounds its gate, is not in the reference and has the form of its
+equation 13. minthold/fit.py fits the coefficients at each corner from short ngspice sweeps of device copies and
+block ports of the extracted circuit, made through the corner set-up of the benches. The `model` bench fits,
+predicts SFDR at the sfdr bench's conditions and compares it with its own clocked transistor record.
 
-An ADC designer uses the model to carry the front end's SFDR and noise to amplitudes and input frequencies that
-the single bench point does not cover, corner by corner, and to see which term sets the distortion. The
-specification requires the model to agree with the transistors within 3 dB on SFDR at tt. That comparison is
-the locked row model_agreement, and it stays in signoff/pending until the model and its bench are in.
+The HD3 terms at tt are listed below, each against the fundamental and each phase against the fundamental's cube
+(model bench, run [1]).
 
-The model's predictions are drawn by `make sweeps`.
+| term | size (dBc) | phase (deg) |
+|---|---|---|
+| dynamic track | -90.27 | 6.4 |
+| static track (body effect, output conductance of the follower and its current source) | -72.46 | 180 |
+| pedestal of the nSF's Cgs (equation 13) | -130.7 | 0 |
+| Cx in track (equation 17) | -81.23 | 6.6 |
+| Cx with its gate grounded | -70.82 | 0 |
+| sum | -75.53 | 4.6 |
+
+The model's SFDR against the transistors' at the four corners is listed below (model bench, `make
+model_corners` and the runs of docs/design-notes.md section 8). The row model_agreement holds tt only.
+
+| corner | model (dBc) | transistors (dBc) | difference (dB) | model bandwidth (GHz) |
+|---|---|---|---|---|
+| tt | 75.53 | 76.83 | 1.30 | 1.386 |
+| ss_cold | 77.90 | 78.07 | 0.17 | 1.182 |
+| ss_hot | 83.02 | 67.29 | 15.73 | 1.044 |
+| ff_hot | 72.44 | 65.86 | 6.57 | 1.344 |
+
+Note that the agreement at tt is in size only. The model's sum is the difference of the static track term and
+the grounded-gate Cx term, and its residue lies at +4.6 deg where the transistors' lies at -161.3 deg. A hold-mode
+term in phase with the track term is missing. Three such terms were fitted from their own runs (the nSF and nCS
+charge at the hold edge, the whole core's held step, the aperture delay). The first brings ss_hot and ff_hot within
+3.4 dB but breaks the row at tt, so none is kept, and the item stays open (section 4.5). The model is therefore a
+guide to which terms matter and how they scale at tt and ss_cold, and it is optimistic at the hot corners.
+
+An ADC designer calls the model with the fitted record of a corner (model.json in the model bench's run folder).
+Amplitudes are the peak at each source (0.1 V is 400 mVpp differential) and frequencies are in Hz. Both may be
+numpy arrays.
+
+```
+import numpy as np
+from minthold import volterra
+
+m = volterra.load("build/model_corners/spec/model/tt/model.json")
+volterra.sfdr_dbc(m, np.array([0.025, 0.05, 0.1, 0.15]), 121.09375e6)
+volterra.hd3(m, 0.1, np.array([35e6, 121e6, 199e6]))
+noise = volterra.follower_noise_v2(m) + volterra.ktc_noise_v2(m.c_h, m.temp)
+volterra.sinad_db(m, 0.1, 121.09375e6, noise)
+```
+
+The curves below are drawn by `make sweeps` (docs/sweeps.py) from the model at each corner, with transistor points
+from the sfdr bench at 200 and 600 mVpp and at 35.16 and 199.22 MHz (docs/design-notes.md, section 8). At 600 mVpp,
+outside the operating conditions, the transistors miss 62 dBc at ss_hot and ff_hot.
 
 ![SFDR against input amplitude](sfdr_vs_amplitude.png)
 
 ![SFDR against input frequency](sfdr_vs_frequency.png)
 
-The model's figures and its agreement with the transistors are not in this edition.
-
 ## 9 Design review
 
-minthold was reviewed four times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
-first built (H1 to H5, W1, W2, X1 to X6) and the drawn core (D1 to D6). No limit was eased to answer a finding.
+minthold was reviewed five times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
+first built (H1 to H5, W1, W2, X1 to X6), the drawn core (D1 to D6), and the model with the sequencer's bench and
+flow (M1 to M9). No limit was eased to answer a finding.
 doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that covers it. The
 table below sums up what was found and what stays open.
 
@@ -362,6 +423,7 @@ table below sums up what was found and what stays open.
 | second reading | 2 (S1, S2), both serious | both, by the pad_readback and hold_change rows | none |
 | circuit as built | 13 (H1 to H5, W1, W2, X1 to X6), 6 serious | H1, H2, H4, H5, W2 and X2 to X6 | H3 and W1 in part, X1 |
 | drawn core | 6 (D1 to D6), 2 serious | D1 to D5 | D6 |
+| model, sequencer bench and flow | 9 (M1 to M9), 2 serious | M1, M3 to M7 | M2 (model terms), M8 and M9 (stated, no fix) |
 
 The findings still open are listed below with their present state.
 
@@ -371,4 +433,5 @@ The findings still open are listed below with their present state.
 | H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state, but vbn still recharges the line. |
 | W1, held value moving inside the hold | serious | Answered in part. hold_change is met (0.139 mV at ss_hot against 0.2 mV). A kick capacitor on each nCS source stops the remaining leak but costs 4 to 6 dB of SFDR, so it is not kept. |
 | R5, R6, R12, design targets | serious | vgp carries 646 fF against 0.2 pF planned, the off core's leakage differs by 10.8 nA against 1 nA, and the ripple's common mode is rejected by 18.45 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
+| M2, the model's HD3 residue | serious | The row model_agreement is met at tt in size, but the model's residue has the wrong phase and the model is optimistic at the hot corners (section 8). |
 | D6, one-sided nCS source tracks | minor | No effect on the held value was shown. The tracks are to be mirrored at the next redraw. |

@@ -190,12 +190,15 @@ elsewhere. Fix: export PDK=ihp-sg13g2 for every hand-run deck.
 joined the buffer input to the hold node early in a hold, and that hold read below the one before and below the value
 four periods later, at tt. Fix: tsel and tbuf_en are registered on clk's falling edge, half a period after the state
 machine asks, so tsel moves 2.26 ns after the rising clock crossing, in track. The ordering rule holds (tsel at least
-226 ns before stretch, falling only after it). Now the first hold after the edge reads 0.22 mV from the one before;
-the held value then moves 1.9 mV over about four periods while the buffer's loop settles, a lasting change with the
-test path reading (the pads follow it within 0.16 mV). Runs: signoff sim droop tt (tsel_phase_ns, tsel_sample_mv,
-tsel_shift_mv), and `make crossings` for droop at the ff 1.14 V crossing (ff_hot_lv): tsel at 2.26 ns, 0.07 mV from
-the hold before. The symptom came from the same bench on the previous seq.sv (commit 3d90c18) in a hand-made copy of
-the project, not kept.
+226 ns before stretch, falling only after it). tsel now moves 2.26 ns after the rising clock crossing at every corner.
+The first hold after the edge lies 0.65 / -7.41 / -0.29 / -1.26 mV from the hold four periods later (tt / ss_cold /
+ss_hot / ff_hot): at ss_cold the core has not re-tracked the buffer input's charge within the rest of the track phase.
+Only that one sample at test entry is disturbed, and the stretched hold begins at least 226 ns later. The held value
+moves 3.65 / 4.69 / 3.88 / 2.54 mV from the hold before the edge over about four periods while the buffer's loop
+settles, a lasting change with the test path reading that the pads follow. Runs: `.ci/run` on a clean clone of commit
+75627e6, droop bench (tsel_phase_ns, tsel_sample_mv, tsel_shift_mv); an earlier edition of these notes quoted 0.22 and
+1.9 mV at tt from an earlier circuit, a run that is not on record. The symptom came from the same bench on the
+previous seq.sv (commit 3d90c18) in a hand-made copy of the project, not kept.
 
 **A stopped clock at power-up left the first hold stale.** Symptom: after vdd ramps from 0 in 1 us with the clock
 stopped, the first held sample after the clock starts read 148.5 mV off at ss_cold and 87.6 mV off at ff_hot, while
