@@ -48,15 +48,15 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
-`signoff/minthold.toml` and `signoff/sfcore.toml`. The switched-follower core (sfcore) is simulated as extracted
-from its layout (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst
-corner comes first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. The model (section 6) came
-later and was not part of that run.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 75627e6 with nothing beside it, on
+2026-12-22, which ran `signoff run` on `signoff/minthold.toml` and `signoff/sfcore.toml`. The switched-follower core
+(sfcore) is simulated as extracted from its layout (capacitance only) in every bench; the other blocks are
+schematics with junction areas. The worst corner comes first, with the four corners in brackets as tt / ss_cold /
+ss_hot / ff_hot.
 `signoff/sfcore.toml` ends SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are
 not met or not built listed in `signoff/pending`.
 
-The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of this run (CI on commit 87464f7) as min,
+The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of this run (CI on commit 75627e6) as min,
 typ and max over the corners, with the typical curves, the test-mode timing and the drawn core.
 
 The locked rows of the specification are listed in the table below.
@@ -68,16 +68,16 @@ The locked rows of the specification are listed in the table below.
 | psrr | >= 40 dB | 48.7 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
 | droop | <= 3 mV | 1.588 mV (0.5239 / 0.9195 / 1.588 / 1.56) | ss_hot | extracted core | signoff run, bench droop |
 | bandwidth | >= 1 GHz | 1.176 GHz (1.494 / 1.529 / 1.176 / 1.412) | ss_hot | extracted core | signoff run, bench bw (both configurations) |
-| noise | <= 200 uV | 173 uV (154.3 / 137.6 / 161 / 173), an upper-bound estimate from .noise plus 2kT/C | ff_hot | extracted core, estimate | signoff run, bench noise |
+| noise | <= 200 uV | 159.8 uV (143.4 / 128.3 / 149.6 / 159.8), an upper-bound estimate from .noise plus the model's 2kT/C on the simulated hold-node capacitance | ff_hot | extracted core and model, estimate | signoff run, bench noise |
 | power | <= 11 mW | 4.49 mW, test buffers on | tt | extracted core | signoff run, bench power |
 | function_tt | >= 50 dB | SINAD 69.16 dB | tt | extracted core | signoff run, bench sfdr |
 | function | >= 50 dB | SINAD 57.03 dB (69.16 / 62.86 / 57.03 / 61.95) | ss_hot | extracted core | signoff run, bench sfdr |
 | buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
 | sfdr_stretch (stretch) | >= 70 dBc | 76.83 dBc | tt | extracted core | signoff run, bench sfdr |
-| model_agreement | <= 3 dB | 1.30 dB (model 75.53 dBc, transistors 76.83 dBc) | tt | model, extracted core | signoff sim model tt, not that run |
-| seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff sim seq (`make seq`), not the CI run above |
-| seq_reset | 0 outputs | 0 unknown outputs | none (Icarus) | RTL | signoff sim seq (`make seq`), not the CI run above |
-| flow_violations, flow_setup, flow_hold | 0, >= 0 ns | 0 violations, setup 0.159 ns, hold 0.190 ns | slow and fast Liberty, 5 % derate | routed and extracted block | signoff sim flow (`make flow`), not the CI run above |
+| model_agreement | <= 3 dB | 1.30 dB (model 75.53 dBc, transistors 76.83 dBc); in size only, the residue's phase differs (signoff/pending, model_terms) | tt | model, extracted core | signoff run, bench model |
+| seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff run, bench seq |
+| seq_reset | 0 outputs | 0 unknown outputs | none (Icarus) | RTL | signoff run, bench seq |
+| flow_violations, flow_setup, flow_hold | 0, >= 0 ns | 0 violations, setup 0.159 ns, hold 0.190 ns | slow and fast Liberty, 5 % derate | routed and extracted block | signoff run, bench flow |
 
 The project's own rows come from the same run and are listed below. They are held like the locked rows.
 
@@ -99,8 +99,10 @@ The project's own rows come from the same run and are listed below. They are hel
 | ripple_sidebands | >= 62 dBc | 55.34 dBc, not met (signoff/pending) | ss_hot |
 
 The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its schematic in LVS. It measures
-7684 um2 (63.6 x 120.8 um), and its wiring adds 422 fF in all. The planted faults are caught: the pSF well tied to
-vdd fails headroom_pcs, and the Cx pair drawn uncrossed fails LVS.
+7684 um2 (63.6 x 120.8 um), and its wiring adds 422 fF in all. The four planted faults are caught in that run: the pSF well tied to
+vdd fails headroom_pcs, the nSF pair drawn at half width fails bandwidth at ss_hot (0.972 GHz; the model's bandwidth
+falls from 1.386 to 1.159 GHz at tt), the hold count loaded one period long fails seq_bench (4932 failures), and the
+Cx pair drawn uncrossed fails LVS.
 
 CI time on that clean clone with 8 cores was 27 minutes wall and 163 CPU-minutes (user and system time of
 `.ci/run`, both configurations), while a recorded run (`make crossings`) shared two of the cores. The final
