@@ -473,3 +473,13 @@ listed below.
        1.44 pF node, whose nonlinear part is a few tenths of a fF and acts on the held value
        mainly through the kick step, common to both sides.
      - Not covered by a run; stated here.
+   * - M10
+     - With the model bench, the flow and the two new faults, ``.ci/run`` on a clean clone took
+       32.5 minutes and 227 CPU-minutes on 8 cores (commit 1ec2dad), over the 30 minutes that
+       CI aims at: signoff starts the runs in the order of the rows, so the ripple, bwclk and
+       startup runs of the project's rows began only after the four droop runs.
+     - minor
+     - The rows of the longest benches come first among the project's rows, so they run beside
+       droop. No bench or limit changed.
+     - ``.ci/run`` on a clean clone of commit 1637884: 29.7 minutes wall, 220 CPU-minutes
+       (README, section "Results").

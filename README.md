@@ -48,15 +48,16 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 75627e6 with nothing beside it, on
-2026-12-22, which ran `signoff run` on `signoff/minthold.toml` and `signoff/sfcore.toml`. The switched-follower core
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
+`signoff/minthold.toml` and `signoff/sfcore.toml`: once on commit 75627e6 with nothing beside it and once on commit
+1637884 with the shared folder beside it. Both printed the same figures for every row. The switched-follower core
 (sfcore) is simulated as extracted from its layout (capacitance only) in every bench; the other blocks are
 schematics with junction areas. The worst corner comes first, with the four corners in brackets as tt / ss_cold /
 ss_hot / ff_hot.
 `signoff/sfcore.toml` ends SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are
 not met or not built listed in `signoff/pending`.
 
-The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of this run (CI on commit 75627e6) as min,
+The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of these runs (CI on commits 75627e6 and 1637884) as min,
 typ and max over the corners, with the typical curves, the test-mode timing and the drawn core.
 
 The locked rows of the specification are listed in the table below.
@@ -104,11 +105,13 @@ vdd fails headroom_pcs, the nSF pair drawn at half width fails bandwidth at ss_h
 falls from 1.386 to 1.159 GHz at tt), the hold count loaded one period long fails seq_bench (4932 failures), and the
 Cx pair drawn uncrossed fails LVS.
 
-CI time on that clean clone with 8 cores was 27 minutes wall and 163 CPU-minutes (user and system time of
-`.ci/run`, both configurations), while a recorded run (`make crossings`) shared two of the cores. The final
-commit's run on a quiet clean clone took 27 minutes wall and 192 CPU-minutes, close to the 200 CPU-minutes that a
-two-core machine allows within CI's 120 minutes. A clean clone with nothing beside it also passed (signoff reports
-the lock as not compared there), sharing the machine with other runs (46 minutes, 200 CPU-minutes).
+CI time on the clean clone of commit 1637884 with 8 cores and a quiet machine was 29.7 minutes wall and 220
+CPU-minutes (user and system time of `.ci/run`, both configurations). The model bench (about 10 minutes on one core)
+and the flow (3 minutes on two cores) added most of the growth from the 192 CPU-minutes before them. The rows of the
+longest benches are listed first among the project's rows, because signoff starts the runs in the order of the
+rows and ripple, bwclk and startup otherwise started after droop and ended the run (32.5 minutes on commit 1ec2dad
+of the same circuit). The clone of commit 75627e6 with nothing beside it passed too (signoff reports the lock as not
+compared there), in 39.8 minutes while other runs shared the machine.
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in

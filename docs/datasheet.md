@@ -127,7 +127,7 @@ in its condition.
 
 | run | what was run |
 |---|---|
-| [1] | `.ci/run` on a clean clone of commit 75627e6 with nothing beside it, which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` (the README's results); every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
+| [1] | `.ci/run` on clean clones of commit 75627e6 (nothing beside it) and commit 1637884 (the shared folder beside it), each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results); every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
 | [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit and benches of commit 6d0a76e, which are those of run [1] with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
 | [3] | `make crossings` on the drawn core, 2026-12-22 (docs/design-notes.md, section Crossings) |
 | [4] | `make mismatch` on the drawn core, unfinished (docs/design-notes.md, section Mismatch runs) |
@@ -413,7 +413,7 @@ outside the operating conditions, the transistors miss 62 dBc at ss_hot and ff_h
 
 minthold was reviewed five times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
 first built (H1 to H5, W1, W2, X1 to X6), the drawn core (D1 to D6), and the model with the sequencer's bench and
-flow (M1 to M9). No limit was eased to answer a finding.
+flow (M1 to M10). No limit was eased to answer a finding.
 doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that covers it. The
 table below sums up what was found and what stays open.
 
@@ -423,7 +423,7 @@ table below sums up what was found and what stays open.
 | second reading | 2 (S1, S2), both serious | both, by the pad_readback and hold_change rows | none |
 | circuit as built | 13 (H1 to H5, W1, W2, X1 to X6), 6 serious | H1, H2, H4, H5, W2 and X2 to X6 | H3 and W1 in part, X1 |
 | drawn core | 6 (D1 to D6), 2 serious | D1 to D5 | D6 |
-| model, sequencer bench and flow | 9 (M1 to M9), 2 serious | M1, M3 to M7 | M2 (model terms), M8 and M9 (stated, no fix) |
+| model, sequencer bench and flow | 10 (M1 to M10), 2 serious | M1, M3 to M7, M10 | M2 (model terms), M8 and M9 (stated, no fix) |
 
 The findings still open are listed below with their present state.
 
