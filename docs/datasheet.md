@@ -216,7 +216,7 @@ figures late in a clocked track phase at both input peaks.
 
 ### 4.5 Unmet rows and open items
 
-The rows and findings below are not met, or not built, in this edition. Each stands in signoff/pending with its
+The rows and findings below are not met in this edition. Each stands in signoff/pending with its
 reason and best figure.
 
 | item | best figure | limit or target | status |
@@ -289,9 +289,11 @@ one that rtl/seq.sv makes, counted in clock periods T (4 ns).
 
 tsel and tbuf_en move on clk's falling edge, in the track phase. The mux then switches while the core drives the
 hold node, and no held sample shares charge with the buffer input. The buffer input then loads the hold node,
-and the held value at constant input changes by 3.65 mV at tt (2.54 mV at ff_hot, 3.88 mV at ss_hot) between the
-hold before tsel's edge and the fifth hold after it, a lasting change that the pads follow (run [2], droop bench,
-tsel_shift_mv). A test reading is therefore compared only with other readings taken in test mode.
+and the held value at constant input changes by 3.65 mV at tt (4.69 mV at ss_cold, 3.88 mV at ss_hot, 2.54 mV at
+ff_hot) between the hold before tsel's edge and the fifth hold after it, a lasting change that the pads follow (run
+[1], droop bench, tsel_shift_mv). The first hold after the edge lies 0.65 mV from the fifth at tt, and 7.41 mV at
+ss_cold, where the core does not re-track the buffer input's charge within the track phase (tsel_sample_mv). Only
+that sample at test entry is disturbed, at least 226 ns before the stretched hold. A test reading is therefore compared only with other readings taken in test mode.
 
 rst_n is synchronous and must be low over one rising clk edge and the falling edge after it. Until then tsel and
 tbuf_en are unknown, and after it every output is low. A reset asserted during a stretched hold ends stretch at the
