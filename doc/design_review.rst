@@ -480,6 +480,8 @@ listed below.
        startup runs of the project's rows began only after the four droop runs.
      - minor
      - The rows of the longest benches come first among the project's rows, so they run beside
-       droop. No bench or limit changed.
-     - ``.ci/run`` on a clean clone of commit 1637884: 29.7 minutes wall, 220 CPU-minutes
-       (README, section "Results").
+       droop. No bench or limit changed. Answered in part: the run is now CPU-bound at about
+       28 minutes of simulation on 8 cores, with no margin.
+     - ``.ci/run`` on a clean clone of commit 1637884: 29.7 minutes wall, 220 CPU-minutes; of
+       commit 6578bbb (same code) with nothing beside it: 31.4 minutes, 235 CPU-minutes. Still
+       open in signoff/pending (ci_time).

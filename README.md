@@ -111,7 +111,10 @@ and the flow (3 minutes on two cores) added most of the growth from the 192 CPU-
 longest benches are listed first among the project's rows, because signoff starts the runs in the order of the
 rows and ripple, bwclk and startup otherwise started after droop and ended the run (32.5 minutes on commit 1ec2dad
 of the same circuit). The clone of commit 75627e6 with nothing beside it passed too (signoff reports the lock as not
-compared there), in 39.8 minutes while other runs shared the machine.
+compared there), in 39.8 minutes while other runs shared the machine, and so did a clone of commit 6578bbb (the
+same code as 1637884) with nothing beside it on a quiet machine, in 31.4 minutes and 235 CPU-minutes, over the 30
+minutes that CI aims at. The margin is within the spread between runs, and the item stands in `signoff/pending`
+(ci_time).
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in
