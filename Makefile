@@ -85,12 +85,14 @@ stretch_recovery: venv rtl
 crossings: venv rtl layout
 	-signoff sim benches/crossings.toml headroom clkgen buffer_loop droop sfdr psrr -j 2 --out build/crossings
 
-# fixed-seed mismatch statistics outside CI: make mismatch, or make mismatch N=4 for a short check
+# fixed-seed mismatch statistics outside CI: make mismatch, or make mismatch N=4 for a short check;
+# J sets the cores (default 2, so that the machine stays usable; J=8 took 61 minutes on 2026-12-22)
 MISMATCH_TT  := $(or $(N),100)
 MISMATCH_HOT := $(or $(N),30)
+MISMATCH_J   := $(or $(J),2)
 mismatch: venv rtl layout
-	-signoff sim signoff/minthold.toml sfdr psrr --corner tt --samples $(MISMATCH_TT) -j 2 --out build/mismatch/tt
-	-signoff sim signoff/minthold.toml sfdr --corner ss_hot --samples $(MISMATCH_HOT) -j 2 --out build/mismatch/ss_hot
+	-signoff sim signoff/minthold.toml sfdr psrr --corner tt --samples $(MISMATCH_TT) -j $(MISMATCH_J) --out build/mismatch/tt
+	-signoff sim signoff/minthold.toml sfdr --corner ss_hot --samples $(MISMATCH_HOT) -j $(MISMATCH_J) --out build/mismatch/ss_hot
 	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_hot
 
 # the runs behind docs/datasheet.md and its plots, outside CI: each bench at the corners it is
@@ -109,9 +111,10 @@ plots: venv
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) docs/plots.py $(P)
 
-# the model against the transistors at the four corners (row model_agreement holds tt), outside CI
+# the model against the transistors at the four corners (row model_agreement holds tt), outside CI,
+# with the three hold-mode terms tried and not kept (CI's model bench leaves them out)
 model_corners: venv rtl layout
-	-signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
+	-MODEL_HOLD_ATTEMPTS=1 signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
 
 # SFDR against amplitude and frequency: the model of each corner with sfdr bench points at 200 and
 # 600 mVpp and at 35.2 and 199.2 MHz (k = 9 and 51 of 64), plotted by docs/sweeps.py; not CI

@@ -54,8 +54,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata edge.txt m_vgcm m_vgl m_ncut m_hold
 """
-TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "hold_edge", "hold_slope", "core_step",
-         "sum", "reference", "sum_cv", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
+# The kept terms and sums; the hold-mode attempts (MODEL_HOLD_ATTEMPTS=1, make model_corners) add the rest.
+KEPT_TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum", "reference", "sum_cv")
+TERMS = KEPT_TERMS + ("hold_edge", "hold_slope", "core_step", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
 
 
 def fail(msg):
@@ -90,12 +91,29 @@ def run(deck_path, log_path, what):
     return log
 
 
+def hold_mode_attempts(folder, env, sizes, corner, coef, op):
+    """The three hold-mode terms tried and not kept (docs/design-notes.md, Model): the hold-edge
+    charge, the aperture delay and the whole core's step, each fitted from its own run."""
+    t, waves = fit.edge_waveforms(str(folder / "edge.txt"), T_FIRST_EDGE, 1 / FS, N)
+    (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
+    fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
+    coef.hold_edge = fit.fit_hold_edge(str(folder / "hold_edge.txt"))
+    (folder / "slope.sp").write_text(fit.hold_slope_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
+    fit.run_ngspice(str(folder / "slope.sp"), str(folder / "slope.log"))
+    coef.hold_slope = fit.fit_hold_slope(str(folder / "hold_slope.txt"))
+    (folder / "core_edge.sp").write_text(fit.core_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
+                                                            corner, t, waves, op.vgl))
+    fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
+    coef.core_step = fit.fit_core_edge(str(folder / "core_edge.txt"))
+
+
 def main():
     env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP")}
     if not all(env[k] for k in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")):
         fail("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
     folder = Path(env["DIR"])
     corner = env["CORNER"] or "?"
+    attempts = os.environ.get("MODEL_HOLD_ATTEMPTS", "0") == "1"
 
     # ---- transistors: the sfdr bench's circuit, record and measurement ----
     deck = folder / "record.sp"
@@ -125,17 +143,8 @@ def main():
         fit.run_ngspice(str(folder / "devices.sp"), str(folder / "devices.log"))
         fit.run_ngspice(str(folder / "ports.sp"), str(folder / "ports.log"))
         coef = fit.fit_folder(str(folder), op)
-        t, waves = fit.edge_waveforms(str(folder / "edge.txt"), T_FIRST_EDGE, 1 / FS, N)
-        (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
-        fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
-        coef.hold_edge = fit.fit_hold_edge(str(folder / "hold_edge.txt"))
-        (folder / "slope.sp").write_text(fit.hold_slope_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
-        fit.run_ngspice(str(folder / "slope.sp"), str(folder / "slope.log"))
-        coef.hold_slope = fit.fit_hold_slope(str(folder / "hold_slope.txt"))
-        (folder / "core_edge.sp").write_text(fit.core_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
-                                                                corner, t, waves, op.vgl))
-        fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
-        coef.core_step = fit.fit_core_edge(str(folder / "core_edge.txt"))
+        if attempts:
+            hold_mode_attempts(folder, env, sizes, corner, coef, op)
     except fit.SweepError as e:
         fail(str(e))
     model = fit.model(coef)
@@ -157,7 +166,7 @@ def main():
         "gain_db": 20 * math.log10(float(volterra.gain(model, fin))),
         "transistor_gain_db": tr["gain_db"],
     }
-    for name in TERMS:
+    for name in TERMS if attempts else KEPT_TERMS:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
         figures[f"{name}_deg"] = float(volterra.hd3_phase_deg(model, fin, name))
     figures["model_bw_ghz"] = volterra.bandwidth_hz(model) / 1e9
@@ -173,11 +182,11 @@ def main():
     print("# HD3 terms at 400 mVpp, 121.09 MHz: size against the fundamental, phase against its cube")
     for k, v in figures.items():
         print(f"{k} = {v:.4g}")
-    table(coef, op)
+    table(coef, op, attempts)
     return 0
 
 
-def table(coef, op):
+def table(coef, op, attempts):
     """The fitted coefficients as comment lines, each with its source."""
     rows = [("op", f"vin {op.vin:.4f} V, vgp {op.vgp:.4f} V, hold node {op.vs:.4f} V in track and "
                    f"{op.vs_hold:.4f} V in hold, gate line {op.vgl:.4f} V, vbp {op.vbp:.4f} V", "")]
@@ -194,9 +203,12 @@ def table(coef, op):
     rows.append(("cgs_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cgs_hold) + " fF/V^k", coef.source["cgs_hold"]))
     rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
     rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
-    rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
-    rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
-    rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
+    if attempts:
+        rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
+        rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
+        rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
+    else:
+        rows.append(("attempts", "hold_edge, hold_slope and core_step not run: MODEL_HOLD_ATTEMPTS=1 (make model_corners) runs them", ""))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
 

@@ -202,10 +202,11 @@ third-order Volterra kernels of the two followers and the charge-sharing terms o
 IV), and adds kT/C and the followers' noise. `minthold/fit.py` fits its coefficients from short ngspice sweeps of
 device copies and block ports at one corner. The `model` bench runs both, writes the fitted model to `model.json` in
 its run folder, and compares it with a clocked run of the sfdr bench's circuit (row model_agreement, typical corner).
-`make model_corners` runs it at the four corners, and docs/design-notes.md (section 8) holds the term table, the
-fits and the figures. The model is met at typical in size but not in phase, and it is optimistic at the hot corners
-(signoff/pending, model_terms). `make sweeps` draws it against amplitude and frequency with transistor points from
-the sfdr bench (docs/sfdr_vs_amplitude.png, docs/sfdr_vs_frequency.png).
+`make model_corners` runs it at the four corners with the three hold-mode terms that were tried and not kept (CI's
+run leaves their fits out), and docs/design-notes.md (section 8) holds the term table, the fits and the figures.
+The model is met at typical in size but not in phase, and it is optimistic at the hot corners (signoff/pending,
+model_terms). `make sweeps` draws it against amplitude and frequency with transistor points from the sfdr bench
+(docs/sfdr_vs_amplitude.png, docs/sfdr_vs_frequency.png).
 
 An ADC designer calls it with the fitted model of a corner. Amplitudes are the peak at each source (0.1 V is
 400 mVpp differential) and frequencies are in Hz; both may be numpy arrays.

@@ -130,7 +130,7 @@ in its condition.
 | [1] | `.ci/run` on clean clones of commit 75627e6 (nothing beside it) and commit 1637884 (the shared folder beside it), each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results); every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
 | [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit and benches of commit 6d0a76e, which are those of run [1] with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
 | [3] | `make crossings` on the drawn core, 2026-12-22 (docs/design-notes.md, section Crossings) |
-| [4] | `make mismatch` on the drawn core, unfinished (docs/design-notes.md, section Mismatch runs) |
+| [4] | `make mismatch J=8` on the drawn core, circuit of commit d9a9dca, 2026-12-22: sfdr and psrr with 100 fixed-seed samples at tt, sfdr with 30 at ss_hot (docs/design-notes.md, section Mismatch runs) |
 
 Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed.
 
@@ -149,7 +149,8 @@ value, and the change between the two counts as error in SINAD.
 |---|---|---|---|---|---|---|---|
 | SFDR | | 65.86 (ff_hot) | 76.83 | 78.07 (ss_cold) | dBc | >= 62 | E [1] |
 | SFDR with mismatch | worst of 10 samples, tt | 73.86 | | | dBc | >= 58 | E [1] |
-| SFDR with mismatch | samples 1 to 8 of 30, ss_hot | 66.34 | 67.10 (mean) | | dBc | | E [4] |
+| SFDR with mismatch | 100 samples, tt | 73.51 | 76.86 (mean), sigma 1.60 | 81.17 | dBc | | E [4] |
+| SFDR with mismatch | 30 samples, ss_hot | 66.34 | 67.14 (mean), sigma 0.51 | 68.24 | dBc | | E [4] |
 | SFDR, stretch goal | tt | | 76.83 | | dBc | >= 70 | E [1] |
 | SFDR at the crossings | sf and fs at 1.14 V, -20 C and at 1.26 V, 85 C | 62.40 (sf, 1.14 V, -20 C) | | 78.68 (fs, 1.26 V, 85 C) | dBc | | E [3] |
 | SINAD | early-to-late change counted | 57.03 (ss_hot) | 69.16 | 69.16 (tt) | dB | >= 50 | E [1] |
@@ -179,8 +180,9 @@ ripple, so its row runs with the kit's mismatch models.
 |---|---|---|---|---|---|---|---|
 | PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 48.7 | | | dB | >= 40 | E [1] |
 | PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 48.26 (ss_hot) | | 50.77 (ff_hot) | dB | | E [3] |
-| PSRR | samples 1 to 32 of 100, tt | 48.14 | 60.68 (mean) | | dB | | E [4] |
+| PSRR | 100 samples, tt | 47.28 | 60.02 (mean), sigma 7.06 | 77.98 | dB | | E [4] |
 | ripple common-mode rejection | common mode of the held output, worst of 10 samples, tt | 18.45 | | | dB | | E [2] |
+| ripple common-mode rejection | the same, worst of 100 samples, tt | 18.38 | | 18.87 | dB | | E [4] |
 | ripple sidebands | 25 mV at 11.72 MHz on vdd, 400 mVpp at 121.09 MHz, tt and ss_hot only | 55.34 (ss_hot) | 59.04 | | dBc | >= 62, not met | E [1], [2] |
 | power | tt, test buffers on | | 4.49 | | mW | <= 11 | E [1] |
 
@@ -224,10 +226,9 @@ reason and best figure.
 | ripple_sidebands (project row) | 59.04 dBc at tt, 55.34 dBc at ss_hot | >= 62 dBc at tt and ss_hot | Not met. Of three recorded attempts the best reached 59.2 dBc at tt and 55.4 dBc at ss_hot (schematic core), and none is kept. |
 | model terms (open item model_terms) | 1.30 dB at tt; 0.17, 15.73 and 6.57 dB at ss_cold, ss_hot and ff_hot | the row holds tt only | The row is met at tt, but the model's HD3 residue lies at +4.6 deg against the transistors' -161.3 deg. Three hold-mode terms were tried and none is kept (section 8). |
 | nCS margin at the hot fast-pMOS crossings | 27.1 mV at ff, 1.26 V, 85 C, wcs, and -2.0 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR at the sf crossing is 62.44 dBc [3]. |
-| ripple common-mode rejection | 18.45 dB at tt | 20 dB (design target) | Open. The differential psrr row is met. |
+| ripple common-mode rejection | 18.45 dB at tt (18.38 dB, worst of 100 samples [4]) | 20 dB (design target) | Open. The differential psrr row is met. |
 | off-core leakage difference | 10.8 nA at ff_hot | 1 nA (design target) | Open. The droop row is met. |
 | vgp capacitance | 646 fF at ss_cold | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
-| mismatch series | psrr 32 of 100 samples at tt, sfdr 8 of 30 at ss_hot, sfdr at tt not run | 100 and 30 samples | Unfinished [4]. |
 
 ## 5 Typical performance curves
 

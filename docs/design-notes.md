@@ -297,6 +297,13 @@ the OpenSTA in OpenROAD 26Q2 names its corners scenes (`report_checks -scenes`, 
 `define_corners` and `read_liberty -corner` still work. Fix: flow/run.sh asks for the worst slack of each scene.
 Run: signoff sim flow.
 
+**Simulator settings tried against the CI time, not kept.** KLU in place of ngspice's default Sparse 1.3 (`.option
+klu` in benches/sfdr.sp): the four corners read the same figures to the digits printed, in the same CPU time (777
+against 781 CPU-seconds for the four runs; both sets side by side on 8 cores). A 20 ps step limit in place of 10
+ps in the same deck, with KLU: 20 % less CPU time (560 against 698 CPU-seconds), but SFDR moved by up to 0.23 dB
+(ss_cold 78.07 to 77.84 dBc, tt 76.83 to 76.95 dBc), so the 10 ps limit stays. Run: signoff sim sfdr --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 on copies of the project, 2026-12-22.
+
 ## 5 Crossings
 
 The crossings between the locked corners were run with `make crossings` (benches/crossings.toml) on 2026-12-22,
@@ -334,17 +341,20 @@ rejection stays under 20 dB at ff_hot (cm_rejection in signoff/pending).
 ## 6 Mismatch runs
 
 `make mismatch` (benches/mismatch.py) runs the fixed-seed mismatch series of signoff: sfdr and psrr with 100
-samples at tt and sfdr with 30 at ss_hot. The full counts need about 900 CPU-minutes on the drawn core and were not
-completed. The runs were started on 2026-12-22 with the drawn core (`signoff sim signoff/minthold.toml psrr --corner
-tt --samples 100` and `sfdr --corner ss_hot --samples 30`) and stopped when the session's time ran out; the samples
-that finished are summarised below. The series is the one CI draws, so its first ten psrr samples are CI's.
+samples at tt and sfdr with 30 at ss_hot, on the drawn core extracted. The series is the one CI draws, so its first
+ten samples at tt are CI's. An earlier start on 2026-12-22 finished psrr samples 1 to 32 and sfdr ss_hot samples 1
+to 8 before the session's time ran out. The whole series then ran with `make mismatch J=8` on the circuit of commit
+d9a9dca (60.6 minutes wall, 475 CPU-minutes on 8 cores, 2026-12-22):
 
-| run | samples finished | mean | sigma | worst (sample) | under the limit |
+| run | samples | mean | sigma | worst (sample) | under the limit |
 |---|---|---|---|---|---|
-| psrr at tt | 1 to 32 of 100 | 60.68 dB | 6.67 dB | 48.14 dB (20) | 0 under 40 dB |
-| sfdr at ss_hot | 1 to 8 of 30 | 67.10 dBc | 0.52 dB | 66.34 dBc (6) | 0 under 62 dBc, 0 under 58 dBc |
+| sfdr at tt | 100 | 76.86 dBc | 1.60 dB | 73.51 dBc (38) | 0 under 62, 0 under 58, 0 under 70 (stretch) |
+| psrr at tt | 100 | 60.02 dB | 7.06 dB | 47.28 dB (54) | 0 under 40 |
+| sfdr at ss_hot | 30 | 67.14 dBc | 0.51 dB | 66.34 dBc (6) | 0 under 62, 0 under 58; all 30 under the stretch goal of 70, which the row holds at tt only |
 
-The sfdr series at tt (100 samples) was not run. CI's ten samples at tt read 73.86 dBc at worst.
+The same psrr runs read the common-mode rejection of the ripple (psrr_cm_db) at 18.38 to 18.87 dB, so the open
+finding R12 (signoff/pending, cm_rejection) does not depend on the sample. The worst sfdr sample at tt lies 2.1
+sigma below the mean and 15.5 dB above the sfdr_mismatch limit; the worst psrr sample lies 7.3 dB above its limit.
 
 ## 7 Layout
 
@@ -414,8 +424,10 @@ with the extracted core and the sfdr bench's loads. The coefficients and their s
 The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
 point and of the gate lines at the hold edges added, measures it with minthold/spectrum.py as benches/sfdr_post.py
 does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model sums the reference's terms and the grounded-gate
-Cx term (fit.HOLD_MODE = "cv"). The bench also prints the three hold-mode terms tried below and the sum of each
-variant (sum_cv_edge, sum_cv_edge_slope, sum_core). The term table at tt from the model bench on the drawn core
+Cx term (fit.HOLD_MODE = "cv"). Under `make model_corners` (MODEL_HOLD_ATTEMPTS=1) the bench also fits and prints
+the three hold-mode terms tried below and the sum of each variant (sum_cv_edge, sum_cv_edge_slope, sum_core); CI's
+run leaves those three fits out (about 100 s of one core at tt, signoff sim model on 2026-12-22: 174 s without
+them, 278 s with them, the kept figures equal). The term table at tt from the model bench on the drawn core
 extracted (build/m2_final_tt) is below; each size is against the fundamental and each phase against the
 fundamental's cube.
 
