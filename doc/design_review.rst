@@ -483,5 +483,10 @@ listed below.
        droop. No bench or limit changed. Answered in part: the run is now CPU-bound at about
        28 minutes of simulation on 8 cores, with no margin.
      - ``.ci/run`` on a clean clone of commit 1637884: 29.7 minutes wall, 220 CPU-minutes; of
-       commit 6578bbb (same code) with nothing beside it: 31.4 minutes, 235 CPU-minutes. Still
-       open in signoff/pending (ci_time).
+       commit 6578bbb (same code) with nothing beside it: 31.4 minutes, 235 CPU-minutes. On
+       2026-12-22 the same code (commit d9a9dca) took 15.1 minutes and 111 CPU-minutes, so the
+       CPU time per run depends on the machine by up to a factor of two. The model bench's three
+       unkept hold-mode fits now run only under ``make model_corners``. Clean clones of commit
+       b6c72bb: 13.4 minutes and 97 CPU-minutes with the shared folder beside it, 13.5
+       minutes and 98 CPU-minutes without it, 2026-12-22. Closed; the README's section
+       "Results" gives the times.

@@ -50,7 +50,8 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
 `signoff/minthold.toml` and `signoff/sfcore.toml`: once on commit 75627e6 with nothing beside it and once on commit
-1637884 with the shared folder beside it. Both printed the same figures for every row. The switched-follower core
+1637884 with the shared folder beside it. Both printed the same figures for every row, and so did clean clones of
+commit b6c72bb with the shared folder beside it and without, on the same day. The switched-follower core
 (sfcore) is simulated as extracted from its layout (capacitance only) in every bench; the other blocks are
 schematics with junction areas. The worst corner comes first, with the four corners in brackets as tt / ss_cold /
 ss_hot / ff_hot.
@@ -105,16 +106,17 @@ vdd fails headroom_pcs, the nSF pair drawn at half width fails bandwidth at ss_h
 falls from 1.386 to 1.159 GHz at tt), the hold count loaded one period long fails seq_bench (4932 failures), and the
 Cx pair drawn uncrossed fails LVS.
 
-CI time on the clean clone of commit 1637884 with 8 cores and a quiet machine was 29.7 minutes wall and 220
-CPU-minutes (user and system time of `.ci/run`, both configurations). The model bench (about 10 minutes on one core)
-and the flow (3 minutes on two cores) added most of the growth from the 192 CPU-minutes before them. The rows of the
-longest benches are listed first among the project's rows, because signoff starts the runs in the order of the
-rows and ripple, bwclk and startup otherwise started after droop and ended the run (32.5 minutes on commit 1ec2dad
-of the same circuit). The clone of commit 75627e6 with nothing beside it passed too (signoff reports the lock as not
-compared there), in 39.8 minutes while other runs shared the machine, and so did a clone of commit 6578bbb (the
-same code as 1637884) with nothing beside it on a quiet machine, in 31.4 minutes and 235 CPU-minutes, over the 30
-minutes that CI aims at. The margin is within the spread between runs, and the item stands in `signoff/pending`
-(ci_time).
+CI time on clean clones of commit b6c72bb with 8 cores and a quiet machine, 2026-12-22: 13.4 minutes wall and 97
+CPU-minutes (user and system time of `.ci/run`, both configurations) with the shared folder beside it, and 13.5
+minutes and 98 CPU-minutes without it, both with the figures above. The same circuit and benches had taken 29.7 to
+32.5 minutes and 220 to 235 CPU-minutes in earlier runs (commits 1ec2dad, 1637884 and 6578bbb); the clone of commit
+d9a9dca took 15.1 minutes and 111 CPU-minutes on 2026-12-22. The CPU time of the same runs halved between those
+days on the same kind of machine, so the time CI takes depends on the machine it gets by up to a factor of two, and
+the earlier runs left no margin. What changed in the project is small: the model bench fits its three unkept
+hold-mode terms only under `make model_corners` (about 100 s of one core). The rows of the longest benches are
+listed first among the project's rows, because signoff starts the runs in the order of the rows and ripple, bwclk
+and startup otherwise start after droop and end the run. Two simulator settings were tried and not kept
+(docs/design-notes.md, section 4).
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in

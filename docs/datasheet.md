@@ -127,7 +127,7 @@ in its condition.
 
 | run | what was run |
 |---|---|
-| [1] | `.ci/run` on clean clones of commit 75627e6 (nothing beside it) and commit 1637884 (the shared folder beside it), each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results); every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
+| [1] | `.ci/run` on clean clones of commit 75627e6 (nothing beside it) and commit 1637884 (the shared folder beside it), each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results), as did clean clones of commit b6c72bb with and without the shared folder on 2026-12-22; every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
 | [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit and benches of commit 6d0a76e, which are those of run [1] with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
 | [3] | `make crossings` on the drawn core, 2026-12-22 (docs/design-notes.md, section Crossings) |
 | [4] | `make mismatch J=8` on the drawn core, circuit of commit d9a9dca, 2026-12-22: sfdr and psrr with 100 fixed-seed samples at tt, sfdr with 30 at ss_hot (docs/design-notes.md, section Mismatch runs) |

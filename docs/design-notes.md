@@ -297,6 +297,14 @@ the OpenSTA in OpenROAD 26Q2 names its corners scenes (`report_checks -scenes`, 
 `define_corners` and `read_liberty -corner` still work. Fix: flow/run.sh asks for the worst slack of each scene.
 Run: signoff sim flow.
 
+**CI near 30 minutes.** Symptom: `.ci/run` on clean clones took 29.7 to 32.5 minutes and 220 to 235 CPU-minutes
+(commits 1ec2dad, 1637884, 6578bbb). Cause: the spec check is CPU-bound (the runs fill the 8 cores), and on those
+days each run took about twice the CPU time it took on 2026-12-22, when the same code (commit d9a9dca) ran in 15.1
+minutes and 111 CPU-minutes; what slowed the earlier machine was not found. Fix: none needed in the circuit; the
+model bench fits its three unkept hold-mode terms only under `make model_corners`. Run: `.ci/run` on clean clones
+of commit b6c72bb, 13.4 minutes and 97 CPU-minutes with the shared folder beside it, 13.5 minutes and 98
+CPU-minutes without it (2026-12-22).
+
 **Simulator settings tried against the CI time, not kept.** KLU in place of ngspice's default Sparse 1.3 (`.option
 klu` in benches/sfdr.sp): the four corners read the same figures to the digits printed, in the same CPU time (777
 against 781 CPU-seconds for the four runs; both sets side by side on 8 cores). A 20 ps step limit in place of 10
