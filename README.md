@@ -108,15 +108,13 @@ Cx pair drawn uncrossed fails LVS.
 
 CI time on clean clones of commit b6c72bb with 8 cores and a quiet machine, 2026-12-22: 13.4 minutes wall and 97
 CPU-minutes (user and system time of `.ci/run`, both configurations) with the shared folder beside it, and 13.5
-minutes and 98 CPU-minutes without it, both with the figures above. The same circuit and benches had taken 29.7 to
-32.5 minutes and 220 to 235 CPU-minutes in earlier runs (commits 1ec2dad, 1637884 and 6578bbb); the clone of commit
-d9a9dca took 15.1 minutes and 111 CPU-minutes on 2026-12-22. The CPU time of the same runs halved between those
-days on the same kind of machine, so the time CI takes depends on the machine it gets by up to a factor of two, and
-the earlier runs left no margin. What changed in the project is small: the model bench fits its three unkept
-hold-mode terms only under `make model_corners` (about 100 s of one core). The rows of the longest benches are
-listed first among the project's rows, because signoff starts the runs in the order of the rows and ripple, bwclk
-and startup otherwise start after droop and end the run. Two simulator settings were tried and not kept
-(docs/design-notes.md, section 4).
+minutes and 98 CPU-minutes without it, both with the figures above. Earlier runs of the same circuit took 29.7 to
+32.5 minutes, because each run then took about twice the CPU time, so the time CI takes depends on the machine it
+gets by up to a factor of two; docs/design-notes.md (section 4, "CI near 30 minutes") gives those runs, the cause
+as far as it was found and the simulator settings tried. The model bench fits its three unkept hold-mode terms only
+under `make model_corners` (signoff sim model at tt: 174 s wall without them, 278 s with them). The rows of
+the longest benches are listed first among the project's rows, because signoff starts the runs in the order of the
+rows and ripple, bwclk and startup otherwise start after droop and end the run.
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in
