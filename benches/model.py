@@ -120,7 +120,7 @@ def main():
     deck.write_text(record_deck(env["HEADER"], env["NETLIST"]))
     log = run(deck, folder / "record.log", "transistor record")
     try:
-        rec = read_record(folder / "held.txt", 4)
+        rec = read_record(folder / "held.txt", 5)
         tr = analyze_held(rec[:, 0], rec[:, 1], CYCLES, n_expected=N, amplitude_in=2 * AIN)
         tr["hd3_deg"] = hd3_phase_deg(rec[:, 1], CYCLES, n_expected=N)
     except (RecordError, OSError) as e:

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from minthold.spectrum import RecordError, analyze_held, read_record  # noqa: E402
+from minthold.spectrum import RecordError, analyze_held, hold_terms, read_record  # noqa: E402
 
 N = 64          # holds in the record
 CYCLES = 31     # fin = 31/64 fs
@@ -33,13 +33,15 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         cycles, amplitude = conditions()
-        rec = read_record(folder / "held.txt", 4)
+        rec = read_record(folder / "held.txt", 5)
         r = analyze_held(rec[:, 0], rec[:, 1], cycles, n_expected=N, amplitude_in=amplitude)
+        r.update(hold_terms(rec[:, 2], rec[:, 1], cycles, n_expected=N))
     except (RecordError, OSError) as e:
         print(f"sfdr_post: {e}", file=sys.stderr)
         return 1
-    step_mv = 1e3 * float((rec[:, 3] - rec[:, 2]).mean())
-    for name in ("sfdr_dbc", "sinad_db", "hd2_dbc", "hd3_dbc", "gain_db", "hold_change_mv"):
+    step_mv = 1e3 * float((rec[:, 4] - rec[:, 3]).mean())
+    for name in ("sfdr_dbc", "sinad_db", "hd2_dbc", "hd3_dbc", "gain_db", "hold_change_mv",
+                 "track_hd3_dbc", "track_hd3_deg", "hold_term_dbc", "hold_term_deg", "cancel_db"):
         print(f"{name} = {r[name]:.3f}")
     print(f"hold_step_mv = {step_mv:.3f}")
     print(f"spur_bin = {r['spur_bin']}")

@@ -64,7 +64,7 @@ def save(fig, name):
 # ---- held-sample spectrum --------------------------------------------------------
 def spectrum(corner):
     n, cycles = 64, 31
-    rec = read_record(run_file("sfdr", corner, "held.txt"), 4)
+    rec = read_record(run_file("sfdr", corner, "held.txt"), 5)
     r = analyze_held(rec[:, 0], rec[:, 1], cycles, n_expected=n, amplitude_in=0.2)
     p = one_sided_power(rec[:, 1])
     db = 10 * np.log10(np.maximum(p / p[cycles], 1e-16))

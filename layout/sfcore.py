@@ -93,6 +93,8 @@ if len(sys.argv) > 1 and sys.argv[1] == "--pcells":
 
 import gdstk  # noqa: E402
 
+if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")):
+    sys.exit(f"sfcore: the IHP SG13G2 kit is not under PDK_ROOT={os.environ.get('PDK_ROOT', '')!r}; set PDK_ROOT")
 os.makedirs(BUILD, exist_ok=True)
 subprocess.run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), __file__, "--pcells", PCELLS],
                check=True)

@@ -93,6 +93,47 @@ def hd3_phase_deg(x, cycles, n_expected=None):
     return math.degrees(np.angle(spec[(3 * c) % n] / spec[c] ** 3))
 
 
+def harmonic_phasor(x, cycles, k=3, n_expected=None):
+    """The k-th harmonic against the fundamental as one complex number.
+
+    Its size is the harmonic's amplitude over the fundamental's, its phase the harmonic's
+    phase less k times the fundamental's, so two records of one tone read at different
+    instants of each period can be compared and subtracted.
+    """
+    x, n, c = _check(x, cycles, n_expected)
+    spec = np.fft.fft(x)
+    fund = spec[c]
+    if abs(fund) <= 1e-30 * n:
+        raise RecordError("the record holds no tone")
+    return complex(spec[(k * c) % n] / fund * (abs(fund) / fund) ** (k - 1))
+
+
+def hold_terms(track, held, cycles, n_expected=None):
+    """Split the held third harmonic into the track term and the hold-mode term.
+
+    track is read in each period just before the hold edge, held late in the same hold.
+    The hold-mode term is the held third harmonic less the track one, as complex numbers
+    against each record's own fundamental. cancel_db is the track HD3 over the held HD3:
+    positive when the hold cancels part of the track term.
+    """
+    track = np.asarray(track, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if track.shape != held.shape:
+        raise RecordError(f"track and held records differ in length: {track.size} and {held.size}")
+    t3 = harmonic_phasor(track, cycles, 3, n_expected)
+    h3 = harmonic_phasor(held, cycles, 3, n_expected)
+    analyze(track, cycles, n_expected)  # the track record must be a coherent tone too
+    term = h3 - t3
+    db = lambda z: 20 * math.log10(max(abs(z), 1e-15))  # noqa: E731
+    return {
+        "track_hd3_dbc": db(t3),
+        "track_hd3_deg": math.degrees(np.angle(t3)),
+        "hold_term_dbc": db(term),
+        "hold_term_deg": math.degrees(np.angle(term / t3)) if abs(t3) > 0 else 0.0,
+        "cancel_db": db(t3) - db(h3),
+    }
+
+
 def tone_amplitude(x, cycles, n_expected=None):
     """Peak amplitude (V) of the tone that completes `cycles` periods in the record.
 

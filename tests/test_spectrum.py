@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from minthold.spectrum import RecordError, analyze, analyze_held, hd3_phase_deg, read_record, tone_amplitude
+from minthold.spectrum import (RecordError, analyze, analyze_held, harmonic_phasor, hd3_phase_deg, hold_terms,
+                               read_record, tone_amplitude)
 
 CASES = Path(__file__).resolve().parent / "cases"
 N, C = 64, 31
@@ -141,3 +142,53 @@ def test_hd3_phase_of_a_quadrature_term():
     phi = 0.4
     x = A * np.cos(2 * np.pi * C * n / N + phi) + 1e-4 * np.cos(3 * (2 * np.pi * C * n / N + phi) + np.pi / 2)
     assert hd3_phase_deg(x, C) == pytest.approx(90.0, abs=1e-6)
+
+
+# ---- track and hold-mode terms ----------------------------------------------------------------
+def test_three_window_record_splits_track_and_hold_terms():
+    # |1 + 10^(-2/20) e^(j150)| = |0.3121 + 0.3972j| = 0.5052, so the held HD3 is 5.93 dB under
+    # the track one; a factor of 2 in the term would read -62 dBc, a swapped sign -30 deg
+    rec = read_record(CASES / "three_window.txt", 5)
+    r = hold_terms(rec[:, 2], rec[:, 1], C, n_expected=N)
+    assert r["track_hd3_dbc"] == pytest.approx(-66.0, abs=0.01)
+    assert r["track_hd3_deg"] == pytest.approx(180.0, abs=0.01) or r["track_hd3_deg"] == pytest.approx(-180.0, abs=0.01)
+    assert r["hold_term_dbc"] == pytest.approx(-68.0, abs=0.01)
+    assert r["hold_term_deg"] == pytest.approx(150.0, abs=0.05)
+    assert r["cancel_db"] == pytest.approx(5.93, abs=0.01)
+    held = analyze_held(rec[:, 0], rec[:, 1], C, n_expected=N)
+    assert held["hd3_dbc"] == pytest.approx(-71.93, abs=0.01)
+
+
+def test_hold_term_that_adds_reads_negative_cancellation():
+    # the same term at -30 deg against the track term adds to it: |1.6879 - 0.3972j| = 1.7340
+    track = tone(C, A) + tone(3 * C, A * 10 ** (-66 / 20))
+    held = tone(C, A) + tone(3 * C, A * 10 ** (-66 / 20)) + tone(3 * C, A * 10 ** (-68 / 20), -np.radians(30))
+    r = hold_terms(track, held, C)
+    assert r["hold_term_dbc"] == pytest.approx(-68.0, abs=0.01)
+    assert r["hold_term_deg"] == pytest.approx(-30.0, abs=0.01)
+    assert r["cancel_db"] == pytest.approx(-4.78, abs=0.01)
+
+
+def test_harmonic_phasor_is_the_same_for_any_time_origin():
+    for origin in (0.0, 0.9, 2.5):
+        x = A * np.sin(2 * np.pi * C * n / N + origin)
+        x = x - 0.01 * x ** 3
+        z = harmonic_phasor(x, C)
+        # -0.01 A^3 / 4 against A: -0.01 x 0.18^2 / 4 = 8.1e-5, compressive
+        assert abs(z) == pytest.approx(0.01 * A ** 2 / 4 / (1 - 0.0075 * A ** 2), rel=1e-6)
+        assert abs(abs(np.degrees(np.angle(z))) - 180.0) < 1e-6
+
+
+def test_three_window_record_without_its_track_column_is_refused():
+    with pytest.raises(RecordError, match="4 fields, 5 expected"):
+        read_record(CASES / "three_window_missing.txt", 5)
+
+
+def test_three_window_record_with_a_garbled_track_reading_is_refused():
+    with pytest.raises(RecordError, match="not a number"):
+        read_record(CASES / "three_window_garbled.txt", 5)
+
+
+def test_track_and_held_records_of_unequal_length_are_refused():
+    with pytest.raises(RecordError, match="differ"):
+        hold_terms(tone(C, A)[:63], tone(C, A), C)
