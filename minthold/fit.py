@@ -687,6 +687,36 @@ def model(coef):
         temp=coef.op.temp)
 
 
+# ------------------------------------------------------------------------------
+# the model's terms against the transistors'
+# ------------------------------------------------------------------------------
+TRACK_LIMIT_DB = 1.5    # a hold-mode term is kept when the track term agrees within this
+HOLD_LIMIT_DB = 3.0     # and the hold-mode term within this
+HOLD_LIMIT_DEG = 30.0   # and this, at every corner
+
+
+def phase_difference_deg(a, b):
+    """a less b, wrapped to (-180, 180] deg."""
+    d = (a - b) % 360.0
+    return d - 360.0 if d > 180.0 else d
+
+
+def term_errors(model_terms, transistor_terms):
+    """Track and hold-mode errors of volterra.split_terms against spectrum.hold_terms."""
+    return {
+        "track_error_db": abs(model_terms["track_hd3_dbc"] - transistor_terms["track_hd3_dbc"]),
+        "track_phase_error_deg": phase_difference_deg(model_terms["track_hd3_deg"], transistor_terms["track_hd3_deg"]),
+        "hold_term_error_db": abs(model_terms["hold_term_dbc"] - transistor_terms["hold_term_dbc"]),
+        "hold_phase_error_deg": phase_difference_deg(model_terms["hold_term_deg"], transistor_terms["hold_term_deg"]),
+    }
+
+
+def terms_agree(errors):
+    """The criterion a hold-mode term is kept on, at one corner."""
+    return (errors["track_error_db"] <= TRACK_LIMIT_DB and errors["hold_term_error_db"] <= HOLD_LIMIT_DB
+            and abs(errors["hold_phase_error_deg"]) <= HOLD_LIMIT_DEG)
+
+
 def read_sweep_row(path, names):
     """A sweep file of one row (an operating point or one AC point)."""
     if not os.path.isfile(path):

@@ -212,6 +212,30 @@ def hd3_phase_deg(m, frequency, term="sum"):
     return np.degrees(np.angle(terms[term] / k1 ** 3))
 
 
+def against_fundamental(term, k1, amplitude):
+    """A third-order term as spectrum.harmonic_phasor reads it: (a^2 / 4) K3 |K1|^2 / K1^3."""
+    return amplitude ** 2 / 4 * term * np.abs(k1) ** 2 / k1 ** 3
+
+
+def split_terms(m, amplitude, frequency, total="sum"):
+    """The held HD3 split as spectrum.hold_terms splits a record: the track term (the track
+    kernels, which the output carries just before the hold edge) and the hold-mode term (the
+    rest of the sum named by total). Sizes in dBc against the fundamental; the track phase
+    against the fundamental's cube, the hold-mode phase against the track term, deg."""
+    k1, terms = held_kernels(m, 2 * math.pi * float(frequency))
+    track = against_fundamental(terms["dynamic_track"] + terms["static_track"], k1, amplitude)
+    held = against_fundamental(terms[total], k1, amplitude)
+    term = held - track
+    db = lambda z: 20 * math.log10(max(abs(z), 1e-15))  # noqa: E731
+    return {
+        "track_hd3_dbc": db(track),
+        "track_hd3_deg": math.degrees(np.angle(track)),
+        "hold_term_dbc": db(term),
+        "hold_term_deg": math.degrees(np.angle(term / track)) if abs(track) > 0 else 0.0,
+        "cancel_db": db(track) - db(held),
+    }
+
+
 def held_k2(m, w):
     """Second-order kernel of one side's held value: track K2 and the C-V terms of equations 12 and 16."""
     c = chain(m, w)

@@ -255,3 +255,39 @@ def test_hold_slope_fit(tmp_path):
     write(tmp_path, "hold_slope.txt", ["vg", "slope", "v_track", "v_step"], rows)
     tau = fit.fit_hold_slope(tmp_path / "hold_slope.txt")
     assert tau == pytest.approx([200e-12, 0.0, 50e-12, 0.0], rel=1e-6, abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# the model's terms against the transistors'
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("a,b,want", [(170.0, -170.0, -20.0), (-170.0, 170.0, 20.0), (10.0, 350.0, 20.0),
+                                      (180.0, -180.0, 0.0), (90.0, -90.0, 180.0), (-100.0, 100.0, 160.0)])
+def test_phase_difference_wraps(a, b, want):
+    # 170 less -170 is 340, which wraps to -20; -100 less 100 is -200, which wraps to +160
+    assert fit.phase_difference_deg(a, b) == pytest.approx(want, abs=1e-12)
+
+
+MODEL_TERMS = {"track_hd3_dbc": -70.0, "track_hd3_deg": 175.0, "hold_term_dbc": -72.0, "hold_term_deg": 150.0}
+
+
+def test_term_errors_and_the_criterion():
+    # track 1.2 dB and 175 less -170 = -15 deg; hold-mode 3.5 dB and 150 less -160 = -50 deg: not kept
+    tr = {"track_hd3_dbc": -71.2, "track_hd3_deg": -170.0, "hold_term_dbc": -75.5, "hold_term_deg": -160.0}
+    e = fit.term_errors(MODEL_TERMS, tr)
+    assert e["track_error_db"] == pytest.approx(1.2, abs=1e-9)
+    assert e["track_phase_error_deg"] == pytest.approx(-15.0, abs=1e-9)
+    assert e["hold_term_error_db"] == pytest.approx(3.5, abs=1e-9)
+    assert e["hold_phase_error_deg"] == pytest.approx(-50.0, abs=1e-9)
+    assert not fit.terms_agree(e)
+
+
+@pytest.mark.parametrize("track,hold,deg,kept", [
+    (-71.5, -75.0, 170.0, True),     # 1.5 dB, 3.0 dB, 150 less 170 = -20 deg: each at or inside its limit
+    (-71.6, -75.0, 170.0, False),    # track 1.6 dB
+    (-71.5, -75.1, 170.0, False),    # hold-mode 3.1 dB
+    (-71.5, -69.0, -179.0, False),   # 3.0 dB, but 150 less -179 = 329, wrapped -31 deg
+    (-68.5, -69.0, 121.0, True),     # 1.5 dB, 3.0 dB, +29 deg
+])
+def test_criterion_at_its_edges(track, hold, deg, kept):
+    tr = {"track_hd3_dbc": track, "track_hd3_deg": 180.0, "hold_term_dbc": hold, "hold_term_deg": deg}
+    assert fit.terms_agree(fit.term_errors(MODEL_TERMS, tr)) is kept

@@ -8,6 +8,7 @@ import math
 import numpy as np
 import pytest
 
+from minthold import spectrum as S
 from minthold import volterra as V
 
 W = 1e10            # rad/s
@@ -240,6 +241,92 @@ def test_track_bandwidth():
     assert V.bandwidth_hz(m) == pytest.approx(1.98944e9, rel=1e-5)
     m.c_gate = 1e-12
     assert V.bandwidth_hz(m) == pytest.approx(0.783203 * 1.98944e9, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# track term and hold-mode term, as the held record is split
+# ------------------------------------------------------------------------------
+def test_term_against_the_fundamental():
+    # K1 = 0.5j, K3 = 0.125, a = 0.2: (a^2 / 4) K3 |K1|^2 / K1^3 = 0.01 0.125 0.25 / (-0.125j) = 0.0025j
+    assert V.against_fundamental(0.125, 0.5j, 0.2) == pytest.approx(0.0025j, rel=1e-12)
+
+
+def test_term_reads_as_the_record_reads_it():
+    # y = Re(K1 a e^(jt)) + Re(K3 a^3 / 4 e^(j3t)) with K1 = 0.5j, K3 = 0.125, a = 0.2: bin c is
+    # N/2 0.1j, bin 3c is N/2 2.5e-4, and the record's phasor 2.5e-4 / 0.1j (1 / j)^2 = 0.0025j
+    n = np.arange(64)
+    for start in (0.0, 1.1):
+        t = 2 * np.pi * 31 * n / 64 + start
+        y = np.real(0.5j * 0.2 * np.exp(1j * t) + 0.125 * 0.2 ** 3 / 4 * np.exp(3j * t))
+        assert S.harmonic_phasor(y, 31) == pytest.approx(0.0025j, rel=1e-9)
+
+
+def quadrature_model():
+    # no capacitance: K1 = 0.8 and the track term K3 = -0.4096 (static, c03) at every frequency;
+    # the aperture term j w tau2 K1^3 = 0.512j at 1e10 rad/s with tau2 = 100 ps/V^2
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01, c_load=0.0), psf=node(c10=1e3, c_load=0.0))
+    m.c_gate = 0.0
+    m.hold_slope = [0.0, 0.0, 1e-10, 0.0]
+    m.hold_mode = "cv_edge_slope"
+    return m
+
+
+def test_split_terms_size_and_phase():
+    # a = 0.1: track (a^2 / 4) (-0.4096 / 0.8) = -1.28e-3, -57.856 dBc at 180 deg;
+    # hold-mode 0.0025 0.512j / 0.8 = 1.6e-3j, -55.918 dBc, against the track term 1.6j / -1.28 = -1.25j,
+    # -90 deg; held |-1.28e-3 + 1.6e-3j| = 2.0490e-3, so cancel_db = 20 log10(1.28 / 2.0490) = -4.087
+    r = V.split_terms(quadrature_model(), 0.1, W / (2 * math.pi))
+    assert r["track_hd3_dbc"] == pytest.approx(-57.856, abs=1e-3)
+    assert abs(r["track_hd3_deg"]) == pytest.approx(180.0, abs=1e-9)
+    assert r["hold_term_dbc"] == pytest.approx(-55.918, abs=1e-3)
+    assert r["hold_term_deg"] == pytest.approx(-90.0, abs=1e-9)
+    assert r["cancel_db"] == pytest.approx(-4.087, abs=1e-3)
+    # the kept sum leaves the aperture term out: no hold-mode term
+    assert V.split_terms(quadrature_model(), 0.1, W / (2 * math.pi), "sum_cv")["hold_term_dbc"] < -250
+
+
+def test_split_terms_agree_with_the_record_split():
+    # records of the quadrature model, track read at t and held 1.5 ns later in each period, split
+    # by spectrum.hold_terms: the same five figures as the model's own split
+    m = quadrature_model()
+    w = 2 * math.pi * 31 / 64 * 250e6
+    k1, terms = V.held_kernels(m, w)
+    track = terms["dynamic_track"] + terms["static_track"]
+    n = np.arange(64)
+
+    def record(k3, delay):
+        t = 2 * np.pi * 31 * n / 64 + w * delay
+        return np.real(k1 * 0.1 * np.exp(1j * t) + k3 * 0.1 ** 3 / 4 * np.exp(3j * t))
+
+    got = S.hold_terms(record(track, 0.0), record(terms["sum"], 1.5e-9), 31, n_expected=64)
+    want = V.split_terms(m, 0.1, w / (2 * math.pi))
+    for name in ("track_hd3_dbc", "hold_term_dbc", "cancel_db"):
+        assert got[name] == pytest.approx(want[name], abs=1e-6)
+    for name in ("track_hd3_deg", "hold_term_deg"):
+        assert math.cos(math.radians(got[name] - want[name])) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_hold_term_cancels_the_track_term():
+    # Cx with its gate grounded, Cx2h = -0.8 pF/V^2 on C_H = 1 pF: +0.8 H1^3 = 0.4096, equal and
+    # opposite to the track term -0.4096, so the held HD3 is zero and the hold-mode term reads
+    # at the track term's size (-57.856 dBc) and 180 deg from it
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01), cx_hold=(0, 0, -0.8e-12))
+    r = V.split_terms(m, 0.1, 0.0)
+    assert r["hold_term_dbc"] == pytest.approx(r["track_hd3_dbc"], abs=1e-9)
+    assert r["track_hd3_dbc"] == pytest.approx(-57.856, abs=1e-3)
+    assert abs(r["hold_term_deg"]) == pytest.approx(180.0, abs=1e-9)
+    assert r["cancel_db"] > 200
+    assert V.hd3(m, 0.1, 0.0) < 1e-15
+
+
+def test_hold_term_that_halves_the_track_term():
+    # Cx2h = -0.4 pF/V^2: +0.2048 against -0.4096; hold-mode term (a^2 / 4) 0.2048 / 0.8 = 6.4e-4,
+    # -63.876 dBc at 180 deg from the track term, held HD3 halved: cancel_db 6.021
+    m = model(node(c10=G1, c01=-0.0025, c03=-0.01), cx_hold=(0, 0, -0.4e-12))
+    r = V.split_terms(m, 0.1, 0.0)
+    assert r["hold_term_dbc"] == pytest.approx(-63.876, abs=1e-3)
+    assert abs(r["hold_term_deg"]) == pytest.approx(180.0, abs=1e-9)
+    assert r["cancel_db"] == pytest.approx(6.021, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
