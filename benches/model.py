@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from minthold import fit, volterra  # noqa: E402
-from minthold.spectrum import RecordError, analyze_held, hd3_phase_deg, read_record  # noqa: E402
+from minthold.spectrum import RecordError, analyze_held, hd3_phase_deg, hold_terms, read_record  # noqa: E402
 
 N = 64              # holds in the record
 CYCLES = 31         # fin = 31/64 fs
@@ -57,6 +57,8 @@ wrdata edge.txt m_vgcm m_vgl m_ncut m_hold
 # The kept terms and sums; the hold-mode attempts (MODEL_HOLD_ATTEMPTS=1, make model_corners) add the rest.
 KEPT_TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum", "reference", "sum_cv")
 TERMS = KEPT_TERMS + ("hold_edge", "hold_slope", "core_step", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
+# the sums whose hold-mode term is judged apart from the kept one's
+VARIANTS = ("reference", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
 
 
 def fail(msg):
@@ -123,6 +125,7 @@ def main():
         rec = read_record(folder / "held.txt", 5)
         tr = analyze_held(rec[:, 0], rec[:, 1], CYCLES, n_expected=N, amplitude_in=2 * AIN)
         tr["hd3_deg"] = hd3_phase_deg(rec[:, 1], CYCLES, n_expected=N)
+        tr_terms = hold_terms(rec[:, 2], rec[:, 1], CYCLES, n_expected=N)
     except (RecordError, OSError) as e:
         fail(f"transistor record: {e}")
     m = re.search(r"^model_op((?:\s+[-+0-9.eE]+){6})\s*$", log, re.M)
@@ -163,9 +166,26 @@ def main():
         "transistor_hd3_dbc": tr["hd3_dbc"],
         "transistor_hd3_deg": tr["hd3_deg"],
         "transistor_hd2_dbc": tr["hd2_dbc"],
+        "residue_phase_error_deg": fit.phase_difference_deg(float(volterra.hd3_phase_deg(model, fin)), tr["hd3_deg"]),
         "gain_db": 20 * math.log10(float(volterra.gain(model, fin))),
         "transistor_gain_db": tr["gain_db"],
     }
+
+    # track term and hold-mode term, each against its own fundamental
+    model_terms = volterra.split_terms(model, AIN, fin)
+    for name in ("track_hd3_dbc", "track_hd3_deg", "hold_term_dbc", "hold_term_deg", "cancel_db"):
+        figures[f"model_{name}"] = model_terms[name]
+    for name in ("track_hd3_dbc", "track_hd3_deg", "hold_term_dbc", "hold_term_deg", "cancel_db"):
+        figures[f"transistor_{name}"] = tr_terms[name]
+    figures.update(fit.term_errors(model_terms, tr_terms))
+    for total in VARIANTS if attempts else VARIANTS[:1]:
+        variant = volterra.split_terms(model, AIN, fin, total)
+        errors = fit.term_errors(variant, tr_terms)
+        figures[f"{total}_hold_term_dbc"] = variant["hold_term_dbc"]
+        figures[f"{total}_hold_term_deg"] = variant["hold_term_deg"]
+        figures[f"{total}_hold_term_error_db"] = errors["hold_term_error_db"]
+        figures[f"{total}_hold_phase_error_deg"] = errors["hold_phase_error_deg"]
+
     for name in TERMS if attempts else KEPT_TERMS:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
         figures[f"{name}_deg"] = float(volterra.hd3_phase_deg(model, fin, name))
@@ -179,7 +199,9 @@ def main():
 
     print(f"# model at {corner}: Volterra kernels from ngspice sweeps at the clocked track point; "
           "transistors: the sfdr bench's circuit and measurement")
-    print("# HD3 terms at 400 mVpp, 121.09 MHz: size against the fundamental, phase against its cube")
+    print("# HD3 terms at 400 mVpp, 121.09 MHz: size against the fundamental, phase against its cube;")
+    print("# track and hold-mode terms as spectrum.hold_terms splits the record (track read before the hold edge),")
+    print("# hold-mode phases against the track term")
     for k, v in figures.items():
         print(f"{k} = {v:.4g}")
     table(coef, op, attempts)
