@@ -14,7 +14,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
 
 all: venv rtl
 
@@ -75,6 +75,10 @@ hold_tail: venv
 # R9: ripple sidebands at tt with groups of blocks on a clean supply, in copies under build/ripple_trace/
 ripple_trace: venv
 	bash benches/ripple_trace.sh tt
+# the track value's HD3 traced to its device at the hot corners: copies of the sfdr deck with one
+# device of the signal path ideal (schematic core; J=4 copies at a time)
+track_trace: venv rtl
+	bash benches/track_trace.sh ss_hot ff_hot
 # R5, R6, R9, R12, the vbota unit and the start-up latch: recorded attempts, in copies under build/variants/
 attempts: venv
 	bash benches/attempts.sh all

@@ -36,7 +36,7 @@ Ecs2 cs2 0 xs.xn 0 1
 XMcs2 cd2 cg cs2 0 sg13_lv_nmos w=120u l=0.25u ng=24
 Esg sg 0 vgp 0 1
 Ess ss 0 outp 0 1
-XMsf1 vdd sg ss 0 sg13_lv_nmos w=160u l=0.5u ng=16
+XMsf1 vdd sg ss 0 sg13_lv_nmos w=240u l=0.5u ng=24
 * clocked copy, input at the positive peak
 Vcp cp 0 {vincm+ain}
 Vcn cn 0 {vincm-ain}
@@ -63,7 +63,7 @@ Ecs4 cs4 0 x1.xsf.xn 0 1
 XMcs4 cd4 cg3 cs4 0 sg13_lv_nmos w=120u l=0.25u ng=24
 Esg3 sg3 0 x1.vgp 0 1
 Ess3 ss3 0 coutp 0 1
-XMsf3 vdd sg3 ss3 0 sg13_lv_nmos w=160u l=0.5u ng=16
+XMsf3 vdd sg3 ss3 0 sg13_lv_nmos w=240u l=0.5u ng=24
 * probes for the node admittance: 1 A ac into vgp (first ac run), then into outp
 Igp 0 vgp dc 0 ac 1
 Iop 0 outp dc 0 ac 0

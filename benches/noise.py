@@ -41,7 +41,7 @@ Cmn outn 0 20f
 * copy of XMsfp on the core's nodes (the extracted core's devices are renumbered)
 Ergs rgs 0 vgp 0 1
 Erss rss 0 outp 0 1
-XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
+XMrsf vdd rgs rss 0 sg13_lv_nmos w=240u l=0.5u ng=24
 .control
 op
 let idn = @n.xmrsf.nsg13_lv_nmos[ids]
@@ -79,7 +79,7 @@ Ctn testn 0 5p
 X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
 Ergs rgs 0 x1.vgp 0 1
 Erss rss 0 outp 0 1
-XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
+XMrsf vdd rgs rss 0 sg13_lv_nmos w=240u l=0.5u ng=24
 .control
 save @n.xmrsf.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids]
 tran 5p 21.05n 0 10p

@@ -33,7 +33,7 @@ X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
 * nSF copy (R3 probe)
 Ergs rgs 0 x1.vgp 0 1
 Erss rss 0 outp 0 1
-XMrsf vdd rgs rss 0 sg13_lv_nmos w=160u l=0.5u ng=16
+XMrsf vdd rgs rss 0 sg13_lv_nmos w=240u l=0.5u ng=24
 .control
 save outp outn x1.hold @n.xmrsf.nsg13_lv_nmos[ids] @n.x1.xpf.xmcsp.nsg13_lv_pmos[ids] @n.x1.xbias.xmr3.nsg13_lv_pmos[ids]
 tran 5p 290n 0 10p

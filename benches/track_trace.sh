@@ -47,17 +47,19 @@ edit() {
   case $v in
     as_drawn) ;;
     ncs_ideal)
-      sed -i -E "s/^XMcsp .*/Bcsp  outp  xp    I = $insf * $on_n/; s/^XMcsn .*/Bcsn  outn  xn    I = $insf * $on_n/" "$sf" ;;
+      sed -i -E "s|^XMcsp .*|Bcsp  outp  xp    I = $insf * $on_n|; s|^XMcsn .*|Bcsn  outn  xn    I = $insf * $on_n|" "$sf" ;;
     ncs_cut)
-      sed -i -E "s/^XMcsp .*/Bcsp  outp  vss   I = $insf * $on_n/; s/^XMcsn .*/Bcsn  outn  vss   I = $insf * $on_n/; /^XMct[pn] /d" "$sf" ;;
+      sed -i -E "s|^XMcsp .*|Bcsp  outp  vss   I = $insf * $on_n|; s|^XMcsn .*|Bcsn  outn  vss   I = $insf * $on_n|; /^XMct[pn] /d" "$sf" ;;
     pcs_ideal)
-      sed -i -E "s/^XMcsp .*/Bcsp  vdd   vgp   I = $ipcs * $on_p/; s/^XMcsn .*/Bcsn  vdd   vgn   I = $ipcs * $on_p/; /^XMsw[pn] /d; /^XCc /d" "$pf" ;;
+      sed -i -E "s|^XMcsp .*|Bcsp  vdd   vgp   I = $ipcs * $on_p|; s|^XMcsn .*|Bcsn  vdd   vgn   I = $ipcs * $on_p|; /^XMsw[pn] /d; /^XCc /d" "$pf"
+      # the deck reads the pCS current from the device it replaces
+      sed -i 's/@n\.x1\.xpf\.xmcsp\.nsg13_lv_pmos\[ids\]/@b.x1.xpf.bcsp[i]/g' "$dir/benches/sfdr.sp" ;;
     body_source)
       sed -i -E 's/^(XMsfp +vdd +vgp +outp +)vss /\1outp /; s/^(XMsfn +vdd +vgn +outn +)vss /\1outn /' "$sf" ;;
     gate_line)
-      sed -i -E "/^XMg(s|sp|d) /d; s/^(XMb2p .*)/\1\nBgl   gl    vss   V = v(vbn) * $on_n/" "$sf" ;;
+      sed -i -E "/^XMg(s|sp|d) /d; s|^(XMb2p .*)|\1\nBgl   gl    vss   V = v(vbn) * $on_n|" "$sf" ;;
     cut_ideal)
-      sed -i -E "s/^XMctp .*/Bctp  xp    vss   I = v(xp) * 1e3 * $on_n/; s/^XMctn .*/Bctn  xn    vss   I = v(xn) * 1e3 * $on_n/" "$sf" ;;
+      sed -i -E "s|^XMctp .*|Bctp  xp    vss   I = v(xp) * 1e3 * $on_n|; s|^XMctn .*|Bctn  xn    vss   I = v(xn) * 1e3 * $on_n|" "$sf" ;;
     *) echo "track_trace: no variant $v" >&2; return 1 ;;
   esac
   if [ "$v" != as_drawn ] && cmp -s "$root/cells/sfcore.sp" "$sf" && cmp -s "$root/cells/pfollower.sp" "$pf"; then
@@ -65,22 +67,27 @@ edit() {
   fi
 }
 
+export -f run
+export figures
+variants=(ncs_ideal ncs_cut pcs_ideal body_source gate_line cut_ideal)
+
+# as drawn at every corner first: the ideal sources take its track currents
+for corner in "${corners[@]}"; do
+  copy "$root/build/track_trace/$corner/as_drawn"
+  echo "$root/build/track_trace/$corner/as_drawn $corner"
+done | xargs -P "$jobs" -L1 bash -c 'run "$0" "$1"' | tee "$root/build/track_trace/as_drawn.txt"
+
 for corner in "${corners[@]}"; do
   base="$root/build/track_trace/$corner"
-  copy "$base/as_drawn"
-  line=$(run "$base/as_drawn" "$corner")
-  echo "$line"
+  line=$(grep -E "^as_drawn $corner: " "$root/build/track_trace/as_drawn.txt" || true)
   insf=$(echo "$line" | grep -oE 'i_nsf_track_ua=[-0-9.e+]+' | cut -d= -f2)
   ipcs=$(echo "$line" | grep -oE 'i_pcs_track_ua=[-0-9.e+]+' | cut -d= -f2)
   [ -n "$insf" ] && [ -n "$ipcs" ] || { echo "track_trace: no track currents at $corner" >&2; exit 1; }
   insf=$(awk -v u="$insf" 'BEGIN { printf "%.4e", u * 1e-6 }')
   ipcs=$(awk -v u="$ipcs" 'BEGIN { printf "%.4e", u * 1e-6 }')
-  for v in ncs_ideal ncs_cut pcs_ideal body_source gate_line cut_ideal; do
+  for v in "${variants[@]}"; do
     copy "$base/$v"
     edit "$v" "$base/$v" "$insf" "$ipcs"
+    echo "$base/$v $corner"
   done
-  export -f run
-  export figures
-  printf '%s\n' ncs_ideal ncs_cut pcs_ideal body_source gate_line cut_ideal \
-    | xargs -P "$jobs" -I{} bash -c "run '$base/{}' '$corner'"
-done
+done | xargs -P "$jobs" -L1 bash -c 'run "$0" "$1"'

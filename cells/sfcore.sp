@@ -5,9 +5,11 @@
 
 * ---- followers -------------------------------------------------------------
 * G = gm + gmb >= 9.8 mS at 1 mA for the bandwidth at ss_hot; L 0.5 has the
-* lowest threshold (reverse short-channel effect), which the headroom needs
-XMsfp   vdd   vgp   outp  vss   sg13_lv_nmos  w=160u  l=0.5u   ng=16
-XMsfn   vdd   vgn   outn  vss   sg13_lv_nmos  w=160u  l=0.5u   ng=16
+* lowest threshold (reverse short-channel effect), which the headroom needs.
+* 240 rather than 160 um: Vgs 38 mV lower at ff_hot keeps the nCS off its
+* triode edge, where the hot corners' track HD3 came from (make track_trace)
+XMsfp   vdd   vgp   outp  vss   sg13_lv_nmos  w=240u  l=0.5u   ng=24
+XMsfn   vdd   vgn   outn  vss   sg13_lv_nmos  w=240u  l=0.5u   ng=24
 
 * ---- cut current sources, 1 mA ---------------------------------------------
 * The gate area sets the charge that the source node takes from the hold
@@ -20,10 +22,13 @@ XMcsn   outn  gl    xn    vss   sg13_lv_nmos  w=120u  l=0.25u  ng=24
 * Left at vbn in hold, nCS keeps charging its source from the hold node and
 * the held value creeps. The line is cut from vbn and grounded in hold. Near
 * mid-rail at 1.14 V both switch halves sit near threshold when cold: 32 um
-* a half brings the line to vbn within the track phase at ss_cold.
+* a half brings the line to vbn within the track phase at ss_cold. XMgd's
+* slow fall lets nCS draw a signal-dependent charge from the hold node into
+* its source node: the hold-mode term at ff_hot. 1.2 um keeps it there and
+* its tail inside hold_change at ss_cold (sfdr bench).
 XMgs    vbn   nt    gl    vss   sg13_lv_nmos  w=32u   l=0.13u  ng=8
 XMgsp   gl    nb    vbn   vdd   sg13_lv_pmos  w=32u   l=0.13u  ng=8
-XMgd    gl    nb    vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XMgd    gl    nb    vss   vss   sg13_lv_nmos  w=1.2u  l=0.13u  ng=1
 * local buffer of ncut: nb lags ncut by one stage, after the cut has sampled
 XMb1n   nb    ncut  vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 XMb1p   nb    ncut  vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u  ng=1
@@ -36,15 +41,22 @@ XMctp   xp    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 XMctn   xn    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 
 * ---- S1 pull-downs ---------------------------------------------------------
-* About 120 ohm on vgp's 0.61 pF (headroom bench, c_vgp_ff): about 75 ps
+* About 120 ohm on vgp's 0.7 pF: the nSF turns off along this slope, whose
+* signal-dependent instant is part of the hold-mode term (sfdr bench)
 XMs1p   vgp   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 XMs1n   vgn   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
+* Second pull-down on kick, two inverters later: it ends the slope's tail,
+* in which the nSF still conducts and the held value creeps (hold_change),
+* and steps vgp to vss across Cx once the nSF is off
+XMs1bp  vgp   kick  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
+XMs1bn  vgn   kick  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 
 * ---- Cx, cross-coupled MOS capacitors --------------------------------------
 * Gate at vgp, source, drain and n-well at outn: in accumulation in track.
-* W trims the HD3 residue against the bandwidth at ss_hot (sfdr and bw benches).
-XMxp    outn  vgp   outn  outn  sg13_lv_pmos  w=5u    l=1u     ng=1
-XMxn    outp  vgn   outp  outp  sg13_lv_pmos  w=5u    l=1u     ng=1
+* W trims the hold-mode term against the track HD3 at tt and ff_hot, the two
+* ends of the cancellation (sfdr bench).
+XMxp    outn  vgp   outn  outn  sg13_lv_pmos  w=5.75u l=1u     ng=1
+XMxn    outp  vgn   outp  outp  sg13_lv_pmos  w=5.75u l=1u     ng=1
 
 * ---- hold capacitors, top plate at the hold node ---------------------------
 * 0.70 pF a side as four 10.8 um units in common centroid

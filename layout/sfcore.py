@@ -10,13 +10,14 @@ import sys
 # ---------------------------------------------------------------------------------------------
 # name: kind, total width (um), length (um), fingers, fingers per placed unit
 MOS = {
-    "sf":  ("nmos", 160, 0.50, 16, 2),   # nSF pair, interdigitated
+    "sf":  ("nmos", 240, 0.50, 24, 2),   # nSF pair, interdigitated
     "cs":  ("nmos", 120, 0.25, 24, 2),   # nCS pair
     "ct":  ("nmos",  60, 0.13, 20, 2),   # nCS cut switches
     "s1":  ("nmos",   8, 0.13,  2, 2),
+    "s1b": ("nmos",   8, 0.13,  2, 2),
     "gs":  ("nmos",  32, 0.13,  8, 8),
     "gsp": ("pmos",  32, 0.13,  4, 4),
-    "gd":  ("nmos",   2, 0.13,  1, 1),
+    "gd":  ("nmos", 1.2, 0.13,  1, 1),
     "b1n": ("nmos",   2, 0.13,  1, 1),
     "b1p": ("pmos",   4, 0.13,  1, 1),
     "b2n": ("nmos",   4, 0.13,  1, 1),
@@ -25,7 +26,7 @@ MOS = {
     "k1p": ("pmos",   4, 0.13,  1, 1),
     "k2n": ("nmos",  16, 0.13,  4, 4),
     "k2p": ("pmos",  48, 0.13,  6, 6),
-    "cx":  ("pmos",   5, 1.00,  1, 1),
+    "cx":  ("pmos", 5.75, 1.00,  1, 1),
 }
 # name: unit side (um), units a side
 CAP = {
@@ -270,6 +271,7 @@ def row_of_pairs(row, key, nets_a, nets_b, dummy_nets, gap=0.6):
 # Floorplan, bottom to top: logic-side nMOS, pMOS, cut switches, nCS, nSF, C_H and Ck
 # ---------------------------------------------------------------------------------------------
 XS = 15.5              # S1 and the vgp / vgn straps
+XB = 2.5               # S1b, outside S1
 XC = 12.4              # Cx pair, 6.2 um from each hold node's strap
 XE = 30.0              # vss straps; vdd at XE + 1.5
 
@@ -278,10 +280,12 @@ ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 1.0
 
 nmos_tracks = ["vss", "gl", "vbn", "nb", "nt", "kb", "kick", "vgp", "vgn"]
-nmos_buses = ["hold", "nt", "nb", "ncut", "kb"]
+nmos_buses = ["hold", "nt", "nb", "ncut", "kb", "kick"]
 nmos_row = Row(y - Row(0, 4.0, nmos_tracks, nmos_buses).bottom, 4.0, nmos_tracks, nmos_buses)
 nmos_row.mos("s1", -XS, ("vss", "hold", "vgp"))
 nmos_row.mos("s1", XS, ("vss", "hold", "vgn"))
+nmos_row.mos("s1b", -XS - XB, ("vss", "kick", "vgp"))
+nmos_row.mos("s1b", XS + XB, ("vss", "kick", "vgn"))
 group = [("k2n", ("vss", "kb", "kick")), ("k1n", ("vss", "hold", "kb")), ("gd", ("vss", "nb", "gl")),
          ("gs", ("gl", "nt", "vbn")), ("b1n", ("vss", "ncut", "nb")), ("b2n", ("vss", "nb", "nt"))]
 place_group(nmos_row, group, -10.0, 1.2)
@@ -312,11 +316,12 @@ ptap_strip(y, -XE + 1, XE - 1)
 y += 0.78 + 0.5
 
 # Node X (xp, xn) creeps in hold and couples into the held value: its tracks keep off the hold
-# nodes' tracks, and vss separates outp from outn.
+# nodes' tracks, and vss separates outp from outn. vss also runs between xp and xn: their
+# capacitance, above all to each other, weakens the hold-mode term at ff_hot (sfdr bench).
 rows = {}
 for name, key, height, tracks, buses, nets_a, nets_b in (
-        ("ct", "ct", 3.0, ["vss", "xp", "xn"], ["ncut"], ("vss", "ncut", "xp"), ("vss", "ncut", "xn")),
-        ("cs", "cs", 5.0, ["xp", "xn", "vss", "outp", "vss", "outn", "vss"], ["gl"], ("outp", "gl", "xp"),
+        ("ct", "ct", 3.0, ["xp", "vss", "xn"], ["ncut"], ("vss", "ncut", "xp"), ("vss", "ncut", "xn")),
+        ("cs", "cs", 5.0, ["xp", "vss", "xn", "vss", "outp", "vss", "outn"], ["gl"], ("outp", "gl", "xp"),
          ("outn", "gl", "xn")),
         ("sf", "sf", 10.0, ["vss", "vdd", "outp", "vdd", "outn", "vdd", "vss"], ["vgp", "vgn"],
          ("vdd", "vgp", "outp"), ("vdd", "vgn", "outn"))):
@@ -387,7 +392,7 @@ strap("nb", -4.0, nmos_row.buses["nb"], pmos_row.track("nb"))
 strap("kb", -5.0, nmos_row.buses["kb"], pmos_row.track("kb"))
 strap("nt", 3.0, nmos_row.buses["nt"], pmos_row.track("nt"))
 strap("vbn", -7.0, nmos_row.track("vbn"), pmos_row.track("vbn"))
-strap("kick", 4.5, nmos_row.track("kick"), pmos_row.track("kick"))
+strap("kick", 4.5, nmos_row.buses["kick"], pmos_row.track("kick"))
 
 # Kick runs up to the Ck plates on Metal4 along the axis, clear of the Topmetal1 columns, so that
 # it couples alike into both hold nodes.

@@ -162,7 +162,7 @@ make test    # the tests: pytest (the measurement code), then signoff run on eac
 
 While designing, `make bench B=droop C=ff_hot` runs one bench at one corner, and `make tables` writes the sizing
 tables to `build/sizing/`. The recorded runs outside CI are make targets: `crossings`, `mismatch` (100 and 30
-fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`,
+fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`, `track_trace`,
 `attempts`, `startup_latch`, `leakage`, `psrr_signal`, `model_corners` (the model bench at the four corners),
 `sweeps` (the model's SFDR against amplitude and frequency with transistor points, about 100 CPU-minutes) and
 `datasheet_runs` (then `make plots`). The variant runs
