@@ -14,7 +14,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace cancel_attempts attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
 
 all: venv rtl
 
@@ -79,6 +79,10 @@ ripple_trace: venv
 # device of the signal path ideal (schematic core; J=4 copies at a time)
 track_trace: venv rtl
 	bash benches/track_trace.sh ss_hot ff_hot
+# the cancellation's retune one change at a time: sfdr at the four corners on copies with the core
+# redrawn and extracted (J=2 copies at a time, four corners each; ten variants took 110 CPU-minutes)
+cancel_attempts: venv rtl
+	bash benches/cancel_attempts.sh
 # R5, R6, R9, R12, the vbota unit and the start-up latch: recorded attempts, in copies under build/variants/
 attempts: venv
 	bash benches/attempts.sh all

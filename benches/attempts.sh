@@ -15,14 +15,14 @@ if [ "$group" = all ] || [ "$group" = r5 ]; then
   "$v" r5_as_drawn pfollower - headroom ss_cold
   "$v" r5_psf320 pfollower 's/^(XMsf[pn] .*)w=360u( +l=0.13u +)ng=36/\1w=320u\2ng=32/' headroom ss_cold
   "$v" r5_pcs_ng20 pfollower 's/^(XMcs[pn] .*)w=300u( +l=0.2u +)ng=40/\1w=300u\2ng=20/' headroom ss_cold
-  "$v" r5_nsf128 sfcore 's/^(XMsf[pn] .*)w=160u( +l=0.5u +)ng=16/\1w=128u\2ng=16/' headroom ss_cold
+  "$v" r5_nsf128 sfcore 's/^(XMsf[pn] .*)w=240u( +l=0.5u +)ng=24/\1w=128u\2ng=16/' headroom ss_cold
 fi
 
 if [ "$group" = all ] || [ "$group" = r6 ]; then
   echo "== R6: off-core leakage, leakage bench at ff_hot"
   "$v" r6_as_drawn sfcore - leakage ff_hot
   "$v" r6_cut_l018 sfcore 's/^(XMct[pn] .*)w=60u( +)l=0.13u( +)ng=20/\1w=84u\2l=0.18u\3ng=28/' leakage ff_hot
-  "$v" r6_nsf_l06 sfcore 's/^(XMsf[pn] .*)w=160u( +)l=0.5u/\1w=192u\2l=0.6u/' leakage ff_hot
+  "$v" r6_nsf_l06 sfcore 's/^(XMsf[pn] .*)w=240u( +)l=0.5u/\1w=288u\2l=0.6u/' leakage ff_hot
   "$v" r6_ncs_l03 sfcore 's/^(XMcs[pn] .*)w=120u( +)l=0.25u( +)ng=24/\1w=100u\2l=0.3u \3ng=20/' leakage ff_hot
 fi
 

@@ -72,6 +72,7 @@ export figures
 variants=(ncs_ideal ncs_cut pcs_ideal body_source gate_line cut_ideal)
 
 # as drawn at every corner first: the ideal sources take its track currents
+mkdir -p "$root/build/track_trace"
 for corner in "${corners[@]}"; do
   copy "$root/build/track_trace/$corner/as_drawn"
   echo "$root/build/track_trace/$corner/as_drawn $corner"

@@ -41,7 +41,7 @@ XMctp   xp    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 XMctn   xn    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 
 * ---- S1 pull-downs ---------------------------------------------------------
-* About 120 ohm on vgp's 0.7 pF: the nSF turns off along this slope, whose
+* About 120 ohm on vgp's 0.75 pF: the nSF turns off along this slope, whose
 * signal-dependent instant is part of the hold-mode term (sfdr bench)
 XMs1p   vgp   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 XMs1n   vgn   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2

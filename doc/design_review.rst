@@ -490,3 +490,122 @@ listed below.
        b6c72bb: 13.4 minutes and 97 CPU-minutes with the shared folder beside it, 13.5
        minutes and 98 CPU-minutes without it, 2026-12-22. Closed; the README's section
        "Results" gives the times.
+
+8 Review of the finished specification and of the cancellation's retune
+========================================================================
+
+The finished specification was reviewed on the extracted core (findings F1 to F5; F3 and F5 are
+open and listed at the end of the table). The answer to F1, F2 and F4 (the three-window
+sfdr bench, the hot corners' trace, the resized nSF, the second S1 pull-down, the slower
+gate-line pull-down, Cx at 5.75 um and the X tracks apart) was then reviewed by a fresh reviewer
+on commit 491b719. That reviewer redrew and extracted the core in a copy, ran the sfdr bench at
+seven crossings, four mismatch decks at tt and ff_hot, the gate-line pull-down at 2 um at ss_cold
+and ff_hot, a study deck with and without S1b at ss_hot and ff_hot, the model bench at tt,
+headroom at two crossings and pytest, and read the signoff run's outputs; the planted faults,
+DRC, LVS, psrr and ripple were not part of that review. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - F1
+     - The cancellation worked only cold: held HD3 4.6 / 9.0 / 0.7 / 0.6 dB below the track
+       value's at tt / ss_cold / ss_hot / ff_hot, sfdr 65.86 dBc at ff_hot, and the nCS margin
+       -2.0 mV at sf, 1.26 V, 85 C.
+     - serious
+     - Traced to the nCS at its triode edge (ff_hot) and to the nCS and pCS together (ss_hot);
+       the body effect is not the cause. The nSF is 240 um, S1b ends vgp's tail, the gate-line
+       pull-down is 1.2 um, Cx 5.75 um, and vss separates the X tracks. sfdr 79.19 / 79.32 /
+       78.21 / 74.14 dBc and cancel_db 4.14 / 9.25 / 9.08 / 4.01 dB (signoff run); xp and xn
+       now carry 1.11 fF to each other against 11.6 fF (D6).
+     - Project rows sfdr_every_corner and cancellation (``signoff run``); ``make track_trace``;
+       ``make cancel_attempts``; ``make crossings`` (C2); docs/design-notes.md, section 1.
+   * - F2
+     - The model was judged on one figure, the small difference of two large terms.
+     - serious
+     - The model bench prints the track and hold-mode terms of the model and of the transistor
+       record with their errors, and the hold-mode term of each fitted variant. Judged this way
+       at the four corners, no fitted hold-mode term meets the criterion (track within 1.5 dB,
+       hold-mode term within 3 dB and 30 deg), and the track term itself misses 1.5 dB at
+       ss_cold and ss_hot, so none is kept. Open (C1).
+     - Model bench (``signoff run``); ``make model_corners``; test_split_terms_size_and_phase,
+       test_split_terms_agree_with_the_record_split, test_hold_term_cancels_the_track_term,
+       test_term_errors_and_the_criterion; signoff/pending (model_agreement, model_terms).
+   * - F4
+     - ``make sfdr`` with PDK_ROOT unset stopped with a Python traceback.
+     - minor
+     - The Makefile defaults PDK_ROOT to /opt/pdk as CI does, and ``make layout`` and
+       layout/sfcore.py stop with a message naming PDK_ROOT when the kit is not there.
+     - ``make sfdr`` with PDK_ROOT unset and with PDK_ROOT set to a folder without the kit
+       (reviewer's run).
+   * - C1
+     - model_agreement fails at tt after the retune: model 71.83 dBc against 79.19 dBc (7.36
+       dB), because the model's grounded-gate Cx term (-69.81 dBc) outweighs the transistors'
+       whole hold-mode term (-71.54 dBc at 162.6 deg from the track term).
+     - serious
+     - None yet. The circuit is not sized for the model. The three hold-mode terms fitted from
+       their own runs were judged on the hold-mode term at the four corners: the hold edge
+       misses by up to 6.87 dB, the edge with the aperture delay by up to 51 deg, and the whole
+       core's step by 4.65 dB at ff_hot. None is kept. The row stands in signoff/pending.
+     - Model bench at tt (``signoff run``); ``make model_corners``; signoff/pending.
+   * - C2
+     - The cancellation does not hold between the corners: at 1.14 V, -20 C the hold-mode term
+       reads -97.95 dBc with slow nMOS and fast pMOS and -67.30 dBc (an overshoot) with the
+       opposite, and -94.80 dBc at ss_cold with the passives at their best case; cancel_db is
+       below 3 dB at four of seven crossings. The term is set by the Cx pair's C-V knee against
+       the hold level and by the gate line's fall, not by a device ratio.
+     - serious
+     - None yet. SFDR stays at 69.66 dBc or more at every crossing it was run at. benches/crossings.toml
+       now holds sfdr_crossings (66 dBc), cancellation and hold_change at seven crossings, and
+       the misses stand in signoff/pending (cancellation_crossings).
+     - ``make crossings``.
+   * - C3
+     - The hot corners' cancellation uses the gate line's slow fall, a tail in the hold that W1
+       asked to remove: hold_change 0.164 mV at ss_cold against 0.031 mV with the 2 um pull-down,
+       0.205 mV at ss_cold with best-case passives, and the cancellation read early in the
+       hold is smaller (6.96 against 9.25 dB at ss_cold, 3.58 against 4.01 dB at ff_hot).
+     - serious
+     - None kept. With the 2 um pull-down cancel_db falls to 2.23 dB at ff_hot and the
+       cancellation row fails there. The hold_change row (0.2 mV) is met at the four corners;
+       the crossing miss stands in signoff/pending, and hold_tail stays open.
+     - ``make cancel_attempts`` (variant gd_2u); ``make crossings`` (hold_change);
+       signoff/pending (hold_tail, cancellation_crossings).
+   * - C4
+     - The cancellation row has no mismatch samples: sample 7 of CI's ten at tt reads cancel_db
+       2.57 dB; three samples at ff_hot read 3.24, 3.94 and 3.60 dB.
+     - moderate
+     - None. The row states the four corners; sfdr_mismatch (58 dBc) is met with 77.92 dBc. The
+       mismatch figure stands in signoff/pending (cancellation_mismatch).
+     - ``signoff run`` (sfdr at tt, ten samples; each sample's post.log prints cancel_db); reviewer's decks
+       at ff_hot.
+   * - C5
+     - ``make attempts`` stopped at its first variant: the r5 and r6 edits still matched the
+       160 um nSF.
+     - minor
+     - The edits match the 240 um nSF (r5: 128 um; r6: 288 um at L 0.6 um). The figures quoted
+       for those groups are of commit e2548d1's cells.
+     - ``make attempts`` (group r5 and r6 edits checked with sed on the cells).
+   * - C6
+     - README, datasheet, layout picture, sfcore.sp's vgp comment and signoff/pending quoted the
+       circuit before the retune.
+     - minor
+     - Updated from the signoff run and the runs named beside each figure; docs/sfcore_layout.png
+       redrawn by ``make layout``.
+     - README, section 2; docs/datasheet.md; signoff/pending.
+   * - F3
+     - The ripple sidebands come mostly from the track path: at ss_hot the track value read
+       before the edge already carries -55.9 and -59.5 dBc, and the hold edge moves 5.2 ps
+       peak to peak with 50 mVpp on vdd.
+     - serious
+     - None yet. The row ripple_sidebands stands in signoff/pending (54.87 dBc at ss_hot).
+     - ``signoff run`` (ripple); signoff/pending.
+   * - F5
+     - benches/ mixes the decks that sign the design off with the recorded studies.
+     - minor
+     - None yet; listed in signoff/pending (study_folders).
+     - Reading of the tree.

@@ -3,11 +3,13 @@
 minthold is a differential track-and-hold front end for the 250 MS/s pipelined ADC of a lidar receiver, in IHP
 SG13G2 with sg13_lv devices only (vdd 1.14 to 1.26 V, -20 to 85 C). A pMOS source follower drives a switched nMOS
 source follower onto cap_cmim hold capacitors. At the sampling edge, pull-down switches ground the follower gates
-and cut the followers' current sources. The hold pedestal from the follower's nonlinear gate-source capacitance
-then cancels its track-mode third-order distortion (time-divided post-distortion cancellation), and a
-cross-coupled MOS-capacitor pair Cx trims the residue. A test mode stretches one hold to a programmed number of
-clock periods and routes the held nodes through unity-gain buffers to the test pads. Every analog block is
-hand-written SPICE on the kit's devices, sized from gm/ID and delay tables made in ngspice (`make tables`). The
+and cut the followers' current sources. In hold, the charge the hold nodes exchange with a cross-coupled
+MOS-capacitor pair Cx, whose gates are then grounded, together with the nSF's turn-off along the pull-down's slope
+and the charge the cut nCS draws as its gate line falls, makes a hold-mode third-order term that cancels part of
+the followers' track-mode third-order distortion (time-divided post-distortion cancellation). The nSF's own
+gate-source pedestal, the reference's main term, is negligible here. A test mode stretches one hold to a programmed
+number of clock periods and routes the held nodes through unity-gain buffers to the test pads. Every analog block
+is hand-written SPICE on the kit's devices, sized from gm/ID and delay tables made in ngspice (`make tables`). The
 switched-follower core is drawn as a common-centroid layout and every bench simulates it extracted.
 
 The technique follows "An Active Track and Hold Circuit With Linearity Enhancement Technique and Its Analysis Using
@@ -32,6 +34,7 @@ The positive side is shown; the negative side mirrors it and Cx crosses.
                                             |
                                            vss
  Cx (MOS capacitors): vgp to outn, vgn to outp
+ S1b (second pull-down of vgp, gate kick): ends vgp's fall once the nSF is off
  clk, stretch -> [clkgen] -> hold, pcut, ncut          iref -> [bias] -> vbp, vbn, vbota, vpark
  test_en, start, hold_cycles[15:0], rst_n -> [seq] -> stretch, tsel, tbuf_en, busy
 ```
@@ -48,35 +51,33 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run` on
-`signoff/minthold.toml` and `signoff/sfcore.toml`: once on commit 75627e6 with nothing beside it and once on commit
-1637884 with the shared folder beside it. Both printed the same figures for every row, and so did clean clones of
-commit b6c72bb with the shared folder beside it and without, on the same day. The switched-follower core
-(sfcore) is simulated as extracted from its layout (capacitance only) in every bench; the other blocks are
-schematics with junction areas. The worst corner comes first, with the four corners in brackets as tt / ss_cold /
-ss_hot / ff_hot.
-`signoff/sfcore.toml` ends SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are
-not met or not built listed in `signoff/pending`.
+Every figure below comes from `.ci/run` on clean clones of commit CICOMMIT on 2026-12-22, which ran `signoff run`
+on `signoff/minthold.toml` and `signoff/sfcore.toml`, once with the shared folder beside it and once without it,
+with the same figures both times. The switched-follower core (sfcore) is simulated as extracted from its layout
+(capacitance only) in every bench; the other blocks are schematics with junction areas. The worst corner comes
+first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. `signoff/sfcore.toml` ends SIGNOFF
+PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are not met or not built listed in
+`signoff/pending`.
 
-The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of these runs (CI on commits 75627e6 and 1637884) as min,
-typ and max over the corners, with the typical curves, the test-mode timing and the drawn core.
+The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of these runs as min, typ and max over the
+corners, with the typical curves, the test-mode timing and the drawn core.
 
 The locked rows of the specification are listed in the table below.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| sfdr | >= 62 dBc | 65.86 dBc (76.83 / 78.07 / 67.29 / 65.86) | ff_hot | extracted core | signoff run, bench sfdr |
-| sfdr_mismatch | >= 58 dBc | 73.86 dBc, worst of 10 samples | tt | extracted core | signoff run, bench sfdr |
-| psrr | >= 40 dB | 48.7 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
-| droop | <= 3 mV | 1.588 mV (0.5239 / 0.9195 / 1.588 / 1.56) | ss_hot | extracted core | signoff run, bench droop |
-| bandwidth | >= 1 GHz | 1.176 GHz (1.494 / 1.529 / 1.176 / 1.412) | ss_hot | extracted core | signoff run, bench bw (both configurations) |
-| noise | <= 200 uV | 159.8 uV (143.4 / 128.3 / 149.6 / 159.8), an upper-bound estimate from .noise plus the model's 2kT/C on the simulated hold-node capacitance | ff_hot | extracted core and model, estimate | signoff run, bench noise |
-| power | <= 11 mW | 4.49 mW, test buffers on | tt | extracted core | signoff run, bench power |
-| function_tt | >= 50 dB | SINAD 69.16 dB | tt | extracted core | signoff run, bench sfdr |
-| function | >= 50 dB | SINAD 57.03 dB (69.16 / 62.86 / 57.03 / 61.95) | ss_hot | extracted core | signoff run, bench sfdr |
+| sfdr | >= 62 dBc | 74.14 dBc (79.19 / 79.32 / 78.21 / 74.14) | ff_hot | extracted core | signoff run, bench sfdr |
+| sfdr_mismatch | >= 58 dBc | 77.92 dBc, worst of 10 samples | tt | extracted core | signoff run, bench sfdr |
+| psrr | >= 40 dB | 52.22 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
+| droop | <= 3 mV | 1.613 mV (0.0761 / 0.6793 / 0.7687 / 1.613) | ff_hot | extracted core | signoff run, bench droop |
+| bandwidth | >= 1 GHz | 1.255 GHz (1.582 / 1.637 / 1.255 / 1.486) | ss_hot | extracted core | signoff run, bench bw (both configurations) |
+| noise | <= 200 uV | 157.4 uV (141.4 / 126.7 / 147.5 / 157.4), an upper-bound estimate from .noise plus the model's 2kT/C on the simulated hold-node capacitance | ff_hot | extracted core and model, estimate | signoff run, bench noise |
+| power | <= 11 mW | 4.54 mW, test buffers on | tt | extracted core | signoff run, bench power |
+| function_tt | >= 50 dB | SINAD 66.50 dB | tt | extracted core | signoff run, bench sfdr |
+| function | >= 50 dB | SINAD 56.09 dB (66.50 / 56.09 / 62.58 / 67.47) | ss_cold | extracted core | signoff run, bench sfdr |
 | buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
-| sfdr_stretch (stretch) | >= 70 dBc | 76.83 dBc | tt | extracted core | signoff run, bench sfdr |
-| model_agreement | <= 3 dB | 1.30 dB (model 75.53 dBc, transistors 76.83 dBc); in size only, the residue's phase differs (signoff/pending, model_terms) | tt | model, extracted core | signoff run, bench model |
+| sfdr_stretch (stretch) | >= 70 dBc | 79.19 dBc | tt | extracted core | signoff run, bench sfdr |
+| model_agreement | <= 3 dB | 7.36 dB (model 71.83 dBc, transistors 79.19 dBc), not met (signoff/pending) | tt | model, extracted core | signoff run, bench model |
 | seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff run, bench seq |
 | seq_reset | 0 outputs | 0 unknown outputs | none (Icarus) | RTL | signoff run, bench seq |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns | 0 violations, setup 0.159 ns, hold 0.190 ns | slow and fast Liberty, 5 % derate | routed and extracted block | signoff run, bench flow |
@@ -85,26 +86,33 @@ The project's own rows come from the same run and are listed below. They are hel
 
 | row | limit | figure | corner |
 |---|---|---|---|
-| pad_readback | <= 10 mV | 0.1808 mV (0.148 / 0.1206 / 0.1808 / 0.0474) | ss_hot |
-| clock_skew | <= 3 ps | 0.772 ps (0.772 / 0.659 / 0.089 / 0.635) | tt |
-| pcut_after_hold | >= 0 ps | 30.33 ps (39.55 / 52.8 / 55.82 / 30.33) | ff_hot |
-| nonoverlap | >= 50 ps | 79.05 ps (103.3 / 138.6 / 142.9 / 79.05) | ff_hot |
+| sfdr_every_corner | >= 70 dBc | 74.14 dBc (79.19 / 79.32 / 78.21 / 74.14) | ff_hot |
+| cancellation | >= 3 dB | held HD3 4.01 dB below the track value's (4.14 / 9.25 / 9.08 / 4.01) | ff_hot |
+| pad_readback | <= 10 mV | 0.1728 mV (0.1426 / 0.1194 / 0.1728 / 0.0654) | ss_hot |
+| clock_skew | <= 3 ps | 0.764 ps (0.764 / 0.648 / 0.078 / 0.643) | tt |
+| pcut_after_hold | >= 0 ps | 30.30 ps (39.52 / 52.76 / 55.77 / 30.30) | ff_hot |
+| nonoverlap | >= 50 ps | 79.07 ps (103.3 / 138.6 / 143.0 / 79.07) | ff_hot |
 | hold_glitches | 0 | 0 at every corner | |
-| headroom_pcs, headroom_ncs | >= 50 mV | 59.19 mV (pCS), 123.8 mV (nCS), clocked | ss_cold |
-| hold_change | <= 0.2 mV | 0.139 mV (0.033 / 0.075 / 0.139 / 0.061) | ss_hot |
+| headroom_pcs, headroom_ncs | >= 50 mV | 59.64 mV (pCS), 144.3 mV (nCS), clocked | ss_cold |
+| hold_change | <= 0.2 mV | 0.164 mV (0.047 / 0.164 / 0.075 / 0.037) | ss_cold |
 | buffer_tail | >= 50 mV | 65.41 mV (188.8 / 65.41 / 121.5 / 330.3) | ss_cold |
 | startup_bias | <= 5 mV | under 1 uV at both corners | ss_cold, ff_hot |
-| startup_sample | <= 0.5 mV | 0.0846 mV (ff_hot 0.0193 mV) | ss_cold |
-| track_current_nsf | >= 900 uA | 972.2 uA (1113 / 972.2 / 1028 / 1143) | ss_cold |
-| track_current_pcs | >= 900 uA | 1013 uA (1094 / 1013 / 1047 / 1169) | ss_cold |
-| bandwidth_clocked | >= -3 dB | -2.492 dB (-1.598 / -1.599 / -2.492 / -1.771) | ss_hot |
-| ripple_sidebands | >= 62 dBc | 55.34 dBc, not met (signoff/pending) | ss_hot |
+| startup_sample | <= 0.5 mV | 0.0566 mV (ff_hot 0.0025 mV) | ss_cold |
+| track_current_nsf | >= 900 uA | 1013 uA (1142 / 1013 / 1071 / 1176) | ss_cold |
+| track_current_pcs | >= 900 uA | 1008 uA (1090 / 1008 / 1043 / 1165) | ss_cold |
+| bandwidth_clocked | >= -3 dB | -2.242 dB (-1.401 / -1.364 / -2.242 / -1.592) | ss_hot |
+| ripple_sidebands | >= 62 dBc | 54.87 dBc (58.76 at tt), not met (signoff/pending) | ss_hot |
+
+The cancellation is the held HD3 against the HD3 of the same output read 30 ps after the clock's crossing, before
+the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.57 dB and sfdr 76.83
+/ 78.07 / 67.29 / 65.86 dBc (`make cancel_attempts`, variant before). With 4.49 mW then and 4.54 mW now, FoM_SFDR =
+SFDR + 10 log(fs / 2P) rose from 170.3 to 178.5 dB at the worst corner and from 181.3 to 183.6 dB at tt.
 
 The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its schematic in LVS. It measures
-7684 um2 (63.6 x 120.8 um), and its wiring adds 422 fF in all. The four planted faults are caught in that run: the pSF well tied to
-vdd fails headroom_pcs, the nSF pair drawn at half width fails bandwidth at ss_hot (0.972 GHz; the model's bandwidth
-falls from 1.386 to 1.159 GHz at tt), the hold count loaded one period long fails seq_bench (4932 failures), and the
-Cx pair drawn uncrossed fails LVS.
+8374 um2 (68.9 x 121.6 um), and its wiring adds 472 fF in all (`signoff extract signoff/sfcore.toml sfcore`). The
+four planted faults are caught in that run: the pSF well tied to vdd fails headroom_pcs, the nSF pair drawn at a
+third of its width fails bandwidth, the hold count loaded one period long fails seq_bench, and the Cx pair drawn
+uncrossed fails LVS.
 
 CI time on clean clones of commit b6c72bb with 8 cores and a quiet machine, 2026-12-22: 13.4 minutes wall and 97
 CPU-minutes (user and system time of `.ci/run`, both configurations) with the shared folder beside it, and 13.5
@@ -129,7 +137,8 @@ blocks were sized from.
 
 ![Layout of the drawn core](docs/sfcore_layout.png)
 
-The drawn core, bottom to top: the nMOS logic row (S1, gate-line switches, local buffers, kick driver), the pMOS
+The drawn core, bottom to top: the nMOS logic row (S1 and the second pull-down S1b, gate-line switches, local
+buffers, kick driver), the pMOS
 row with the Cx pair at its ends, the cut switches, the nCS pair, the nSF pair, and the C_H and Ck arrays. The
 transistor pairs are interdigitated ABBA rows with dummies, and the capacitor units sit in columns ordered outp,
 outn, outn, outp. `make layout` writes it with `layout/sfcore.py`.
@@ -162,12 +171,12 @@ make test    # the tests: pytest (the measurement code), then signoff run on eac
 
 While designing, `make bench B=droop C=ff_hot` runs one bench at one corner, and `make tables` writes the sizing
 tables to `build/sizing/`. The recorded runs outside CI are make targets: `crossings`, `mismatch` (100 and 30
-fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`, `track_trace`,
-`attempts`, `startup_latch`, `leakage`, `psrr_signal`, `model_corners` (the model bench at the four corners),
-`sweeps` (the model's SFDR against amplitude and frequency with transistor points, about 100 CPU-minutes) and
-`datasheet_runs` (then `make plots`). The variant runs
-among them edit copies of the cells and run on the schematic core. CI runs `.ci/run`, which checks the tools, runs
-`make test` and prints `signoff/pending`.
+fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`,
+`track_trace`, `cancel_attempts`, `attempts`, `startup_latch`, `leakage`, `psrr_signal`, `model_corners` (the model
+bench at the four corners), `sweeps` (the model's SFDR against amplitude and frequency with transistor points,
+about 100 CPU-minutes) and `datasheet_runs` (then `make plots`). The variant runs among them edit copies of the
+cells and run on the schematic core, except `cancel_attempts`, which redraws the core in each copy and simulates it
+extracted. CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
 
 The sequencer's two command benches run on their own as make targets, and `make test` runs them too.
 
@@ -200,12 +209,14 @@ The folders hold the following.
 `minthold/volterra.py` predicts HD2, HD3, SFDR and SINAD of the held output against amplitude and frequency from
 third-order Volterra kernels of the two followers and the charge-sharing terms of the hold (the reference's Section
 IV), and adds kT/C and the followers' noise. `minthold/fit.py` fits its coefficients from short ngspice sweeps of
-device copies and block ports at one corner. The `model` bench runs both, writes the fitted model to `model.json` in
-its run folder, and compares it with a clocked run of the sfdr bench's circuit (row model_agreement, typical corner).
-`make model_corners` runs it at the four corners with the three hold-mode terms that were tried and not kept (CI's
-run leaves their fits out), and docs/design-notes.md (section 8) holds the term table, the fits and the figures.
-The model is met at typical in size but not in phase, and it is optimistic at the hot corners (signoff/pending,
-model_terms). `make sweeps` draws it against amplitude and frequency with transistor points from the sfdr bench
+device copies and block ports at one corner. The `model` bench runs both, writes the fitted model to `model.json`
+in its run folder, and compares it with a clocked run of the sfdr bench's circuit (row model_agreement, typical
+corner). `make model_corners` runs it at the four corners with the three hold-mode terms that were tried and not
+kept (CI's run leaves their fits out), and docs/design-notes.md (section 8) holds the term table, the fits and the
+figures. The bench prints the model's track and hold-mode terms beside the transistors'. Since the cancellation's
+retune the model misses model_agreement at tt (7.36 dB), because it has no term for the nSF's turn-off along S1's
+slope or for the cut nCS's charge as its gate line falls (signoff/pending, model_agreement and model_terms). `make
+sweeps` draws it against amplitude and frequency with transistor points from the sfdr bench
 (docs/sfdr_vs_amplitude.png, docs/sfdr_vs_frequency.png).
 
 An ADC designer calls it with the fitted model of a corner. Amplitudes are the peak at each source (0.1 V is

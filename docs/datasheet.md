@@ -10,17 +10,19 @@ kit's passives, and the circuit works from 1.14 to 1.26 V and from -20 to 85 C.
 
 A pMOS source follower (pSF) drives a switched nMOS source follower (nSF) onto the hold capacitors C_H. At the
 rising clock edge, pull-down switches S1 ground the nSF gates, and the current sources of both followers are cut.
-The hold pedestal from the nSF's nonlinear gate-source capacitance then cancels the follower's track-mode
-third-order distortion (time-divided post-distortion cancellation), and a cross-coupled MOS-capacitor pair Cx trims
-the residue. Once the nSF is off, a capacitor Ck on each hold node lifts both nodes in common mode, so that they
-hold about 0.08 V above their track level, where the off follower leaks less. The technique follows "An Active Track
-and Hold Circuit With Linearity Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024
-(Sections III and IV).
+Three hold-mode effects then make a third-order term of the held value opposite to the followers' track-mode one
+(time-divided post-distortion cancellation): the charge of a cross-coupled MOS-capacitor pair Cx, whose gates S1
+grounds, the nSF's turn-off along S1's slope, and the charge the cut nSF current source (nCS) draws from the hold
+node as its gate line falls. A second pull-down S1b, two inverter delays after S1, ends vgp's fall once the nSF is
+off. The nSF's own gate-source pedestal, the reference's main term, is negligible here. Once the nSF is off, a
+capacitor Ck on each hold node lifts both nodes in common mode, so that they hold about 0.08 V above their track
+level, where the off follower leaks less. The technique follows "An Active Track and Hold Circuit With Linearity
+Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024 (Sections III and IV).
 
-At the worst of the four corners the extracted circuit reaches 65.86 dBc of SFDR, 1.176 GHz of track-mode
-bandwidth and 1.588 mV of droop over a 1 us test-mode hold. The noise estimate is at most 159.8 uV rms, and the
-power at tt is 4.49 mW with the test buffers on. The sidebands of supply ripple beside a full-scale tone miss a
-project row of the design (section 4.5).
+At the worst of the four corners the extracted circuit reaches 74.14 dBc of SFDR with the held HD3 4.01 dB below the
+track value's, 1.255 GHz of track-mode bandwidth and 1.613 mV of droop over a 1 us test-mode hold. The noise
+estimate is at most 157.4 uV rms, and the power at tt is 4.54 mW with the test buffers on. The sidebands of supply
+ripple beside a full-scale tone miss a project row of the design, and the model misses its row at tt (section 4.5).
 
 A test mode stretches one hold to a programmed number of clock periods and routes the held nodes through
 unity-gain buffers to the test pads. A synthesisable SystemVerilog sequencer orders the test path and the
@@ -43,6 +45,7 @@ The block diagram below shows the positive side. The negative side mirrors it, a
                                             |
                                            vss
  Cx (MOS capacitors): vgp to outn, vgn to outp
+ S1b (second pull-down of vgp, gate kick): ends vgp's fall once the nSF is off
  clk, stretch -> [clkgen] -> hold, pcut, ncut          iref -> [bias] -> vbp, vbn, vbota, vpark
  test_en, start, hold_cycles[15:0], rst_n -> [seq] -> stretch, tsel, tbuf_en, busy
 ```
@@ -127,10 +130,10 @@ in its condition.
 
 | run | what was run |
 |---|---|
-| [1] | `.ci/run` on clean clones of commit 75627e6 (nothing beside it) and commit 1637884 (the shared folder beside it), each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results), as did clean clones of commit b6c72bb with and without the shared folder on 2026-12-22; every row that the earlier CI run on commit 87464f7 also made reads the same, except noise, whose bench changed |
-| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit and benches of commit 6d0a76e, which are those of run [1] with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
-| [3] | `make crossings` on the drawn core, 2026-12-22 (docs/design-notes.md, section Crossings) |
-| [4] | `make mismatch J=8` on the drawn core, circuit of commit d9a9dca, 2026-12-22: sfdr and psrr with 100 fixed-seed samples at tt, sfdr with 30 at ss_hot (docs/design-notes.md, section Mismatch runs) |
+| [1] | `.ci/run` on clean clones of commit CICOMMIT, with the shared folder beside it and without it, each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results) |
+| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the same circuit and benches, with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
+| [3] | `make crossings` on the drawn core, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
+| [4] | `make cancel_attempts` on the drawn core, 2026-12-22: the cells before the cancellation's retune (commit e2548d1) and the final cells (docs/design-notes.md, section 1) |
 
 Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed.
 
@@ -142,34 +145,46 @@ from the extracted circuit at the corner.
 ### 4.1 Sampling and linearity
 
 The held-sample figures are taken at fs = 250 MS/s with 400 mVpp at 121.09 MHz (31/64 fs) on a 64-hold
-coherent record. Each hold is read early (0.6 to 0.9 ns) and late (1.5 to 1.9 ns). The late reading is the held
-value, and the change between the two counts as error in SINAD.
+coherent record. Each hold is read three times: the track value 30 ps after the clock's 50 % crossing, before the
+hold edge (88 to 133 ps after the crossing at vdd / 2 over the corners), and the held value early (0.6 to 0.9 ns)
+and late (1.5 to 1.9 ns). The late reading is the held value, and the change between the two hold readings counts
+as error in SINAD. The cancellation is the track value's HD3 less the held value's; the hold-mode term is the held
+third harmonic less the track one, as phasors, with its phase against the track term.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| SFDR | | 65.86 (ff_hot) | 76.83 | 78.07 (ss_cold) | dBc | >= 62 | E [1] |
-| SFDR with mismatch | worst of 10 samples, tt | 73.86 | | | dBc | >= 58 | E [1] |
-| SFDR with mismatch | 100 samples, tt | 73.51 | 76.86 (mean), sigma 1.60 | 81.17 | dBc | | E [4] |
-| SFDR with mismatch | 30 samples, ss_hot | 66.34 | 67.14 (mean), sigma 0.51 | 68.24 | dBc | | E [4] |
-| SFDR, stretch goal | tt | | 76.83 | | dBc | >= 70 | E [1] |
-| SFDR at the crossings | sf and fs at 1.14 V, -20 C and at 1.26 V, 85 C | 62.40 (sf, 1.14 V, -20 C) | | 78.68 (fs, 1.26 V, 85 C) | dBc | | E [3] |
-| SINAD | early-to-late change counted | 57.03 (ss_hot) | 69.16 | 69.16 (tt) | dB | >= 50 | E [1] |
-| HD3 | tt and ff_hot only | -76.83 (tt) | -76.83 | -65.86 (ff_hot) | dBc | | E [2] |
-| HD2 | tt and ff_hot only | -92.71 (tt) | -92.71 | -84.48 (ff_hot) | dBc | | E [2] |
-| gain at 121 MHz | held output over the source's open-circuit voltage, tt and ff_hot only | -3.03 (ff_hot) | -2.68 | -2.68 (tt) | dB | | E [2] |
-| change inside a hold | rms, early to late reading | 0.033 (tt) | 0.033 | 0.139 (ss_hot) | mV | <= 0.2 | E [1] |
-| hold-entry common-mode step | mean, tt and ff_hot only | 77.91 (ff_hot) | 81.16 | 81.16 (tt) | mV | | E [2] |
-| track-mode bandwidth | -3 dB from the 100 ohm source to outp - outn | 1.176 (ss_hot) | 1.494 | 1.529 (ss_cold) | GHz | >= 1 | E [1] |
-| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.256 (ss_hot) | -2.108 | -2.052 (ss_cold) | dB | | E [2] |
-| clocked response | held 1023 MHz tone against one at 117 MHz | -2.492 (ss_hot) | -1.598 | -1.598 (tt) | dB | >= -3 | E [1] |
-| output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 128.3 (ss_cold) | 143.4 | 159.8 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
-| model SFDR against the transistors | abs difference, tt | | 1.30 | | dB | <= 3 | M [1] |
-| nSF track current | late in a clocked track phase | 972.2 (ss_cold) | 1113 | 1143 (ff_hot) | uA | >= 900 | E [1] |
-| pCS track current | late in a clocked track phase | 1013 (ss_cold) | 1094 | 1169 (ff_hot) | uA | >= 900 | E [1] |
+| SFDR | | 74.14 (ff_hot) | 79.19 | 79.32 (ss_cold) | dBc | >= 62, >= 70 (project row) | E [1] |
+| SFDR with mismatch | worst of 10 samples, tt | 77.92 | | | dBc | >= 58 | E [1] |
+| SFDR, stretch goal | tt | | 79.19 | | dBc | >= 70 | E [1] |
+| SFDR at the crossings | sf and fs at 1.14 V, -20 C and 1.26 V, 85 C, ss_cold with bcs, ff_hot at 1.14 V and with wcs | 69.66 (sf, 1.26 V, 85 C) | | 90.34 (fs, 1.26 V, 85 C) | dBc | >= 66 (crossings) | E [3] |
+| cancellation | track HD3 less held HD3 | 4.01 (ff_hot) | 4.14 | 9.25 (ss_cold) | dB | >= 3 | E [1] |
+| cancellation with mismatch | 10 samples, tt | 2.57 | | 6.59 | dB | open (section 4.5) | E [1] |
+| cancellation at the crossings | as SFDR at the crossings | -1.20 (fs, 1.14 V, -20 C) | | 14.54 (fs, 1.26 V, 85 C) | dB | open (section 4.5) | E [3] |
+| track HD3 | 30 ps after the clock's crossing | -75.05 (tt) | -75.05 | -69.13 (ss_hot) | dBc | | E [1] |
+| hold-mode term | size, phase against the track term | -78.66 at -172.8 deg (ff_hot) | -71.54 at 162.6 deg | -69.66 at 160.8 deg (ss_cold) | dBc | | E [1] |
+| SINAD | early-to-late change counted | 56.09 (ss_cold) | 66.50 | 67.47 (ff_hot) | dB | >= 50 | E [1] |
+| HD3 | tt and ff_hot only | DSHD3 | dBc | | E [2] |
+| HD2 | tt and ff_hot only | DSHD2 | dBc | | E [2] |
+| gain at 121 MHz | held output over the source's open-circuit voltage, tt and ff_hot only | DSGAIN | dB | | E [2] |
+| change inside a hold | rms, early to late reading | 0.037 (ff_hot) | 0.047 | 0.164 (ss_cold) | mV | <= 0.2 | E [1] |
+| hold-entry common-mode step | mean, tt and ff_hot only | DSSTEP | mV | | E [2] |
+| track-mode bandwidth | -3 dB from the 100 ohm source to outp - outn | 1.255 (ss_hot) | 1.582 | 1.637 (ss_cold) | GHz | >= 1 | E [1] |
+| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | DSTGAIN | dB | | E [2] |
+| clocked response | held 1023 MHz tone against one at 117 MHz | -2.242 (ss_hot) | -1.401 | -1.364 (ss_cold) | dB | >= -3 | E [1] |
+| output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 126.7 (ss_cold) | 141.4 | 157.4 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
+| FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (4.54 mW) | 178.5 (ff_hot) | 183.6 | | dB | | E [1] |
+| model SFDR against the transistors | abs difference, tt | | 7.36 | | dB | <= 3, not met | M [1] |
+| nSF track current | late in a clocked track phase | 1013 (ss_cold) | 1142 | 1176 (ff_hot) | uA | >= 900 | E [1] |
+| pCS track current | late in a clocked track phase | 1008 (ss_cold) | 1090 | 1165 (ff_hot) | uA | >= 900 | E [1] |
+
+Before the cancellation's retune (commit e2548d1, run [4]) the SFDR read 65.86 dBc at ff_hot and 76.83 dBc at tt,
+with 0.57 and 4.67 dB of cancellation, and the power 4.49 mW, so FoM_SFDR was 170.3 dB at the worst corner and
+181.3 dB at tt. The retune costs 0.05 mW. The mismatch statistics of 100 samples were taken on the circuit before
+the retune and are not repeated here (docs/design-notes.md, section Mismatch runs).
 
 The noise figure counts the follower's own noise twice, once in the track-mode integral and again through kT/C,
 because ngspice has no periodic noise analysis. It is an estimate and an upper bound. Its kT/C term is the
-model's, on the hold node's capacitance simulated in hold at the corner (1442 fF at tt).
+model's, on the hold node's capacitance simulated in hold at the corner (1514 fF at tt).
 
 ### 4.2 Supply
 
@@ -178,13 +193,11 @@ ripple, so its row runs with the kit's mismatch models.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 48.7 | | | dB | >= 40 | E [1] |
-| PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 48.26 (ss_hot) | | 50.77 (ff_hot) | dB | | E [3] |
-| PSRR | 100 samples, tt | 47.28 | 60.02 (mean), sigma 7.06 | 77.98 | dB | | E [4] |
-| ripple common-mode rejection | common mode of the held output, worst of 10 samples, tt | 18.45 | | | dB | | E [2] |
-| ripple common-mode rejection | the same, worst of 100 samples, tt | 18.38 | | 18.87 | dB | | E [4] |
-| ripple sidebands | 25 mV at 11.72 MHz on vdd, 400 mVpp at 121.09 MHz, tt and ss_hot only | 55.34 (ss_hot) | 59.04 | | dBc | >= 62, not met | E [1], [2] |
-| power | tt, test buffers on | | 4.49 | | mW | <= 11 | E [1] |
+| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 52.22 | | | dB | >= 40 | E [1] |
+| PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 51.84 (ss_hot) | | 53.16 (ff_hot) | dB | | E [3] |
+| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 18.55 | | 18.85 | dB | | E [1] |
+| ripple sidebands | 25 mV at 11.72 MHz on vdd, 400 mVpp at 121.09 MHz, tt and ss_hot only | 54.87 (ss_hot) | 58.76 | | dBc | >= 62, not met | E [1] |
+| power | tt, test buffers on | | 4.54 | | mW | <= 11 | E [1] |
 
 ### 4.3 Hold, test path and start-up
 
@@ -193,13 +206,13 @@ hold_cycles = 260 (section 6).
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| droop | +200 mV held, reads at t0 + 22 ns and t0 + 1022 ns | 0.5239 (tt) | 0.5239 | 1.588 (ss_hot) | mV | <= 3 | E [1] |
-| droop | ff, 1.14 V, 85 C, bcs | | | 1.87 | mV | | E [3] |
-| pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0474 (ff_hot) | 0.148 | 0.1808 (ss_hot) | mV | <= 10 | E [1] |
+| droop | +200 mV held, reads at t0 + 22 ns and t0 + 1022 ns | 0.0761 (tt) | 0.0761 | 1.613 (ff_hot) | mV | <= 3 | E [1] |
+| droop | ff, 1.14 V, 85 C, bcs | | | 1.99 | mV | | E [3] |
+| pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0654 (ff_hot) | 0.1426 | 0.1728 (ss_hot) | mV | <= 10 | E [1] |
 | test buffer phase margin | unity gain into 5 pF | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
 | test buffer tail margin | Vds - Vdsat, least of 0.30, 0.32 and 0.56 V in | 65.41 (ss_cold) | 188.8 | 330.3 (ff_hot) | mV | >= 50 | S [1] |
 | bias error after start-up | vdd ramped in 1 us, 200 ns after the ramp, ss_cold and ff_hot only | | | < 0.001 | mV | <= 5 | E [1] |
-| first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0193 (ff_hot) | | 0.0846 (ss_cold) | mV | <= 0.5 | E [1] |
+| first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0025 (ff_hot) | | 0.0566 (ss_cold) | mV | <= 0.5 | E [1] |
 
 ### 4.4 Clock and bias
 
@@ -208,13 +221,14 @@ figures late in a clocked track phase at both input peaks.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| skew of hold against ncut | abs, at vdd / 2 | 0.089 (ss_hot) | 0.772 | 0.772 (tt) | ps | <= 3 | E [1] |
-| pcut after hold | at the sampling edge | 30.33 (ff_hot) | 39.55 | 55.82 (ss_hot) | ps | >= 0 | E [1] |
-| non-overlap | hold falling to the sources switching on | 79.05 (ff_hot) | 103.3 | 142.9 (ss_hot) | ps | >= 50 | E [1] |
+| skew of hold against ncut | abs, at vdd / 2 | 0.078 (ss_hot) | 0.764 | 0.764 (tt) | ps | <= 3 | E [1] |
+| pcut after hold | at the sampling edge | 30.30 (ff_hot) | 39.52 | 55.77 (ss_hot) | ps | >= 0 | E [1] |
+| non-overlap | hold falling to the sources switching on | 79.07 (ff_hot) | 103.3 | 143.0 (ss_hot) | ps | >= 50 | E [1] |
 | hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [1] |
-| pCS margin | Vds - Vdsat, ss_cold only | 59.19 | | | mV | >= 50 | E [1] |
-| nCS margin | Vds - Vdsat, ss_cold only | 123.8 | | | mV | >= 50 | E [1] |
-| nCS margin | mos_sf crossing: sf, 1.14 V, -20 C | 53.3 | | | mV | >= 50 | E [3] |
+| pCS margin | Vds - Vdsat, ss_cold only | 59.64 | | | mV | >= 50 | E [1] |
+| nCS margin | Vds - Vdsat, ss_cold only | 144.3 | | | mV | >= 50 | E [1] |
+| nCS margin | mos_sf crossing: sf, 1.14 V, -20 C | 74.8 | | | mV | >= 50 | E [3] |
+| nCS margin | sf, 1.26 V, 85 C | 26.7 | | | mV | 50, listed | E [3] |
 
 ### 4.5 Unmet rows and open items
 
@@ -223,12 +237,16 @@ reason and best figure.
 
 | item | best figure | limit or target | status |
 |---|---|---|---|
-| ripple_sidebands (project row) | 59.04 dBc at tt, 55.34 dBc at ss_hot | >= 62 dBc at tt and ss_hot | Not met. Of three recorded attempts the best reached 59.2 dBc at tt and 55.4 dBc at ss_hot (schematic core), and none is kept. |
-| model terms (open item model_terms) | 1.30 dB at tt; 0.17, 15.73 and 6.57 dB at ss_cold, ss_hot and ff_hot | the row holds tt only | The row is met at tt, but the model's HD3 residue lies at +4.6 deg against the transistors' -161.3 deg. Three hold-mode terms were tried and none is kept (section 8). |
-| nCS margin at the hot fast-pMOS crossings | 27.1 mV at ff, 1.26 V, 85 C, wcs, and -2.0 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR at the sf crossing is 62.44 dBc [3]. |
-| ripple common-mode rejection | 18.45 dB at tt (18.38 dB, worst of 100 samples [4]) | 20 dB (design target) | Open. The differential psrr row is met. |
-| off-core leakage difference | 10.8 nA at ff_hot | 1 nA (design target) | Open. The droop row is met. |
-| vgp capacitance | 646 fF at ss_cold | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
+| model_agreement (locked row) | 7.36 dB at tt (model 71.83 dBc, transistors 79.19 dBc) | <= 3 dB at tt | Not met since the cancellation's retune. Three hold-mode terms were judged term by term at the four corners and none is kept (section 8). |
+| ripple_sidebands (project row) | 58.76 dBc at tt, 54.87 dBc at ss_hot | >= 62 dBc at tt and ss_hot | Not met. Of three recorded attempts on the cells before the retune the best reached 59.2 dBc at tt and 55.4 dBc at ss_hot (schematic core), and none is kept. |
+| cancellation between the corners | -1.20 dB at fs, 1.14 V, -20 C; -0.33 dB at sf, 1.14 V, -20 C; -0.40 dB at ss_cold with bcs; 2.90 dB at sf, 1.26 V, 85 C | 3 dB (the row holds the four corners) | Open. SFDR stays at 69.66 dBc or more there [3]. |
+| cancellation with mismatch | 2.57 dB in sample 7 of 10 at tt | 3 dB (the row holds the four corners without mismatch) | Open. sfdr_mismatch is met. |
+| nCS margin at the hot fast-pMOS crossing | 26.7 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR there is 69.66 dBc [3]. |
+| hold change at a crossing | 0.205 mV at ss_cold with bcs | 0.2 mV (the row holds the four corners) | Open, with the gate line's tail (hold_tail). |
+| model terms (open item model_terms) | track term within 1.24 to 2.59 dB, hold-mode term within 0.42 to 6.39 dB | 1.5 dB and 3 dB at every corner | Open (section 8). |
+| ripple common-mode rejection | 18.55 dB at tt, worst of 10 samples | 20 dB (design target) | Open. The differential psrr row is met. |
+| off-core leakage difference | 10.8 nA at ff_hot, on the cells before the retune | 1 nA (design target) | Open. The droop row is met. |
+| vgp capacitance | 749 fF at ss_cold | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
 
 ## 5 Typical performance curves
 
@@ -322,14 +340,14 @@ early re-samples about -200 mV and voids the run. The droop and pad readback fig
 ## 7 The drawn core
 
 The switched-follower core sfcore is drawn by one gdstk script (layout/sfcore.py, `make layout`) from the kit's
-PCells. It measures 63.6 x 120.8 um (7684 um2), passes DRC with no error and matches its schematic in LVS
-(`signoff run signoff/sfcore.toml`, run [1]). Its extracted wiring adds 422 fF in all, and every bench of the
-whole circuit simulates it extracted.
+PCells. It measures 68.9 x 121.6 um (8374 um2), passes DRC with no error and matches its schematic in LVS
+(`signoff run signoff/sfcore.toml`, run [1]). Its extracted wiring adds 472 fF in all (`signoff extract
+signoff/sfcore.toml sfcore`), and every bench of the whole circuit simulates it extracted.
 
 ![Layout of the drawn core](sfcore_layout.png)
 
-From bottom to top, the core contains the nMOS logic row (S1, the gate-line switches, the local ncut buffer and
-the kick driver's nMOS), the pMOS row with the Cx pair at its ends, the nCS cut switches, the nCS pair, the nSF
+From bottom to top, the core contains the nMOS logic row (S1 and S1b, the gate-line switches, the local ncut buffer
+and the kick driver's nMOS), the pMOS row with the Cx pair at its ends, the nCS cut switches, the nCS pair, the nSF
 pair, and the C_H and Ck arrays. Substrate ties run between the rows.
 
 The matched devices are drawn as follows:
@@ -342,12 +360,13 @@ The matched devices are drawn as follows:
   their own tied to the hold nodes.
 - vdd tracks shield the hold-node tracks from kick, and kick reaches the Ck plates on Metal4 along the axis, so it
   couples alike into both sides (3.91 fF into outp, 4.18 fF into outn).
-- The tracks of the nCS source nodes run on the far side of the nCS row, with vss between outp and outn, because
-  those nodes creep in hold and would couple into the held value.
+- The tracks of the nCS source nodes (xp, xn) run on the far side of the nCS row, with vss between outp and outn,
+  because those nodes creep in hold and would couple into the held value. vss also runs between xp and xn, whose
+  capacitance weakens the hold-mode term at ff_hot: they carry 1.11 fF to each other and 21.4 and 28.9 fF to vss.
 
-The tracks of the nCS source nodes are still one-sided (4.45 fF from the gate line into xp against 2.29 fF into
-xn). No effect on the held value was shown, and they are to be mirrored when the rows are next drawn (review item
-D6). A planted layout fault, the Cx pair drawn uncrossed, fails LVS in CI.
+The gate line still couples one-sidedly into the nCS source nodes (4.49 fF into xp against 2.27 fF into xn). No
+effect on the held value was shown, and the tracks are to be mirrored when the rows are next drawn (review item D6).
+A planted layout fault, the Cx pair drawn uncrossed, fails LVS in CI.
 
 ## 8 The model
 
@@ -360,34 +379,27 @@ equation 13. minthold/fit.py fits the coefficients at each corner from short ngs
 block ports of the extracted circuit, made through the corner set-up of the benches. The `model` bench fits,
 predicts SFDR at the sfdr bench's conditions and compares it with its own clocked transistor record.
 
-The HD3 terms at tt are listed below, each against the fundamental and each phase against the fundamental's cube
-(model bench, run [1]).
+The model bench splits its prediction as the sfdr bench splits the transistor record: the track term (the track
+kernels, which the output carries before the hold edge) and the hold-mode term (the rest of the held sum), each
+against its own fundamental. The terms at the four corners are listed below (`make model_corners`, 2026-12-22, on
+the circuit of run [1]), in dBc, with the hold-mode term's phase against the track term.
 
-| term | size (dBc) | phase (deg) |
-|---|---|---|
-| dynamic track | -90.27 | 6.4 |
-| static track (body effect, output conductance of the follower and its current source) | -72.46 | 180 |
-| pedestal of the nSF's Cgs (equation 13) | -130.7 | 0 |
-| Cx in track (equation 17) | -81.23 | 6.6 |
-| Cx with its gate grounded | -70.82 | 0 |
-| sum | -75.53 | 4.6 |
-
-The model's SFDR against the transistors' at the four corners is listed below (model bench, `make
-model_corners` and the runs of docs/design-notes.md section 8). The row model_agreement holds tt only.
-
-| corner | model (dBc) | transistors (dBc) | difference (dB) | model bandwidth (GHz) |
+| corner | track term, model / transistors | hold-mode term, model / transistors | SFDR, model / transistors | model bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 75.53 | 76.83 | 1.30 | 1.386 |
-| ss_cold | 77.90 | 78.07 | 0.17 | 1.182 |
-| ss_hot | 83.02 | 67.29 | 15.73 | 1.044 |
-| ff_hot | 72.44 | 65.86 | 6.57 | 1.344 |
+| tt | -76.45 / -75.05 | -67.82 at 180 deg / -71.54 at 163 deg | 71.83 / 79.19 | 1.482 |
+| ss_cold | -72.66 / -70.07 | -69.24 at 179 deg / -69.66 at 161 deg | 78.99 / 79.32 | 1.297 |
+| ss_hot | -71.19 / -69.13 | -70.28 at -177 deg / -72.21 at 167 deg | 89.23 / 78.21 | 1.129 |
+| ff_hot | -71.37 / -70.13 | -72.27 at -173 deg / -78.66 at -173 deg | 87.99 / 74.14 | 1.426 |
 
-Note that the agreement at tt is in size only. The model's sum is the difference of the static track term and
-the grounded-gate Cx term, and its residue lies at +4.6 deg where the transistors' lies at -161.3 deg. A hold-mode
-term in phase with the track term is missing. Three such terms were fitted from their own runs (the nSF and nCS
-charge at the hold edge, the whole core's held step, the aperture delay). The first brings ss_hot and ff_hot within
-3.4 dB but breaks the row at tt, so none is kept, and the item stays open (section 4.5). The model is therefore a
-guide to which terms matter and how they scale at tt and ss_cold, and it is optimistic at the hot corners.
+The model's track term is within 1.5 dB at tt and ff_hot and lies about 20 deg from the transistors' at three
+corners. Its hold-mode term is the grounded-gate Cx term with small additions; it is within 3 dB at ss_cold and
+ss_hot, 3.7 dB too large at tt and 6.4 dB too large at ff_hot, because the model holds no term for the nSF's
+turn-off along S1's slope or for the cut nCS's charge as its gate line falls. The held HD3 is the small difference
+of the two terms, so the SFDR errors are larger, and the row model_agreement (tt) is not met: 7.36 dB against 3
+dB. Three hold-mode terms fitted from their own runs (the nSF and nCS charge at the hold edge, that charge with the
+aperture delay, the whole core's held step) were judged on the hold-mode term at the four corners, and none meets
+3 dB and 30 deg everywhere, so none is kept (section 4.5, docs/design-notes.md section 8). The model is a guide to
+which terms matter and how they scale, not a stand-in for the transistors at any corner.
 
 An ADC designer calls the model with the fitted record of a corner (model.json in the model bench's run folder).
 Amplitudes are the peak at each source (0.1 V is 400 mVpp differential) and frequencies are in Hz. Both may be
@@ -405,8 +417,7 @@ volterra.sinad_db(m, 0.1, 121.09375e6, noise)
 ```
 
 The curves below are drawn by `make sweeps` (docs/sweeps.py) from the model at each corner, with transistor points
-from the sfdr bench at 200 and 600 mVpp and at 35.16 and 199.22 MHz (docs/design-notes.md, section 8). At 600 mVpp,
-outside the operating conditions, the transistors miss 62 dBc at ss_hot and ff_hot.
+from the sfdr bench at 200 and 600 mVpp and at 35.16 and 199.22 MHz (docs/design-notes.md, section 8).
 
 ![SFDR against input amplitude](sfdr_vs_amplitude.png)
 
@@ -414,11 +425,11 @@ outside the operating conditions, the transistors miss 62 dBc at ss_hot and ff_h
 
 ## 9 Design review
 
-minthold was reviewed five times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
-first built (H1 to H5, W1, W2, X1 to X6), the drawn core (D1 to D6), and the model with the sequencer's bench and
-flow (M1 to M10). No limit was eased to answer a finding.
-doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that covers it. The
-table below sums up what was found and what stays open.
+minthold was reviewed seven times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
+first built (H1 to H5, W1, W2, X1 to X6), the drawn core (D1 to D6), the model with the sequencer's bench and flow
+(M1 to M10), the finished specification (F1 to F5), and the cancellation's retune (C1 to C6). No limit was eased
+to answer a finding. doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that
+covers it. The table below sums up what was found and what stays open.
 
 | review | found | answered and covered by a row or run | open |
 |---|---|---|---|
@@ -427,14 +438,18 @@ table below sums up what was found and what stays open.
 | circuit as built | 13 (H1 to H5, W1, W2, X1 to X6), 6 serious | H1, H2, H4, H5, W2 and X2 to X6 | H3 and W1 in part, X1 |
 | drawn core | 6 (D1 to D6), 2 serious | D1 to D5 | D6 |
 | model, sequencer bench and flow | 10 (M1 to M10), 2 serious | M1, M3 to M7, M10 | M2 (model terms), M8 and M9 (stated, no fix) |
+| finished specification | 5 (F1 to F5), 3 serious; F1, F2 and F4 answered here | F1 (at the four corners), F4 | F2 (model terms), F3 (ripple), F5 (folders) |
+| cancellation's retune | 6 (C1 to C6), 3 serious | C5, C6 | C1 (model_agreement), C2 (crossings), C3 (hold tail), C4 (mismatch) |
 
 The findings still open are listed below with their present state.
 
 | finding | severity | state |
 |---|---|---|
-| X1 (R9), ripple sidebands with signal | serious | Not met (section 4.5). Tracing with groups of blocks on a clean supply shows two terms of similar size, the followers' bias and drains and the clock and kick drivers, which partly cancel. |
+| X1 (R9), F3, ripple sidebands with signal | serious | Not met (section 4.5). Tracing with groups of blocks on a clean supply shows two terms of similar size, the followers' bias and drains and the clock and kick drivers, which partly cancel. |
+| C1, F2, M2, the model | serious | model_agreement is not met at tt since the retune (7.36 dB), and no fitted hold-mode term meets the term-by-term criterion at the four corners (section 8). |
+| C2, the cancellation between the corners | serious | cancel_db falls below 3 dB at four of seven crossings, to -1.20 dB; SFDR stays at 69.66 dBc or more (section 4.5). |
+| C3, W1, the held value moving inside the hold | serious | hold_change is met at the four corners (0.164 mV at ss_cold against 0.2 mV) and missed at ss_cold with bcs (0.205 mV); the gate line's slow fall that makes the hold-mode term at ff_hot is also its tail. |
+| C4, the cancellation under mismatch | moderate | 2.57 dB in one of ten samples at tt; sfdr_mismatch is met. |
 | H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state, but vbn still recharges the line. |
-| W1, held value moving inside the hold | serious | Answered in part. hold_change is met (0.139 mV at ss_hot against 0.2 mV). A kick capacitor on each nCS source stops the remaining leak but costs 4 to 6 dB of SFDR, so it is not kept. |
-| R5, R6, R12, design targets | serious | vgp carries 646 fF against 0.2 pF planned, the off core's leakage differs by 10.8 nA against 1 nA, and the ripple's common mode is rejected by 18.45 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
-| M2, the model's HD3 residue | serious | The row model_agreement is met at tt in size, but the model's residue has the wrong phase and the model is optimistic at the hot corners (section 8). |
+| R5, R6, R12, design targets | serious | vgp carries 749 fF against 0.2 pF planned, the off core's leakage differed by 10.8 nA against 1 nA before the retune, and the ripple's common mode is rejected by 18.55 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
 | D6, one-sided nCS source tracks | minor | No effect on the held value was shown. The tracks are to be mirrored at the next redraw. |

@@ -150,6 +150,85 @@ sideband stays at -59.0 dBc and the upper falls to -67.6 dBc; with the bias bloc
 of the nMOS legs see the whole ripple on their Vsg, they rise to -45.7 and -46.0 dBc. This points at the nMOS legs'
 residual supply dependence (the nCS current) and at the sampling instant as the two terms to take out.
 
+**The cancellation worked only cold (F1).** Symptom: on commit e2548d1's cells the held HD3 sat only 4.67 / 9.01 /
+0.64 / 0.58 dB below the track value's HD3 at tt / ss_cold / ss_hot / ff_hot, and sfdr read 76.83 / 78.07 / 67.29 /
+65.86 dBc (`make cancel_attempts`, variant before; benches/sfdr.sp now reads the track value 30 ps after the
+clock's crossing, before hold rises, and prints track_hd3_dbc, hold_term_dbc, hold_term_deg and cancel_db). Trace
+(`make track_trace` in a worktree of commit e2548d1 with the trace script of this commit, schematic core, full sfdr
+deck): the track HD3 read as below with one device of the signal path made ideal (B elements carrying the clocked
+track currents of the as-drawn run).
+
+| copy | ss_hot track HD3 | ss_hot sfdr | ff_hot track HD3 | ff_hot sfdr |
+|---|---|---|---|---|
+| as drawn | -66.65 | 69.36 | -65.14 | 73.49 |
+| nCS ideal, into the cut switches | -72.93 | 82.01 | -82.55 | 88.35 |
+| nCS and cut switch as one source | -72.94 | 82.55 | -82.58 | 89.03 |
+| pCS and its cut switch ideal | -71.34 | 70.26 | -65.71 | 72.86 |
+| nSF body at its source (diagnostic) | -67.52 | 66.79 | -67.04 | 68.79 |
+| nCS gate line ideal (vbn in track, ground in hold) | -66.35 | 86.73 | -64.58 | 70.39 |
+| cut switches as 1 kS conductances | -64.91 | 57.75 | -62.77 | 56.21 |
+
+Figures are dBc. Cause: at ff_hot the nCS sits at its triode edge (clocked margin 21.3 mV in the headroom bench on
+the drawn core), and its current follows the hold node; at ss_hot the nCS and the pCS share the track HD3. The body
+effect is not the cause. On the drawn core the hold-mode term then fell to -88 dBc at both hot corners (variant
+before below), against -78 and -69 dBc on the schematic core (as drawn above): the xp and xn tracks ran side by
+side over the nCS and cut-switch rows (review finding D6), and a schematic copy with that wiring capacitance added
+on xp and xn lost most of its hold-mode term at ff_hot (a hand-run copy, not kept). Fix, each step recorded below:
+
+- nSF at 240 um in place of 160 um, whose lower Vgs gives the nCS more margin: 50.83 mV at ff_hot and 89.95 mV at
+  ss_hot (signoff sim headroom on the final cells, drawn core, 2026-12-22), against 21.3 and 61.7 mV on commit e2548d1 (the same bench). The
+  probe copies of the nSF in benches/sfdr.sp, headroom.sp and noise.py follow it.
+- A second S1 pull-down (S1b, 8 um) on kick, two inverters after hold. The wider nSF puts more charge on vgp, and
+  S1 then left a slow tail in which the nSF still conducts and the held value creeps (hold_change 0.545 mV at ss_hot
+  with the nSF alone at 240 um). S1b ends the tail once the nSF is off.
+- The gate-line pull-down XMgd at 1.2 um in place of 2 um. Its slower fall lets the cut nCS draw a signal-dependent
+  charge from the hold node into its source node, which is the hold-mode term that works at ff_hot.
+- Cx at 5.75 um in place of 5 um, which trims the hold-mode term between tt (where it overshoots) and ff_hot.
+- In the layout, vss runs between the xp and xn tracks of both rows.
+
+`make cancel_attempts` runs the full sfdr deck at the four corners on copies of the project with the core redrawn
+and extracted, one change at a time against the final cells (or against commit e2548d1's where named). Its run on
+2026-12-22 read the figures below, as sfdr in dBc / cancel_db in dB / hold_change in mV.
+
+| variant | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| as_drawn | 79.19 / 4.14 / 0.047 | 79.32 / 9.25 / 0.164 | 78.21 / 9.08 / 0.075 | 74.14 / 4.01 / 0.037 |
+| before (commit e2548d1) | 76.83 / 4.67 / 0.033 | 78.07 / 9.01 / 0.075 | 67.29 / 0.64 / 0.139 | 65.86 / 0.57 / 0.061 |
+| nsf240_only (e2548d1, nSF 240 um) | 86.47 / 11.40 / 0.085 | 80.20 / 10.16 / 0.377 | 74.14 / 5.01 / 0.545 | 70.91 / 0.78 / 0.064 |
+| no_s1b | 79.45 / 4.43 / 0.049 | 79.61 / 9.60 / 0.248 | 78.16 / 9.10 / 0.459 | 74.29 / 4.17 / 0.045 |
+| gd_2u | 80.90 / 5.86 / 0.022 | 79.17 / 9.10 / 0.031 | 76.56 / 7.42 / 0.040 | 72.36 / 2.23 / 0.047 |
+| x_adjacent | 80.10 / 5.04 / 0.042 | 79.09 / 9.02 / 0.154 | 77.06 / 7.92 / 0.060 | 73.19 / 3.05 / 0.045 |
+| cx_5u | 83.12 / 8.02 / 0.043 | 80.17 / 10.05 / 0.147 | 76.58 / 7.37 / 0.069 | 72.95 / 2.82 / 0.036 |
+| cx_6u5 | 76.35 / 1.38 / 0.051 | 78.14 / 8.08 / 0.180 | 79.56 / 10.47 / 0.082 | 75.46 / 5.34 / 0.038 |
+| s1_10u | 82.91 / 7.88 / 0.050 | 79.00 / 8.84 / 0.180 | 74.43 / 5.21 / 0.102 | 71.56 / 1.42 / 0.040 |
+| nsf_320u | 77.53 / 1.12 / 0.039 | 80.10 / 9.41 / 0.095 | 81.28 / 10.88 / 0.096 | 77.81 / 5.06 / 0.037 |
+| nsf_320u_cx_5u | 80.51 / 4.02 / 0.038 | 80.20 / 9.49 / 0.085 | 80.13 / 9.68 / 0.106 | 76.24 / 3.48 / 0.038 |
+
+The nSF alone at 240 um takes the track HD3 down by 2.5 dB at ss_hot and 4.8 dB at ff_hot but leaves no hold-mode term
+at ff_hot and breaks hold_change at ss_cold and ss_hot; S1b restores hold_change, and the slower gate-line fall and
+the X tracks apart give ff_hot its hold-mode term. tt and ff_hot bound the cancellation from opposite sides: every
+change that adds hold-mode term at ff_hot (a wider Cx, the nSF at 320 um) overshoots at tt, and every change that
+takes it away at tt (a narrower Cx, a faster S1) loses it at ff_hot. The final cells leave about 1 dB at both.
+The term is not set by a device ratio: it is the sum of the Cx pair's charge at its C-V knee, the nSF's turn-off
+along S1's slope and the cut nCS's charge as the gate line falls, and it moves steeply with the pMOS threshold and
+the hold level between the corners (section 5, Crossings, and signoff/pending, cancellation_crossings).
+
+The trace on the final cells (`make track_trace`, 2026-12-22, schematic core) reads as below, in dBc.
+
+| copy | ss_hot track HD3 | ss_hot sfdr | ff_hot track HD3 | ff_hot sfdr |
+|---|---|---|---|---|
+| as drawn | -69.05 | 77.75 | -69.97 | 80.76 |
+| nCS ideal, into the cut switches | -72.92 | 82.80 | -82.43 | 89.14 |
+| nCS and cut switch as one source | -72.92 | 83.48 | -82.40 | 89.42 |
+| pCS and its cut switch ideal | -75.53 | 75.97 | -70.74 | 76.52 |
+| nSF body at its source (diagnostic) | -69.65 | 73.57 | -71.81 | 74.01 |
+| nCS gate line ideal | -68.82 | 85.44 | -69.49 | 77.22 |
+| cut switches as 1 kS conductances | -67.78 | 60.80 | -67.83 | 60.89 |
+
+The nCS still sets the track HD3 at ff_hot, now 50.8 mV from its triode edge, and the pCS sets more of it than the
+nCS at ss_hot (pCS margin 75.2 mV there). A wider nSF goes on helping at the hot corners (variant nsf_320u_cx_5u,
+with Cx narrowed to keep tt) at the price of more charge on vgp (R5) and less cancellation at ff_hot (3.48 against 4.01 dB).
+
 ## 2 Clocking (clkgen, seq)
 
 **Control-block measures could not see .param values.** Symptom: "Cannot evaluate vh". Cause: `.param vdd` is not
@@ -312,39 +391,58 @@ ps in the same deck, with KLU: 20 % less CPU time (560 against 698 CPU-seconds),
 (ss_cold 78.07 to 77.84 dBc, tt 76.83 to 76.95 dBc), so the 10 ps limit stays. Run: signoff sim sfdr --corner
 tt,ss_cold,ss_hot,ff_hot --samples 0 on copies of the project, 2026-12-22.
 
+**The trace's pCS copy printed no figures.** Symptom: the pcs_ideal copy of `make track_trace` ended without
+figures at ss_hot. Cause: benches/sfdr.sp saves and reads the pCS current from the device that copy replaces. Fix:
+that copy reads the B element's current instead. Run: make track_trace.
+
+**Two layouts drawn at once broke one of them.** Symptom: a copy's `layout/sfcore.py` stopped with a missing
+/tmp/via_stack_code_pre.py while another copy drew its core. Cause: the kit's PCell code writes and deletes that fixed
+file. Fix: benches/cancel_attempts.sh draws one layout at a time (flock). Run: make cancel_attempts.
+
 ## 5 Crossings
 
-The crossings between the locked corners were run with `make crossings` (benches/crossings.toml) on 2026-12-22,
-with the drawn core extracted as in every other bench, each block with its shortest bench against the limits of
-signoff/minthold.toml: headroom for the signal path's clocked margins, clkgen for the clock rows, buffer_loop for
-the test buffer (phase margin and tail margin, least over inputs of 0.30, 0.32 and 0.56 V), droop at the ff
-low-supply crossing, sfdr without mismatch at the sf and fs crossings, and psrr with 10 mismatch samples at
-ss_cold, ss_hot and ff_hot. The clkgen figures were taken before the stretch latch's power-up change, which left
-the clock path as it was. The table below gives every figure of that run; sf and fs use typical resistors and
-capacitors, and misses are marked.
+The crossings between the locked corners were run with `make crossings` (benches/crossings.toml) on the retuned
+cells on 2026-12-22, with the drawn core extracted as in every other bench, each block with its shortest bench
+against the limits of signoff/minthold.toml: headroom for the signal path's clocked margins, clkgen for the clock
+rows, buffer_loop for the test buffer (phase margin and tail margin, least over inputs of 0.30, 0.32 and 0.56 V),
+droop at the ff low-supply crossing, sfdr without mismatch at the sf and fs crossings, and psrr with 10 mismatch
+samples at ss_cold, ss_hot and ff_hot. The sfdr rows of the crossings (sfdr_crossings at 66 dBc, cancellation and
+hold_change) were added after that run started, so the sfdr bench ran once more at ss_cold_bcs, ff_hot_lv and
+ff_hot_wcs (`signoff sim benches/crossings.toml sfdr --corner ss_cold_bcs,ff_hot_lv,ff_hot_wcs --samples 0`, same
+day, same cells); the next `make crossings` runs all seven. The table below gives every figure of those runs; sf
+and fs use typical resistors and capacitors, and misses are marked.
 
 | crossing | headroom pCS / nCS (mV) | clkgen skew / pcut lag / non-overlap (ps), glitches | buffer PM (deg) / tail (mV) | other |
 |---|---|---|---|---|
-| ss_cold: ss, 1.14 V, -20 C, wcs | 59.2 / 123.9 | 0.66 / 52.8 / 138.6, 0 | 96.6 / 65.4 | psrr 48.57 dB worst of 10 (cm 22.4 dB) |
-| ss_cold_bcs: ss, 1.14 V, -20 C, bcs | 64.8 / 115.1 | 1.34 / 50.0 / 137.9, 0 | 85.8 / 63.5 | |
-| ff_hot_lv: ff, 1.14 V, 85 C, bcs | | | | droop 1.87 mV, pad error 0.06 mV |
-| ff_hot_wcs: ff, 1.26 V, 85 C, wcs | 322.7 / 27.1 (missed) | 1.04 / 32.1 / 79.4, 0 | 89.1 / 331.5 | |
-| sf_cold: sf, 1.14 V, -20 C | 154.7 / 53.3 | 0.36 / 41.3 / 105.4, 0 | 92.2 / 132.5 | sfdr 62.40 dBc, SINAD 61.2 dB |
-| fs_cold: fs, 1.14 V, -20 C | 93.2 / 140.4 | 1.37 / 44.6 / 120.6, 0 | 92.2 / 85.7 | sfdr 74.70 dBc, SINAD 68.5 dB |
-| sf_hot: sf, 1.26 V, 85 C | 292.4 / -2.0 (missed) | 0.55 / 35.7 / 90.4, 0 | 83.9 / 307.1 | sfdr 62.44 dBc, SINAD 61.9 dB |
-| fs_hot: fs, 1.26 V, 85 C | 225.7 / 86.2 | 0.23 / 39.4 / 103.8, 0 | 83.9 / 258.3 | sfdr 78.68 dBc, SINAD 70.1 dB |
-| tt_cold_bcs: tt, 1.2 V, -20 C, cap bcs | | | 88.8 / 166.1 | |
-| ff_cold_bcs: ff, 1.26 V, -20 C, cap bcs | | | 89.2 / 270.9 | |
-| ss_hot: ss, 1.14 V, 85 C, wcs | | | | psrr 48.26 dB worst of 10 (cm 20.5 dB) |
-| ff_hot: ff, 1.26 V, 85 C, bcs | | | | psrr 50.77 dB worst of 10 (cm 18.3 dB) |
+| ss_cold: ss, 1.14 V, -20 C, wcs | 59.6 / 144.3 | 0.65 / 52.8 / 138.6, 0 | 96.6 / 65.4 | psrr 51.96 dB worst of 10 (cm 21.0 dB) |
+| ss_cold_bcs: ss, 1.14 V, -20 C, bcs | 65.4 / 135.7 | 1.33 / 49.9 / 137.9, 0 | 85.8 / 63.5 | sfdr 70.16 dBc, SINAD 54.0 dB, cancel -0.40 dB (missed), hold change 0.205 mV (missed) |
+| ff_hot_lv: ff, 1.14 V, 85 C, bcs |  |  |  | droop 1.99 mV, pad error 0.074 mV; sfdr 72.60 dBc, SINAD 65.8 dB, cancel 3.66 dB, hold change 0.045 mV |
+| ff_hot_wcs: ff, 1.26 V, 85 C, wcs | 323.1 / 56.4 | 1.04 / 32.0 / 79.4, 0 | 89.1 / 331.5 | sfdr 73.98 dBc, SINAD 68.6 dB, cancel 3.20 dB, hold change 0.031 mV |
+| sf_cold: sf, 1.14 V, -20 C | 155.1 / 74.8 | 0.37 / 41.3 / 105.4, 0 | 92.2 / 132.5 | sfdr 72.60 dBc, SINAD 57.9 dB, cancel -0.33 dB (missed), hold change 0.129 mV |
+| fs_cold: fs, 1.14 V, -20 C | 93.7 / 163.2 | 1.36 / 44.6 / 120.6, 0 | 92.2 / 85.7 | sfdr 72.42 dBc, SINAD 63.8 dB, cancel -1.20 dB (missed), hold change 0.062 mV |
+| sf_hot: sf, 1.26 V, 85 C | 292.8 / 26.7 (missed) | 0.54 / 35.7 / 90.4, 0 | 83.9 / 307.1 | sfdr 69.66 dBc, SINAD 65.2 dB, cancel 2.90 dB (missed), hold change 0.043 mV |
+| fs_hot: fs, 1.26 V, 85 C | 226.1 / 116.6 | 0.23 / 39.3 / 103.8, 0 | 83.9 / 258.3 | sfdr 90.34 dBc, SINAD 71.4 dB, cancel 14.54 dB, hold change 0.027 mV |
+| tt_cold_bcs: tt, 1.2 V, -20 C, cap bcs |  |  | 88.8 / 166.1 |  |
+| ff_cold_bcs: ff, 1.26 V, -20 C, cap bcs |  |  | 89.2 / 270.9 |  |
+| ss_hot: ss, 1.14 V, 85 C, wcs |  |  |  | psrr 51.84 dB worst of 10 (cm 20.0 dB) |
+| ff_hot: ff, 1.26 V, 85 C, bcs |  |  |  | psrr 53.16 dB worst of 10 (cm 18.4 dB) |
 
 Limits: headroom 50 mV, skew 3 ps, pcut lag 0 ps, non-overlap 50 ps, no glitch, phase margin 60 deg, tail 50 mV,
-droop 3 mV, pad error 10 mV, sfdr 62 dBc, SINAD 50 dB, psrr 40 dB. Every row is met at every crossing except the
-nCS margin at the two hot, fast-pMOS crossings (27.1 mV at ff_hot_wcs and -2.0 mV at sf_hot), where the hold node
-sits lowest against the fast pMOS follower. R1 requires the margin at ss_cold and at the mos_sf crossing, where it
-is met (sf_cold: 53.3 mV). sfdr is met at both sf crossings with 0.4 dB of margin (62.40 and 62.44 dBc), the least
-anywhere. The two skew misses of the schematic core (3.00 and 3.03 ps) are gone on the drawn core. Common-mode
-rejection stays under 20 dB at ff_hot (cm_rejection in signoff/pending).
+droop 3 mV, pad error 10 mV, sfdr 62 dBc (66 dBc for the cancellation's margin), SINAD 50 dB, cancellation 3 dB,
+hold change 0.2 mV, psrr 40 dB. The sfdr bench reads at least 69.66 dBc (sf_hot) at every crossing it ran at, so
+the locked row keeps 7.7 dB there, against 0.4 dB before the retune. The nCS margin is met everywhere except at
+sf_hot (26.7 mV, against -2.0 mV before); ff_hot_wcs now reads 56.4 mV. R1 requires the margin at ss_cold and at
+the mos_sf crossing (sf_cold, 74.8 mV), where it is met.
+
+The cancellation does not hold between the corners. At 1.14 V, -20 C the hold-mode term reads -97.95 dBc at 48 deg
+from the track term with slow nMOS and fast pMOS (sf_cold) and -67.30 dBc, larger than the track term, with the
+opposite (fs_cold); with the passives at their best case, ss_cold's -69.66 dBc becomes -94.80 dBc at -41 deg
+(ss_cold_bcs), where hold_change also reads 0.205 mV. The term is a sum of the Cx pair's charge near its C-V knee,
+whose place moves with the pMOS threshold against the hold level, the nSF's turn-off along S1's slope and the cut
+nCS's charge as its gate line falls; the three move apart between the corners. SFDR stays above 69 dBc because the
+track HD3 itself is lower where the hold-mode term goes (-72.9 and -73.6 dBc at sf_cold and fs_cold). The misses
+stand in signoff/pending (cancellation_crossings). Common-mode rejection stays under 20 dB at ff_hot (cm_rejection
+in signoff/pending).
 
 ## 6 Mismatch runs
 
@@ -389,6 +487,14 @@ to the far side of the row, with vss between outp and outn: 0.172 mV and SINAD 5
 **Kick coupled more into outn.** Symptom: 4.83 fF from kick to outn against 3.93 fF to outp (signoff extract). Cause:
 the kick line on Metal4 ran under the Topmetal1 column of outn at x = 6.2 um. Fix: kick runs on the axis, clear of
 the columns: 4.31 and 3.91 fF.
+
+**The X tracks side by side took the hold-mode term away at ff_hot.** Symptom: on the drawn core the hold-mode term
+at ff_hot read -88 dBc against -69 dBc on the schematic core (review finding D6 had found 11.6 fF between xp and xn
+and 12.7 and 18.3 fF to vss). Cause: the cut nCS's charge as its gate line falls, which makes the hold-mode term at
+ff_hot, is shared with the xp and xn wiring. Fix: vss runs between the xp and xn tracks of the cut-switch and nCS
+rows. xp and xn now carry 1.11 fF to each other and 21.4 and 28.9 fF to vss (`signoff extract signoff/sfcore.toml
+sfcore`, 2026-12-22), and cancel_db at ff_hot reads 4.01 dB against 3.05 dB with the tracks side by side (`make
+cancel_attempts`, variant x_adjacent).
 
 ## 8 Model
 
@@ -520,6 +626,40 @@ Attempt 1 is a real term of the size and phase the hand runs showed, and it brin
 but with it the model's hold-mode terms cancel the static track term at tt and ss_cold. The part of the transistors' residue that is
 then missing at tt was not traced; the static track term (whose nCS Taylor set moves with the fit window, below)
 and the grounded-gate Cx term are the terms it would change. Not fixed.
+
+**The model term by term after the cancellation's retune (F2).** The model bench now splits both records as
+benches/sfdr_post.py splits the transistors' (volterra.split_terms and spectrum.hold_terms): the track term, the
+hold-mode term (held less track, as phasors) with its phase against the track term, and their errors. On the
+retuned cells `make model_corners` (2026-12-22, build/model_corners) read the figures below, in dBc with phases in
+degrees.
+
+| corner | track term, model / transistors (error) | hold-mode term, model / transistors (error) | SFDR, model / transistors (error) |
+|---|---|---|---|
+| tt | -76.45 / -75.05 (1.40 dB, -19 deg) | -67.82 at 180 / -71.54 at 163 (3.72 dB, 17 deg) | 71.83 / 79.19 (7.36) |
+| ss_cold | -72.66 / -70.07 (2.59 dB, -21 deg) | -69.24 at 179 / -69.66 at 161 (0.42 dB, 18 deg) | 78.99 / 79.32 (0.33) |
+| ss_hot | -71.19 / -69.13 (2.06 dB, -21 deg) | -70.28 at -177 / -72.21 at 167 (1.93 dB, 16 deg) | 89.23 / 78.21 (11.02) |
+| ff_hot | -71.37 / -70.13 (1.24 dB, -12 deg) | -72.27 at -173 / -78.66 at -173 (6.39 dB, -1 deg) | 87.99 / 74.14 (13.85) |
+
+The track term is within 1.5 dB at tt and ff_hot only, and lies about 20 deg from the transistors' at three
+corners; a quadrature part of about -84 dBc would explain the angle, and a nonlinear capacitance of the hold node in
+track (the nSF's source junction grew with its width) is the likeliest source, but it was not traced. The
+hold-mode term is within 3 dB and 30 deg at ss_cold and ss_hot. At tt it is 3.7 dB too large, because the
+grounded-gate Cx term (-69.81 dBc) alone is larger than the transistors' whole hold-mode term; at ff_hot it is 6.4
+dB too large, because the model has no term for the cut nCS's charge as the gate line falls, which works against the
+Cx term there. model_agreement therefore fails at tt (7.36 dB against 3). The three hold-mode terms fitted before,
+each from its own ngspice runs, were judged on the hold-mode term alone in the same runs:
+
+| variant | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| hold edge added (attempt 1) | 1.68 dB, 17 deg | 0.36, 18 | 3.91, 19 | 6.87, 6 |
+| hold edge and aperture delay (attempt 3) | 1.83, 26 | 0.19, 28 | 2.60, 44 | 2.46, 51 |
+| whole core's held step (attempt 2) | 0.09, 16 | 2.86, 17 | 0.85, 13 | 4.65, -2 |
+
+None meets the criterion at the four corners, and the track term's misses at ss_cold and ss_hot would bar any of
+them, so the kept model is unchanged and the row stands in signoff/pending. The whole core's held step comes
+nearest (its SFDR reads 79.03 dBc at tt, 0.16 dB from the transistors', with the residue 23 deg from theirs) but
+reads 99.0, 85.5 and 82.7 dBc at the other corners. Its deck holds the gates at fixed offsets through a static
+hold edge, so it misses the part that depends on the signal's slope at the edge.
 
 **A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
 third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
