@@ -104,7 +104,7 @@ The project's own rows come from the same run and are listed below. They are hel
 | ripple_sidebands | >= 62 dBc | 54.87 dBc (58.76 at tt), not met (signoff/pending) | ss_hot |
 
 The cancellation is the held HD3 against the HD3 of the same output read 30 ps after the clock's crossing, before
-the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.57 dB and sfdr 76.83
+the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.58 dB and sfdr 76.83
 / 78.07 / 67.29 / 65.86 dBc (`make cancel_attempts`, variant before). With 4.49 mW then and 4.54 mW now, FoM_SFDR =
 SFDR + 10 log(fs / 2P) rose from 170.3 to 178.5 dB at the worst corner and from 181.3 to 183.6 dB at tt.
 
@@ -132,7 +132,7 @@ docs/design-notes.md, section "Crossings".
 
 The held-sample spectrum at tt is drawn by `make plots` (`docs/plots.py`) from the sfdr record of `make
 datasheet_runs`, which reran the datasheet's benches on the same circuit and read the same figures at tt
-(76.83 dBc). The same script draws the datasheet's other curves and `docs/gmid.png`, the nMOS gm/ID table that the
+(79.19 dBc). The same script draws the datasheet's other curves and `docs/gmid.png`, the nMOS gm/ID table that the
 blocks were sized from.
 
 ![Layout of the drawn core](docs/sfcore_layout.png)
@@ -149,8 +149,8 @@ The input common mode is **0.26 V** (both inputs, every bench). It is set by the
 path (review finding R1). A higher common mode squeezes the pMOS follower's current source at ss_cold, and a lower
 one squeezes the nSF's current source at the mos_sf crossing (nMOS slow, pMOS fast, 1.14 V, -20 C). At 0.26 V the
 least clocked margins Vds - Vdsat at ss_cold are given by the headroom rows above, and the nCS margin at the
-mos_sf crossing is 53.3 mV (`make crossings`), against 50 mV required. The held
-output sits about 0.1 V above its track level in hold (the hold-mode lift that keeps the droop down), 0.2 V
+mos_sf crossing is 74.8 mV (`make crossings`), against 50 mV required. The held
+output sits about 0.06 V above its track level in hold (the hold-mode lift that keeps the droop down), 0.2 V
 differential at full scale.
 
 ## 4 Set-up and use

@@ -15,7 +15,7 @@ Three hold-mode effects then make a third-order term of the held value opposite 
 grounds, the nSF's turn-off along S1's slope, and the charge the cut nSF current source (nCS) draws from the hold
 node as its gate line falls. A second pull-down S1b, two inverter delays after S1, ends vgp's fall once the nSF is
 off. The nSF's own gate-source pedestal, the reference's main term, is negligible here. Once the nSF is off, a
-capacitor Ck on each hold node lifts both nodes in common mode, so that they hold about 0.08 V above their track
+capacitor Ck on each hold node lifts both nodes in common mode, so that they hold about 0.06 V above their track
 level, where the off follower leaks less. The technique follows "An Active Track and Hold Circuit With Linearity
 Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024 (Sections III and IV).
 
@@ -159,17 +159,18 @@ third harmonic less the track one, as phasors, with its phase against the track 
 | SFDR at the crossings | sf and fs at 1.14 V, -20 C and 1.26 V, 85 C, ss_cold with bcs, ff_hot at 1.14 V and with wcs | 69.66 (sf, 1.26 V, 85 C) | | 90.34 (fs, 1.26 V, 85 C) | dBc | >= 66 (crossings) | E [3] |
 | cancellation | track HD3 less held HD3 | 4.01 (ff_hot) | 4.14 | 9.25 (ss_cold) | dB | >= 3 | E [1] |
 | cancellation with mismatch | 10 samples, tt | 2.57 | | 6.59 | dB | open (section 4.5) | E [1] |
+| cancellation with mismatch | first 3 samples of the same series, ff_hot | 3.24 | | 3.94 | dB | | E, signoff sim sfdr --corner ff_hot --samples 3 |
 | cancellation at the crossings | as SFDR at the crossings | -1.20 (fs, 1.14 V, -20 C) | | 14.54 (fs, 1.26 V, 85 C) | dB | open (section 4.5) | E [3] |
 | track HD3 | 30 ps after the clock's crossing | -75.05 (tt) | -75.05 | -69.13 (ss_hot) | dBc | | E [1] |
 | hold-mode term | size, phase against the track term | -78.66 at -172.8 deg (ff_hot) | -71.54 at 162.6 deg | -69.66 at 160.8 deg (ss_cold) | dBc | | E [1] |
 | SINAD | early-to-late change counted | 56.09 (ss_cold) | 66.50 | 67.47 (ff_hot) | dB | >= 50 | E [1] |
-| HD3 | tt and ff_hot only | DSHD3 | dBc | | E [2] |
-| HD2 | tt and ff_hot only | DSHD2 | dBc | | E [2] |
-| gain at 121 MHz | held output over the source's open-circuit voltage, tt and ff_hot only | DSGAIN | dB | | E [2] |
+| HD3 | tt and ff_hot only | -79.19 (tt) | -79.19 | -74.14 (ff_hot) | dBc | | E [2] |
+| HD2 | tt and ff_hot only | -95.21 (tt) | -95.21 | -91.90 (ff_hot) | dBc | | E [2] |
+| gain at 121 MHz | held output over the source's open-circuit voltage, tt and ff_hot only | -3.20 (ff_hot) | -2.86 | -2.86 (tt) | dB | | E [2] |
 | change inside a hold | rms, early to late reading | 0.037 (ff_hot) | 0.047 | 0.164 (ss_cold) | mV | <= 0.2 | E [1] |
-| hold-entry common-mode step | mean, tt and ff_hot only | DSSTEP | mV | | E [2] |
+| hold-entry common-mode step | mean, tt and ff_hot only | 53.67 (ff_hot) | 57.71 | 57.71 (tt) | mV | | E [2] |
 | track-mode bandwidth | -3 dB from the 100 ohm source to outp - outn | 1.255 (ss_hot) | 1.582 | 1.637 (ss_cold) | GHz | >= 1 | E [1] |
-| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | DSTGAIN | dB | | E [2] |
+| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.163 (ss_hot) | -2.024 | -1.983 (ss_cold) | dB | | E [2] |
 | clocked response | held 1023 MHz tone against one at 117 MHz | -2.242 (ss_hot) | -1.401 | -1.364 (ss_cold) | dB | >= -3 | E [1] |
 | output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 126.7 (ss_cold) | 141.4 | 157.4 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
 | FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (4.54 mW) | 178.5 (ff_hot) | 183.6 | | dB | | E [1] |
@@ -178,7 +179,7 @@ third harmonic less the track one, as phasors, with its phase against the track 
 | pCS track current | late in a clocked track phase | 1008 (ss_cold) | 1090 | 1165 (ff_hot) | uA | >= 900 | E [1] |
 
 Before the cancellation's retune (commit e2548d1, run [4]) the SFDR read 65.86 dBc at ff_hot and 76.83 dBc at tt,
-with 0.57 and 4.67 dB of cancellation, and the power 4.49 mW, so FoM_SFDR was 170.3 dB at the worst corner and
+with 0.58 and 4.67 dB of cancellation, and the power 4.49 mW, so FoM_SFDR was 170.3 dB at the worst corner and
 181.3 dB at tt. The retune costs 0.05 mW. The mismatch statistics of 100 samples were taken on the circuit before
 the retune and are not repeated here (docs/design-notes.md, section Mismatch runs).
 
@@ -245,7 +246,7 @@ reason and best figure.
 | hold change at a crossing | 0.205 mV at ss_cold with bcs | 0.2 mV (the row holds the four corners) | Open, with the gate line's tail (hold_tail). |
 | model terms (open item model_terms) | track term within 1.24 to 2.59 dB, hold-mode term within 0.42 to 6.39 dB | 1.5 dB and 3 dB at every corner | Open (section 8). |
 | ripple common-mode rejection | 18.55 dB at tt, worst of 10 samples | 20 dB (design target) | Open. The differential psrr row is met. |
-| off-core leakage difference | 10.8 nA at ff_hot, on the cells before the retune | 1 nA (design target) | Open. The droop row is met. |
+| off-core leakage difference | 15.48 nA at ff_hot (make leakage) | 1 nA (design target) | Open. The droop row is met. |
 | vgp capacitance | 749 fF at ss_cold | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
 
 ## 5 Typical performance curves
@@ -259,7 +260,7 @@ The held-sample spectrum at tt. HD3 sets the SFDR, and HD2 and the other spurs l
 
 ![Held-sample spectrum at ff_hot](spectrum_ff_hot.png)
 
-The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -65.9 dBc, while HD2 stays at -84.5 dBc.
+The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -74.1 dBc, while HD2 stays at -91.9 dBc.
 
 ![Track-mode response at the four corners](track_response.png)
 
@@ -451,5 +452,5 @@ The findings still open are listed below with their present state.
 | C3, W1, the held value moving inside the hold | serious | hold_change is met at the four corners (0.164 mV at ss_cold against 0.2 mV) and missed at ss_cold with bcs (0.205 mV); the gate line's slow fall that makes the hold-mode term at ff_hot is also its tail. |
 | C4, the cancellation under mismatch | moderate | 2.57 dB in one of ten samples at tt; sfdr_mismatch is met. |
 | H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state, but vbn still recharges the line. |
-| R5, R6, R12, design targets | serious | vgp carries 749 fF against 0.2 pF planned, the off core's leakage differed by 10.8 nA against 1 nA before the retune, and the ripple's common mode is rejected by 18.55 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
+| R5, R6, R12, design targets | serious | vgp carries 749 fF against 0.2 pF planned, the off core's leakage differs by 15.48 nA against 1 nA, and the ripple's common mode is rejected by 18.55 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
 | D6, one-sided nCS source tracks | minor | No effect on the held value was shown. The tracks are to be mirrored at the next redraw. |

@@ -154,9 +154,9 @@ residual supply dependence (the nCS current) and at the sampling instant as the 
 0.64 / 0.58 dB below the track value's HD3 at tt / ss_cold / ss_hot / ff_hot, and sfdr read 76.83 / 78.07 / 67.29 /
 65.86 dBc (`make cancel_attempts`, variant before; benches/sfdr.sp now reads the track value 30 ps after the
 clock's crossing, before hold rises, and prints track_hd3_dbc, hold_term_dbc, hold_term_deg and cancel_db). Trace
-(`make track_trace` in a worktree of commit e2548d1 with the trace script of this commit, schematic core, full sfdr
-deck): the track HD3 read as below with one device of the signal path made ideal (B elements carrying the clocked
-track currents of the as-drawn run).
+(`make track_trace` in a worktree of commit e2548d1 with benches/track_trace.sh as it is now, schematic core, full
+sfdr deck): the track HD3 read as below with one device of the signal path made ideal (B elements carrying the
+clocked track currents of the as-drawn run).
 
 | copy | ss_hot track HD3 | ss_hot sfdr | ff_hot track HD3 | ff_hot sfdr |
 |---|---|---|---|---|
@@ -171,16 +171,17 @@ track currents of the as-drawn run).
 Figures are dBc. Cause: at ff_hot the nCS sits at its triode edge (clocked margin 21.3 mV in the headroom bench on
 the drawn core), and its current follows the hold node; at ss_hot the nCS and the pCS share the track HD3. The body
 effect is not the cause. On the drawn core the hold-mode term then fell to -88 dBc at both hot corners (variant
-before below), against -78 and -69 dBc on the schematic core (as drawn above): the xp and xn tracks ran side by
-side over the nCS and cut-switch rows (review finding D6), and a schematic copy with that wiring capacitance added
-on xp and xn lost most of its hold-mode term at ff_hot (a hand-run copy, not kept). Fix, each step recorded below:
+before below), against -77.78 and -69.32 dBc on the schematic core (the trace's as-drawn runs): the xp and xn
+tracks ran side by side over the nCS and cut-switch rows (review finding D6), and a schematic copy with that wiring
+capacitance added on xp and xn lost most of its hold-mode term at ff_hot (a hand-run copy, not kept). Fix, each
+step recorded below:
 
 - nSF at 240 um in place of 160 um, whose lower Vgs gives the nCS more margin: 50.83 mV at ff_hot and 89.95 mV at
-  ss_hot (signoff sim headroom on the final cells, drawn core, 2026-12-22), against 21.3 and 61.7 mV on commit e2548d1 (the same bench). The
-  probe copies of the nSF in benches/sfdr.sp, headroom.sp and noise.py follow it.
+  ss_hot (signoff sim headroom on the final cells, drawn core, 2026-12-22), against 21.3 and 61.7 mV on commit
+  e2548d1 (the same bench). The probe copies of the nSF in benches/sfdr.sp, headroom.sp and noise.py follow it.
 - A second S1 pull-down (S1b, 8 um) on kick, two inverters after hold. The wider nSF puts more charge on vgp, and
-  S1 then left a slow tail in which the nSF still conducts and the held value creeps (hold_change 0.545 mV at ss_hot
-  with the nSF alone at 240 um). S1b ends the tail once the nSF is off.
+  S1 then left a slow tail in which the nSF still conducts and the held value creeps (hold_change 0.545 mV at
+  ss_hot with the nSF alone at 240 um). S1b ends the tail once the nSF is off.
 - The gate-line pull-down XMgd at 1.2 um in place of 2 um. Its slower fall lets the cut nCS draw a signal-dependent
   charge from the hold node into its source node, which is the hold-mode term that works at ff_hot.
 - Cx at 5.75 um in place of 5 um, which trims the hold-mode term between tt (where it overshoots) and ff_hot.
@@ -193,7 +194,7 @@ and extracted, one change at a time against the final cells (or against commit e
 | variant | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | as_drawn | 79.19 / 4.14 / 0.047 | 79.32 / 9.25 / 0.164 | 78.21 / 9.08 / 0.075 | 74.14 / 4.01 / 0.037 |
-| before (commit e2548d1) | 76.83 / 4.67 / 0.033 | 78.07 / 9.01 / 0.075 | 67.29 / 0.64 / 0.139 | 65.86 / 0.57 / 0.061 |
+| before (commit e2548d1) | 76.83 / 4.67 / 0.033 | 78.07 / 9.01 / 0.075 | 67.29 / 0.64 / 0.139 | 65.86 / 0.58 / 0.061 |
 | nsf240_only (e2548d1, nSF 240 um) | 86.47 / 11.40 / 0.085 | 80.20 / 10.16 / 0.377 | 74.14 / 5.01 / 0.545 | 70.91 / 0.78 / 0.064 |
 | no_s1b | 79.45 / 4.43 / 0.049 | 79.61 / 9.60 / 0.248 | 78.16 / 9.10 / 0.459 | 74.29 / 4.17 / 0.045 |
 | gd_2u | 80.90 / 5.86 / 0.022 | 79.17 / 9.10 / 0.031 | 76.56 / 7.42 / 0.040 | 72.36 / 2.23 / 0.047 |
@@ -204,14 +205,15 @@ and extracted, one change at a time against the final cells (or against commit e
 | nsf_320u | 77.53 / 1.12 / 0.039 | 80.10 / 9.41 / 0.095 | 81.28 / 10.88 / 0.096 | 77.81 / 5.06 / 0.037 |
 | nsf_320u_cx_5u | 80.51 / 4.02 / 0.038 | 80.20 / 9.49 / 0.085 | 80.13 / 9.68 / 0.106 | 76.24 / 3.48 / 0.038 |
 
-The nSF alone at 240 um takes the track HD3 down by 2.5 dB at ss_hot and 4.8 dB at ff_hot but leaves no hold-mode term
-at ff_hot and breaks hold_change at ss_cold and ss_hot; S1b restores hold_change, and the slower gate-line fall and
-the X tracks apart give ff_hot its hold-mode term. tt and ff_hot bound the cancellation from opposite sides: every
-change that adds hold-mode term at ff_hot (a wider Cx, the nSF at 320 um) overshoots at tt, and every change that
-takes it away at tt (a narrower Cx, a faster S1) loses it at ff_hot. The final cells leave about 1 dB at both.
-The term is not set by a device ratio: it is the sum of the Cx pair's charge at its C-V knee, the nSF's turn-off
-along S1's slope and the cut nCS's charge as the gate line falls, and it moves steeply with the pMOS threshold and
-the hold level between the corners (section 5, Crossings, and signoff/pending, cancellation_crossings).
+The nSF alone at 240 um takes the track HD3 down by 2.5 dB at ss_hot and 4.8 dB at ff_hot but leaves no hold-mode
+term at ff_hot and breaks hold_change at ss_cold and ss_hot; S1b restores hold_change, and the slower gate-line
+fall and the X tracks apart give ff_hot its hold-mode term. tt and ff_hot bound the cancellation from opposite
+sides: every change that adds hold-mode term at ff_hot (a wider Cx, the nSF at 320 um) overshoots at tt, and every
+change that takes it away at tt (a narrower Cx, a faster S1) loses it at ff_hot. The final cells leave about 1 dB
+at both. The term is not set by a device ratio: it is the sum of the Cx pair's charge at its C-V knee, the nSF's
+turn-off along S1's slope and the cut nCS's charge as the gate line falls, and it moves steeply with the pMOS
+threshold and the hold level between the corners (section 5, Crossings, and signoff/pending,
+cancellation_crossings).
 
 The trace on the final cells (`make track_trace`, 2026-12-22, schematic core) reads as below, in dBc.
 
@@ -227,7 +229,8 @@ The trace on the final cells (`make track_trace`, 2026-12-22, schematic core) re
 
 The nCS still sets the track HD3 at ff_hot, now 50.8 mV from its triode edge, and the pCS sets more of it than the
 nCS at ss_hot (pCS margin 75.2 mV there). A wider nSF goes on helping at the hot corners (variant nsf_320u_cx_5u,
-with Cx narrowed to keep tt) at the price of more charge on vgp (R5) and less cancellation at ff_hot (3.48 against 4.01 dB).
+with Cx narrowed to keep tt) at the price of more charge on vgp (R5) and less cancellation at ff_hot (3.48 against
+4.01 dB).
 
 ## 2 Clocking (clkgen, seq)
 
@@ -537,13 +540,13 @@ with the extracted core and the sfdr bench's loads. The coefficients and their s
 
 The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
 point and of the gate lines at the hold edges added, measures it with minthold/spectrum.py as benches/sfdr_post.py
-does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model sums the reference's terms and the grounded-gate
-Cx term (fit.HOLD_MODE = "cv"). Under `make model_corners` (MODEL_HOLD_ATTEMPTS=1) the bench also fits and prints
-the three hold-mode terms tried below and the sum of each variant (sum_cv_edge, sum_cv_edge_slope, sum_core); CI's
-run leaves those three fits out (about 100 s of one core at tt, signoff sim model on 2026-12-22: 174 s without
-them, 278 s with them, the kept figures equal). The term table at tt from the model bench on the drawn core
-extracted (build/m2_final_tt) is below; each size is against the fundamental and each phase against the
-fundamental's cube.
+does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model sums the reference's terms and the
+grounded-gate Cx term (fit.HOLD_MODE = "cv"). Under `make model_corners` (MODEL_HOLD_ATTEMPTS=1) the bench also
+fits and prints the three hold-mode terms tried below and the sum of each variant (sum_cv_edge, sum_cv_edge_slope,
+sum_core); CI's run leaves those three fits out (about 100 s of one core at tt, signoff sim model on 2026-12-22:
+174 s without them, 278 s with them, the kept figures equal). The term table at tt from the model bench on the
+drawn core extracted, on the cells before the cancellation's retune (build/m2_final_tt), is below; each size is
+against the fundamental and each phase against the fundamental's cube.
 
 | term | size (dBc) | phase (deg) | in the kept sum |
 |---|---|---|---|
@@ -557,7 +560,8 @@ fundamental's cube.
 | whole core's held step (attempt 2, replaces the C-V terms) | -72.18 | 0 | no |
 | sum | -75.53 | 4.6 | |
 
-The model bench at the four corners is listed below against the transistors. The row holds tt only. The kept
+The model bench at the four corners on the cells before the cancellation's retune is listed below against the
+transistors. The row holds tt only. The kept
 model's figures are those of `make model_corners` on 2026-12-22; the runs named in the last column repeat them and
 add the attempts.
 
@@ -720,20 +724,21 @@ fixed and the bench takes its phases from it. Run: make pytest (76 tests), the m
 **SFDR against amplitude and frequency.** `make sweeps` (docs/sweeps.py) draws the model of each corner from `make
 model_corners` and puts on the same axes the sfdr bench's figures at 200 and 600 mVpp (121.09 MHz) and at 35.16 and
 199.22 MHz (k = 9 and 51 of 64, 400 mVpp), each run with signoff sim sfdr --at at the four corners, beside the
-bench's own point at 400 mVpp and 121.09 MHz. It was run once on 2026-12-22 (52 minutes wall, 102 CPU-minutes on
-two cores). The transistor points are listed below against the model.
+bench's own point at 400 mVpp and 121.09 MHz. It was run on the retuned cells on 2026-12-22 (`make -o model_corners
+sweeps` with four corners at a time, after that day's `make model_corners`). The transistor points are listed below
+against the model.
 
 | corner | 200 mVpp | 600 mVpp | 35.16 MHz | 199.22 MHz |
 |---|---|---|---|---|
-| tt | 95.24 (model 87.57) | 64.71 (68.49) | 75.62 (77.10) | 80.14 (72.83) |
-| ss_cold | 88.54 (89.94) | 62.42 (70.86) | 79.93 (83.54) | 79.42 (71.43) |
-| ss_hot | 80.93 (95.07) | 59.28 (75.98) | 66.68 (78.52) | 70.25 (84.58) |
-| ff_hot | 77.98 (84.48) | 59.07 (65.39) | 65.41 (71.62) | 67.00 (74.27) |
+| tt | 88.61 (model 83.87) | 78.35 (64.79) | 82.99 (72.64) | 74.63 (70.19) |
+| ss_cold | 85.38 (91.03) | 67.94 (71.95) | 89.09 (84.57) | 74.67 (72.41) |
+| ss_hot | 92.18 (101.27) | 67.60 (82.19) | 77.61 (96.06) | 79.16 (77.94) |
+| ff_hot | 86.99 (100.03) | 66.35 (80.94) | 73.24 (86.14) | 76.34 (85.52) |
 
-Figures are SFDR in dBc. At 600 mVpp the sfdr row's 62 dBc is missed at ss_hot and ff_hot and hold_change (0.2 mV)
-at ss_hot; the track_current_nsf row reads 784 uA at ss_cold with the 199 MHz tone. These conditions lie outside the
-specification's and are recorded only. The model's error is largest where the transistors' residue is largest (the
-hot corners), as the open item above describes.
+Figures are SFDR in dBc. Every transistor point is above the sfdr row's 62 dBc, at 600 mVpp too (59.07 dBc at
+ff_hot before the retune). These conditions lie outside the specification's and are recorded only; the cancellation
+is tuned at 400 mVpp and 121 MHz, so it is not at its best at the other points. The model's error is large at most
+points, as the open item above describes.
 
 ![SFDR against amplitude](sfdr_vs_amplitude.png)
 
