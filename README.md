@@ -51,7 +51,7 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from `.ci/run` on clean clones of commit CICOMMIT on 2026-12-22, which ran `signoff run`
+Every figure below comes from `.ci/run` on clean clones of commit 89ed53a on 2026-12-22, which ran `signoff run`
 on `signoff/minthold.toml` and `signoff/sfcore.toml`, once with the shared folder beside it and once without it,
 with the same figures both times. The switched-follower core (sfcore) is simulated as extracted from its layout
 (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst corner comes
@@ -110,19 +110,19 @@ SFDR + 10 log(fs / 2P) rose from 170.3 to 178.5 dB at the worst corner and from 
 
 The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its schematic in LVS. It measures
 8374 um2 (68.9 x 121.6 um), and its wiring adds 472 fF in all (`signoff extract signoff/sfcore.toml sfcore`). The
-four planted faults are caught in that run: the pSF well tied to vdd fails headroom_pcs, the nSF pair drawn at a
-third of its width fails bandwidth, the hold count loaded one period long fails seq_bench, and the Cx pair drawn
-uncrossed fails LVS.
+four planted faults are caught in that run: the pSF well tied to vdd fails headroom_pcs (36.2 mV at ss_cold), the
+nSF pair drawn at a third of its width fails bandwidth (0.969 GHz at ss_hot), the hold count loaded one period long
+fails seq_bench (4932 failures), and the Cx pair drawn uncrossed fails LVS.
 
-CI time on clean clones of commit b6c72bb with 8 cores and a quiet machine, 2026-12-22: 13.4 minutes wall and 97
-CPU-minutes (user and system time of `.ci/run`, both configurations) with the shared folder beside it, and 13.5
-minutes and 98 CPU-minutes without it, both with the figures above. Earlier runs of the same circuit took 29.7 to
-32.5 minutes, because each run then took about twice the CPU time, so the time CI takes depends on the machine it
-gets by up to a factor of two; docs/design-notes.md (section 4, "CI near 30 minutes") gives those runs, the cause
-as far as it was found and the simulator settings tried. The model bench fits its three unkept hold-mode terms only
-under `make model_corners` (signoff sim model at tt: 174 s wall without them, 278 s with them). The rows of
-the longest benches are listed first among the project's rows, because signoff starts the runs in the order of the
-rows and ripple, bwclk and startup otherwise start after droop and end the run.
+CI time on clean clones of commit 89ed53a with 8 cores, 2026-12-22: 14.4 minutes wall and 104 CPU-minutes (user and
+system time of `.ci/run`) with the shared folder beside it, and 18.0 minutes and 132 CPU-minutes without it, run
+one after the other, both with the figures above. The same circuit's spec check took 813 s in the first run and
+1017 s in the second, so the time CI takes depends on the machine it gets; earlier circuits took 13.4 to 32.5
+minutes, and docs/design-notes.md (section 4, "CI near 30 minutes") gives those runs, the cause as far as it was
+found and the simulator settings tried. The model bench fits its three unkept hold-mode terms only under `make
+model_corners` (signoff sim model at tt: 174 s wall without them, 278 s with them, on the cells before the retune).
+The rows of the longest benches are listed first among the project's rows, because signoff starts the runs in the
+order of the rows and ripple, bwclk and startup otherwise start after droop and end the run.
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in

@@ -130,7 +130,7 @@ in its condition.
 
 | run | what was run |
 |---|---|
-| [1] | `.ci/run` on clean clones of commit CICOMMIT, with the shared folder beside it and without it, each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results) |
+| [1] | `.ci/run` on clean clones of commit 89ed53a, with the shared folder beside it and without it, each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results) |
 | [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the same circuit and benches, with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
 | [3] | `make crossings` on the drawn core, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
 | [4] | `make cancel_attempts` on the drawn core, 2026-12-22: the cells before the cancellation's retune (commit e2548d1) and the final cells (docs/design-notes.md, section 1) |
@@ -309,9 +309,9 @@ one that rtl/seq.sv makes, counted in clock periods T (4 ns).
 
 tsel and tbuf_en move on clk's falling edge, in the track phase. The mux then switches while the core drives the
 hold node, and no held sample shares charge with the buffer input. The buffer input then loads the hold node,
-and the held value at constant input changes by 3.65 mV at tt (4.69 mV at ss_cold, 3.88 mV at ss_hot, 2.54 mV at
+and the held value at constant input changes by 2.70 mV at tt (3.60 mV at ss_cold, 3.01 mV at ss_hot, 2.41 mV at
 ff_hot) between the hold before tsel's edge and the fifth hold after it, a lasting change that the pads follow (run
-[1], droop bench, tsel_shift_mv). The first hold after the edge lies 0.65 mV from the fifth at tt, and 7.41 mV at
+[1], droop bench, tsel_shift_mv). The first hold after the edge lies 0.39 mV from the fifth at tt, and 7.53 mV at
 ss_cold, where the core does not re-track the buffer input's charge within the track phase (tsel_sample_mv). Only
 that sample at test entry is disturbed, at least 226 ns before the stretched hold. A test reading is therefore compared only with other readings taken in test mode.
 

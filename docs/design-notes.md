@@ -387,6 +387,11 @@ model bench fits its three unkept hold-mode terms only under `make model_corners
 of commit b6c72bb, 13.4 minutes and 97 CPU-minutes with the shared folder beside it, 13.5 minutes and 98
 CPU-minutes without it (2026-12-22).
 
+**CI after the cancellation's retune.** `.ci/run` on clean clones of commit 89ed53a took 14.4 minutes and 104
+CPU-minutes with the shared folder beside it and 18.0 minutes and 132 CPU-minutes without it, run one after the
+other on 8 cores on 2026-12-22, with equal figures; the spec check took 813 s and 1017 s. What made the second run
+slower was not found.
+
 **Simulator settings tried against the CI time, not kept.** KLU in place of ngspice's default Sparse 1.3 (`.option
 klu` in benches/sfdr.sp): the four corners read the same figures to the digits printed, in the same CPU time (777
 against 781 CPU-seconds for the four runs; both sets side by side on 8 cores). A 20 ps step limit in place of 10
