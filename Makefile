@@ -10,7 +10,6 @@ PYTHON := $(VENV)/bin/python3
 # the kit and the flow: CI's places unless the environment names others
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -36,7 +35,6 @@ build/rtl/seq.vvp: rtl/seq.sv benches/seq_dcosim.sv
 
 # the drawn core (gdstk on the kit's PCells) and its plot
 layout: venv
-	@test -f $(KIT) || { echo "make: the IHP SG13G2 kit is not under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
 	$(PYTHON) layout/sfcore.py
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sfcore.gds -rd png=docs/sfcore_layout.png
 

@@ -38,11 +38,11 @@ open(path, "w").write(text.replace(old, new))
 EOF
 }
 
+# the nSF from 240 um: W (um), fingers; the bench's probe copy follows
 nsf_width() {
-  local w=$1 ng=$2 from=${3:-240} from_ng=${4:-24}
-  sub cells/sfcore.sp "w=${from}u  l=0.5u   ng=$from_ng" "w=${w}u  l=0.5u   ng=$ng"
-  sub layout/sfcore.py "\"sf\":  (\"nmos\", $from, 0.50, $from_ng, 2)" "\"sf\":  (\"nmos\", $w, 0.50, $ng, 2)"
-  sed -i -E "s/^(XMrsf .*)w=${from}u l=0.5u ng=$from_ng/\1w=${w}u l=0.5u ng=$ng/" benches/sfdr.sp
+  sub cells/sfcore.sp "w=240u  l=0.5u   ng=24" "w=${1}u  l=0.5u   ng=$2"
+  sub layout/sfcore.py '"sf":  ("nmos", 240, 0.50, 24, 2)' "\"sf\":  (\"nmos\", $1, 0.50, $2, 2)"
+  sub benches/sfdr.sp "w=240u l=0.5u ng=24" "w=${1}u l=0.5u ng=$2"
 }
 
 edit() {

@@ -175,7 +175,6 @@ def main():
     model_terms = volterra.split_terms(model, AIN, fin)
     for name in ("track_hd3_dbc", "track_hd3_deg", "hold_term_dbc", "hold_term_deg", "cancel_db"):
         figures[f"model_{name}"] = model_terms[name]
-    for name in ("track_hd3_dbc", "track_hd3_deg", "hold_term_dbc", "hold_term_deg", "cancel_db"):
         figures[f"transistor_{name}"] = tr_terms[name]
     figures.update(fit.term_errors(model_terms, tr_terms))
     for total in VARIANTS if attempts else VARIANTS[:1]:

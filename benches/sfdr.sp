@@ -4,7 +4,7 @@
 * 0.9 ns) and a late (1.5 to 1.9 ns) window into held.txt, and the change
 * between them counts as error in benches/sfdr_post.py. The track value is
 * read once more 30 ps after the clock's 50 % crossing, before hold starts to
-* rise (88 to 134 ps later at vdd/2 over the corners); the run fails if hold
+* rise (88 to 133 ps later at vdd/2 over the corners); the run fails if hold
 * has reached a tenth of vdd by then.
 * The extracted core's devices are renumbered, so the nSF's track current is
 * read from a copy of XMsfp whose gate and source follow vgp and outp through

@@ -6,8 +6,9 @@
 * ---- followers -------------------------------------------------------------
 * G = gm + gmb >= 9.8 mS at 1 mA for the bandwidth at ss_hot; L 0.5 has the
 * lowest threshold (reverse short-channel effect), which the headroom needs.
-* 240 rather than 160 um: Vgs 38 mV lower at ff_hot keeps the nCS off its
-* triode edge, where the hot corners' track HD3 came from (make track_trace)
+* 240 rather than 160 um: the lower Vgs takes the nCS off its triode edge,
+* where the hot corners' track HD3 came from (make track_trace): nCS margin
+* 21 -> 51 mV at ff_hot (headroom bench)
 XMsfp   vdd   vgp   outp  vss   sg13_lv_nmos  w=240u  l=0.5u   ng=24
 XMsfn   vdd   vgn   outn  vss   sg13_lv_nmos  w=240u  l=0.5u   ng=24
 
@@ -45,9 +46,9 @@ XMctn   xn    ncut  vss   vss   sg13_lv_nmos  w=60u   l=0.13u  ng=20
 * signal-dependent instant is part of the hold-mode term (sfdr bench)
 XMs1p   vgp   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 XMs1n   vgn   hold  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
-* Second pull-down on kick, two inverters later: it ends the slope's tail,
-* in which the nSF still conducts and the held value creeps (hold_change),
-* and steps vgp to vss across Cx once the nSF is off
+* Second pull-down on kick, two inverters later, as wide as S1: it ends the
+* slope's tail, in which the nSF still conducts and the held value creeps
+* (hold_change 0.46 mV at ss_hot without it, make cancel_attempts)
 XMs1bp  vgp   kick  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 XMs1bn  vgn   kick  vss   vss   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 

@@ -539,8 +539,9 @@ DRC, LVS, psrr and ripple were not part of that review. The findings are listed 
    * - F4
      - ``make sfdr`` with PDK_ROOT unset stopped with a Python traceback.
      - minor
-     - The Makefile defaults PDK_ROOT to /opt/pdk as CI does, and ``make layout`` and
-       layout/sfcore.py stop with a message naming PDK_ROOT when the kit is not there.
+     - The Makefile defaults PDK_ROOT to /opt/pdk as CI does, and layout/sfcore.py, which
+       every layout run goes through, stops with a message naming PDK_ROOT when the kit is not
+       there.
      - ``make sfdr`` with PDK_ROOT unset and with PDK_ROOT set to a folder without the kit
        (reviewer's run).
    * - C1

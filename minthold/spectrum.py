@@ -123,14 +123,19 @@ def hold_terms(track, held, cycles, n_expected=None):
     t3 = harmonic_phasor(track, cycles, 3, n_expected)
     h3 = harmonic_phasor(held, cycles, 3, n_expected)
     analyze(track, cycles, n_expected)  # the track record must be a coherent tone too
-    term = h3 - t3
+    return split_phasors(t3, h3)
+
+
+def split_phasors(track, held):
+    """Track and held third harmonics (complex, against the fundamental) as the five figures."""
+    term = held - track
     db = lambda z: 20 * math.log10(max(abs(z), 1e-15))  # noqa: E731
     return {
-        "track_hd3_dbc": db(t3),
-        "track_hd3_deg": math.degrees(np.angle(t3)),
+        "track_hd3_dbc": db(track),
+        "track_hd3_deg": math.degrees(np.angle(track)),
         "hold_term_dbc": db(term),
-        "hold_term_deg": math.degrees(np.angle(term / t3)) if abs(t3) > 0 else 0.0,
-        "cancel_db": db(t3) - db(h3),
+        "hold_term_deg": math.degrees(np.angle(term / track)) if abs(track) > 0 else 0.0,
+        "cancel_db": db(track) - db(held),
     }
 
 

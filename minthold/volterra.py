@@ -16,6 +16,8 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
+from minthold.spectrum import split_phasors
+
 K_BOLTZMANN = 1.380649e-23
 
 
@@ -225,15 +227,7 @@ def split_terms(m, amplitude, frequency, total="sum"):
     k1, terms = held_kernels(m, 2 * math.pi * float(frequency))
     track = against_fundamental(terms["dynamic_track"] + terms["static_track"], k1, amplitude)
     held = against_fundamental(terms[total], k1, amplitude)
-    term = held - track
-    db = lambda z: 20 * math.log10(max(abs(z), 1e-15))  # noqa: E731
-    return {
-        "track_hd3_dbc": db(track),
-        "track_hd3_deg": math.degrees(np.angle(track)),
-        "hold_term_dbc": db(term),
-        "hold_term_deg": math.degrees(np.angle(term / track)) if abs(track) > 0 else 0.0,
-        "cancel_db": db(track) - db(held),
-    }
+    return split_phasors(complex(track), complex(held))
 
 
 def held_k2(m, w):

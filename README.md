@@ -104,9 +104,10 @@ The project's own rows come from the same run and are listed below. They are hel
 | ripple_sidebands | >= 62 dBc | 54.87 dBc (58.76 at tt), not met (signoff/pending) | ss_hot |
 
 The cancellation is the held HD3 against the HD3 of the same output read 30 ps after the clock's crossing, before
-the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.58 dB and sfdr 76.83
-/ 78.07 / 67.29 / 65.86 dBc (`make cancel_attempts`, variant before). With 4.49 mW then and 4.54 mW now, FoM_SFDR =
-SFDR + 10 log(fs / 2P) rose from 170.3 to 178.5 dB at the worst corner and from 181.3 to 183.6 dB at tt.
+the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.58 dB and sfdr
+76.83 / 78.07 / 67.29 / 65.86 dBc (`make cancel_attempts`, variant before). With 4.49 mW then (power bench, CI on
+commit b6c72bb) and 4.54 mW now, FoM_SFDR = SFDR + 10 log(fs / 2P) rose from 170.3 to 178.5 dB at the worst corner
+and from 181.3 to 183.6 dB at tt.
 
 The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its schematic in LVS. It measures
 8374 um2 (68.9 x 121.6 um), and its wiring adds 472 fF in all (`signoff extract signoff/sfcore.toml sfcore`). The

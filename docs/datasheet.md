@@ -179,9 +179,10 @@ third harmonic less the track one, as phasors, with its phase against the track 
 | pCS track current | late in a clocked track phase | 1008 (ss_cold) | 1090 | 1165 (ff_hot) | uA | >= 900 | E [1] |
 
 Before the cancellation's retune (commit e2548d1, run [4]) the SFDR read 65.86 dBc at ff_hot and 76.83 dBc at tt,
-with 0.58 and 4.67 dB of cancellation, and the power 4.49 mW, so FoM_SFDR was 170.3 dB at the worst corner and
-181.3 dB at tt. The retune costs 0.05 mW. The mismatch statistics of 100 samples were taken on the circuit before
-the retune and are not repeated here (docs/design-notes.md, section Mismatch runs).
+with 0.58 and 4.67 dB of cancellation, and the power 4.49 mW (power bench, CI on commit b6c72bb), so FoM_SFDR was
+170.3 dB at the worst corner and 181.3 dB at tt. The retune costs 0.05 mW. The mismatch statistics of 100 samples
+were taken on the circuit before the retune and are not repeated here (docs/design-notes.md, section Mismatch
+runs).
 
 The noise figure counts the follower's own noise twice, once in the track-mode integral and again through kT/C,
 because ngspice has no periodic noise analysis. It is an estimate and an upper bound. Its kT/C term is the

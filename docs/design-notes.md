@@ -404,7 +404,7 @@ figures at ss_hot. Cause: benches/sfdr.sp saves and reads the pCS current from t
 that copy reads the B element's current instead. Run: make track_trace.
 
 **Two layouts drawn at once broke one of them.** Symptom: a copy's `layout/sfcore.py` stopped with a missing
-/tmp/via_stack_code_pre.py while another copy drew its core. Cause: the kit's PCell code writes and deletes that fixed
+via_stack_code_pre.py in the system's temporary folder while another copy drew its core. Cause: the kit's PCell code writes and deletes that fixed
 file. Fix: benches/cancel_attempts.sh draws one layout at a time (flock). Run: make cancel_attempts.
 
 ## 5 Crossings
