@@ -184,6 +184,7 @@ def main():
         figures[f"{total}_hold_term_deg"] = variant["hold_term_deg"]
         figures[f"{total}_hold_term_error_db"] = errors["hold_term_error_db"]
         figures[f"{total}_hold_phase_error_deg"] = errors["hold_phase_error_deg"]
+        figures[f"{total}_meets_criterion"] = float(fit.terms_agree(errors))
 
     for name in TERMS if attempts else KEPT_TERMS:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))

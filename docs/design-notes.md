@@ -664,11 +664,13 @@ each from its own ngspice runs, were judged on the hold-mode term alone in the s
 | hold edge and aperture delay (attempt 3) | 1.83, 26 | 0.19, 28 | 2.60, 44 | 2.46, 51 |
 | whole core's held step (attempt 2) | 0.09, 16 | 2.86, 17 | 0.85, 13 | 4.65, -2 |
 
-None meets the criterion at the four corners, and the track term's misses at ss_cold and ss_hot would bar any of
-them, so the kept model is unchanged and the row stands in signoff/pending. The whole core's held step comes
-nearest (its SFDR reads 79.03 dBc at tt, 0.16 dB from the transistors', with the residue 23 deg from theirs) but
-reads 99.0, 85.5 and 82.7 dBc at the other corners. Its deck holds the gates at fixed offsets through a static
-hold edge, so it misses the part that depends on the signal's slope at the edge.
+None meets the criterion at the four corners (the bench prints it per corner as VARIANT_meets_criterion, 1 or 0,
+from fit.terms_agree; the run above predates that line and the table applies the same limits), and the track term's
+misses at ss_cold and ss_hot would bar any of them, so the kept model is unchanged and the row stands in
+signoff/pending. The whole core's held step comes nearest (its SFDR reads 79.03 dBc at tt, 0.16 dB from the
+transistors', with the residue 23 deg from theirs) but reads 99.0, 85.5 and 82.7 dBc at the other corners. Its deck
+holds the gates at fixed offsets through a static hold edge, so it misses the part that depends on the signal's
+slope at the edge.
 
 **A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
 third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
