@@ -120,10 +120,12 @@ system time of `.ci/run`) with the shared folder beside it, and 18.0 minutes and
 one after the other, both with the figures above. The same circuit's spec check took 813 s in the first run and
 1017 s in the second, so the time CI takes depends on the machine it gets; earlier circuits took 13.4 to 32.5
 minutes, and docs/design-notes.md (section 4, "CI near 30 minutes") gives those runs, the cause as far as it was
-found and the simulator settings tried. The model bench fits its three unkept hold-mode terms only under `make
-model_corners` (signoff sim model at tt: 174 s wall without them, 278 s with them, on the cells before the retune).
-The rows of the longest benches are listed first among the project's rows, because signoff starts the runs in the
-order of the rows and ripple, bwclk and startup otherwise start after droop and end the run.
+found and the simulator settings tried. Clean clones of commit 0bc6d52, whose circuit and figures are the same,
+took 22.0 and 21.7 minutes and 159 and 157 CPU-minutes in the same two configurations later that night. The model
+bench fits its three unkept hold-mode terms only under `make model_corners` (signoff sim model at tt: 174 s wall
+without them, 278 s with them, on the cells before the retune). The rows of the longest benches are listed first
+among the project's rows, because signoff starts the runs in the order of the rows and ripple, bwclk and startup
+otherwise start after droop and end the run.
 
 Recorded runs outside CI are named in docs/design-notes.md with their figures, and the review findings with their
 answers are in doc/design_review.rst. The crossings between the locked corners (`make crossings`) are recorded in

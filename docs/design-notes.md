@@ -390,7 +390,9 @@ CPU-minutes without it (2026-12-22).
 **CI after the cancellation's retune.** `.ci/run` on clean clones of commit 89ed53a took 14.4 minutes and 104
 CPU-minutes with the shared folder beside it and 18.0 minutes and 132 CPU-minutes without it, run one after the
 other on 8 cores on 2026-12-22, with equal figures; the spec check took 813 s and 1017 s. What made the second run
-slower was not found.
+slower was not found. Clean clones of commit 0bc6d52 (the same circuit, with the model bench's criterion line and
+the nSF fault patch made again) read the same figures in 22.0 and 21.7 minutes and 159 and 157 CPU-minutes, the
+spec check 1228 and 1220 s: the machine ran each simulation slower that night.
 
 **Simulator settings tried against the CI time, not kept.** KLU in place of ngspice's default Sparse 1.3 (`.option
 klu` in benches/sfdr.sp): the four corners read the same figures to the digits printed, in the same CPU time (777
@@ -406,6 +408,12 @@ that copy reads the B element's current instead. Run: make track_trace.
 **Two layouts drawn at once broke one of them.** Symptom: a copy's `layout/sfcore.py` stopped with a missing
 via_stack_code_pre.py in the system's temporary folder while another copy drew its core. Cause: the kit's PCell code writes and deletes that fixed
 file. Fix: benches/cancel_attempts.sh draws one layout at a time (flock). Run: make cancel_attempts.
+
+**The planted nSF fault stopped applying.** Symptom: `.ci/run` on a clean clone of commit 2bd3e61 ended SIGNOFF
+FAIL with faults in error, the patch's hunk for cells/sfcore.sp failing. Cause: the patch's context lines are the
+nSF's comment, which that commit had reworded. Fix: the patch made again from the cells as they read (commit
+0bc6d52); the fault still takes the nSF pair to 80 um in the netlist and the layout table. Run: `.ci/run` on a
+clean clone of commit 0bc6d52.
 
 ## 5 Crossings
 
