@@ -33,10 +33,12 @@ build/rtl/seq.vvp: rtl/seq.sv benches/seq_dcosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s seq_dcosim -o $@ rtl/seq.sv benches/seq_dcosim.sv
 
-# the drawn core (gdstk on the kit's PCells) and its plot
+# the drawn core and clock generator (gdstk on the kit's PCells) and their plots
 layout: venv
 	$(PYTHON) layout/sfcore.py
+	$(PYTHON) layout/clkgen.py
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sfcore.gds -rd png=docs/sfcore_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/clkgen.gds -rd png=docs/clkgen_layout.png -rd width=1000 -rd height=380
 
 # the main job: SFDR of held samples at the typical corner
 sfdr: venv rtl layout
@@ -70,9 +72,11 @@ track_start: venv
 # W1: the held value's slow change inside the hold at ff_hot, as drawn and on four core variants
 hold_tail: venv
 	bash benches/hold_tail.sh ff_hot
-# R9: ripple sidebands at tt with groups of blocks on a clean supply, in copies under build/ripple_trace/
+# R9: ripple sidebands at tt and ss_hot with one supply terminal at a time on a clean source, in
+# copies under build/ripple_trace/ (schematic core; J=2 copies at a time for each corner)
 ripple_trace: venv
 	bash benches/ripple_trace.sh tt
+	bash benches/ripple_trace.sh ss_hot
 # the track value's HD3 traced to its device at the hot corners: copies of the sfdr deck with one
 # device of the signal path ideal (schematic core; J=4 copies at a time)
 track_trace: venv rtl

@@ -34,6 +34,31 @@ if [ "$group" = all ] || [ "$group" = r12 ]; then
   "$v" r12_cdp_half bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=25u\2l=25u/' psrr tt
 fi
 
+if [ "$group" = all ] || [ "$group" = f3 ]; then
+  echo "== F3: the ripple's time and gain terms, ripple bench at tt and ss_hot"
+  s1_limited='s/^(XMs1([pn]) +vg[pn] +hold +)vss( +vss .*)/\1m\2\3\nXMs1l\2  m\2    vbn   vss   vss   sg13_lv_nmos  w=240u  l=0.25u  ng=24/'
+  s1_32='s/^(XMs1[pn] .*)w=8u( +l=0.13u +)ng=2/\1w=32u\2ng=8/'
+  x2_2x='s/^(XMx2n .*)w=6u( +l=0.13u +)ng=2/\1w=12u\2ng=4/; s/^(XMx2p .*)w=12u( +l=0.13u +)ng=3/\1w=24u\2ng=6/'
+  x2_4x='s/^(XMx2n .*)w=6u( +l=0.13u +)ng=2/\1w=24u\2ng=8/; s/^(XMx2p .*)w=12u( +l=0.13u +)ng=3/\1w=48u\2ng=12/'
+  for c in tt ss_hot; do
+    "$v" f3_as_drawn_$c sfcore - ripple $c
+    "$v" f3_s1_16_$c sfcore 's/^(XMs1[pn] .*)w=8u( +l=0.13u +)ng=2/\1w=16u\2ng=4/' ripple $c
+    "$v" f3_s1_32_$c sfcore 's/^(XMs1[pn] .*)w=8u( +l=0.13u +)ng=2/\1w=32u\2ng=8/' ripple $c
+    "$v" f3_pcs_l03_$c pfollower 's/^(XMcs[pn] .*)w=300u( +)l=0.2u( +)ng=40/\1w=450u\2l=0.3u\3ng=60/' ripple $c
+    "$v" f3_vbp_cascode_vbn_$c bias 's/^(XMr1c +vbp +)iref /\1vbn  /' ripple $c
+    "$v" f3_cdp4_$c bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=72u\2l=72u/' ripple $c
+    "$v" f3_s1_limited_$c sfcore "$s1_limited" ripple $c
+    "$v" f3_x2_4x_s1_32_$c clkgen,sfcore "$x2_4x; $s1_32" ripple $c
+  done
+  "$v" f3_x2_2x_ss_hot clkgen "$x2_2x" ripple ss_hot
+  "$v" f3_x2_4x_ss_hot clkgen "$x2_4x" ripple ss_hot
+  "$v" f3_x2_2x_clkgen_ff_hot clkgen "$x2_2x" clkgen ff_hot
+  "$v" f3_x2_4x_clkgen_ff_hot clkgen "$x2_4x" clkgen ff_hot
+  for c in tt ss_hot ff_hot; do
+    "$v" f3_s1_limited_sfdr_$c sfcore "$s1_limited" sfdr $c
+  done
+fi
+
 if [ "$group" = all ] || [ "$group" = w1 ]; then
   echo "== W1: sfdr with capacitors from kick to the nCS source nodes"
   xk='s/^XMctn .*/&\nXCxkp xp kick cap_cmim w=2u l=2u\nXCxkn xn kick cap_cmim w=2u l=2u/'

@@ -5,7 +5,7 @@
 # usage: cancel_attempts.sh [VARIANT...]   (default: all, in the order below)
 # benches/sfdr.sp at the four corners on copies of the project under
 # build/cancel_attempts/VARIANT, each with the core redrawn from its edited
-# layout/sfcore.py and simulated extracted. J copies run at a time (default
+# layout/sfcore.py and simulated extracted, with clkgen drawn as it is. J copies run at a time (default
 # 2, four corners each). The product's files are not changed.
 #   as_drawn      no change
 #   before        cells/sfcore.sp and layout/sfcore.py of commit e2548d1
@@ -97,7 +97,8 @@ run() {
     echo "cancel_attempts: $v changed nothing" >&2; return 1
   fi
   # the kit's PCell code writes a fixed file under /tmp: one layout at a time
-  flock "$root/build/cancel_attempts/.layout" "$root/build/venv/bin/python3" layout/sfcore.py > layout.log 2>&1 \
+  { flock "$root/build/cancel_attempts/.layout" "$root/build/venv/bin/python3" layout/sfcore.py \
+      && flock "$root/build/cancel_attempts/.layout" "$root/build/venv/bin/python3" layout/clkgen.py; } > layout.log 2>&1 \
     || { echo "cancel_attempts: $v layout failed (build/cancel_attempts/$v/layout.log)" >&2; return 1; }
   signoff run signoff/sfcore.toml --only drc,lvs > sfcore.log 2>&1 || true
   grep -q '^PASS  lvs' sfcore.log || { echo "cancel_attempts: $v fails LVS (build/cancel_attempts/$v/sfcore.log)" >&2; return 1; }

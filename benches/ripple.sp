@@ -1,12 +1,26 @@
+* ============================================================================
 * ripple.sp  Supply-ripple sidebands beside a full-scale tone
 * ============================================================================
 * sfdr.sp's circuit, source and record (400 mVpp at 31/64 fs = 121.09 MHz,
-* 64 holds read late in each hold) with 25 mV peak on vdd at 3/64 fs =
-* 11.72 MHz, the specification's 10 MHz moved onto a bin of the record. Ripple
-* that moves the gain or the sampling instant shows at bins 28 and 30
-* (fin - fripple, and fin + fripple folded); HD3 falls on bin 29.
-* sideband_dbc is the larger of the two against the tone, and ripple_sfdr_dbc
-* the same distance as a positive figure.
+* 64 holds) with 25 mV peak on vdd at 3/64 fs = 11.72 MHz, the specification's
+* 10 MHz moved onto a bin of the record. Ripple that moves the gain or the
+* sampling instant shows at bins 28 and 34 (fin - fripple, fin + fripple,
+* which folds to 30); HD3 falls on bin 29.
+* Each period is read three ways into ripple.txt, and benches/ripple_post.py
+* splits each record's sidebands into a gain part and a time part:
+*   track_v  the track value 30 ps after the clock's 50 % crossing, before
+*            hold starts to rise (as in sfdr.sp): the track path alone
+*   late_v   the held value late in the hold (1.5 to 1.9 ns): the record
+*            that ripple_sfdr_dbc judges
+*   edge_ps  hold's rising crossing of half its own supply, after the clock's
+*            crossing; the clock source is clean, so this is the sampling
+*            edge's own supply-driven movement
+*   off_ps   the instant the nSF turns off (vgp - outp 0.15 V below its
+*            value at the clock's crossing) after that crossing: the edge, the
+*            pCS cut and S1's pull-down of vgp together
+* A crossing not found within 1.5 ns of the clock leaves -999, which the post
+* script refuses.
+*   vdd_v    the supply at the clock's crossing
 .include $ROOT/cells/minthold.sp
 .param vincm=0.26  ain=0.1  fin=121.09375e6  frip=11.71875e6  tclk=4n  tdel=1n
 
@@ -34,46 +48,44 @@ Ctn   testn  0      5p
 X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
 
 .control
-save outp outn
+save outp outn x1.hold x1.vgp vdd
 tran 5p 290n 0 10p
 let vd = v(outp) - v(outn)
+* hold against half the supply that drives it
+let hx = v(x1.hold) - v(vdd) / 2
+let gs = v(x1.vgp) - v(outp)
 
-* ---- DFT bins 31 (tone), 28 and 30 (sidebands) of the late readings ---------
+* ---- the clock's 50 % rising crossing of period 8 + k -----------------------
 let t0 = 1n + 50p + 8 * 4n
-let c31 = 0
-let s31 = 0
-let c28 = 0
-let s28 = 0
-let c30 = 0
-let s30 = 0
-echo "# late_v" > ripple_held.txt
+echo "# track_v late_v edge_ps off_ps vdd_v" > ripple.txt
 let k = 0
 while k < 64
   let tr = t0 + k * 4n
+  let ta = tr + 30p
   let b1 = tr + 1.5n
   let b2 = tr + 1.9n
+  let e1 = tr - 0.2n
+  let e2 = tr + 1.5n
+  unlet vt vl vs g0
+  let te = -999
+  let tg = -999
+  meas tran vt find vd at=$&ta
   meas tran vl avg vd from=$&b1 to=$&b2
-  echo "$&vl" >> ripple_held.txt
-  let ph = 2 * pi * k / 64
-  let c31 = c31 + vl * cos(31 * ph)
-  let s31 = s31 + vl * sin(31 * ph)
-  let c28 = c28 + vl * cos(28 * ph)
-  let s28 = s28 + vl * sin(28 * ph)
-  let c30 = c30 + vl * cos(30 * ph)
-  let s30 = s30 + vl * sin(30 * ph)
-  unlet vl
+  meas tran vs find v(vdd) at=$&tr
+  meas tran g0 find gs at=$&tr
+  let gx = gs - g0 + 0.15
+  meas tran te when hx=0 rise=1 from=$&e1 to=$&e2
+  meas tran tg when gx=0 fall=1 from=$&e1 to=$&e2
+  let edge_ps = -999
+  let off_ps = -999
+  if te > 0
+    let edge_ps = (te - tr) * 1e12
+  end
+  if tg > 0
+    let off_ps = (tg - tr) * 1e12
+  end
+  echo "$&vt $&vl $&edge_ps $&off_ps $&vs" >> ripple.txt
   let k = k + 1
 end
-let p31 = c31 * c31 + s31 * s31
-let p28 = c28 * c28 + s28 * s28
-let p30 = c30 * c30 + s30 * s30
-let lower_dbc = 10 * log10(p28 / p31)
-let upper_dbc = 10 * log10(p30 / p31)
-let sideband_dbc = (lower_dbc + upper_dbc + abs(lower_dbc - upper_dbc)) / 2
-echo "lower_dbc = $&lower_dbc"
-echo "upper_dbc = $&upper_dbc"
-echo "sideband_dbc = $&sideband_dbc"
-let ripple_sfdr_dbc = -sideband_dbc
-echo "ripple_sfdr_dbc = $&ripple_sfdr_dbc"
 .endc
 .end

@@ -2,6 +2,9 @@
 * clkgen.sp  hold, pcut and ncut from clk, with stretch
 * ============================================================================
 .subckt clkgen vdd vss clk stretch hold pcut ncut
+* The cell is drawn (layout/clkgen.py) and every bench simulates it extracted,
+* so its wires are those of the layout and no wire loads stand in here. A
+* --schematic run has none.
 
 * ---- stretch latch, transparent while clk high -----------------------------
 * q is stretch latched while clk is high, so hold = clk OR q only changes
@@ -33,7 +36,6 @@ XMan2   a     q     vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 * stack's resistance on the track edge without loading clk.
 XMap1   a     clk   ap    vdd   sg13_lv_pmos  w=72u   l=0.13u  ng=15
 XMap2   ap    q     vdd   vdd   sg13_lv_pmos  w=120u  l=0.13u  ng=24
-Xwa     a     vss   cparasitic    c=2f
 
 * ---- stage 2 ---------------------------------------------------------------
 * y = INV(a), feeds ncut's driver
@@ -44,15 +46,14 @@ XMyn    y     a     vss   vss   sg13_lv_nmos  w=16u   l=0.13u  ng=4
 * gates sit on the rails: driven from the latch, kick-back moved the skew
 * with the corner.
 * Keep the finger counts when trimming; they set the junction areas.
-XMxn    x     vdd   a     vss   sg13_lv_nmos  w=5.35u l=0.13u  ng=1
-XMxp    x     vss   a     vdd   sg13_lv_pmos  w=10.7u l=0.13u  ng=2
+* 4.9 um on the drawn cell, whose y and ncut carry more wiring than x and
+* hold: about 6 ps of skew per um of XMxn
+XMxn    x     vdd   a     vss   sg13_lv_nmos  w=4.9u  l=0.13u  ng=1
+XMxp    x     vss   a     vdd   sg13_lv_pmos  w=9.8u  l=0.13u  ng=2
 * x2 = TG(a), feeds pcut's driver on its own, off hold's path; small so that
 * pcut trails hold
 XMx2n   x2    vdd   a     vss   sg13_lv_nmos  w=6u    l=0.13u  ng=2
 XMx2p   x2    vss   a     vdd   sg13_lv_pmos  w=12u   l=0.13u  ng=3
-Xwx     x     vss   cparasitic    c=2f
-Xwx2    x2    vss   cparasitic    c=2f
-Xwy     y     vss   cparasitic    c=2f
 
 * ---- drivers ---------------------------------------------------------------
 * hold and ncut leave one final complementary stage, each driver sized to its
@@ -61,7 +62,6 @@ Xwy     y     vss   cparasitic    c=2f
 * hold = INV(x), S1 gates
 XMhp    hold  x     vdd   vdd   sg13_lv_pmos  w=24u   l=0.13u  ng=5
 XMhn    hold  x     vss   vss   sg13_lv_nmos  w=20u   l=0.13u  ng=4
-Xwh     hold  vss   cparasitic    c=5f
 * ncut = NOR2(y, d), nCS cut switches. The skew is nearly blind to XMnn1:
 * fewer um unload y as much as they slow ncut.
 XMnn1   ncut  y     vss   vss   sg13_lv_nmos  w=57u   l=0.13u  ng=12
@@ -70,14 +70,12 @@ XMnn2   ncut  d     vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 * d device at the output, so np is precharged when d falls
 XMnp1   ncut  d     np    vdd   sg13_lv_pmos  w=80u   l=0.13u  ng=16
 XMnp2   np    y     vdd   vdd   sg13_lv_pmos  w=48u   l=0.13u  ng=10
-Xwn     ncut  vss   cparasitic    c=5f
 * pcut = NAND2(x2, c1), pCS cut switches and the vbp cancelling capacitor
 XMpp1   pcut  x2    vdd   vdd   sg13_lv_pmos  w=56u   l=0.13u  ng=12
 * c1 holds pcut high in the non-overlap window only (static)
 XMpp2   pcut  c1    vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u  ng=1
 XMpn1   pcut  c1    pn    vss   sg13_lv_nmos  w=22u   l=0.13u  ng=5
 XMpn2   pn    x2    vss   vss   sg13_lv_nmos  w=22u   l=0.13u  ng=5
-Xwp     pcut  vss   cparasitic    c=5f
 
 * ---- non-overlap delay, hold to c1 to d ------------------------------------
 * On the track edge c1 and d keep pcut and ncut in hold after hold falls.

@@ -14,7 +14,8 @@ Xmuxn vdd vss outn vpark tsel yn amux
 * test buffers: unity gain, each driving its pad
 Xbufp vdd vss yp testp testp vbota tbuf_en ota
 Xbufn vdd vss yn testn testn vbota tbuf_en ota
-* wire loads between blocks
+* Wire loads between blocks. The clock lines' wiring inside clkgen and sfcore,
+* up to their ports, is in their extracted netlists and is not repeated here.
 Xwh hold vss cparasitic c=10f
 Xwpc pcut vss cparasitic c=10f
 Xwnc ncut vss cparasitic c=10f

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from minthold.spectrum import (  # noqa: E402
-    analyze_held, harmonic_bin, one_sided_power, read_record, tone_amplitude)
+    analyze_held, harmonic_bin, one_sided_power, read_record, sidebands, tone_amplitude)
 
 RUNS = ROOT / "build/datasheet"
 FS_MHZ = 250.0
@@ -152,15 +152,20 @@ def psrr():
 # ---- ripple sidebands beside a full-scale tone --------------------------------------
 def ripple_sidebands():
     n, cycles, ripple_bin = 64, 31, 3
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(10, 4), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
     f = np.arange(n // 2 + 1) * FS_MHZ / n
+    terms = {}
     for corner, offset in (("tt", -0.4), ("ss_hot", 0.4)):
-        late = read_record(run_file("ripple", corner, "ripple_held.txt"), 1)[:, 0]
+        rec = read_record(run_file("ripple", corner, "ripple.txt"), 5)
+        track, late = rec[:, 0], rec[:, 1]
         p = one_sided_power(late)
         db = 10 * np.log10(np.maximum(p / p[cycles], 1e-16))
         side = max(db[cycles - ripple_bin], db[harmonic_bin(1, cycles + ripple_bin, n)])
         ax.stem(f[1:] + offset, db[1:], linefmt=CORNER_COLOURS[corner], markerfmt="o", basefmt=" ",
                 bottom=-130, label=f"{corner}: sidebands at {side:.1f} dBc")
+        t = sidebands(track, cycles, ripple_bin, n_expected=n)
+        h = sidebands(late, cycles, ripple_bin, n_expected=n)
+        terms[corner] = [t["am_dbc"], t["pm_dbc"], h["am_dbc"], h["pm_dbc"]]
 
     # bins 28 and 30 hold the sidebands (fin + fr folds about fs / 2), bin 29 HD3
     for b, label, dx in ((cycles - ripple_bin, "fin - fr", -14), (n - cycles - ripple_bin, "fin + fr,\nfolded", 14),
@@ -173,9 +178,24 @@ def ripple_sidebands():
     ax.set_ylim(-130, 10)
     ax.set_xlabel("frequency (MHz), fs = 250 MS/s, near the tone")
     ax.set_ylabel("dBc")
-    ax.set_title("400 mVpp at 121.09 MHz with 25 mV at 11.72 MHz on vdd, extracted core", fontsize=9)
+    ax.set_title("held record, 400 mVpp at 121.09 MHz, 25 mV at 11.72 MHz on vdd", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
+
+    # gain (am) and time (pm) parts of the sidebands, track value and held value
+    names = ["track\ngain", "track\ntime", "held\ngain", "held\ntime"]
+    x = np.arange(len(names))
+    for i, corner in enumerate(("tt", "ss_hot")):
+        bx.bar(x + (i - 0.5) * 0.38, [v + 100 for v in terms[corner]], 0.38, bottom=-100,
+               color=CORNER_COLOURS[corner], label=corner)
+    bx.axhline(-62, color="k", lw=0.8, ls="--")
+    bx.set_xticks(x, names, fontsize=8)
+    bx.set_ylim(-100, -50)
+    bx.set_ylabel("dBc")
+    bx.set_title("each sideband split into its gain and time parts", fontsize=9)
+    bx.grid(alpha=0.3, axis="y")
+    bx.legend(fontsize=7, loc="upper left")
+    fig.tight_layout()
     save(fig, "ripple_sidebands.png")
 
 

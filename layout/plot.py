@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------------------------
-# plot.py: layout plot of the drawn core
+# plot.py: picture of a drawn layout
 # ---------------------------------------------------------------------------------------------
-# klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
+# klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS -rd height=PIXELS]
 import os
 
 import pya
@@ -17,4 +17,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 560, 1000)  # noqa: F821
+view.save_image(png, int(globals().get("width", 560)), int(globals().get("height", 1000)))  # noqa: F821

@@ -139,6 +139,45 @@ def split_phasors(track, held):
     }
 
 
+def sidebands(x, cycles, offset, n_expected=None):
+    """The two sidebands of a tone moved by a slower tone, against the tone.
+
+    A record of `cycles` periods whose gain or sampling instant moves at `offset` cycles
+    carries sidebands at cycles - offset (lower) and cycles + offset (upper, folded when
+    above N/2). Each is returned as a complex number against the tone. The upper one is
+    read unfolded (the conjugate of its folded bin), so that a gain modulation gives
+    U = conj(L) and a time (phase) modulation U = -conj(L): am is (U + conj(L)) / 2, the
+    gain part, pm is (U - conj(L)) / 2, the time part, each against the tone. The sum of
+    the two phases is 0 deg for a pure gain modulation and 180 deg for a pure time one,
+    whatever instant the record starts at.
+    """
+    x, n, c = _check(x, cycles, n_expected)
+    f = int(offset)
+    lo, up = c - f, c + f
+    folded = sorted({lo, c, min(up % n, n - up % n)})
+    if f != offset or not (0 < f < c) or up >= n or len(folded) != 3:
+        raise RecordError(f"the sidebands of {c} +- {offset} cycles in {n} samples do not fall on bins of their own")
+    spec = np.fft.fft(x)
+    tone = spec[c]
+    if abs(tone) <= 1e-30 * n:
+        raise RecordError("the record holds no tone")
+    lower = complex(spec[lo] / tone)
+    upper = complex(spec[up % n] / tone)  # bin up % n = conj of the folded bin n - up
+    am = (upper + lower.conjugate()) / 2
+    pm = (upper - lower.conjugate()) / 2
+    db = lambda z: 20 * math.log10(max(abs(z), 1e-15))  # noqa: E731
+    deg = lambda z: math.degrees(np.angle(z)) if abs(z) > 0 else 0.0  # noqa: E731
+    return {
+        "lower_dbc": db(lower),
+        "upper_dbc": db(upper),
+        "lower_deg": deg(lower),
+        "upper_deg": deg(upper),
+        "sideband_dbc": max(db(lower), db(upper)),
+        "am_dbc": db(am),
+        "pm_dbc": db(pm),
+    }
+
+
 def tone_amplitude(x, cycles, n_expected=None):
     """Peak amplitude (V) of the tone that completes `cycles` periods in the record.
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from minthold.spectrum import (RecordError, analyze, analyze_held, harmonic_phasor, hd3_phase_deg, hold_terms,
-                               read_record, tone_amplitude)
+                               read_record, sidebands, tone_amplitude)
 
 CASES = Path(__file__).resolve().parent / "cases"
 N, C = 64, 31
@@ -192,3 +192,45 @@ def test_three_window_record_with_a_garbled_track_reading_is_refused():
 def test_track_and_held_records_of_unequal_length_are_refused():
     with pytest.raises(RecordError, match="differ"):
         hold_terms(tone(C, A)[:63], tone(C, A), C)
+
+
+def _modulated(kind, depth, start):
+    """64 samples of a tone at 31 cycles whose gain ('am') or phase ('pm') moves at 3 cycles."""
+    k = np.arange(64)
+    ripple = depth * np.cos(2 * np.pi * 3 * k / 64 + start)
+    if kind == "am":
+        return (1 + ripple) * np.cos(2 * np.pi * 31 * k / 64 + 0.7)
+    return np.cos(2 * np.pi * 31 * k / 64 + 0.7 + ripple)
+
+
+@pytest.mark.parametrize("start", [0.0, 1.0, 2.5])
+def test_gain_modulation_reads_as_am_at_any_ripple_phase(start):
+    r = sidebands(_modulated("am", 2e-3, start), 31, 3, n_expected=64)
+    assert r["lower_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert r["upper_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert r["am_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert r["pm_dbc"] < -150
+    assert (r["lower_deg"] + r["upper_deg"] + 180) % 360 - 180 == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("start", [0.0, 1.0, 2.5])
+def test_time_modulation_reads_as_pm_at_any_ripple_phase(start):
+    r = sidebands(_modulated("pm", 2e-3, start), 31, 3, n_expected=64)
+    assert r["pm_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert r["am_dbc"] < -150
+    assert (r["lower_deg"] + r["upper_deg"]) % 360 == pytest.approx(180.0, abs=0.01)
+
+
+def test_gain_and_time_modulation_together_make_unequal_sidebands():
+    # the time part a quarter ripple period from the gain part: one sideband adds, one subtracts
+    x = _modulated("am", 2e-3, 0.0) + _modulated("pm", 1e-3, np.pi / 2) - _modulated("pm", 0.0, 0.0)
+    r = sidebands(x, 31, 3, n_expected=64)
+    assert r["am_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert r["pm_dbc"] == pytest.approx(-66.0, abs=0.05)
+    assert r["upper_dbc"] != pytest.approx(r["lower_dbc"], abs=0.5)
+    assert r["sideband_dbc"] == max(r["lower_dbc"], r["upper_dbc"])
+
+
+def test_sidebands_on_the_tone_bin_are_refused():
+    with pytest.raises(RecordError):
+        sidebands(_modulated("am", 2e-3, 0.0), 31, 2, n_expected=64)  # 33 folds to 31

@@ -131,24 +131,69 @@ ff_hot and 64.4 dBc at ss_hot with the 2 um pair (`make attempts`, group w1), to
 core; the cancellation needs retuning with it (a wider Cx helped little in a hand-run copy, not kept). Cut switches of
 90 um cut the leak by a third (349 nA, 1.29 mV per V, `make hold_tail`) and load ncut.
 
-**Ripple sidebands at -59 dBc (R9).** Symptom: 25 mV of ripple on vdd puts sidebands beside a full-scale tone at
--59.0 dBc (`make psrr_signal` on commit 3d90c18's cells, tt), against -62 dBc wanted. The project row ripple_sidebands
-now judges them with a 64-hold record (benches/ripple.sp, 11.7 MHz ripple). Trace (`make ripple_trace`, tt): as drawn
--59.1 dBc; with bias, the pCS with its cut switches and the nSF drains on a clean supply -55.9 dBc; with clkgen, the
-kick driver and the test path on a clean supply -58.2 dBc. Neither group alone is the cause: the followers' bias path
-and the clock and kick path each give sidebands near -56 to -58 dBc that partly cancel. Not fixed. In hand-run copies
-(not kept), a cascode gate on vbn for the pCS's bias copy (so that vbp follows the pCS's own Vsd) made them larger,
-and the bias block alone on a clean supply made them smaller, which points at the pCS current's supply dependence as
-one of the two terms.
-Three attempts at the cause (`make attempts`, group r9, schematic core; sideband_dbc at tt and ss_hot against -59.1
-and -55.1 dBc as drawn): vbp decoupling doubled to 3.9 pF, for the pCS current's supply dependence through vbp,
--59.2 and -55.3 dBc; Ck at 5 um units (0.15 pF a side), for the kick amplitude that scales with vdd, -59.05 and
--55.1 dBc; the stage-1 sampling device XMan1 at 20 um, for the sampling instant through clkgen, -59.2 and -55.4 dBc.
-None reaches -62 dBc, so none is kept. Traces in the same group at tt: with clkgen alone on a clean supply the lower
-sideband stays at -59.0 dBc and the upper falls to -67.6 dBc; with the bias block alone on a clean supply they read
--61.8 and -75.6 dBc; with only the vbp leg and its decoupling on a clean supply, so that the pCS and the pMOS sources
-of the nMOS legs see the whole ripple on their Vsg, they rise to -45.7 and -46.0 dBc. This points at the nMOS legs'
-residual supply dependence (the nCS current) and at the sampling instant as the two terms to take out.
+**Ripple sidebands at -59 dBc (R9, F3).** Symptom: 25 mV of 11.7 MHz ripple on vdd puts sidebands beside a
+full-scale tone at -58.76 dBc at tt and -54.87 dBc at ss_hot on the drawn core (signoff run on the cells of commit
+491b719), against -62 dBc wanted (row ripple_sidebands). benches/ripple.sp now reads each period three ways (the
+track value 30 ps after the clock's crossing, the held value, and hold's crossing of half the supply) and
+benches/ripple_post.py splits each record's sidebands into a gain part and a time part (spectrum.sidebands: the
+upper sideband and the conjugate of the lower add for a gain modulation and cancel for a time modulation). It also
+fits the instant at which the nSF turns off against the supply (turnoff_ps_per_v). The runs below took that
+instant where vgp - outp falls through 0.3 V; at ff_hot that level is not reached within some periods, so the bench
+now takes it 0.15 V below vgp - outp at the clock's crossing and fails a period where it finds none, which moves
+the slope (-244 ps/V at tt on the drawn blocks against -179 with the first criterion). The slope is a pointer to
+the cause, not a figure of any row.
+
+Trace (`make ripple_trace`, schematic core, cells of commit 2ac91e9): each copy puts one device group's supply
+terminal on a clean vddc. A device whose gate bias is referred to vdd takes it from a clean copy of the vbp leg, so
+that only its supply terminal changes. Figures are dBc, gain / time part.
+
+| copy | tt track gain / time | tt held gain / time | tt sideband | ss_hot track gain / time | ss_hot held gain / time | ss_hot sideband |
+|---|---|---|---|---|---|---|
+| as_drawn | -64.7 / -66.5 | -89.4 / -59.2 | -58.9 | -60.1 / -62.4 | -67.1 / -55.8 | -54.9 |
+| nsf_drain | -73.9 / -66.4 | -66.5 / -59.2 | -57.7 | -65.1 / -62.1 | -78.5 / -55.9 | -55.9 |
+| pcs | -71.0 / -77.4 | -70.9 / -57.2 | -57.0 | -69.9 / -68.7 | -79.7 / -53.9 | -53.7 |
+| vbn_leg | -64.4 / -72.6 | -81.8 / -57.5 | -57.2 | -59.9 / -70.0 | -71.6 / -53.2 | -53.1 |
+| clocks | -63.4 / -66.5 | -63.2 / -64.3 | -58.6 | -58.9 / -62.7 | -58.1 / -60.4 | -54.5 |
+| kick | -64.7 / -66.4 | -77.7 / -59.3 | -58.6 | -60.1 / -62.4 | -65.9 / -55.9 | -54.8 |
+| gate_line | -64.7 / -66.5 | -89.7 / -59.0 | -58.8 | -60.2 / -62.7 | -69.2 / -55.5 | -54.8 |
+| test_path | -64.7 / -66.5 | -89.3 / -59.2 | -58.9 | -60.1 / -62.4 | -67.1 / -55.8 | -54.9 |
+| vbp_ideal | -64.9 / -64.7 | -82.5 / -61.7 | -61.5 | -60.1 / -62.3 | -66.6 / -56.4 | -55.9 |
+
+The held sidebands are the track value's plus a term that the hold adds, and that term is a time modulation from
+the clock path: with clkgen clean it falls from -52.8 to -72.8 dBc at ss_hot and from -56.7 to -76.9 dBc at tt.
+It is not the hold edge alone. Hold's crossing of half the supply moves -101 ps/V at ss_hot (-57.5 at tt), which
+alone would give -59.9 dBc, while the nSF's turn-off moves -257 ps/V (-163 at tt), which gives -52.2 dBc, the size
+of the term. A waveform copy at ss_hot (the ripple deck with hold, pcut, ncut, kick and vgp written out) shows why.
+vgp starts to fall only after pcut rises, 55 ps after hold, because S1 (8 um) cannot pull vgp down while the pCS
+still feeds it 1 mA. pcut, which trails hold through the small x2 gate and a NAND, moves about -180 ps/V, so the
+sampling instant follows the pCS cut rather than hold. The track value carries its own gain and time terms, from
+the pCS (its current follows its Vsd near the triode edge: clean, -69.9 / -68.7 dBc at ss_hot), the nSF drain
+(gain part, -65.1) and the nMOS legs' pMOS sources (the nCS current, time part, -70.0). With vbp made to follow
+vdd ideally (vbp_ideal, a diagnostic) the track terms do not move, so vbp's tracking is not the cause: the pCS and
+nMOS leg currents follow their own Vds. Kick, the gate line and the test path add nothing.
+
+Attempts (`make attempts`, group f3, on the cells of commit 2ac91e9, ripple bench, schematic core, tt / ss_hot;
+sideband in dBc):
+
+| attempt | for | sideband | turnoff_ps_per_v | note |
+|---|---|---|---|---|
+| as drawn | | -58.90 / -54.85 | -163 / -257 | |
+| S1 at 16 um | the S1 part of the turn-off | -60.95 / -56.11 | -132 / -221 | the cancellation breaks: S1 at 10 um already left 1.42 dB at ff_hot (`make cancel_attempts`, s1_10u) |
+| S1 at 32 um | the same | -61.62 / -56.56 | -124 / -207 | the same |
+| S1 current-limited (240 um at vbn under each S1) | a supply-free pull-down rate | -58.74 / -55.03 | -168 / -257 | no change; sfdr 75.50 / 81.34 / 85.96 dBc at tt / ss_hot / ff_hot, cancel_db 0.59 dB at tt |
+| x2 gate at 2x | pcut nearer hold | - / -55.79 | - / -235 | pcut_lag 15.7 ps at ff_hot (clkgen bench) |
+| x2 gate at 4x | the same | - / -56.45 | - / -222 | pcut_lag 8.1 ps at ff_hot |
+| x2 at 4x and S1 at 32 um | both | -62.22 / -57.60 | -119 / -191 | a copy with both edits; the cancellation breaks as above |
+| pCS at L 0.3 (450 um) | the pCS's Vsd | -58.93 / -54.81 | -169 / -275 | track gain part -61.6 dBc at ss_hot |
+| vbp leg's cascode gate on vbn | the copy's Vsd to follow the pCS's | -56.12 / -51.83 | -177 / -251 | track gain part -53.3 dBc at ss_hot: the copy overcompensates |
+| vbp decoupling at 72 um (4x) | vbp's tracking of vdd | -59.14 / -55.12 | -165 / -258 | |
+
+None reaches -62 dBc at ss_hot, and the ones that help most break the cancellation, so none is kept for the
+signal path. The sampling instant is the pCS cut and S1's fall of vgp, which is also where the hold-mode term of the
+cancellation comes from (section 1, F1). A fix at the cause needs a turn-off whose instant a supply step does not
+move, for example S1 strong enough to take vgp against the pCS with pcut at hold, and the cancellation retuned
+around it at the four corners; it stays open in signoff/pending (ripple_sidebands), with the best figure of a
+keepable circuit given there.
 
 **The cancellation worked only cold (F1).** Symptom: on commit e2548d1's cells the held HD3 sat only 4.67 / 9.01 /
 0.64 / 0.58 dB below the track value's HD3 at tt / ss_cold / ss_hot / ff_hot, and sfdr read 76.83 / 78.07 / 67.29 /
@@ -511,6 +556,45 @@ ff_hot, is shared with the xp and xn wiring. Fix: vss runs between the xp and xn
 rows. xp and xn now carry 1.11 fF to each other and 21.4 and 28.9 fF to vss (`signoff extract signoff/sfcore.toml
 sfcore`, 2026-12-22), and cancel_db at ff_hot reads 4.01 dB against 3.05 dB with the tracks side by side (`make
 cancel_attempts`, variant x_adjacent).
+
+**Drawn clock generator.** `layout/clkgen.py` draws clkgen as one nMOS row under one pMOS row, each stage a column
+with its nMOS under its pMOS: the stretch latch, stage 1, stage 2, the non-overlap inverters, then the hold, ncut
+and pcut drivers. Nets of different columns share a Metal2 track or gate bus side by side, and Metal3 straps join
+the rows. The hold and ncut drivers sit side by side, and their straps to the ports at the top edge are equal (29.6
+um each, 1.8 um apart, both from hold's bus to the c1 inverter). An n-well tie stands before five of the columns and
+at the right end, and a substrate-tie strip runs under the nMOS row. The cell measures 3627 um2 (101.7 x 35.7 um)
+and its wiring adds 270.7 fF in all, of which hold carries 15.3 fF, ncut 27.7 fF, pcut 17.4 fF, x 16.3 fF and y
+31.1 fF (`signoff run signoff/clkgen.toml`, 2026-12-23, SIGNOFF PASS). The wire loads of cells/clkgen.sp were taken
+out, because LVS refuses ideal elements and the extraction now carries that wiring. The 10 fF loads of
+cells/minthold.sp stay, because they stand for the runs between the blocks, which no layout holds yet. The PCell
+loading and the drawing helpers of both layout scripts are in `layout/kit.py`. Moved there from `layout/sfcore.py`,
+they draw the same core: the same polygons and labels, 8374 um2 and 472.0 fF, DRC and LVS passed.
+
+The skew of the drawn cell (hold rising minus ncut falling, ps) is listed below with XMxn and XMxp at 4.9 and 9.8 um.
+
+| view | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|
+| clkgen extracted, core schematic | -0.766 | -0.497 | -0.063 | 0.886 | signoff run signoff/clkgen.toml |
+| clkgen and core extracted | -0.063 | 0.398 | 0.862 | 1.473 | signoff sim signoff/minthold.toml clkgen, one corner a run |
+| schematic, no wire loads in clkgen | -0.270 | 0.022 | 0.499 | 1.084 | signoff sim signoff/minthold.toml clkgen --schematic |
+
+With both cells extracted, pcut trails hold by 38.58 / 52.13 / 55.07 / 29.15 ps and the non-overlap reads 108.27 /
+147.50 / 152.08 / 81.43 ps, with no hold glitch (tt / ss_cold / ss_hot / ff_hot). The delay from clk to hold grows
+from 97.4 to 102.7 ps at tt. The sfdr bench at tt reads 79.06 dBc, cancel_db 4.03 dB and hold_change 0.047 mV,
+against 79.19 dBc, 4.14 dB and 0.047 mV with clkgen schematic (`signoff sim signoff/minthold.toml sfdr --corner tt
+--samples 0`). The planted fault `tests/faults/clkgen_x_strap_long.patch` draws the strap of x 200 um too long,
+which adds 13.3 fF to x. LVS still matches, and clock_skew fails at every corner with 4.43 / 7.29 / 7.84 / 4.62 ps
+(faults of the same signoff run).
+
+**The skew missed 3 ps on the first extraction of clkgen.** Symptom: skew_ps read -3.39 ps at tt and -3.91 ps at
+ss_hot with the drawn cell and the core schematic, and -2.78 ps at tt with both extracted, against -0.76 ps at tt
+on the schematic with its wire loads. Cause: the drawn wiring is heavier than those loads (2 fF on a, x, x2 and y,
+5 fF on hold, ncut and pcut) and heavier on ncut's side. y crosses the non-overlap and hold columns to reach ncut's
+driver, and ncut's wide drivers bring more drain stripes, so y and ncut carry 31 and 28 fF against 16 and 15 fF on
+x and hold. Fix: the transmission gate that sets the skew is narrowed, XMxn from 5.35 to 4.9 um and XMxp from 10.7
+to 9.8 um with their finger counts. The skew moves about 6 ps per um of XMxn near 4.9 um (at tt, 4.0 um gave +6.10 ps,
+4.8 um -0.14 ps and 4.9 um -0.79 ps). Runs: `signoff sim signoff/clkgen.toml clkgen` on copies with the gate at each
+width. The rows then took the height of the tallest finger (5.0 um), which moved the skew at tt by 0.02 ps.
 
 ## 8 Model
 
