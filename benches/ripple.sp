@@ -15,10 +15,7 @@
 *   edge_ps  hold's rising crossing of half its own supply, after the clock's
 *            crossing; the clock source is clean, so this is the sampling
 *            edge's own supply-driven movement
-*   off_ps   the instant the nSF turns off (vgp - outp 0.15 V below its
-*            value at the clock's crossing) after that crossing: the edge, the
-*            pCS cut and S1's pull-down of vgp together
-* A crossing not found within 1.5 ns of the clock leaves -999, which the post
+* An edge not found within 1.5 ns of the clock leaves -999, which the post
 * script refuses.
 *   vdd_v    the supply at the clock's crossing
 .include $ROOT/cells/minthold.sp
@@ -48,16 +45,15 @@ Ctn   testn  0      5p
 X1 vdd 0 vinp vinn outp outn clk iref stretch tsel tbuf_en testp testn minthold
 
 .control
-save outp outn x1.hold x1.vgp vdd
+save outp outn x1.hold vdd
 tran 5p 290n 0 10p
 let vd = v(outp) - v(outn)
 * hold against half the supply that drives it
 let hx = v(x1.hold) - v(vdd) / 2
-let gs = v(x1.vgp) - v(outp)
 
 * ---- the clock's 50 % rising crossing of period 8 + k -----------------------
 let t0 = 1n + 50p + 8 * 4n
-echo "# track_v late_v edge_ps off_ps vdd_v" > ripple.txt
+echo "# track_v late_v edge_ps vdd_v" > ripple.txt
 let k = 0
 while k < 64
   let tr = t0 + k * 4n
@@ -66,25 +62,17 @@ while k < 64
   let b2 = tr + 1.9n
   let e1 = tr - 0.2n
   let e2 = tr + 1.5n
-  unlet vt vl vs g0
+  unlet vt vl vs
   let te = -999
-  let tg = -999
   meas tran vt find vd at=$&ta
   meas tran vl avg vd from=$&b1 to=$&b2
   meas tran vs find v(vdd) at=$&tr
-  meas tran g0 find gs at=$&tr
-  let gx = gs - g0 + 0.15
   meas tran te when hx=0 rise=1 from=$&e1 to=$&e2
-  meas tran tg when gx=0 fall=1 from=$&e1 to=$&e2
   let edge_ps = -999
-  let off_ps = -999
   if te > 0
     let edge_ps = (te - tr) * 1e12
   end
-  if tg > 0
-    let off_ps = (tg - tr) * 1e12
-  end
-  echo "$&vt $&vl $&edge_ps $&off_ps $&vs" >> ripple.txt
+  echo "$&vt $&vl $&edge_ps $&vs" >> ripple.txt
   let k = k + 1
 end
 .endc

@@ -6,10 +6,10 @@
 # record: each sideband against the tone (dBc, and its phase in deg), the larger
 # one, and its split into a gain part (am) and a time part (pm). For the hold
 # edge: its peak-to-peak movement, its slope against the supply, and the time
-# part of a sideband that this movement alone would give. For the nSF's
-# turn-off: its slope against the supply (a fit, since the instant also moves
-# with the signal) and the sideband that slope alone would give. A period
-# whose edge or turn-off the deck did not find fails the run.
+# part of a sideband that this movement alone would give. The hold's own term
+# is the held parts less the track parts (as complex numbers); its time part
+# gives the movement of the effective sampling instant. A period whose edge the
+# deck did not find fails the run.
 import math
 import os
 import sys
@@ -29,30 +29,29 @@ FIN = CYCLES / N * 250e6
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        rec = read_record(folder / "ripple.txt", 5)
+        rec = read_record(folder / "ripple.txt", 4)
         track = sidebands(rec[:, 0], CYCLES, RIPPLE_CYCLES, n_expected=N)
         held = sidebands(rec[:, 1], CYCLES, RIPPLE_CYCLES, n_expected=N)
     except (RecordError, OSError) as e:
         print(f"ripple_post: {e}", file=sys.stderr)
         return 1
-    edge, off, supply = rec[:, 2], rec[:, 3], rec[:, 4]
-    for name, column in (("hold's edge", edge), ("the nSF's turn-off", off)):
-        if np.any(column == -999):
-            print(f"ripple_post: {name} was not found within 1.5 ns of the clock in "
-                  f"{int(np.sum(column == -999))} of {N} periods; no figure", file=sys.stderr)
-            return 1
+    edge, supply = rec[:, 2], rec[:, 3]
+    if np.any(edge == -999):
+        print(f"ripple_post: hold's edge was not found within 1.5 ns of the clock in "
+              f"{int(np.sum(edge == -999))} of {N} periods; no figure", file=sys.stderr)
+        return 1
     if np.ptp(supply) <= 0:
         print("ripple_post: the supply carries no ripple; no figure", file=sys.stderr)
         return 1
     edge_pp = float(np.ptp(edge))
     slope = float(np.polyfit(supply, edge, 1)[0])
-    off_slope = float(np.polyfit(supply, off, 1)[0])
-    ripple_pp = float(np.ptp(supply))
+    db = lambda z: 20 * math.log10(max(abs(z), 1e-15))  # noqa: E731
 
     # time modulation of peak dt gives sidebands of pi fin dt against the tone
-    def pm_dbc(dt_peak_ps):
-        return 20 * math.log10(max(math.pi * FIN * abs(dt_peak_ps) * 1e-12, 1e-15))
-    edge_pm = pm_dbc(edge_pp / 2)
+    edge_pm = db(math.pi * FIN * edge_pp / 2 * 1e-12)
+    hold_am = held["am"] - track["am"]
+    hold_pm = held["pm"] - track["pm"]
+    sample_pp = 2 * abs(hold_pm) / (math.pi * FIN) * 1e12
     for prefix, r in (("track_", track), ("", held)):
         for name in ("lower_dbc", "upper_dbc", "lower_deg", "upper_deg", "am_dbc", "pm_dbc", "sideband_dbc"):
             print(f"{prefix}{name} = {r[name]:.3f}")
@@ -61,9 +60,9 @@ def main():
     print(f"edge_ps_per_v = {slope:.2f}")
     print(f"edge_pm_dbc = {edge_pm:.3f}")
     print(f"edge_mean_ps = {float(edge.mean()):.2f}")
-    print(f"turnoff_ps_per_v = {off_slope:.2f}")
-    print(f"turnoff_pm_dbc = {pm_dbc(off_slope * ripple_pp / 2):.3f}")
-    print(f"turnoff_mean_ps = {float(off.mean()):.2f}")
+    print(f"hold_am_dbc = {db(hold_am):.3f}")
+    print(f"hold_pm_dbc = {db(hold_pm):.3f}")
+    print(f"sample_pp_ps = {sample_pp:.3f}")
     return 0
 
 

@@ -17,6 +17,9 @@
 #               the ripple through an ideal source, so that every pMOS copy
 #               sees its Vsg clean (a diagnostic, no design)
 #   no_ripple   none, and vdd carries no ripple
+# Names joined by + make one copy with each of their edits (pcs+clocks).
+# In a copy whose clkgen is on vddc, hold swings to vddc while the bench reads
+# its edge against half of vdd, so that copy's edge figures mean nothing.
 # A device whose gate bias is referred to vdd (the pCS and the nMOS legs' pMOS
 # sources take vbp) takes its gate from a clean copy of the vbp reference leg,
 # fed by a second 50 uA reference, so that only its supply terminal changes.
@@ -27,7 +30,7 @@
 set -euo pipefail
 corner=${1:-tt}
 shift || true
-variants=${*:-as_drawn nsf_drain pcs vbn_leg clocks kick gate_line test_path}
+variants=${*:-as_drawn nsf_drain pcs vbn_leg clocks kick gate_line test_path vbp_ideal pcs+clocks pcs+clocks+nsf_drain+vbn_leg}
 J=${J:-2}
 root=$(cd "$(dirname "$0")/.." && pwd)
 base="$root/build/ripple_trace/$corner"
@@ -49,7 +52,8 @@ run_variant() {
   sed -i 's/^Vdd   vdd    0      sin({vdd} 25m {frip} 0 0 0)/&\n.global vddc vbp2 iref2\nVddc  vddc   0      {vdd}\nIref2 iref2  0      50u/' \
     "$dir/benches/ripple.sp"
   clean_reference "$c"
-  case $v in
+  for part in ${v//+/ }; do
+  case $part in
     nsf_drain)
       sed -i -E 's/^(XMsf[pn] +)vdd /\1vddc /' "$c/sfcore.sp" ;;
     pcs)
@@ -74,7 +78,12 @@ run_variant() {
     no_ripple)
       sed -i 's/^Vdd   vdd    0      sin({vdd} 25m {frip} 0 0 0)/Vdd   vdd    0      {vdd}/' "$dir/benches/ripple.sp" ;;
   esac
+  done
   if [ "$v" != as_drawn ] && [ "$v" != no_ripple ]; then
+    for part in ${v//+/ }; do
+      case $part in nsf_drain|pcs|vbn_leg|clocks|kick|gate_line|test_path|vbp_ideal) ;;
+        *) echo "ripple_trace: no variant $part" >&2; return 1 ;; esac
+    done
     if [ "$(diff "$root/cells" "$c" | grep -c '^>')" -le 5 ]; then
       echo "ripple_trace: the $v edit changed nothing" >&2; return 1
     fi
@@ -83,7 +92,7 @@ run_variant() {
   out=$(cd "$dir" && signoff sim signoff/minthold.toml ripple --schematic --corner "$corner" --samples 0 --out "$dir/sim" 2>&1 \
         | grep -E "^ripple $corner: [a-z_0-9]+=" || true)
   [ -n "$out" ] || { echo "ripple_trace: the $v run printed no figures" >&2; return 1; }
-  echo "$v $corner: $(echo "$out" | grep -oE '\b(track_am_dbc|track_pm_dbc|track_sideband_dbc|am_dbc|pm_dbc|sideband_dbc|edge_pp_ps)=[-0-9.]+' | tr '\n' ' ')" \
+  echo "$v $corner: $(echo "$out" | grep -oE '\b(track_am_dbc|track_pm_dbc|track_sideband_dbc|am_dbc|pm_dbc|hold_am_dbc|hold_pm_dbc|sideband_dbc|edge_pp_ps)=[-0-9.]+' | tr '\n' ' ')" \
     > "$dir/result.txt"
 }
 

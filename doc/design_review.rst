@@ -603,10 +603,103 @@ DRC, LVS, psrr and ripple were not part of that review. The findings are listed 
        before the edge already carries -55.9 and -59.5 dBc, and the hold edge moves 5.2 ps
        peak to peak with 50 mVpp on vdd.
      - serious
-     - None yet. The row ripple_sidebands stands in signoff/pending (54.87 dBc at ss_hot).
-     - ``signoff run`` (ripple); signoff/pending.
+     - Measured and traced, not fixed. The ripple bench prints the track and held sidebands
+       with their phases, split into gain and time parts, the term that the hold adds, and
+       the hold edge's movement (edge_pp_ps, new row edge_ripple <= 8 ps at every corner,
+       7.20 ps at ss_cold). The track value's terms come from the pCS's Vsd, the nSF drain
+       and the nMOS legs' pMOS sources, and the hold adds a time term from the clock path
+       (hold's edge, S1's fall of vgp and the pCS cut). The terms partly cancel: only with
+       all of them taken out together does ss_hot pass in the trace. The attempts that cut
+       the clock term (S1 wider, the x2 gate wider) break the cancellation, and
+       ripple_sidebands stays in signoff/pending (54.17 dBc at ss_hot). No second supply
+       pin was added, because each pin alone would still have to meet the row.
+     - ``make ripple_trace``; ``make attempts`` (group f3); ``signoff run`` (ripple at the
+       four corners, rows ripple_sidebands and edge_ripple); signoff/pending.
    * - F5
      - benches/ mixes the decks that sign the design off with the recorded studies.
      - minor
      - None yet; listed in signoff/pending (study_folders).
      - Reading of the tree.
+
+9 Review of the supply and clock path
+=====================================
+
+The ripple bench's split of the sidebands, the trace and attempts behind F3, and the drawn clock
+generator (layout script, configuration, planted fault, trim) were reviewed by a fresh reviewer on
+the working tree that became commit ed57a19. That reviewer ran the clkgen bench at the four
+corners with both blocks extracted, the ripple bench at tt, two waveform copies of the ripple deck
+at ss_hot and ff_hot, one combined trace copy at ss_hot, DRC and LVS of clkgen, clkgen's
+extraction with and without the fault patch, a polygon compare of sfcore before and after the
+shared layout module, pytest and synthetic records through the split. The whole clkgen sign-off
+run, the sfdr bench, the ripple bench at the other corners, mismatch on the skew and crossings
+with clkgen drawn were not run in the review. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - The first conclusion put the fix on the sampling instant alone, while the trace's own
+       clkgen-clean copy is no better (-54.51 dBc at ss_hot against -54.85): the clock path's
+       term cancels part of the track value's gain part, and with the pCS and clkgen clean the
+       sidebands still read -60.87 dBc.
+     - serious
+     - The conclusion is corrected: the row needs the pCS, the nSF drain, the nMOS legs and the
+       clock path taken out together. Two combined trace copies show it (pCS and clkgen clean
+       -60.9 dBc, all four -87.1 dBc at ss_hot).
+     - ``make ripple_trace`` (copies pcs+clocks and pcs+clocks+nsf_drain+vbn_leg);
+       docs/design-notes.md, section 1; signoff/pending (ripple_sidebands).
+   * - E2
+     - The turn-off criterion (vgp - outp through 0.3 V) lay inside the track range at ff_hot,
+       found no crossing in half the periods, and the post script accepted a crossing of the
+       next period (turnoff_mean_ps 1602.58).
+     - serious
+     - The turn-off instant is no longer measured. Hold's edge is searched within 1.5 ns of
+       the clock, a missing edge leaves -999, and the post script then fails the run.
+     - ``signoff run`` (ripple at the four corners).
+   * - E3
+     - turnoff_ps_per_v depends on the level chosen (-179.4 and -244.5 ps/V at tt for two
+       levels), and at ff_hot the second level falls on the kick's start.
+     - moderate
+     - Dropped. The bench prints the term that the hold adds (hold_am_dbc, hold_pm_dbc, the
+       held parts less the track parts) and the sampling instant's movement that its time part
+       implies (sample_pp_ps).
+     - ``signoff run`` (ripple); tests/test_spectrum.py.
+   * - E4
+     - The notes said vgp falls only once pcut cuts the pCS; in the drawn waveforms S1 pulls vgp
+       down first, slowly, and pcut steepens the fall.
+     - moderate
+     - Corrected in docs/design-notes.md. The waveform copy is a hand-run study and is not kept.
+     - Reviewer's waveform copies at ss_hot and ff_hot.
+   * - E5
+     - With clkgen's wire loads taken out for LVS, every ``--schematic`` run (variant.sh,
+       ripple_trace.sh, attempts) now runs with no clock-path wiring, so the recorded F3 tables
+       do not reproduce to the digit (s1_32 at ss_hot -56.71 against -56.56 dBc).
+     - moderate
+     - The tables state the cells they ran on (commit 2ac91e9, with the wire loads) and the
+       notes say by how much today's reruns differ. The drawn blocks keep no stand-ins, as
+       sfcore has none.
+     - docs/design-notes.md, section 1.
+   * - E6
+     - clkgen is matched by a trim, not by its wiring: the hold and ncut straps are equal, but
+       hold carries 15.3 fF against ncut's 27.7 fF and x 16.3 fF against y's 31.1 fF, and the
+       skew rests on XMxn at 4.9 um (about 6 ps per um), with no mismatch run.
+     - minor
+     - None yet. Listed in signoff/pending (clkgen_matching): x and y to be routed alike at the
+       next redraw. clock_skew is met at every corner (1.473 ps at ff_hot, both extracted).
+     - ``signoff run signoff/clkgen.toml``; ``signoff sim`` clkgen at the four corners.
+   * - E7
+     - Figures of the F3 paragraph were hand differences of phasors; the edge alone was quoted
+       as -59.9 dBc where the run printed -60.26; the clkgen-clean copy's edge figures are
+       meaningless (hold swings to vddc); the unequal-sideband test checked one order only;
+       the datasheet cited a run not yet made.
+     - minor
+     - The post script prints the hold's term; the notes quote the printed -60.26 dBc; the
+       trace script says that copy's edge figures mean nothing; a test of the other order is
+       added; run [5] is the CI run of the committed circuit.
+     - tests/test_spectrum.py; docs/design-notes.md; docs/datasheet.md.

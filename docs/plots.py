@@ -156,7 +156,7 @@ def ripple_sidebands():
     f = np.arange(n // 2 + 1) * FS_MHZ / n
     terms = {}
     for corner, offset in (("tt", -0.4), ("ss_hot", 0.4)):
-        rec = read_record(run_file("ripple", corner, "ripple.txt"), 5)
+        rec = read_record(run_file("ripple", corner, "ripple.txt"), 4)
         track, late = rec[:, 0], rec[:, 1]
         p = one_sided_power(late)
         db = 10 * np.log10(np.maximum(p / p[cycles], 1e-16))

@@ -149,7 +149,8 @@ def sidebands(x, cycles, offset, n_expected=None):
     U = conj(L) and a time (phase) modulation U = -conj(L): am is (U + conj(L)) / 2, the
     gain part, pm is (U - conj(L)) / 2, the time part, each against the tone. The sum of
     the two phases is 0 deg for a pure gain modulation and 180 deg for a pure time one,
-    whatever instant the record starts at.
+    whatever instant the record starts at. am and pm are also returned as complex numbers,
+    so that the parts of two records of one tone can be subtracted.
     """
     x, n, c = _check(x, cycles, n_expected)
     f = int(offset)
@@ -175,6 +176,8 @@ def sidebands(x, cycles, offset, n_expected=None):
         "sideband_dbc": max(db(lower), db(upper)),
         "am_dbc": db(am),
         "pm_dbc": db(pm),
+        "am": am,
+        "pm": pm,
     }
 
 

@@ -234,3 +234,14 @@ def test_gain_and_time_modulation_together_make_unequal_sidebands():
 def test_sidebands_on_the_tone_bin_are_refused():
     with pytest.raises(RecordError):
         sidebands(_modulated("am", 2e-3, 0.0), 31, 2, n_expected=64)  # 33 folds to 31
+
+
+def test_unequal_sidebands_in_the_other_order():
+    # the time part a quarter period the other way: the other sideband is the larger
+    x = _modulated("am", 2e-3, 0.0) + _modulated("pm", 1e-3, -np.pi / 2) - _modulated("pm", 0.0, 0.0)
+    y = _modulated("am", 2e-3, 0.0) + _modulated("pm", 1e-3, np.pi / 2) - _modulated("pm", 0.0, 0.0)
+    r, q = sidebands(x, 31, 3, n_expected=64), sidebands(y, 31, 3, n_expected=64)
+    assert r["lower_dbc"] == pytest.approx(q["upper_dbc"], abs=0.01)
+    assert r["upper_dbc"] == pytest.approx(q["lower_dbc"], abs=0.01)
+    assert (r["lower_dbc"] > r["upper_dbc"]) != (q["lower_dbc"] > q["upper_dbc"])
+    assert r["sideband_dbc"] == max(r["lower_dbc"], r["upper_dbc"])

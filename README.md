@@ -39,8 +39,8 @@ The positive side is shown; the negative side mirrors it and Cx crosses.
  test_en, start, hold_cycles[15:0], rst_n -> [seq] -> stretch, tsel, tbuf_en, busy
 ```
 
-The blocks are one subcircuit a file in `cells/`: `bias`, `pfollower`, `sfcore` (the drawn core), `clkgen`, `amux`,
-`ota`, and the top `minthold`. The test-mode sequencer is `rtl/seq.sv` (SystemVerilog). In the benches it runs in
+The blocks are one subcircuit a file in `cells/`: `bias`, `pfollower`, `sfcore` (the switched-follower core, drawn),
+`clkgen` (the clock generator, drawn), `amux`, `ota`, and the top `minthold`. The test-mode sequencer is `rtl/seq.sv` (SystemVerilog). In the benches it runs in
 Icarus through ngspice's d_cosim (`benches/seq_dcosim.sp`).
 
 The benches run the RTL, not the flow's gate-level netlist. The routed netlist (6_final.v in the kit's cells) was
@@ -146,6 +146,13 @@ row with the Cx pair at its ends, the cut switches, the nCS pair, the nSF pair, 
 transistor pairs are interdigitated ABBA rows with dummies, and the capacitor units sit in columns ordered outp,
 outn, outn, outp. `make layout` writes it with `layout/sfcore.py`.
 
+![Layout of the clock generator](docs/clkgen_layout.png)
+
+The clock generator, drawn by `layout/clkgen.py`: one nMOS row under one pMOS row, each stage a column, from the
+stretch latch on the left to the hold, ncut and pcut drivers on the right. The hold and ncut drivers sit side by
+side with equal straps to their ports (29.6 um), and `signoff/clkgen.toml` judges the cell alone with the clock_skew
+row at every corner.
+
 ## 3 Input common mode
 
 The input common mode is **0.26 V** (both inputs, every bench). It is set by the stacked headroom of the signal
@@ -196,14 +203,14 @@ The folders hold the following.
 |---|---|
 | `cells/` | one hand-written subcircuit a block, sizes with their reasons beside the devices |
 | `benches/` | plain ngspice decks, one a figure group, their post scripts, the variant scripts and `crossings.toml` |
-| `layout/` | `sfcore.py`, the drawn core (gdstk on the kit's PCells), and `plot.py`, its picture |
+| `layout/` | `sfcore.py` and `clkgen.py`, the drawn blocks (gdstk on the kit's PCells), `kit.py`, the PCell loading and drawing helpers they share, and `plot.py`, their pictures |
 | `minthold/` | product Python: `spectrum.py` (SFDR, SINAD, HD2, HD3, gain from a coherent record; record checks), `volterra.py` (the error and noise model), `fit.py` (its coefficients from ngspice sweeps) |
 | `sizing/` | `tables.py`: gm/ID and inverter-delay tables made in ngspice, written to `build/sizing/` |
 | `rtl/` | `seq.sv`, the test-mode sequencer |
 | `tb/` | the sequencer's cycle model, its self-checking bench, the reset test and `run.sh` (Icarus) |
 | `flow/` | `config.mk`, `constraint.sdc` and `run.sh`, the sequencer through the kit's stock OpenROAD flow |
 | `tests/` | pytest of the measurement; `cases/` holds the records written here (with their generator), `faults/` the planted faults |
-| `signoff/` | `minthold.toml` (kind models), `sfcore.toml` (the drawn core, kind analog), the locked limits' copies, `pending` |
+| `signoff/` | `minthold.toml` (kind models), `sfcore.toml` and `clkgen.toml` (the drawn blocks, kind analog, each with its limits file), the locked limits' copies, `pending` |
 | `docs/` | `datasheet.md`, `design-notes.md` (each failure: symptom, cause, fix, run), the plots and `plots.py` |
 | `doc/` | `design_review.rst`, the review table: each finding, its severity, the fix or the reason for none, its test or run |
 

@@ -135,7 +135,12 @@ in its condition.
 | [3] | `make crossings` on the drawn core, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
 | [4] | `make cancel_attempts` on the drawn core, 2026-12-22: the cells before the cancellation's retune (commit e2548d1) and the final cells (docs/design-notes.md, section 1) |
 
-Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed.
+| [5] | `.ci/run` on clean clones of commit ed57a19, with the shared folder beside it and without it, with clkgen drawn and extracted: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml (the README's results) |
+
+Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed. Runs [1] to [4]
+simulated clkgen as a schematic with estimated wire loads. Sections 4.2, 4.4 and 7 and the README's results are of
+run [5], with clkgen extracted. The other figures are of runs [1] to [4] and have not been rerun with clkgen drawn.
+At tt the sfdr bench moved from 79.19 to 79.06 dBc with it (docs/design-notes.md, section 7).
 
 The view of each figure is given as E or S. E is the switched-follower core extracted from its layout
 (capacitance only) inside the rest of the circuit, whose blocks are schematics with junction areas and estimated
@@ -191,15 +196,39 @@ model's, on the hold node's capacitance simulated in hold at the corner (1514 fF
 ### 4.2 Supply
 
 The supply figures are listed below. PSRR is taken with zero input, where only mismatch makes a differential
-ripple, so its row runs with the kit's mismatch models.
+ripple, so its row runs with the kit's mismatch models. The ripple rows take 25 mV at 11.72 MHz on vdd with
+400 mVpp at 121.09 MHz in, on a record of 64 holds, and the clock source stays clean.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 52.22 | | | dB | >= 40 | E [1] |
+| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | PSRR_TT | | | dB | >= 40 | E [5] |
 | PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 51.84 (ss_hot) | | 53.16 (ff_hot) | dB | | E [3] |
-| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 18.55 | | 18.85 | dB | | E [1] |
-| ripple sidebands | 25 mV at 11.72 MHz on vdd, 400 mVpp at 121.09 MHz, tt and ss_hot only | 54.87 (ss_hot) | 58.76 | | dBc | >= 62, not met | E [1] |
-| power | tt, test buffers on | | 4.54 | | mW | <= 11 | E [1] |
+| ripple common-mode rejection | common mode of the held output, 10 samples, tt | CM_MIN | | CM_MAX | dB | | E [5] |
+| ripple sidebands | larger sideband of the held record, below the tone | 54.17 (ss_hot) | 58.05 | 63.59 (ff_hot) | dBc | >= 62 at tt and ss_hot, not met | E [5] |
+| hold edge movement | peak to peak over the record, at half the supply | 1.51 (ff_hot) | 3.61 | 7.20 (ss_cold) | ps | <= 8 | E [5] |
+| power | tt, test buffers on | | POWER | | mW | <= 11 | E [5] |
+
+The ripple bench splits each record's sidebands into a gain part (the upper sideband and the conjugate of the
+lower add) and a time part (they cancel). The track value is read 30 ps after the clock's crossing, before hold
+rises, so its parts are those of the track path alone. The figures below are in dBc.
+
+| corner | track gain | track time | held gain | held time | hold edge slope (ps/V) | run |
+|---|---|---|---|---|---|---|
+| tt | -64.67 | -65.68 | -89.99 | -58.24 | -72.0 | E [5] |
+| ss_cold | -58.41 | -58.62 | -64.74 | -56.30 | -144.7 | E [5] |
+| ss_hot | -59.81 | -61.13 | -67.52 | -54.91 | -125.5 | E [5] |
+| ff_hot | -66.61 | -66.52 | -93.74 | -63.64 | -30.5 | E [5] |
+
+The hold cancels most of the track path's gain part and adds a time part of its own, from the clock path: the
+hold edge, S1's fall of vgp and the pCS cut move with the supply. The track path's parts come from the pCS, the
+nSF drain and the nMOS bias legs. The terms partly cancel, so a trace with one group of devices at a time on a
+clean supply meets the row at ss_hot only with all four taken out together (docs/design-notes.md, section 1,
+`make ripple_trace`).
+
+![Ripple sidebands at tt and ss_hot](ripple_sidebands.png)
+
+The plot is drawn by `make plots` from the records of `signoff sim signoff/minthold.toml ripple` at the four
+corners on the circuit of commit ed57a19, whose figures equal those of run [5].
 
 ### 4.3 Hold, test path and start-up
 
@@ -240,7 +269,7 @@ reason and best figure.
 | item | best figure | limit or target | status |
 |---|---|---|---|
 | model_agreement (locked row) | 7.36 dB at tt (model 71.83 dBc, transistors 79.19 dBc) | <= 3 dB at tt | Not met since the cancellation's retune. Three hold-mode terms were judged term by term at the four corners and none is kept (section 8). |
-| ripple_sidebands (project row) | 58.76 dBc at tt, 54.87 dBc at ss_hot | >= 62 dBc at tt and ss_hot | Not met. Of three recorded attempts on the cells before the retune the best reached 59.2 dBc at tt and 55.4 dBc at ss_hot (schematic core), and none is kept. |
+| ripple_sidebands (project row) | 58.05 dBc at tt, 54.17 dBc at ss_hot [5] | >= 62 dBc at tt and ss_hot | Not met. The hold adds a time term, because the sampling instant follows the pCS cut and S1's fall of vgp, whose speed moves with the supply (section 4.2). Of the recorded attempts the best reached 62.22 dBc at tt and 57.60 dBc at ss_hot (schematic core) but breaks the cancellation, and none is kept. |
 | cancellation between the corners | -1.20 dB at fs, 1.14 V, -20 C; -0.33 dB at sf, 1.14 V, -20 C; -0.40 dB at ss_cold with bcs; 2.90 dB at sf, 1.26 V, 85 C | 3 dB (the row holds the four corners) | Open. SFDR stays at 69.66 dBc or more there [3]. |
 | cancellation with mismatch | 2.57 dB in sample 7 of 10 at tt | 3 dB (the row holds the four corners without mismatch) | Open. sfdr_mismatch is met. |
 | nCS margin at the hot fast-pMOS crossing | 26.7 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR there is 69.66 dBc [3]. |
@@ -339,11 +368,24 @@ hold lasts 1042 ns, and the droop bench reads the held difference at t0 + 22 ns 
 at the second read. The bench steps the input to the opposite full scale once stretch is up, so a hold that ends
 early re-samples about -200 mV and voids the run. The droop and pad readback figures are in section 4.3.
 
-## 7 The drawn core
+## 7 The drawn blocks
+
+Two blocks are drawn, the switched-follower core sfcore and the clock generator clkgen, each by a short gdstk script
+on the kit's PCells (layout/sfcore.py and layout/clkgen.py, with the PCell loading and drawing helpers they share in
+layout/kit.py, `make layout`). Each has its own configuration of kind analog, signoff/sfcore.toml and
+signoff/clkgen.toml, which runs DRC, LVS and extraction and its own bench, and every bench of the whole circuit
+simulates both extracted. The two are listed below.
+
+| block | size | area | wiring | own bench and row | planted fault | run |
+|---|---|---|---|---|---|---|
+| sfcore | 68.9 x 121.6 um | 8374 um2 | 472 fF | bw, bandwidth >= 1.0 GHz | Cx pair uncrossed, fails LVS | [5] |
+| clkgen | 101.7 x 35.7 um | 3627 um2 | 271 fF | clkgen, clock_skew <= 3 ps | strap of x 200 um too long, fails clock_skew | [5] |
+
+### 7.1 sfcore
 
 The switched-follower core sfcore is drawn by one gdstk script (layout/sfcore.py, `make layout`) from the kit's
 PCells. It measures 68.9 x 121.6 um (8374 um2), passes DRC with no error and matches its schematic in LVS
-(`signoff run signoff/sfcore.toml`, run [1]). Its extracted wiring adds 472 fF in all (`signoff extract
+(`signoff run signoff/sfcore.toml`, run [5]). Its extracted wiring adds 472 fF in all (`signoff extract
 signoff/sfcore.toml sfcore`), and every bench of the whole circuit simulates it extracted.
 
 ![Layout of the drawn core](sfcore_layout.png)
@@ -369,6 +411,18 @@ The matched devices are drawn as follows:
 The gate line still couples one-sidedly into the nCS source nodes (4.49 fF into xp against 2.27 fF into xn). No
 effect on the held value was shown, and the tracks are to be mirrored when the rows are next drawn (review item D6).
 A planted layout fault, the Cx pair drawn uncrossed, fails LVS in CI.
+
+### 7.2 clkgen
+
+clkgen is drawn as one nMOS row under one pMOS row, each stage a column with its nMOS under its pMOS: the stretch
+latch, stage 1, stage 2, the non-overlap inverters, then the hold, ncut and pcut drivers. The hold and ncut drivers
+sit side by side, and their straps to the ports at the top edge are equal (29.6 um each). n-well ties stand between
+the columns and a substrate-tie strip runs under the nMOS row. Of its wiring, hold carries 15.3 fF, ncut 27.7 fF
+and pcut 17.4 fF. The wire loads of the schematic were taken out, because extraction carries that wiring now, and
+the transmission gate that sets the skew was narrowed to 4.9 um (XMxn) for the drawn cell (docs/design-notes.md,
+section 7). The 10 fF loads of the top stand for the runs between the blocks, which no layout holds yet.
+
+![Layout of the clock generator](clkgen_layout.png)
 
 ## 8 The model
 
@@ -427,9 +481,10 @@ from the sfdr bench at 200 and 600 mVpp and at 35.16 and 199.22 MHz (docs/design
 
 ## 9 Design review
 
-minthold was reviewed seven times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
+minthold was reviewed eight times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
 first built (H1 to H5, W1, W2, X1 to X6), the drawn core (D1 to D6), the model with the sequencer's bench and flow
-(M1 to M10), the finished specification (F1 to F5), and the cancellation's retune (C1 to C6). No limit was eased
+(M1 to M10), the finished specification (F1 to F5), the cancellation's retune (C1 to C6), and the supply and clock path
+with the drawn clock generator (E1 to E7). No limit was eased
 to answer a finding. doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that
 covers it. The table below sums up what was found and what stays open.
 
@@ -442,16 +497,18 @@ covers it. The table below sums up what was found and what stays open.
 | model, sequencer bench and flow | 10 (M1 to M10), 2 serious | M1, M3 to M7, M10 | M2 (model terms), M8 and M9 (stated, no fix) |
 | finished specification | 5 (F1 to F5), 3 serious; F1, F2 and F4 answered here | F1 (at the four corners), F4 | F2 (model terms), F3 (ripple), F5 (folders) |
 | cancellation's retune | 6 (C1 to C6), 3 serious | C5, C6 | C1 (model_agreement), C2 (crossings), C3 (hold tail), C4 (mismatch) |
+| supply and clock path, clkgen drawn | 7 (E1 to E7), 2 serious | E1 to E5, E7 | E6 (clkgen matched by a trim), with F3 |
 
 The findings still open are listed below with their present state.
 
 | finding | severity | state |
 |---|---|---|
-| X1 (R9), F3, ripple sidebands with signal | serious | Not met (section 4.5). Tracing with groups of blocks on a clean supply shows two terms of similar size, the followers' bias and drains and the clock and kick drivers, which partly cancel. |
+| X1 (R9), F3, ripple sidebands with signal | serious | Not met (section 4.5). The ripple bench now splits the sidebands into gain and time parts, and a trace with one supply terminal at a time on a clean source puts the track value's terms on the pCS, the nSF drain and the nMOS legs, and the larger term that the hold adds on the clock path (docs/design-notes.md, section 1). |
 | C1, F2, M2, the model | serious | model_agreement is not met at tt since the retune (7.36 dB), and no fitted hold-mode term meets the term-by-term criterion at the four corners (section 8). |
 | C2, the cancellation between the corners | serious | cancel_db falls below 3 dB at four of seven crossings, to -1.20 dB; SFDR stays at 69.66 dBc or more (section 4.5). |
 | C3, W1, the held value moving inside the hold | serious | hold_change is met at the four corners (0.164 mV at ss_cold against 0.2 mV) and missed at ss_cold with bcs (0.205 mV); the gate line's slow fall that makes the hold-mode term at ff_hot is also its tail. |
 | C4, the cancellation under mismatch | moderate | 2.57 dB in one of ten samples at tt; sfdr_mismatch is met. |
 | H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state, but vbn still recharges the line. |
 | R5, R6, R12, design targets | serious | vgp carries 749 fF against 0.2 pF planned, the off core's leakage differs by 15.48 nA against 1 nA, and the ripple's common mode is rejected by 18.55 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
+| E6, clkgen matched by a trim | minor | The hold and ncut straps are equal, but x and y, and hold and ncut, carry unequal wiring; the skew is met at every corner by trimming the x gate (section 7.2). |
 | D6, one-sided nCS source tracks | minor | No effect on the held value was shown. The tracks are to be mirrored at the next redraw. |

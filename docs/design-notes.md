@@ -136,16 +136,14 @@ full-scale tone at -58.76 dBc at tt and -54.87 dBc at ss_hot on the drawn core (
 491b719), against -62 dBc wanted (row ripple_sidebands). benches/ripple.sp now reads each period three ways (the
 track value 30 ps after the clock's crossing, the held value, and hold's crossing of half the supply) and
 benches/ripple_post.py splits each record's sidebands into a gain part and a time part (spectrum.sidebands: the
-upper sideband and the conjugate of the lower add for a gain modulation and cancel for a time modulation). It also
-fits the instant at which the nSF turns off against the supply (turnoff_ps_per_v). The runs below took that
-instant where vgp - outp falls through 0.3 V; at ff_hot that level is not reached within some periods, so the bench
-now takes it 0.15 V below vgp - outp at the clock's crossing and fails a period where it finds none, which moves
-the slope (-244 ps/V at tt on the drawn blocks against -179 with the first criterion). The slope is a pointer to
-the cause, not a figure of any row.
+upper sideband and the conjugate of the lower add for a gain modulation and cancel for a time modulation). The
+held parts less the track parts are the term that the hold adds (hold_am_dbc, hold_pm_dbc), and its time part
+gives the movement of the effective sampling instant (sample_pp_ps).
 
-Trace (`make ripple_trace`, schematic core, cells of commit 2ac91e9): each copy puts one device group's supply
-terminal on a clean vddc. A device whose gate bias is referred to vdd takes it from a clean copy of the vbp leg, so
-that only its supply terminal changes. Figures are dBc, gain / time part.
+Trace (`make ripple_trace`, schematic core, on the cells of commit 2ac91e9, whose clkgen still carried its wire
+loads): each copy puts one device group's supply terminal on a clean vddc, and the last two copies several groups
+at once. A device whose gate bias is referred to vdd takes it from a clean copy of the vbp leg, so that only its
+supply terminal changes. Figures are dBc, gain / time part.
 
 | copy | tt track gain / time | tt held gain / time | tt sideband | ss_hot track gain / time | ss_hot held gain / time | ss_hot sideband |
 |---|---|---|---|---|---|---|
@@ -158,42 +156,51 @@ that only its supply terminal changes. Figures are dBc, gain / time part.
 | gate_line | -64.7 / -66.5 | -89.7 / -59.0 | -58.8 | -60.2 / -62.7 | -69.2 / -55.5 | -54.8 |
 | test_path | -64.7 / -66.5 | -89.3 / -59.2 | -58.9 | -60.1 / -62.4 | -67.1 / -55.8 | -54.9 |
 | vbp_ideal | -64.9 / -64.7 | -82.5 / -61.7 | -61.5 | -60.1 / -62.3 | -66.6 / -56.4 | -55.9 |
+| pcs + clocks | -68.4 / -80.7 | -68.0 / -77.3 | -66.0 | -66.8 / -70.9 | -63.0 / -67.9 | -60.9 |
+| pcs + clocks + nsf_drain + vbn_leg | -123.2 / -106.1 | -78.9 / -104.7 | -78.5 | -98.2 / -91.0 | -91.9 / -92.4 | -87.1 |
 
-The held sidebands are the track value's plus a term that the hold adds, and that term is a time modulation from
-the clock path: with clkgen clean it falls from -52.8 to -72.8 dBc at ss_hot and from -56.7 to -76.9 dBc at tt.
-It is not the hold edge alone. Hold's crossing of half the supply moves -101 ps/V at ss_hot (-57.5 at tt), which
-alone would give -59.9 dBc, while the nSF's turn-off moves -257 ps/V (-163 at tt), which gives -52.2 dBc, the size
-of the term. A waveform copy at ss_hot (the ripple deck with hold, pcut, ncut, kick and vgp written out) shows why.
-vgp starts to fall only after pcut rises, 55 ps after hold, because S1 (8 um) cannot pull vgp down while the pCS
-still feeds it 1 mA. pcut, which trails hold through the small x2 gate and a NAND, moves about -180 ps/V, so the
-sampling instant follows the pCS cut rather than hold. The track value carries its own gain and time terms, from
-the pCS (its current follows its Vsd near the triode edge: clean, -69.9 / -68.7 dBc at ss_hot), the nSF drain
-(gain part, -65.1) and the nMOS legs' pMOS sources (the nCS current, time part, -70.0). With vbp made to follow
-vdd ideally (vbp_ideal, a diagnostic) the track terms do not move, so vbp's tracking is not the cause: the pCS and
-nMOS leg currents follow their own Vds. Kick, the gate line and the test path add nothing.
+The track value carries gain and time parts of its own, from the pCS (its current follows its Vsd near the triode
+edge), the nSF drain (gain part) and the nMOS legs' pMOS sources (the nCS current, time part). With vbp made to
+follow vdd ideally (vbp_ideal, a diagnostic) they do not move, so vbp's tracking is not the cause. Kick, the gate
+line and the test path add nothing. The hold adds a time part of its own from the clock path: -52.8 dBc at ss_hot
+and -56.7 dBc at tt, which falls to -72.8 and -76.9 dBc with clkgen on a clean supply. That is more than the hold
+edge alone gives (edge_pm_dbc -60.26 and -65.17 dBc, from -101 and -58 ps/V). In a hand-run copy of the deck with
+the waveforms written out (ss_hot, not kept), S1 starts to pull vgp down once hold rises, slowly (about 0.75 mV/ps)
+against the pCS's current, and the fall steepens to about 1.8 mV/ps once pcut cuts the pCS, about 55 ps after hold
+on an edge that moves about -180 ps/V. So the sampling instant follows hold, S1's fall of vgp and the pCS cut
+together.
+
+The terms partly cancel. With clkgen alone on a clean supply the held sidebands do not improve (-54.5 dBc at
+ss_hot), because the clock path's term also takes out part of the track value's gain part (held gain part -67.1
+dBc as drawn, -58.1 dBc with clkgen clean). With the pCS and clkgen clean the sidebands read -66.0 and -60.9 dBc,
+and only with the nSF drain and the nMOS legs clean as well do they pass at ss_hot (-87.1 dBc). The row therefore
+needs the track path's three terms and the clock path's term taken out together.
 
 Attempts (`make attempts`, group f3, on the cells of commit 2ac91e9, ripple bench, schematic core, tt / ss_hot;
-sideband in dBc):
+sideband and the held time part in dBc). The runs of this table also printed a turn-off slope (vgp - outp through
+0.3 V), which depends on the level chosen and found no crossing in some periods at ff_hot; the bench no longer
+prints it.
 
-| attempt | for | sideband | turnoff_ps_per_v | note |
+| attempt | for | sideband | held time part | note |
 |---|---|---|---|---|
-| as drawn | | -58.90 / -54.85 | -163 / -257 | |
-| S1 at 16 um | the S1 part of the turn-off | -60.95 / -56.11 | -132 / -221 | the cancellation breaks: S1 at 10 um already left 1.42 dB at ff_hot (`make cancel_attempts`, s1_10u) |
-| S1 at 32 um | the same | -61.62 / -56.56 | -124 / -207 | the same |
-| S1 current-limited (240 um at vbn under each S1) | a supply-free pull-down rate | -58.74 / -55.03 | -168 / -257 | no change; sfdr 75.50 / 81.34 / 85.96 dBc at tt / ss_hot / ff_hot, cancel_db 0.59 dB at tt |
-| x2 gate at 2x | pcut nearer hold | - / -55.79 | - / -235 | pcut_lag 15.7 ps at ff_hot (clkgen bench) |
-| x2 gate at 4x | the same | - / -56.45 | - / -222 | pcut_lag 8.1 ps at ff_hot |
-| x2 at 4x and S1 at 32 um | both | -62.22 / -57.60 | -119 / -191 | a copy with both edits; the cancellation breaks as above |
-| pCS at L 0.3 (450 um) | the pCS's Vsd | -58.93 / -54.81 | -169 / -275 | track gain part -61.6 dBc at ss_hot |
-| vbp leg's cascode gate on vbn | the copy's Vsd to follow the pCS's | -56.12 / -51.83 | -177 / -251 | track gain part -53.3 dBc at ss_hot: the copy overcompensates |
-| vbp decoupling at 72 um (4x) | vbp's tracking of vdd | -59.14 / -55.12 | -165 / -258 | |
+| as drawn | | -58.90 / -54.85 | -59.16 / -55.75 | |
+| S1 at 16 um | S1's fall of vgp | -60.95 / -56.11 | -61.50 / -57.72 | the cancellation breaks: S1 at 10 um already left 1.42 dB at ff_hot (`make cancel_attempts`, s1_10u) |
+| S1 at 32 um | the same | -61.62 / -56.56 | -62.50 / -58.76 | the same |
+| S1 current-limited (240 um at vbn under each S1) | a supply-free pull-down rate | -58.74 / -55.03 | -58.98 / -55.96 | no gain; sfdr 75.50 / 81.34 / 85.96 dBc at tt / ss_hot / ff_hot, cancel_db 0.59 dB at tt |
+| x2 gate at 2x | pcut nearer hold | - / -55.79 | - / -56.69 | pcut_lag 15.7 ps at ff_hot (clkgen bench) |
+| x2 gate at 4x | the same | - / -56.45 | - / -57.37 | pcut_lag 8.1 ps at ff_hot |
+| x2 at 4x and S1 at 32 um | both | -62.22 / -57.60 | -63.05 / -59.90 | the cancellation breaks as above |
+| pCS at L 0.3 (450 um) | the pCS's Vsd | -58.93 / -54.81 | -59.17 / -55.42 | track gain part -61.6 dBc at ss_hot |
+| vbp leg's cascode gate on vbn | the copy's Vsd to follow the pCS's | -56.12 / -51.83 | -56.53 / -54.06 | track gain part -53.3 dBc at ss_hot: the copy overcompensates |
+| vbp decoupling at 72 um (4x) | vbp's tracking of vdd | -59.14 / -55.12 | -59.24 / -55.66 | |
 
-None reaches -62 dBc at ss_hot, and the ones that help most break the cancellation, so none is kept for the
-signal path. The sampling instant is the pCS cut and S1's fall of vgp, which is also where the hold-mode term of the
-cancellation comes from (section 1, F1). A fix at the cause needs a turn-off whose instant a supply step does not
-move, for example S1 strong enough to take vgp against the pCS with pcut at hold, and the cancellation retuned
-around it at the four corners; it stays open in signoff/pending (ripple_sidebands), with the best figure of a
-keepable circuit given there.
+None reaches -62 dBc at ss_hot, and the ones that help most break the cancellation, so none is kept. The sampling
+instant's movement comes from the same slope of vgp that makes the hold-mode term of the cancellation (F1), and the
+track path's terms from the pCS's and the nMOS legs' Vds and the nSF drain. A fix needs a turn-off that a supply
+step does not move, the cancellation retuned around it at the four corners, and the pCS and nCS currents made
+independent of vdd. It stays open in signoff/pending (ripple_sidebands). Since clkgen is drawn, its schematic
+carries no wire loads, so `make ripple_trace` and `make attempts` now run without clkgen's wiring and differ from
+the tables above by up to 0.2 dB.
 
 **The cancellation worked only cold (F1).** Symptom: on commit e2548d1's cells the held HD3 sat only 4.67 / 9.01 /
 0.64 / 0.58 dB below the track value's HD3 at tt / ss_cold / ss_hot / ff_hot, and sfdr read 76.83 / 78.07 / 67.29 /
