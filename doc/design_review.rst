@@ -626,7 +626,7 @@ DRC, LVS, psrr and ripple were not part of that review. The findings are listed 
 
 The ripple bench's split of the sidebands, the trace and attempts behind F3, and the drawn clock
 generator (layout script, configuration, planted fault, trim) were reviewed by a fresh reviewer on
-the working tree that became commit ed57a19. That reviewer ran the clkgen bench at the four
+the working tree that became commit eaf3081. That reviewer ran the clkgen bench at the four
 corners with both blocks extracted, the ripple bench at tt, two waveform copies of the ripple deck
 at ss_hot and ff_hot, one combined trace copy at ss_hot, DRC and LVS of clkgen, clkgen's
 extraction with and without the fault patch, a polygon compare of sfcore before and after the

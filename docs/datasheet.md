@@ -135,7 +135,7 @@ in its condition.
 | [3] | `make crossings` on the drawn core, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
 | [4] | `make cancel_attempts` on the drawn core, 2026-12-22: the cells before the cancellation's retune (commit e2548d1) and the final cells (docs/design-notes.md, section 1) |
 
-| [5] | `.ci/run` on clean clones of commit ed57a19, with the shared folder beside it and without it, with clkgen drawn and extracted: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml (the README's results) |
+| [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml (the README's results) |
 
 Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed. Runs [1] to [4]
 simulated clkgen as a schematic with estimated wire loads. Sections 4.2, 4.4 and 7 and the README's results are of
@@ -178,7 +178,7 @@ third harmonic less the track one, as phasors, with its phase against the track 
 | track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.163 (ss_hot) | -2.024 | -1.983 (ss_cold) | dB | | E [2] |
 | clocked response | held 1023 MHz tone against one at 117 MHz | -2.242 (ss_hot) | -1.401 | -1.364 (ss_cold) | dB | >= -3 | E [1] |
 | output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 126.7 (ss_cold) | 141.4 | 157.4 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
-| FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (4.54 mW) | 178.5 (ff_hot) | 183.6 | | dB | | E [1] |
+| FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (4.56 mW) | 178.5 (ff_hot) | 183.4 | | dB | | E [5] |
 | model SFDR against the transistors | abs difference, tt | | 7.36 | | dB | <= 3, not met | M [1] |
 | nSF track current | late in a clocked track phase | 1013 (ss_cold) | 1142 | 1176 (ff_hot) | uA | >= 900 | E [1] |
 | pCS track current | late in a clocked track phase | 1008 (ss_cold) | 1090 | 1165 (ff_hot) | uA | >= 900 | E [1] |
@@ -201,12 +201,12 @@ ripple, so its row runs with the kit's mismatch models. The ripple rows take 25 
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | PSRR_TT | | | dB | >= 40 | E [5] |
+| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 52.45 | | | dB | >= 40 | E [5] |
 | PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 51.84 (ss_hot) | | 53.16 (ff_hot) | dB | | E [3] |
-| ripple common-mode rejection | common mode of the held output, 10 samples, tt | CM_MIN | | CM_MAX | dB | | E [5] |
+| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 18.69 | | 18.98 | dB | | E [5] |
 | ripple sidebands | larger sideband of the held record, below the tone | 54.17 (ss_hot) | 58.05 | 63.59 (ff_hot) | dBc | >= 62 at tt and ss_hot, not met | E [5] |
 | hold edge movement | peak to peak over the record, at half the supply | 1.51 (ff_hot) | 3.61 | 7.20 (ss_cold) | ps | <= 8 | E [5] |
-| power | tt, test buffers on | | POWER | | mW | <= 11 | E [5] |
+| power | tt, test buffers on | | 4.56 | | mW | <= 11 | E [5] |
 
 The ripple bench splits each record's sidebands into a gain part (the upper sideband and the conjugate of the
 lower add) and a time part (they cancel). The track value is read 30 ps after the clock's crossing, before hold
@@ -228,7 +228,7 @@ clean supply meets the row at ss_hot only with all four taken out together (docs
 ![Ripple sidebands at tt and ss_hot](ripple_sidebands.png)
 
 The plot is drawn by `make plots` from the records of `signoff sim signoff/minthold.toml ripple` at the four
-corners on the circuit of commit ed57a19, whose figures equal those of run [5].
+corners on the circuit of commit eaf3081, whose figures equal those of run [5].
 
 ### 4.3 Hold, test path and start-up
 
@@ -252,12 +252,12 @@ figures late in a clocked track phase at both input peaks.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| skew of hold against ncut | abs, at vdd / 2 | 0.078 (ss_hot) | 0.764 | 0.764 (tt) | ps | <= 3 | E [1] |
-| pcut after hold | at the sampling edge | 30.30 (ff_hot) | 39.52 | 55.77 (ss_hot) | ps | >= 0 | E [1] |
-| non-overlap | hold falling to the sources switching on | 79.07 (ff_hot) | 103.3 | 143.0 (ss_hot) | ps | >= 50 | E [1] |
-| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [1] |
-| pCS margin | Vds - Vdsat, ss_cold only | 59.64 | | | mV | >= 50 | E [1] |
-| nCS margin | Vds - Vdsat, ss_cold only | 144.3 | | | mV | >= 50 | E [1] |
+| skew of hold against ncut | abs, at vdd / 2 | 0.063 (tt) | 0.063 | 1.473 (ff_hot) | ps | <= 3 | E [5] |
+| pcut after hold | at the sampling edge | 29.15 (ff_hot) | 38.58 | 55.07 (ss_hot) | ps | >= 0 | E [5] |
+| non-overlap | hold falling to the sources switching on | 81.43 (ff_hot) | 108.3 | 152.1 (ss_hot) | ps | >= 50 | E [5] |
+| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [5] |
+| pCS margin | Vds - Vdsat, ss_cold only | 59.69 | | | mV | >= 50 | E [5] |
+| nCS margin | Vds - Vdsat, ss_cold only | 144.6 | | | mV | >= 50 | E [5] |
 | nCS margin | mos_sf crossing: sf, 1.14 V, -20 C | 74.8 | | | mV | >= 50 | E [3] |
 | nCS margin | sf, 1.26 V, 85 C | 26.7 | | | mV | 50, listed | E [3] |
 

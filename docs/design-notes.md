@@ -366,6 +366,24 @@ around the wrong edge. Cause: tsel and tbuf_en are now unknown until the first f
 d_cosim drives an unknown output at vddd/2, the level that the measure looks for. Fix: the droop and power benches
 search for tsel's rise from rst_n's release (10 ns) on. Runs: signoff sim droop tt and signoff sim power tt.
 
+**The sampling edge moved with the supply (F3).** Symptom: with 25 mV of 11.7 MHz ripple on vdd and a clean clock,
+hold's crossing of half its supply moved 3.0 ps peak to peak at tt (-59.3 ps/V) and 5.3 ps at ss_hot (-104.7 ps/V),
+about -60 dBc of sideband at 121 MHz from the edge alone (signoff sim ripple at tt and ss_hot, clkgen schematic).
+With clkgen drawn and extracted it reads 3.61 / 7.20 / 6.30 / 1.51 ps (tt / ss_cold / ss_hot / ff_hot), which the
+row edge_ripple (8 ps) holds. Cause: only stage 1, where the clean clock pulls a down from vdd, slows as vdd rises
+(+21 ps/V at ss_hot); the narrow x gate (-35 ps/V) and the hold inverter (-90 ps/V) switch on full-swing inputs
+whose drive is the supply. A study deck (benches/edge_supply.sp on the branch edge-widths, clkgen at vdd +- 25 mV
+with the clkgen bench's loads, 25 s a corner) reads the same slopes and splits them by stage. Fix found, not yet on
+this circuit: widths only (x gate 48/84 um, XMyp 180 um, XMhp 48 um, XMnn1 140 um, XMan1 27 um, the track-edge
+devices scaled to the new loads), so that stage 1's growing delay cancels the rest. On the schematic clkgen with its
+wire loads (cells of commit 2ac91e9) hold then moves -9.9 / -28.3 / -20.0 / +7.5 ps/V, the ripple bench reads
+0.52 and 1.0 ps peak to peak and held sidebands of -62.78 and -58.56 dBc at tt and ss_hot, sfdr 79.78 / 79.95 /
+77.72 / 73.97 dBc, cancel_db 4.74 / 9.78 / 8.51 / 3.84 dB, and power rises from 4.54 to 4.99 mW. Drawn (branch
+edge-widths, a well tie at every column for LU.a, 5538 um2), the skew needed the x gate at 41 um (-0.75 / -0.79 /
+-1.23 / +0.07 ps, signoff sim clkgen with both blocks extracted), and the planted x-strap fault then moves the skew
+only to 0.23 and 0.71 ps at tt and ff_hot, so it is no longer caught. The whole circuit was not rerun with these
+widths. They are not on main until the fault is redrawn to be caught and CI has run on them.
+
 ## 3 Test path (ota, amux)
 
 **OTA output stuck at vdd.** Cause: inp was on the mirror's diode side, which makes it the inverting input. Fix: inn
