@@ -43,7 +43,7 @@ if [ "$group" = all ] || [ "$group" = f3 ]; then
   for c in tt ss_hot; do
     "$v" f3_as_drawn_$c sfcore - ripple $c
     "$v" f3_s1_16_$c sfcore 's/^(XMs1[pn] .*)w=8u( +l=0.13u +)ng=2/\1w=16u\2ng=4/' ripple $c
-    "$v" f3_s1_32_$c sfcore 's/^(XMs1[pn] .*)w=8u( +l=0.13u +)ng=2/\1w=32u\2ng=8/' ripple $c
+    "$v" f3_s1_32_$c sfcore "$s1_32" ripple $c
     "$v" f3_pcs_l03_$c pfollower 's/^(XMcs[pn] .*)w=300u( +)l=0.2u( +)ng=40/\1w=450u\2l=0.3u\3ng=60/' ripple $c
     "$v" f3_vbp_cascode_vbn_$c bias 's/^(XMr1c +vbp +)iref /\1vbn  /' ripple $c
     "$v" f3_cdp4_$c bias 's/^(XCdp .*)w=36u( +)l=36u/\1w=72u\2l=72u/' ripple $c
