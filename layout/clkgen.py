@@ -22,33 +22,33 @@ MOS = {
     "i2p": ("pmos",    8, 0.13,  2,  2),
     "i2n": ("nmos",    4, 0.13,  1,  1),
     # stage 1, a = NOR2(clk, q)
-    "an1": ("nmos",   30, 0.13,  6,  6),
+    "an1": ("nmos",   27, 0.13,  6,  6),
     "an2": ("nmos",    2, 0.13,  1,  1),
-    "ap1": ("pmos",   72, 0.13, 15, 15),
-    "ap2": ("pmos",  120, 0.13, 24, 24),
+    "ap1": ("pmos",  108, 0.13, 22, 22),
+    "ap2": ("pmos",  216, 0.13, 44, 44),
     # stage 2: y inverter, x and x2 transmission gates
-    "yp":  ("pmos",   32, 0.13,  7,  7),
-    "yn":  ("nmos",   16, 0.13,  4,  4),
-    "xn":  ("nmos",  4.9, 0.13,  1,  1),
-    "xp":  ("pmos",  9.8, 0.13,  2,  2),
-    "x2n": ("nmos",    6, 0.13,  2,  2),
-    "x2p": ("pmos",   12, 0.13,  3,  3),
+    "yp":  ("pmos",  180, 0.13, 36, 36),
+    "yn":  ("nmos",   32, 0.13,  7,  7),
+    "xn":  ("nmos",     41, 0.13,  9,  9),
+    "xp":  ("pmos",   84, 0.13, 17, 17),
+    "x2n": ("nmos",   24, 0.13,  5,  5),
+    "x2p": ("pmos",   24, 0.13,  5,  5),
     # drivers
-    "hp":  ("pmos",   24, 0.13,  5,  5),
+    "hp":  ("pmos",   48, 0.13, 10, 10),
     "hn":  ("nmos",   20, 0.13,  4,  4),
-    "nn1": ("nmos",   57, 0.13, 12, 12),
+    "nn1": ("nmos",  140, 0.13, 28, 28),
     "nn2": ("nmos",    2, 0.13,  1,  1),
-    "np1": ("pmos",   80, 0.13, 16, 16),
-    "np2": ("pmos",   48, 0.13, 10, 10),
-    "pp1": ("pmos",   56, 0.13, 12, 12),
+    "np1": ("pmos",  120, 0.13, 24, 24),
+    "np2": ("pmos",   84, 0.13, 17, 17),
+    "pp1": ("pmos",   80, 0.13, 16, 16),
     "pp2": ("pmos",    4, 0.13,  1,  1),
     "pn1": ("nmos",   22, 0.13,  5,  5),
     "pn2": ("nmos",   22, 0.13,  5,  5),
     # non-overlap delay
-    "c1p": ("pmos",   16, 0.13,  4,  4),
+    "c1p": ("pmos",   24, 0.13,  5,  5),
     "c1n": ("nmos",    6, 0.13,  2,  2),
     "c2p": ("pmos",   16, 0.13,  4,  4),
-    "c2n": ("nmos",   16, 0.13,  4,  4),
+    "c2n": ("nmos",   24, 0.13,  5,  5),
 }
 
 BUILD = "build/layout"
@@ -101,7 +101,7 @@ COLUMNS = [
      [("pn1", ("pcut", "c1", "pn")), ("pn2", ("pn", "x2", "vss"))],
      [("pp1", ("vdd", "x2", "pcut")), ("pp2", ("pcut", "c1", "vdd"))]),
 ]
-TIED = {"latch", "stage1", "stage2", "hold", "pcut"}     # columns with a well tie on their left
+TIED = {name for name, _, _ in COLUMNS}     # every column has a well tie on its left
 
 edge = 0.0             # right edge of the last device
 span = {}
