@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace cancel_attempts attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
+.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace edge_supply cancel_attempts attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
 
 all: venv rtl
 
@@ -81,6 +81,9 @@ ripple_trace: venv
 # device of the signal path ideal (schematic core; J=4 copies at a time)
 track_trace: venv rtl
 	bash benches/track_trace.sh ss_hot ff_hot
+# F3: hold's crossing against a static supply step of 50 mV, both blocks extracted, four corners
+edge_supply: venv layout
+	signoff sim signoff/minthold.toml edge_supply --out build/edge_supply
 # the cancellation's retune one change at a time: sfdr at the four corners on copies with the core
 # redrawn and extracted (J=2 copies at a time, four corners each; ten variants took 110 CPU-minutes)
 cancel_attempts: venv rtl
@@ -145,8 +148,14 @@ sweeps: model_corners
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn when all have ended:
+# clkgen's and sfcore's runs fill the cores that minthold's longest benches leave idle.
 signoff: venv rtl layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/logs; pids=(); \
+	for c in $(CONFIGS); do signoff run $$c > build/logs/signoff_$$(basename $$c .toml).log 2>&1 & pids+=($$!); done; \
+	status=0; for p in "$${pids[@]}"; do wait $$p || status=1; done; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/logs/signoff_$$(basename $$c .toml).log; done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -36,7 +36,7 @@ Xwnc ncut 0 cparasitic c=10f
 
 .control
 save clk hold pcut ncut
-tran 1p 33n
+tran 1p 33n 0 2p
 * every measured vector starts at -999; a meas that fails leaves it there and voids the run
 set mvec = ( tclk_r thold_r tncut_f tpcut_r tclk_f thold_f tncut_r tpcut_f hmin3 hmin4 hmin5 )
 foreach m $mvec

@@ -4,12 +4,10 @@
 * clkgen with the loads of clkgen.sp, run at vdd - 25 mV and vdd + 25 mV
 * with the clock source held at the corner's vdd, as in ripple.sp. Each
 * crossing is read at half the supply of its run, from the clock source's
-* 50 % crossing of the first cycle (1.05 ns), and the nSF's turn-off where
-* vgp - outp falls through 0.3 V. The slopes are (high - low) / 50 mV and
-* compare with ripple.sp's edge_ps_per_v and turnoff_ps_per_v. The track
-* edge that follows (clock source 50 % at 3.05 ns) is read the same way: hold
-* falling, ncut rising and pcut falling. The first cycle reads the same slopes
-* as the second to 0.1 ps/V.
+* 50 % crossing of the first cycle (1.05 ns). The slopes are (high - low) /
+* 50 mV, the static counterpart of ripple.sp's edge_ps_per_v. The track edge
+* that follows (clock source 50 % at 3.05 ns) is read the same way: hold
+* falling, ncut rising and pcut falling.
 .param vincm=0.26  dvdd=25m
 
 Vdd vdd 0 {vdd}
@@ -37,7 +35,7 @@ Xwnc ncut 0 cparasitic c=10f
 .csparam dv = {dvdd}
 
 .control
-save vdd clk hold ncut pcut vgp outp xdut.a xdut.x xdut.y
+save vdd clk hold ncut pcut xdut.a xdut.x xdut.y
 let t0 = 1.05n
 let t1 = 3.05n
 foreach s -1 1
@@ -51,7 +49,6 @@ foreach s -1 1
   let hh = v(hold) - hs
   let hn = v(ncut) - hs
   let hp = v(pcut) - hs
-  let go = v(vgp) - v(outp) - 0.3
   meas tran thf when hh=0 fall=1 td=2.9n
   meas tran tnr when hn=0 rise=1 td=2.9n
   meas tran tpf when hp=0 fall=1 td=2.9n
@@ -61,7 +58,6 @@ foreach s -1 1
   meas tran th when hh=0 rise=1 td=0.9n
   meas tran tn when hn=0 fall=1 td=0.9n
   meas tran tp when hp=0 rise=1 td=0.9n
-  meas tran to when go=0 fall=1 td=0.9n
   let d_a = (ta - t0) * 1e12
   let d_x = (tx - ta) * 1e12
   let d_h = (th - tx) * 1e12
@@ -70,15 +66,14 @@ foreach s -1 1
   let hold_ps = (th - t0) * 1e12
   let ncut_ps = (tn - t0) * 1e12
   let pcut_ps = (tp - t0) * 1e12
-  let off_ps = (to - t0) * 1e12
   let hold_f_ps = (thf - t1) * 1e12
   let ncut_r_ps = (tnr - t1) * 1e12
   let pcut_f_ps = (tpf - t1) * 1e12
-  echo "vdd $&v  a $&d_a  x $&d_x  hold $&d_h  y $&d_y  ncut $&d_n  clk_hold $&hold_ps  clk_ncut $&ncut_ps  clk_pcut $&pcut_ps  clk_off $&off_ps  track: hold $&hold_f_ps  ncut $&ncut_r_ps  pcut $&pcut_f_ps"
+  echo "vdd $&v  a $&d_a  x $&d_x  hold $&d_h  y $&d_y  ncut $&d_n  clk_hold $&hold_ps  clk_ncut $&ncut_ps  clk_pcut $&pcut_ps  track: hold $&hold_f_ps  ncut $&ncut_r_ps  pcut $&pcut_f_ps"
   if $s < 0
-    set lo = ( $&d_a $&d_x $&d_h $&d_y $&d_n $&hold_ps $&ncut_ps $&pcut_ps $&off_ps $&hold_f_ps $&ncut_r_ps $&pcut_f_ps )
+    set lo = ( $&d_a $&d_x $&d_h $&d_y $&d_n $&hold_ps $&ncut_ps $&pcut_ps $&hold_f_ps $&ncut_r_ps $&pcut_f_ps )
   else
-    set hi = ( $&d_a $&d_x $&d_h $&d_y $&d_n $&hold_ps $&ncut_ps $&pcut_ps $&off_ps $&hold_f_ps $&ncut_r_ps $&pcut_f_ps )
+    set hi = ( $&d_a $&d_x $&d_h $&d_y $&d_n $&hold_ps $&ncut_ps $&pcut_ps $&hold_f_ps $&ncut_r_ps $&pcut_f_ps )
   end
   destroy all
 end
@@ -94,17 +89,15 @@ echo "slope a $&s_a  x $&s_x  hold $&s_h  y $&s_y  ncut $&s_n"
 let hold_ps_per_v = ($hi[6] - $lo[6]) / w
 let ncut_ps_per_v = ($hi[7] - $lo[7]) / w
 let pcut_ps_per_v = ($hi[8] - $lo[8]) / w
-let turnoff_ps_per_v = ($hi[9] - $lo[9]) / w
 let skew_ps_per_v = hold_ps_per_v - ncut_ps_per_v
-let track_hold_ps_per_v = ($hi[10] - $lo[10]) / w
-let track_ncut_ps_per_v = ($hi[11] - $lo[11]) / w
-let track_pcut_ps_per_v = ($hi[12] - $lo[12]) / w
+let track_hold_ps_per_v = ($hi[9] - $lo[9]) / w
+let track_ncut_ps_per_v = ($hi[10] - $lo[10]) / w
+let track_pcut_ps_per_v = ($hi[11] - $lo[11]) / w
 let hold_ps = ($hi[6] + $lo[6]) / 2
 let skew_ps = ($hi[6] + $lo[6] - $hi[7] - $lo[7]) / 2
 echo "hold_ps_per_v = $&hold_ps_per_v"
 echo "ncut_ps_per_v = $&ncut_ps_per_v"
 echo "pcut_ps_per_v = $&pcut_ps_per_v"
-echo "turnoff_ps_per_v = $&turnoff_ps_per_v"
 echo "skew_ps_per_v = $&skew_ps_per_v"
 echo "hold_ps = $&hold_ps"
 echo "skew_ps = $&skew_ps"
