@@ -32,7 +32,7 @@ XMi2n   q     qb    vss   vss   sg13_lv_nmos  w=4u    l=0.13u  ng=1
 * clk pulls a down at the sampling edge. Driven by the clean clock, a's fall
 * from vdd takes longer at a higher vdd, while the stages after it get faster.
 * XMan1 is narrow against a's load so that the two partly cancel: hold's
-* crossing moves -19 ps/V at tt and -44 ps/V at ss_cold, drawn and
+* crossing moves -18 ps/V at tt and -41 ps/V at ss_cold, drawn and
 * extracted (make edge_supply). A narrower XMan1 cancels more and delays hold
 * further.
 XMan1   a     clk   vss   vss   sg13_lv_nmos  w=27u   l=0.13u  ng=3
@@ -60,7 +60,7 @@ XMyn    y     a     vss   vss   sg13_lv_nmos  w=32u   l=0.13u  ng=4
 XMxn    x     vdd   a     vss   sg13_lv_nmos  w=38u   l=0.13u  ng=5
 XMxp    x     vss   a     vdd   sg13_lv_pmos  w=84u   l=0.13u  ng=9
 * x2 = TG(a), feeds pcut's driver on its own, off hold's path. pcut trails
-* hold by 33 to 56 ps over the corners. A longer lag leaves S1 pulling vgp
+* hold by 30 to 51 ps over the corners. A longer lag leaves S1 pulling vgp
 * against the pCS for longer, and the nSF's turn-off then moves more with vdd.
 XMx2n   x2    vdd   a     vss   sg13_lv_nmos  w=24u   l=0.13u  ng=3
 XMx2p   x2    vss   a     vdd   sg13_lv_pmos  w=24u   l=0.13u  ng=3

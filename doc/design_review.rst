@@ -703,3 +703,88 @@ with clkgen drawn were not run in the review. The findings are listed below.
        trace script says that copy's edge figures mean nothing; a test of the other order is
        added; run [5] is the CI run of the committed circuit.
      - tests/test_spectrum.py; docs/design-notes.md; docs/datasheet.md.
+
+10 Review of clkgen's edge widths
+=================================
+
+The clock generator's edge widths (a narrow stage-1 pull-down whose growing delay cancels the
+later stages' speed-up, wide pull-ups in y, hold and ncut's drivers), the redraw with a well tie
+at every column, the x gate's retrim and the planted faults were reviewed by a fresh reviewer on
+the working tree of commit 1b042f3, with 5 um fingers and the x gate at 41 um. That reviewer drew
+both blocks, ran DRC, LVS and extraction of clkgen, the clkgen bench at the four corners with both
+blocks extracted and at tt alone, the startup bench at ss_cold and ff_hot, the ripple bench at
+ss_hot, the edge_supply deck by hand at tt and ss_cold on this change and on the earlier widths,
+hand decks of clk's load, the supply current and the latch's power-up on ramps of 1 ns to 1 us,
+and both fault patches through LVS or extraction. The whole clkgen sign-off run, the ripple
+bench at the other corners, sfdr, power, psrr, mismatch and crossings were not run in the review.
+After it, the fingers were widened to about 10 um and the x gate retrimmed to 38 um (commit
+ce0150a); the answers below give the figures of make signoff on that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Finding
+     - Severity
+     - Answer
+     - Test or run
+   * - G1
+     - The x-strap fault is no longer caught, and signoff/pending had no row for it, so the
+       fault check of signoff/clkgen.toml fails CI.
+     - serious
+     - Listed as clkgen:faults:clkgen_x_strap_long with its figures (the strap moves the skew
+       by about 1 ps, inside 3 ps). A planted fault that lvs catches is added
+       (clkgen_tg_swapped: the pMOS halves of the x and x2 gates on each other's output).
+     - ``signoff run signoff/clkgen.toml`` (faults).
+   * - G2
+     - The stage-1 comment quoted -10 and -28 ps/V from the schematic with wire loads; the
+       drawn cell gave -19.3 and -44.0 ps/V at tt and ss_cold (against -71.5 and -145.3 ps/V
+       at the earlier widths), a cut of about 3.5 times, not five.
+     - moderate
+     - The comment quotes the drawn figures and names make edge_supply, which now runs the
+       deck through signoff sim on the extracted blocks. With 10 um fingers it reads -17.7 /
+       -41.3 / -32.0 / +2.3 ps/V (tt / ss_cold / ss_hot / ff_hot).
+     - ``make edge_supply``; ``signoff run`` (ripple).
+   * - G3
+     - The notes, pending, README and this table carried the figures of the earlier widths
+       or of main.
+     - moderate
+     - Brought to the figures of make signoff on commit ce0150a.
+     - docs/design-notes.md, section 2; signoff/pending; README.md.
+   * - G4
+     - hold and ncut are matched less well than before (hold 20.4 against ncut 47.3 fF, x 51.9
+       against y 79.5 fF), and the skew still rests on the x gate's trim.
+     - minor
+     - None yet. With 10 um fingers the nets carry 17.6 / 41.0 fF and 39.7 / 60.8 fF, and the
+       skew spans -0.51 to +0.73 ps with both blocks extracted. Listed in signoff/pending
+       (clkgen_matching).
+     - ``signoff run`` (clkgen); ``signoff extract signoff/clkgen.toml clkgen``.
+   * - G5
+     - benches/edge_supply.sp referred to a turnoff_ps_per_v that ripple.sp no longer prints,
+       brought back the turn-off level dropped in E3, claimed an unchecked first-cycle match,
+       and had no make target.
+     - minor
+     - The turn-off level and both sentences are gone; make edge_supply runs the deck at the
+       four corners through signoff sim. The deck is a study with no row (study_folders).
+     - ``make edge_supply``.
+   * - G6
+     - The non-overlap comment cited a run (a track start 290 ps later, 3 dB) that is on
+       record nowhere.
+     - minor
+     - The sentence is removed.
+     - Reading of cells/clkgen.sp.
+   * - G7
+     - clkgen draws 885 uA against 527 uA at tt, and clk's input charge rose by 27 %; no bench
+       models the supply's impedance.
+     - minor
+     - The power row holds (5.00 mW against 11 mW, tt). The rail impedance is not modelled;
+       the notes say so.
+     - ``signoff run`` (power); reviewer's hand decks.
+   * - G8
+     - Cosmetic: a misaligned row in layout/clkgen.py, a trailing space in cells/clkgen.sp,
+       pcut's lag quoted as 30 to 55 ps.
+     - minor
+     - Mended; the comment gives the lag of the drawn cell with 10 um fingers (30.3 to
+       51.2 ps).
+     - Reading of the files.

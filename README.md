@@ -51,13 +51,13 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit eaf3081 on 2026-12-23, beside a copy of the
+Every figure below comes from `.ci/run` on a clean clone of commit 2ce7cc6 on 2026-12-23, beside a copy of the
 shared folder, which ran `signoff run` on `signoff/clkgen.toml`, `signoff/minthold.toml` and `signoff/sfcore.toml`.
 The switched-follower core (sfcore) and the clock generator (clkgen) are simulated as extracted from their layouts
 (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst corner comes
-first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. `signoff/clkgen.toml` and
-`signoff/sfcore.toml` end SIGNOFF PASS and `signoff/minthold.toml` ends SIGNOFF OPEN, with the items that are not
-met or not built listed in `signoff/pending`.
+first, with the four corners in brackets as tt / ss_cold / ss_hot / ff_hot. `signoff/sfcore.toml` ends
+SIGNOFF PASS, and `signoff/clkgen.toml` (one planted fault not caught) and `signoff/minthold.toml` end SIGNOFF OPEN,
+with the items that are not met or not built listed in `signoff/pending`.
 
 The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the figures of these runs as min, typ and max over the
 corners, with the typical curves, the test-mode timing and the drawn core.
@@ -66,18 +66,18 @@ The locked rows of the specification are listed in the table below.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| sfdr | >= 62 dBc | 74.09 dBc (79.06 / 78.82 / 78.38 / 74.09) | ff_hot | extracted core | signoff run, bench sfdr |
-| sfdr_mismatch | >= 58 dBc | 78.10 dBc, worst of 10 samples | tt | extracted core | signoff run, bench sfdr |
-| psrr | >= 40 dB | 52.45 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
-| droop | <= 3 mV | 1.588 mV (0.0761 / 0.6878 / 0.7775 / 1.588) | ff_hot | extracted core | signoff run, bench droop |
+| sfdr | >= 62 dBc | 73.88 dBc (80.08 / 80.02 / 77.57 / 73.88) | ff_hot | extracted core | signoff run, bench sfdr |
+| sfdr_mismatch | >= 58 dBc | 78.78 dBc, worst of 10 samples | tt | extracted core | signoff run, bench sfdr |
+| psrr | >= 40 dB | 50.80 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
+| droop | <= 3 mV | 1.670 mV (0.0897 / 0.6663 / 0.7650 / 1.670) | ff_hot | extracted core | signoff run, bench droop |
 | bandwidth | >= 1 GHz | 1.255 GHz (1.582 / 1.637 / 1.255 / 1.486) | ss_hot | extracted core | signoff run, bench bw (both configurations) |
 | noise | <= 200 uV | 157.4 uV (141.4 / 126.7 / 147.5 / 157.4), an upper-bound estimate from .noise plus the model's 2kT/C on the simulated hold-node capacitance | ff_hot | extracted core and model, estimate | signoff run, bench noise |
-| power | <= 11 mW | 4.56 mW, test buffers on | tt | extracted core | signoff run, bench power |
-| function_tt | >= 50 dB | SINAD 66.41 dB | tt | extracted core | signoff run, bench sfdr |
-| function | >= 50 dB | SINAD 56.08 dB (66.41 / 56.08 / 62.83 / 67.52) | ss_cold | extracted core | signoff run, bench sfdr |
+| power | <= 11 mW | 5.00 mW, test buffers on | tt | extracted core | signoff run, bench power |
+| function_tt | >= 50 dB | SINAD 65.95 dB | tt | extracted core | signoff run, bench sfdr |
+| function | >= 50 dB | SINAD 55.95 dB (65.95 / 55.95 / 63.11 / 67.30) | ss_cold | extracted core | signoff run, bench sfdr |
 | buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
-| sfdr_stretch (stretch) | >= 70 dBc | 79.06 dBc | tt | extracted core | signoff run, bench sfdr |
-| model_agreement | <= 3 dB | 7.29 dB (model 71.83 dBc, transistors 79.12 dBc), not met (signoff/pending) | tt | model, extracted core | signoff run, bench model |
+| sfdr_stretch (stretch) | >= 70 dBc | 80.08 dBc | tt | extracted core | signoff run, bench sfdr |
+| model_agreement | <= 3 dB | 7.69 dB, not met (signoff/pending) | tt | model, extracted core | signoff run, bench model |
 | seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff run, bench seq |
 | seq_reset | 0 outputs | 0 unknown outputs | none (Icarus) | RTL | signoff run, bench seq |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns | 0 violations, setup 0.159 ns, hold 0.190 ns | slow and fast Liberty, 5 % derate | routed and extracted block | signoff run, bench flow |
@@ -86,45 +86,43 @@ The project's own rows come from the same run and are listed below. They are hel
 
 | row | limit | figure | corner |
 |---|---|---|---|
-| sfdr_every_corner | >= 70 dBc | 74.09 dBc (79.06 / 78.82 / 78.38 / 74.09) | ff_hot |
-| cancellation | >= 3 dB | held HD3 3.97 dB below the track value's (4.03 / 8.72 / 9.25 / 3.97) | ff_hot |
-| pad_readback | <= 10 mV | 0.1727 mV (0.1425 / 0.1191 / 0.1727 / 0.0666) | ss_hot |
-| clock_skew | <= 3 ps | 1.473 ps (0.063 / 0.398 / 0.862 / 1.473) | ff_hot |
-| pcut_after_hold | >= 0 ps | 29.15 ps (38.58 / 52.13 / 55.07 / 29.15) | ff_hot |
-| nonoverlap | >= 50 ps | 81.43 ps (108.3 / 147.5 / 152.1 / 81.43) | ff_hot |
+| sfdr_every_corner | >= 70 dBc | 73.88 dBc (80.08 / 80.02 / 77.57 / 73.88) | ff_hot |
+| cancellation | >= 3 dB | held HD3 3.75 dB below the track value's (5.04 / 9.85 / 8.33 / 3.75) | ff_hot |
+| pad_readback | <= 10 mV | 0.1736 mV (0.1431 / 0.1207 / 0.1736 / 0.0621) | ss_hot |
+| clock_skew | <= 3 ps | 0.729 ps (0.168 / 0.499 / 0.514 / 0.729) | ff_hot |
+| pcut_after_hold | >= 0 ps | 30.28 ps (37.16 / 46.13 / 51.19 / 30.28) | ff_hot |
+| nonoverlap | >= 50 ps | 70.72 ps (93.15 / 126.6 / 131.1 / 70.72) | ff_hot |
 | hold_glitches | 0 | 0 at every corner | |
-| headroom_pcs, headroom_ncs | >= 50 mV | 59.69 mV (pCS), 144.6 mV (nCS), clocked | ss_cold |
-| hold_change | <= 0.2 mV | 0.164 mV (0.047 / 0.164 / 0.072 / 0.036) | ss_cold |
+| headroom_pcs, headroom_ncs | >= 50 mV | 59.58 mV (pCS), 143.7 mV (nCS), clocked | ss_cold |
+| hold_change | <= 0.2 mV | 0.166 mV (0.050 / 0.166 / 0.070 / 0.037) | ss_cold |
 | buffer_tail | >= 50 mV | 65.41 mV (188.8 / 65.41 / 121.5 / 330.3) | ss_cold |
 | startup_bias | <= 5 mV | under 1 uV at both corners | ss_cold, ff_hot |
-| startup_sample | <= 0.5 mV | 0.0579 mV (ff_hot 0.0045 mV) | ss_cold |
-| track_current_nsf | >= 900 uA | 1008 uA (1142 / 1008 / 1068 / 1175) | ss_cold |
+| startup_sample | <= 0.5 mV | 0.0493 mV (ff_hot 0.0072 mV) | ss_cold |
+| track_current_nsf | >= 900 uA | 1023 uA (1143 / 1023 / 1077 / 1176) | ss_cold |
 | track_current_pcs | >= 900 uA | 1008 uA (1090 / 1008 / 1043 / 1165) | ss_cold |
-| bandwidth_clocked | >= -3 dB | -2.241 dB (-1.400 / -1.365 / -2.241 / -1.590) | ss_hot |
-| ripple_sidebands | >= 62 dBc | 54.17 dBc (58.05 at tt), not met (signoff/pending) | ss_hot |
-| edge_ripple | <= 8 ps | 7.20 ps (3.61 / 7.20 / 6.30 / 1.51) | ss_cold |
+| bandwidth_clocked | >= -3 dB | -2.217 dB (-1.392 / -1.342 / -2.217 / -1.588) | ss_hot |
+| ripple_sidebands | >= 62 dBc | 58.15 dBc (62.21 at tt, met), not met at ss_hot (signoff/pending) | ss_hot |
+| edge_ripple | <= 3 ps | 2.10 ps (0.90 / 2.10 / 1.63 / 0.14) | ss_cold |
 
 The cancellation is the held HD3 against the HD3 of the same output read 30 ps after the clock's crossing, before
 the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.58 dB and sfdr
 76.83 / 78.07 / 67.29 / 65.86 dBc (`make cancel_attempts`, variant before). With 4.49 mW then (power bench, CI on
-commit b6c72bb) and 4.56 mW now, FoM_SFDR = SFDR + 10 log(fs / 2P) rose from 170.3 to 178.5 dB at the worst corner
-and from 181.3 to 183.4 dB at tt.
+commit b6c72bb) and 5.00 mW now, FoM_SFDR = SFDR + 10 log(fs / 2P) rose from 170.3 to 177.9 dB at the worst corner
+and from 181.3 to 184.1 dB at tt.
 
 The drawn core (signoff/sfcore.toml) passes DRC with no error and matches its schematic in LVS. It measures
 8374 um2 (68.9 x 121.6 um), and its wiring adds 472 fF in all (`signoff extract signoff/sfcore.toml sfcore`). The
 five planted faults are caught in that run: the pSF well tied to vdd fails headroom_pcs (36.2 mV at ss_cold), the
 nSF pair drawn at a third of its width fails bandwidth (0.969 GHz at ss_hot), the hold count loaded one period long
-fails seq_bench (4932 failures), the Cx pair drawn uncrossed fails LVS, and clkgen's x strap drawn 200 um too long
-fails clock_skew (7.84 ps at ss_hot). The drawn clock generator (signoff/clkgen.toml) passes DRC and LVS, measures
-3627 um2 (101.7 x 35.7 um), and its wiring adds 271 fF.
+fails seq_bench, the Cx pair drawn uncrossed fails LVS, and clkgen's transmission gates drawn with their pMOS halves
+on each other's output fail LVS. clkgen's x strap drawn 200 um too long is no longer caught: since the edge widths
+it moves the skew by about 1 ps, inside clock_skew's 3 ps, and it stays listed in `signoff/pending`. The drawn clock
+generator (signoff/clkgen.toml) passes DRC and LVS, measures 4808 um2 (105.3 x 45.7 um), and its wiring adds 388 fF.
 
-CI time, 2026-12-23: `.ci/run` on a clean clone of commit eaf3081 beside a copy of the shared folder ended green
-(exit 0) in 62.3 minutes wall and 304 CPU-minutes, with the figures above. That run shared the 8 cores with
-studies and, for its last 15 minutes, with a second clean clone's run without the shared folder, so it does not
-show the 30-minute and 200-CPU-minute bars. That second run, beside no shared folder, also ended green with the same figures, in 38.3 minutes and 231
-CPU-minutes, having shared the cores for its first 15 minutes. Earlier circuits took 13.4 to 32.5 minutes alone (docs/design-notes.md, section 4,
-"CI near 30 minutes"); clean clones of commit 0bc6d52 took 22.0 and 21.7 minutes and 159 and 157 CPU-minutes.
-The ripple bench now runs at the four corners (row edge_ripple), which adds two runs of about 4 minutes each.
+CI time, 2026-12-23: `.ci/run` on a clean clone of commit 2ce7cc6 beside a copy of the shared folder, alone on the
+8 cores, ended green (exit 0) in 21.3 minutes wall and 158 CPU-minutes (9430 s user, 38 s system), with the figures
+above. The three configurations run side by side (`make signoff`). Drawn with 5 um fingers, clkgen's edge widths
+had made the droop bench alone take 937 s at tt; with 10 um fingers it takes 694 s (docs/design-notes.md, section 2).
 The rows of the longest benches are listed first among the project's rows, because signoff starts the runs in
 the order of the rows.
 

@@ -135,11 +135,13 @@ in its condition.
 | [3] | `make crossings` on the drawn core, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
 | [4] | `make cancel_attempts` on the drawn core, 2026-12-22: the cells before the cancellation's retune (commit e2548d1) and the final cells (docs/design-notes.md, section 1) |
 
-| [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml (the README's results) |
+| [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml |
+| [6] | `make signoff` on commit ce0150a, with clkgen at its edge widths, drawn and extracted: `signoff run` of the three configurations (the README's results) |
 
 Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed. Runs [1] to [4]
 simulated clkgen as a schematic with estimated wire loads. Sections 4.2, 4.4 and 7 and the README's results are of
-run [5], with clkgen extracted. The other figures are of runs [1] to [4] and have not been rerun with clkgen drawn.
+run [6], with clkgen extracted at its edge widths. The other figures are of runs [1] to [4] and have not been rerun
+with clkgen drawn.
 At tt the sfdr bench moved from 79.19 to 79.06 dBc with it (docs/design-notes.md, section 7).
 
 The view of each figure is given as E or S. E is the switched-follower core extracted from its layout
@@ -178,7 +180,7 @@ third harmonic less the track one, as phasors, with its phase against the track 
 | track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.163 (ss_hot) | -2.024 | -1.983 (ss_cold) | dB | | E [2] |
 | clocked response | held 1023 MHz tone against one at 117 MHz | -2.242 (ss_hot) | -1.401 | -1.364 (ss_cold) | dB | >= -3 | E [1] |
 | output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 126.7 (ss_cold) | 141.4 | 157.4 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
-| FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (4.56 mW) | 178.5 (ff_hot) | 183.4 | | dB | | E [5] |
+| FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (5.00 mW) | 177.9 (ff_hot) | 184.1 | | dB | | E [6] |
 | model SFDR against the transistors | abs difference, tt | | 7.36 | | dB | <= 3, not met | M [1] |
 | nSF track current | late in a clocked track phase | 1013 (ss_cold) | 1142 | 1176 (ff_hot) | uA | >= 900 | E [1] |
 | pCS track current | late in a clocked track phase | 1008 (ss_cold) | 1090 | 1165 (ff_hot) | uA | >= 900 | E [1] |
@@ -201,12 +203,12 @@ ripple, so its row runs with the kit's mismatch models. The ripple rows take 25 
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 52.45 | | | dB | >= 40 | E [5] |
+| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 50.80 | | | dB | >= 40 | E [6] |
 | PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 51.84 (ss_hot) | | 53.16 (ff_hot) | dB | | E [3] |
-| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 18.69 | | 18.98 | dB | | E [5] |
-| ripple sidebands | larger sideband of the held record, below the tone | 54.17 (ss_hot) | 58.05 | 63.59 (ff_hot) | dBc | >= 62 at tt and ss_hot, not met | E [5] |
-| hold edge movement | peak to peak over the record, at half the supply | 1.51 (ff_hot) | 3.61 | 7.20 (ss_cold) | ps | <= 8 | E [5] |
-| power | tt, test buffers on | | 4.56 | | mW | <= 11 | E [5] |
+| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 17.84 | | 18.13 | dB | | E [6] |
+| ripple sidebands | larger sideband of the held record, below the tone | 58.15 (ss_hot) | 62.21 | 66.04 (ff_hot) | dBc | >= 62 at tt and ss_hot, not met at ss_hot | E [6] |
+| hold edge movement | peak to peak over the record, at half the supply | 0.14 (ff_hot) | 0.90 | 2.10 (ss_cold) | ps | <= 3 | E [6] |
+| power | tt, test buffers on | | 5.00 | | mW | <= 11 | E [6] |
 
 The ripple bench splits each record's sidebands into a gain part (the upper sideband and the conjugate of the
 lower add) and a time part (they cancel). The track value is read 30 ps after the clock's crossing, before hold
@@ -214,13 +216,16 @@ rises, so its parts are those of the track path alone. The figures below are in 
 
 | corner | track gain | track time | held gain | held time | hold edge slope (ps/V) | run |
 |---|---|---|---|---|---|---|
-| tt | -64.67 | -65.68 | -89.99 | -58.24 | -72.0 | E [5] |
-| ss_cold | -58.41 | -58.62 | -64.74 | -56.30 | -144.7 | E [5] |
-| ss_hot | -59.81 | -61.13 | -67.52 | -54.91 | -125.5 | E [5] |
-| ff_hot | -66.61 | -66.52 | -93.74 | -63.64 | -30.5 | E [5] |
+| tt | -64.67 | -65.69 | -82.77 | -62.91 | -17.7 | E [6] |
+| ss_cold | -58.50 | -59.10 | -64.13 | -64.12 | -41.4 | E [6] |
+| ss_hot | -59.88 | -61.32 | -65.93 | -60.81 | -32.6 | E [6] |
+| ff_hot | -66.61 | -66.52 | -81.14 | -67.52 | +2.1 | E [6] |
 
 The hold cancels most of the track path's gain part and adds a time part of its own, from the clock path: the
-hold edge, S1's fall of vgp and the pCS cut move with the supply. The track path's parts come from the pCS, the
+hold edge, S1's fall of vgp and the pCS cut move with the supply. clkgen's edge widths cut the edge's slope about
+3.5 times (-72.0 to -17.7 ps/V at tt, -125.5 to -32.6 ps/V at ss_hot, against run [5]), which met the row at tt;
+at ss_hot the sampling instant still moves 8.5 ps peak to peak while the edge moves 1.6 ps, from S1's slow fall of
+vgp against the pCS current. The track path's parts come from the pCS, the
 nSF drain and the nMOS bias legs. The terms partly cancel, so a trace with one group of devices at a time on a
 clean supply meets the row at ss_hot only with all four taken out together (docs/design-notes.md, section 1,
 `make ripple_trace`).
@@ -228,7 +233,7 @@ clean supply meets the row at ss_hot only with all four taken out together (docs
 ![Ripple sidebands at tt and ss_hot](ripple_sidebands.png)
 
 The plot is drawn by `make plots` from the records of `signoff sim signoff/minthold.toml ripple` at the four
-corners on the circuit of commit eaf3081, whose figures equal those of run [5].
+corners in run [6] (its records, copied before the next run).
 
 ### 4.3 Hold, test path and start-up
 
@@ -252,12 +257,12 @@ figures late in a clocked track phase at both input peaks.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| skew of hold against ncut | abs, at vdd / 2 | 0.063 (tt) | 0.063 | 1.473 (ff_hot) | ps | <= 3 | E [5] |
-| pcut after hold | at the sampling edge | 29.15 (ff_hot) | 38.58 | 55.07 (ss_hot) | ps | >= 0 | E [5] |
-| non-overlap | hold falling to the sources switching on | 81.43 (ff_hot) | 108.3 | 152.1 (ss_hot) | ps | >= 50 | E [5] |
-| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [5] |
-| pCS margin | Vds - Vdsat, ss_cold only | 59.69 | | | mV | >= 50 | E [5] |
-| nCS margin | Vds - Vdsat, ss_cold only | 144.6 | | | mV | >= 50 | E [5] |
+| skew of hold against ncut | abs, at vdd / 2 | 0.168 (tt) | 0.168 | 0.729 (ff_hot) | ps | <= 3 | E [6] |
+| pcut after hold | at the sampling edge | 30.28 (ff_hot) | 37.16 | 51.19 (ss_hot) | ps | >= 0 | E [6] |
+| non-overlap | hold falling to the sources switching on | 70.72 (ff_hot) | 93.15 | 131.1 (ss_hot) | ps | >= 50 | E [6] |
+| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [6] |
+| pCS margin | Vds - Vdsat, ss_cold only | 59.58 | | | mV | >= 50 | E [6] |
+| nCS margin | Vds - Vdsat, ss_cold only | 143.7 | | | mV | >= 50 | E [6] |
 | nCS margin | mos_sf crossing: sf, 1.14 V, -20 C | 74.8 | | | mV | >= 50 | E [3] |
 | nCS margin | sf, 1.26 V, 85 C | 26.7 | | | mV | 50, listed | E [3] |
 
@@ -269,7 +274,7 @@ reason and best figure.
 | item | best figure | limit or target | status |
 |---|---|---|---|
 | model_agreement (locked row) | 7.36 dB at tt (model 71.83 dBc, transistors 79.19 dBc) | <= 3 dB at tt | Not met since the cancellation's retune. Three hold-mode terms were judged term by term at the four corners and none is kept (section 8). |
-| ripple_sidebands (project row) | 58.05 dBc at tt, 54.17 dBc at ss_hot [5] | >= 62 dBc at tt and ss_hot | Not met. The hold adds a time term, because the sampling instant follows the pCS cut and S1's fall of vgp, whose speed moves with the supply (section 4.2). Of the recorded attempts the best reached 62.22 dBc at tt and 57.60 dBc at ss_hot (schematic core) but breaks the cancellation, and none is kept. |
+| ripple_sidebands (project row) | 62.21 dBc at tt, 58.15 dBc at ss_hot [6] | >= 62 dBc at tt and ss_hot | Met at tt, not at ss_hot. The hold adds a time term, because the sampling instant follows the pCS cut and S1's fall of vgp, whose speed moves with the supply (section 4.2). clkgen's edge widths, kept, cut the edge's part; of the other recorded attempts none is kept. |
 | cancellation between the corners | -1.20 dB at fs, 1.14 V, -20 C; -0.33 dB at sf, 1.14 V, -20 C; -0.40 dB at ss_cold with bcs; 2.90 dB at sf, 1.26 V, 85 C | 3 dB (the row holds the four corners) | Open. SFDR stays at 69.66 dBc or more there [3]. |
 | cancellation with mismatch | 2.57 dB in sample 7 of 10 at tt | 3 dB (the row holds the four corners without mismatch) | Open. sfdr_mismatch is met. |
 | nCS margin at the hot fast-pMOS crossing | 26.7 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR there is 69.66 dBc [3]. |
@@ -378,14 +383,14 @@ simulates both extracted. The two are listed below.
 
 | block | size | area | wiring | own bench and row | planted fault | run |
 |---|---|---|---|---|---|---|
-| sfcore | 68.9 x 121.6 um | 8374 um2 | 472 fF | bw, bandwidth >= 1.0 GHz | Cx pair uncrossed, fails LVS | [5] |
-| clkgen | 101.7 x 35.7 um | 3627 um2 | 271 fF | clkgen, clock_skew <= 3 ps | strap of x 200 um too long, fails clock_skew | [5] |
+| sfcore | 68.9 x 121.6 um | 8374 um2 | 472 fF | bw, bandwidth >= 1.0 GHz | Cx pair uncrossed, fails LVS | [6] |
+| clkgen | 105.3 x 45.7 um | 4808 um2 | 388 fF | clkgen, clock_skew <= 3 ps | transmission gates' pMOS halves swapped, fails LVS; strap of x 200 um too long, not caught (signoff/pending) | [6] |
 
 ### 7.1 sfcore
 
 The switched-follower core sfcore is drawn by one gdstk script (layout/sfcore.py, `make layout`) from the kit's
 PCells. It measures 68.9 x 121.6 um (8374 um2), passes DRC with no error and matches its schematic in LVS
-(`signoff run signoff/sfcore.toml`, run [5]). Its extracted wiring adds 472 fF in all (`signoff extract
+(`signoff run signoff/sfcore.toml`, run [6]). Its extracted wiring adds 472 fF in all (`signoff extract
 signoff/sfcore.toml sfcore`), and every bench of the whole circuit simulates it extracted.
 
 ![Layout of the drawn core](sfcore_layout.png)
@@ -416,11 +421,11 @@ A planted layout fault, the Cx pair drawn uncrossed, fails LVS in CI.
 
 clkgen is drawn as one nMOS row under one pMOS row, each stage a column with its nMOS under its pMOS: the stretch
 latch, stage 1, stage 2, the non-overlap inverters, then the hold, ncut and pcut drivers. The hold and ncut drivers
-sit side by side, and their straps to the ports at the top edge are equal (29.6 um each). n-well ties stand between
-the columns and a substrate-tie strip runs under the nMOS row. Of its wiring, hold carries 15.3 fF, ncut 27.7 fF
-and pcut 17.4 fF. The wire loads of the schematic were taken out, because extraction carries that wiring now, and
-the transmission gate that sets the skew was narrowed to 4.9 um (XMxn) for the drawn cell (docs/design-notes.md,
-section 7). The 10 fF loads of the top stand for the runs between the blocks, which no layout holds yet.
+sit side by side, and their straps to the ports at the top edge are equal. An n-well tie stands at the left of
+every column and a substrate-tie strip runs under the nMOS row. The fingers are about 10 um wide, which keeps the
+extracted cell at 159 devices. Of its wiring, hold carries 17.6 fF, ncut 41.0 fF and pcut 19.7 fF, and x and y,
+which drive them, 39.7 and 60.8 fF. The skew is set by the transmission gate before hold's driver (XMxn, 38 um),
+not by matched wiring (signoff/pending, clkgen_matching; docs/design-notes.md, sections 2 and 7). The 10 fF loads of the top stand for the runs between the blocks, which no layout holds yet.
 
 ![Layout of the clock generator](clkgen_layout.png)
 

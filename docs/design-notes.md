@@ -372,17 +372,29 @@ about -60 dBc of sideband at 121 MHz from the edge alone (signoff sim ripple at 
 With clkgen drawn and extracted it reads 3.61 / 7.20 / 6.30 / 1.51 ps (tt / ss_cold / ss_hot / ff_hot), which the
 row edge_ripple (8 ps) holds. Cause: only stage 1, where the clean clock pulls a down from vdd, slows as vdd rises
 (+21 ps/V at ss_hot); the narrow x gate (-35 ps/V) and the hold inverter (-90 ps/V) switch on full-swing inputs
-whose drive is the supply. A study deck (benches/edge_supply.sp on the branch edge-widths, clkgen at vdd +- 25 mV
-with the clkgen bench's loads, 25 s a corner) reads the same slopes and splits them by stage. Fix found, not yet on
-this circuit: widths only (x gate 48/84 um, XMyp 180 um, XMhp 48 um, XMnn1 140 um, XMan1 27 um, the track-edge
-devices scaled to the new loads), so that stage 1's growing delay cancels the rest. On the schematic clkgen with its
-wire loads (cells of commit 2ac91e9) hold then moves -9.9 / -28.3 / -20.0 / +7.5 ps/V, the ripple bench reads
-0.52 and 1.0 ps peak to peak and held sidebands of -62.78 and -58.56 dBc at tt and ss_hot, sfdr 79.78 / 79.95 /
-77.72 / 73.97 dBc, cancel_db 4.74 / 9.78 / 8.51 / 3.84 dB, and power rises from 4.54 to 4.99 mW. Drawn (branch
-edge-widths, a well tie at every column for LU.a, 5538 um2), the skew needed the x gate at 41 um (-0.75 / -0.79 /
--1.23 / +0.07 ps, signoff sim clkgen with both blocks extracted), and the planted x-strap fault then moves the skew
-only to 0.23 and 0.71 ps at tt and ff_hot, so it is no longer caught. The whole circuit was not rerun with these
-widths. They are not on main until the fault is redrawn to be caught and CI has run on them.
+whose drive is the supply. A study deck (benches/edge_supply.sp, `make edge_supply`: clkgen at vdd +- 25 mV with
+the clkgen bench's loads, both blocks extracted, 25 s a corner) reads the same slopes and splits them by stage.
+Fix: widths only (x gate 38/84 um, XMyp 180 um, XMhp 48 um, XMnn1 140 um, XMan1 27 um, the track-edge devices
+scaled to the new loads), so that stage 1's growing delay cancels the rest. Drawn and extracted, hold now moves
+-17.7 / -41.3 / -32.0 / +2.3 ps/V (tt / ss_cold / ss_hot / ff_hot; make edge_supply on commit ce0150a), against
+-71.5 and -145.3 ps/V at tt and ss_cold at the earlier widths (the same deck by hand, design review G2), about 3.5
+times less. make signoff on commit ce0150a reads edge_pp_ps 0.90 / 2.10 / 1.63 / 0.14 ps, held sidebands of -62.21
+dBc at tt (met) and -58.15 dBc at ss_hot, sfdr 80.08 / 80.02 / 77.57 / 73.88 dBc, cancel_db 5.04 / 9.85 / 8.33 /
+3.75 dB and 5.00 mW (4.56 mW before); edge_ripple was set to 3 ps. The rest at ss_hot is the track value's term
+and the hold's own time term: the sampling instant moves 8.5 ps peak to peak while the edge moves 1.6 ps, which
+is S1's slow fall of vgp against the pCS current (section 1, F3). clkgen now draws 885 uA against 527 uA at tt
+(design review G7); no bench models the supply's impedance.
+
+**The edge widths slowed every bench.** Symptom: drawn with 5 um fingers, clkgen extracted to 292 devices against
+163, and the droop bench took 937 s at tt alone, unloaded, against the CI bar of 30 minutes for the whole run.
+Cause: the extraction keeps one device per finger, and each PSP device costs the same at every time step. Fix:
+fingers of about 10 um (159 devices, 105.3 x 45.7 um, 4808 um2), the droop bench then 694 s; the x gate retrimmed
+from 41 to 38 um, which the skew moves 0.2 to 0.4 ps per um with. The clkgen bench's time step went from 1 to 2
+ps (87.6 s against about 200 s; skew -1.617 against -1.629 ps at ss_hot). The planted x-strap fault is no
+longer caught (its strap moves the skew by about 1 ps, inside 3 ps) and stays listed; a pMOS swap between the
+two transmission gates is planted in its place and caught by lvs. make signoff, with the three configurations side
+by side, took 24.2 minutes and 184 CPU-minutes on commit ce0150a. Runs: signoff sim droop tt and signoff sim
+clkgen in copies, not kept; make signoff.
 
 ## 3 Test path (ota, amux)
 
