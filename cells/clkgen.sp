@@ -54,8 +54,9 @@ XMyn    y     a     vss   vss   sg13_lv_nmos  w=32u   l=0.13u  ng=4
 * The gate is wide so that x follows a. Its resistance falls with vdd, and at
 * 5.35/10.7 um it gave about a third of the edge's supply slope. A wider XMxn
 * makes skew_ps more negative (0.2 to 0.4 ps per um, drawn at 34 and 41 um);
-* a wider XMxp makes the skew change less over the corners (clkgen bench). The gates sit on the
-* rails: driven from the latch, kick-back moved the skew with the corner.
+* a wider XMxp makes the skew change less over the corners (clkgen bench).
+* The gates sit on the rails: driven from the latch, kick-back moved the skew
+* with the corner.
 * Keep the finger counts when trimming; they set the junction areas.
 XMxn    x     vdd   a     vss   sg13_lv_nmos  w=38u   l=0.13u  ng=5
 XMxp    x     vss   a     vdd   sg13_lv_pmos  w=84u   l=0.13u  ng=9
@@ -89,7 +90,7 @@ XMpn2   pn    x2    vss   vss   sg13_lv_nmos  w=22u   l=0.13u  ng=3
 
 * ---- non-overlap delay, hold to c1 to d ------------------------------------
 * On the track edge c1 and d keep pcut and ncut in hold after hold falls.
-* The sources switch on about 210 ps after clk falls at tt. XMap1, XMap2,
+* The sources switch on about 200 ps after clk falls at tt. XMap1, XMap2,
 * XMyn, XMnp1, XMc1p and XMc2n are sized to hold that time and its supply
 * slope against the wide stage-2 loads.
 * c1 = INV(hold); the small nMOS keeps hold's load low (c1 falls untimed)

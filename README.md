@@ -121,7 +121,8 @@ generator (signoff/clkgen.toml) passes DRC and LVS, measures 4808 um2 (105.3 x 4
 
 CI time, 2026-12-23: `.ci/run` on a clean clone of commit 2ce7cc6 beside a copy of the shared folder, alone on the
 8 cores, ended green (exit 0) in 21.3 minutes wall and 158 CPU-minutes (9430 s user, 38 s system), with the figures
-above. The three configurations run side by side (`make signoff`). Drawn with 5 um fingers, clkgen's edge widths
+above. A clean clone of commit ec55f13 (documents on top) without the shared folder ended green as well, in 23.9
+minutes and 183 CPU-minutes, with the same verdicts. The three configurations run side by side (`make signoff`). Drawn with 5 um fingers, clkgen's edge widths
 had made the droop bench alone take 937 s at tt; with 10 um fingers it takes 694 s (docs/design-notes.md, section 2).
 The rows of the longest benches are listed first among the project's rows, because signoff starts the runs in
 the order of the rows.
