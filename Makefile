@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables rtl layout sfdr test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace edge_supply cancel_attempts attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
+.PHONY: all venv tables rtl layout sfdr sfdr_samples test pytest signoff bench leakage psrr_signal r4 h1_gate_switch stretch_recovery track_start hold_tail ripple_trace track_trace track_phase edge_supply cancel_attempts attempts startup_latch plots clean crossings mismatch model_corners sweeps datasheet_runs
 
 all: venv rtl
 
@@ -40,9 +40,13 @@ layout: venv
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sfcore.gds -rd png=docs/sfcore_layout.png
 	klayout -zz -r layout/plot.py -rd gds=build/layout/clkgen.gds -rd png=docs/clkgen_layout.png -rd width=1000 -rd height=380
 
-# the main job: SFDR of held samples at the typical corner
+# the main job: SFDR of held samples at the typical corner, no mismatch samples
 sfdr: venv rtl layout
-	signoff sim signoff/minthold.toml sfdr --corner tt
+	signoff sim signoff/minthold.toml sfdr --corner tt --samples 0
+
+# the sfdr bench's ten fixed-seed mismatch samples at tt, as CI runs them for the row sfdr_mismatch
+sfdr_samples: venv rtl layout
+	signoff sim signoff/minthold.toml sfdr --corner tt --samples 10 -j $(or $(J),2) --out build/sfdr_samples
 
 # one bench at one corner while designing: make bench B=droop C=ff_hot
 bench: venv rtl layout
@@ -81,6 +85,10 @@ ripple_trace: venv
 # device of the signal path ideal (schematic core; J=4 copies at a time)
 track_trace: venv rtl
 	bash benches/track_trace.sh ss_hot ff_hot
+# the track term's phase traced to a capacitance: copies of the sfdr deck with one capacitance of the track
+# path made linear or taken out, at 121.09 and 35.16 MHz (schematic core; J=3 copies at a time)
+track_phase: venv rtl
+	bash benches/track_phase.sh tt ss_hot
 # F3: hold's crossing against a static supply step of 50 mV, both blocks extracted, four corners
 edge_supply: venv layout
 	signoff sim signoff/minthold.toml edge_supply --out build/edge_supply
@@ -129,10 +137,9 @@ plots: venv
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) docs/plots.py $(P)
 
-# the model against the transistors at the four corners (row model_agreement holds tt), outside CI,
-# with the three hold-mode terms tried and not kept (CI's model bench leaves them out)
+# the model against the transistors at the four corners (row model_agreement holds tt), outside CI
 model_corners: venv rtl layout
-	-MODEL_HOLD_ATTEMPTS=1 signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
+	-signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
 
 # SFDR against amplitude and frequency: the model of each corner with sfdr bench points at 200 and
 # 600 mVpp and at 35.2 and 199.2 MHz (k = 9 and 51 of 64), plotted by docs/sweeps.py; not CI

@@ -7,6 +7,7 @@
 # minthold/fit.py run at that point and the model predicts at the same
 # conditions. The sfdr deck is read from benches/sfdr.sp so that both benches
 # simulate the same circuit; only probes of the operating point are added.
+import dataclasses
 import math
 import os
 import re
@@ -50,15 +51,18 @@ echo "model_op $&op_vin $&op_vgp $&op_vs $&op_vgl $&op_vbp $&op_vs_hold"
 let m_vgcm = (v(x1.vgp) + v(x1.vgn)) / 2
 let m_ncut = v(x1.ncut)
 let m_hold = v(x1.hold)
+let m_pcut = v(x1.pcut)
 set wr_singlescale
 set wr_vecnames
-wrdata edge.txt m_vgcm m_vgl m_ncut m_hold
+wrdata edge.txt m_vgcm m_vgl m_ncut m_hold m_pcut m_vbp
 """
-# The kept terms and sums; the hold-mode attempts (MODEL_HOLD_ATTEMPTS=1, make model_corners) add the rest.
-KEPT_TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "sum", "reference", "sum_cv")
-TERMS = KEPT_TERMS + ("hold_edge", "hold_slope", "core_step", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
-# the sums whose hold-mode term is judged apart from the kept one's
-VARIANTS = ("reference", "sum_cv_edge", "sum_cv_edge_slope", "sum_core")
+# The terms printed, each against the fundamental, and the hold-mode variants judged against the
+# transistors' hold-mode term; the kept model sums the track term and the core's held step.
+TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold", "cv_part", "core_step",
+         "edge_part", "stage_step", "hold_edge", "hold_slope", "reference", "sum_cv", "sum_cv_edge",
+         "sum_cv_edge_slope", "sum_core", "sum_stage", "sum")
+VARIANTS = ("reference", "sum_cv", "sum_cv_edge", "sum_cv_edge_slope", "sum_core", "sum_stage")
+KEPT = f"sum_{fit.HOLD_MODE}"
 
 
 def fail(msg):
@@ -80,7 +84,7 @@ def record_deck(header, netlist):
         fail("benches/sfdr.sp no longer has one top include, one save line and one .endc")
     inc = [header, netlist] + includes(netlist) + [str(ROOT / "cells" / "minthold.sp")]
     deck = deck.replace(top, "".join(f".include {p}\n" for p in inc).rstrip("\n"))
-    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp x1.ncut x1.hold vinp vinn", deck, flags=re.M)
+    deck = re.sub(r"^(save .*)$", r"\1 x1.vgp x1.vgn x1.xsf.gl x1.vbp x1.ncut x1.hold x1.pcut vinp vinn", deck, flags=re.M)
     return deck.replace(".endc", OP_PROBES.lstrip("\n") + ".endc")
 
 
@@ -93,9 +97,9 @@ def run(deck_path, log_path, what):
     return log
 
 
-def hold_mode_attempts(folder, env, sizes, corner, coef, op):
-    """The three hold-mode terms tried and not kept (docs/design-notes.md, Model): the hold-edge
-    charge, the aperture delay and the whole core's step, each fitted from its own run."""
+def hold_mode_fits(folder, env, sizes, corner, coef, op):
+    """The hold-mode terms from block runs at the record's hold edges: the nSF and nCS copies' charge,
+    their aperture delay, and the whole core's held step (the kept one)."""
     t, waves = fit.edge_waveforms(str(folder / "edge.txt"), T_FIRST_EDGE, 1 / FS, N)
     (folder / "edge.sp").write_text(fit.hold_edge_deck(env["HEADER"], sizes, corner, t, waves, coef.c_hold))
     fit.run_ngspice(str(folder / "edge.sp"), str(folder / "edge.log"))
@@ -107,6 +111,10 @@ def hold_mode_attempts(folder, env, sizes, corner, coef, op):
                                                             corner, t, waves, op.vgl))
     fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
     coef.core_step = fit.fit_core_edge(str(folder / "core_edge.txt"))
+    (folder / "stage_edge.sp").write_text(fit.stage_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
+                                                              corner, t, waves, op))
+    fit.run_ngspice(str(folder / "stage_edge.sp"), str(folder / "stage_edge.log"))
+    coef.stage_step = fit.fit_core_edge(str(folder / "stage_edge.txt"))
 
 
 def main():
@@ -115,7 +123,6 @@ def main():
         fail("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
     folder = Path(env["DIR"])
     corner = env["CORNER"] or "?"
-    attempts = os.environ.get("MODEL_HOLD_ATTEMPTS", "0") == "1"
 
     # ---- transistors: the sfdr bench's circuit, record and measurement ----
     deck = folder / "record.sp"
@@ -146,8 +153,7 @@ def main():
         fit.run_ngspice(str(folder / "devices.sp"), str(folder / "devices.log"))
         fit.run_ngspice(str(folder / "ports.sp"), str(folder / "ports.log"))
         coef = fit.fit_folder(str(folder), op)
-        if attempts:
-            hold_mode_attempts(folder, env, sizes, corner, coef, op)
+        hold_mode_fits(folder, env, sizes, corner, coef, op)
     except fit.SweepError as e:
         fail(str(e))
     model = fit.model(coef)
@@ -177,16 +183,30 @@ def main():
         figures[f"model_{name}"] = model_terms[name]
         figures[f"transistor_{name}"] = tr_terms[name]
     figures.update(fit.term_errors(model_terms, tr_terms))
-    for total in VARIANTS if attempts else VARIANTS[:1]:
+    figures["residue_phase_error_abs_deg"] = abs(figures["residue_phase_error_deg"])
+
+    # the track term of the followers in cascade, without the coupling of the nodes
+    cascade = volterra.split_terms(dataclasses.replace(model, track="chain"), AIN, fin)
+    errors = fit.term_errors(cascade, tr_terms)
+    figures["chain_track_hd3_dbc"] = cascade["track_hd3_dbc"]
+    figures["chain_track_hd3_deg"] = cascade["track_hd3_deg"]
+    figures["chain_track_error_db"] = errors["track_error_db"]
+    figures["chain_track_phase_error_deg"] = errors["track_phase_error_deg"]
+
+    misses = {}
+    for total in VARIANTS:
         variant = volterra.split_terms(model, AIN, fin, total)
         errors = fit.term_errors(variant, tr_terms)
+        misses[total] = fit.hold_term_miss_db(variant, tr_terms)
         figures[f"{total}_hold_term_dbc"] = variant["hold_term_dbc"]
         figures[f"{total}_hold_term_deg"] = variant["hold_term_deg"]
         figures[f"{total}_hold_term_error_db"] = errors["hold_term_error_db"]
         figures[f"{total}_hold_phase_error_deg"] = errors["hold_phase_error_deg"]
-        figures[f"{total}_meets_criterion"] = float(fit.terms_agree(errors))
+        figures[f"{total}_hold_term_miss_db"] = misses[total]
+        figures[f"{total}_sfdr_dbc"] = -20 * math.log10(float(volterra.hd3(model, AIN, fin, total)))
+    figures["kept_is_closest"] = float(fit.closest_variant(misses) == KEPT)
 
-    for name in TERMS if attempts else KEPT_TERMS:
+    for name in TERMS:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
         figures[f"{name}_deg"] = float(volterra.hd3_phase_deg(model, fin, name))
     figures["model_bw_ghz"] = volterra.bandwidth_hz(model) / 1e9
@@ -197,18 +217,19 @@ def main():
         if not math.isfinite(v):
             fail(f"{k} is not finite")
 
-    print(f"# model at {corner}: Volterra kernels from ngspice sweeps at the clocked track point; "
-          "transistors: the sfdr bench's circuit and measurement")
+    print(f"# model at {corner}: Volterra kernels of the coupled nodes from ngspice sweeps at the clocked track "
+          "point; transistors: the sfdr bench's circuit and measurement")
     print("# HD3 terms at 400 mVpp, 121.09 MHz: size against the fundamental, phase against its cube;")
     print("# track and hold-mode terms as spectrum.hold_terms splits the record (track read before the hold edge),")
-    print("# hold-mode phases against the track term")
+    print("# hold-mode phases against the track term; the kept model's hold-mode term is the core's held step")
+    print("# (core_step), its C-V part cv_part = pedestal_cgs + cx_track + cx_hold, and edge_part the rest")
     for k, v in figures.items():
         print(f"{k} = {v:.4g}")
-    table(coef, op, attempts)
+    table(coef, op)
     return 0
 
 
-def table(coef, op, attempts):
+def table(coef, op):
     """The fitted coefficients as comment lines, each with its source."""
     rows = [("op", f"vin {op.vin:.4f} V, vgp {op.vgp:.4f} V, hold node {op.vs:.4f} V in track and "
                    f"{op.vs_hold:.4f} V in hold, gate line {op.vgl:.4f} V, vbp {op.vbp:.4f} V", "")]
@@ -225,12 +246,15 @@ def table(coef, op, attempts):
     rows.append(("cgs_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cgs_hold) + " fF/V^k", coef.source["cgs_hold"]))
     rows.append(("cx_track", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_track) + " fF/V^k", coef.source["cx_track"]))
     rows.append(("cx_hold", " ".join(f"{v * 1e15:.4g}" for v in coef.cx_hold) + " fF/V^k", coef.source["cx_hold"]))
-    if attempts:
-        rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
-        rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
-        rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
-    else:
-        rows.append(("attempts", "hold_edge, hold_slope and core_step not run: MODEL_HOLD_ATTEMPTS=1 (make model_corners) runs them", ""))
+    rows.append(("q_vgp", " ".join(f"{v * 1e15:.4g}" for v in coef.q_vgp) + " fF/V^(k-1), k = 2, 3", coef.source["q_vgp"]))
+    rows.append(("q_out", " ".join(f"{v * 1e15:.4g}" for v in coef.q_out) + " fF/V^(k-1), k = 2, 3", coef.source["q_out"]))
+    vgp_node, out_node = fit.node_loads(coef)
+    rows.append(("nodes", f"vgp {vgp_node * 1e15:.1f} fF, hold node {out_node * 1e15:.1f} fF",
+                 "c_load_p and c_load less the nSF's Cgs and the Cx pair as the ports drive them"))
+    rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
+    rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
+    rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
+    rows.append(("stage_step", " ".join(f"{v:.4g}" for v in coef.stage_step) + " V^(1-k)", coef.source["stage_step"]))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
 

@@ -788,3 +788,56 @@ ce0150a); the answers below give the figures of make signoff on that commit.
      - Mended; the comment gives the lag of the drawn cell with 10 um fingers (30.3 to
        51.2 ps).
      - Reading of the files.
+
+11 Review of the retuned cancellation
+=====================================
+
+The circuit of commit ab1ba47 was reviewed by a fresh reviewer on a clean clone: CI was run with an
+empty HOME, the sfdr deck at the four corners and the ripple deck at ss_hot were copied with their
+waveforms saved and read against the benches' figures, and the measurement's split of track and
+hold-mode terms was run on synthetic records. The findings are listed below. P2 and P3 concern the
+hold edge and the pMOS follower and stay open with their items in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Finding
+     - Severity
+     - Answer
+     - Test or run
+   * - P1
+     - The locked row model_agreement, once met, was missed again: 7.692 dB at tt (model 71.84
+       dBc against 79.53). The track term lay 19.4 deg from the transistors', and the model's
+       hold-mode term, the C-V terms alone, was 3.88 dB too large.
+     - serious
+     - The hold-mode term is the core's held step from block runs of sfcore with DC gate levels
+       and the record's hold edges, kept because it misses the transistors' term least at tt
+       (-30.4 dB against -4.9 dB for the C-V terms); its C-V and edge parts are printed. The
+       track term's phase was traced to the Cx pair's charge across the sides (make
+       track_phase), and the track kernels now solve vgp and the hold node together. At tt the
+       model reads 78.06 dBc against 79.53 (1.47 dB), the track term 0.94 dB and -2.0 deg off,
+       the residue 2.5 deg off. ss_cold (3.19 dB) and ff_hot (8.10 dB) stay listed.
+     - ``signoff run`` (model_agreement, model_residue_phase); ``make model_corners``;
+       ``make track_phase``; tests/test_fit.py and tests/test_volterra.py (the held step, the
+       coupled nodes' Cx terms).
+   * - P2
+     - The hold-mode term is made of edges, not of a capacitance ratio, so it does not hold
+       between the corners, across mismatch or against the supply.
+     - serious
+     - None yet. Listed in signoff/pending (cancellation_crossings, cancellation_mismatch,
+       hold_tail, ripple_sidebands).
+     - ``make crossings``; ``signoff run`` (sfdr samples, ripple).
+   * - P3
+     - At ss_cold the pMOS follower, not the nSF stage, sets the track HD3 (pSF node -70.9 dBc,
+       output -70.0 dBc), with the pCS 59.6 mV from its triode edge.
+     - moderate
+     - None yet. The model's track term is also shortest there (2.17 dB, model_terms).
+     - ``signoff run`` (headroom_pcs); ``make model_corners``.
+   * - P4
+     - CI's cost grows with each drawn block (155 CPU-minutes at ab1ba47 against 99 at 8ac1c4d).
+     - moderate
+     - Each change states CI's minutes and CPU-minutes on a clean clone (README.md, section 2).
+       The model's block runs add about a minute of one core to the model bench.
+     - ``.ci/run`` timed on a clean clone.

@@ -85,7 +85,10 @@ class Coefficients:
     source: dict = field(default_factory=dict)
     hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, in the track level
     core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for sfcore as simulated
+    stage_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # pfollower and sfcore from DC inputs
     hold_slope: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # aperture delay in the track level
+    q_vgp: list = field(default_factory=lambda: [0.0, 0.0])   # vgp's nonlinear charge q2, q3 in its level
+    q_out: list = field(default_factory=lambda: [0.0, 0.0])   # the hold node's in track
 
 
 # ------------------------------------------------------------------------------
@@ -201,6 +204,15 @@ def device_deck(op, header, sizes, corner):
           f'echo "{v:.4f} $&c1 $&c2" >> sweep_cv.txt']
          for v in np.arange(-0.8, 0.8 + CV_STEP / 2, CV_STEP)]))
     cv = "\n".join(cv)
+    node = ['echo "l c_vgp c_out" > sweep_node_cv.txt']
+    node.append(_unrolled_ac(
+        [[f"alter vmg dc = {op.vgp + d:.4f}", f"alter vms dc = {op.vs + d:.4f}", f"alter vog dc = {op.vin + d:.4f}",
+          f"alter vos dc = {op.vgp + d:.4f}", f"alter vyd dc = {op.vgp + d:.4f}", f"alter vzd dc = {op.vs + d:.4f}",
+          f"ac lin 1 {F_AC} {F_AC}",
+          f"let c1 = -imag(i(vmg) + i(vos) + i(vyd)) / {k:.9e}", f"let c2 = -imag(i(vms) + i(vzd)) / {k:.9e}",
+          f'echo "{d:.4f} $&c1 $&c2" >> sweep_node_cv.txt']
+         for d in np.arange(-DC_SPAN, DC_SPAN + CV_STEP / 2, CV_STEP)]))
+    node = "\n".join(node)
     return f"""* model sweeps: device copies, {corner}
 .include {header}
 .param vgp0={op.vgp:.6f} vs0={op.vs:.6f} vgl0={op.vgl:.6f} vbp0={op.vbp:.6f} vin0={op.vin:.6f} vsh0={op.vs_hold:.6f}
@@ -270,6 +282,21 @@ Vxg xg 0 dc 0 ac 1
 Vxn xn 0 0
 XMx xn xg xn xn {CX}
 
+* ---- AC copies: the node level moved with the gates, AC on every signal terminal ----
+Vmd md 0 {{vdd}}
+Vmg mg 0 dc {{vgp0}} ac 1
+Vms ms 0 dc {{vs0}} ac 1
+XMm md mg ms 0 {NSF}
+Vog og 0 dc {{vin0}} ac 1
+Vos os 0 dc {{vgp0}} ac 1
+XMo 0 og os os {PSF}
+Vyd yd 0 dc {{vgp0}} ac 1
+XMy yd qg yx qv {PCS}
+XMys yx qs qv qv {PCUT}
+Vzd zd 0 dc {{vs0}} ac 1
+XMz zd cg zx 0 {NCS}
+XMzt zx ct 0 0 {NCUT}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -314,6 +341,9 @@ destroy all
 
 * ---- C-V: nSF with its gate grounded, Cx ----
 {cv}
+
+* ---- C-V: vgp and the hold node, the level moved with u fixed ----
+{node}
 .endc
 .end
 """
@@ -434,15 +464,16 @@ echo "$&c_hold" >> hold_node.txt
 """
 
 
-EDGE_BEFORE = 2.0e-9    # s, track before the hold edge in the edge copies
+EDGE_BEFORE = 0.6e-9    # s, track before the hold edge in the edge copies (the copies start from their DC state)
 EDGE_AFTER = 1.9e-9     # s, to the end of the late read
 EDGE_STEP = 10e-12      # s, PWL step of the recorded gate lines
+EDGE_MAX_STEP = 10e-12  # s, the sfdr record's own time step limit
 EDGE_LEVELS = np.arange(-0.12, 0.12 + 1e-9, 0.02)   # V, gate offsets of the copies
 EDGE_WINDOW = 0.1       # V, fit window in the track level
 EDGE_ORDER = 4
 
 
-EDGE_NAMES = ("m_vgcm", "m_vgl", "m_ncut", "m_hold")
+EDGE_NAMES = ("m_vgcm", "m_vgl", "m_ncut", "m_hold", "m_pcut", "m_vbp")
 
 
 def edge_waveforms(path, t_first, period, count, names=EDGE_NAMES):
@@ -485,7 +516,7 @@ def hold_edge_deck(header, sizes, corner, t, waves, c_node):
     tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
     hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
     # echo prints six digits, so the step is written on its own rather than the held level
-    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg v_track v_step" > hold_edge.txt']
+    control = [".control", f"tran 2p {t[-1]:.4e} 0 {EDGE_MAX_STEP:.0e}", 'echo "vg v_track v_step" > hold_edge.txt']
     for k, dv in enumerate(EDGE_LEVELS):
         control += [f"meas tran vt{k} avg v(s{k}) from={tr[0]:.4e} to={tr[1]:.4e}",
                     f"meas tran vh{k} avg v(s{k}) from={hd[0]:.4e} to={hd[1]:.4e}",
@@ -494,36 +525,64 @@ def hold_edge_deck(header, sizes, corner, t, waves, c_node):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-CORE_LEVELS = np.arange(-0.12, 0.12 + 1e-9, 0.03)   # V, differential gate offset of each core copy, per side
+CORE_LEVELS = np.arange(-0.09, 0.09 + 1e-9, 0.03)   # V, differential gate offset of each core copy, per side
+STAGE_LEVELS = np.arange(-0.1125, 0.1125 + 1e-9, 0.0375)  # V, input offset of each pfollower and sfcore copy, a side
+
+
+def _core_copy(k):
+    """sfcore copy k on gates gp{k}, gn{k} with the sfdr bench's loads on op{k}, on{k}."""
+    return [f"X{k} vdd 0 gp{k} gn{k} op{k} on{k} vbn hor ncr sfcore",
+            f"Xmp{k} vdd 0 op{k} park zero yp{k} amux",
+            f"Xmn{k} vdd 0 on{k} park zero yn{k} amux",
+            f"Xwp{k} op{k} 0 cparasitic c=5f", f"Xwn{k} on{k} 0 cparasitic c=5f",
+            f"Clp{k} op{k} 0 0.2p", f"Cln{k} on{k} 0 0.2p"]
+
+
+def _held_steps(t, levels, name):
+    """Control lines: late-hold less late-track difference of each copy's outputs, written to name."""
+    tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
+    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
+    control = [".control", f"tran 2p {t[-1]:.4e} 0 {EDGE_MAX_STEP:.0e}", f'echo "vg vd_track vd_step" > {name}']
+    for k, dv in enumerate(levels):
+        control += [f"let d{k} = v(op{k}) - v(on{k})",
+                    f"meas tran vt{k} avg d{k} from={tr[0]:.4e} to={tr[1]:.4e}",
+                    f"meas tran vh{k} avg d{k} from={hd[0]:.4e} to={hd[1]:.4e}",
+                    f"let vs{k} = vh{k} - vt{k}",
+                    f'echo "{dv:.6f} $&vt{k} $&vs{k}" >> {name}']
+    return control + [".endc", ".end", ""]
+
+
+def _block_header(title, header, netlist, includes, vbn, t, waves):
+    return [title, f".include {header}", f".include {netlist}", *[f".include {p}" for p in includes],
+            ".options reltol=1e-5", "Vdd vdd 0 {vdd}", "Vzero zero 0 0", "Vpark park 0 {vdd/4}",
+            f"Vbn vbn 0 {vbn:.6f}", _pwl("Vnc", "ncr", t, waves[2]), _pwl("Vho", "hor", t, waves[3])]
 
 
 def core_edge_deck(header, netlist, includes, corner, t, waves, vbn):
     """Deck of sfcore copies as simulated, gates from the record's common mode offset differentially by
     CORE_LEVELS, hold and ncut from the record, the sfdr bench's loads; it writes core_edge.txt."""
     vg0 = float(np.mean(waves[0][(t > EDGE_BEFORE - 0.4e-9) & (t < EDGE_BEFORE - 0.05e-9)]))
-    inc = [f".include {p}" for p in includes]
-    lines = [f"* sfcore copies at the hold edge, {corner}", f".include {header}", f".include {netlist}", *inc,
-             ".options reltol=1e-5", "Vdd vdd 0 {vdd}", "Vzero zero 0 0", "Vpark park 0 {vdd/4}",
-             f"Vbn vbn 0 {vbn:.6f}", _pwl("Vgr", "grec", t, waves[0]), _pwl("Vnc", "ncr", t, waves[2]),
-             _pwl("Vho", "hor", t, waves[3])]
+    lines = _block_header(f"* sfcore copies at the hold edge, {corner}", header, netlist, includes, vbn, t, waves)
+    lines.append(_pwl("Vgr", "grec", t, waves[0]))
     for k, dv in enumerate(CORE_LEVELS):
-        lines += [f"Egp{k} gp{k} 0 grec 0 {1 + dv / vg0:.9f}",
-                  f"Egn{k} gn{k} 0 grec 0 {1 - dv / vg0:.9f}",
-                  f"X{k} vdd 0 gp{k} gn{k} op{k} on{k} vbn hor ncr sfcore",
-                  f"Xmp{k} vdd 0 op{k} park zero yp{k} amux",
-                  f"Xmn{k} vdd 0 on{k} park zero yn{k} amux",
-                  f"Xwp{k} op{k} 0 cparasitic c=5f", f"Xwn{k} on{k} 0 cparasitic c=5f",
-                  f"Clp{k} op{k} 0 0.2p", f"Cln{k} on{k} 0 0.2p"]
-    tr = (EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9)
-    hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
-    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg vd_track vd_step" > core_edge.txt']
-    for k, dv in enumerate(CORE_LEVELS):
-        control += [f"let d{k} = v(op{k}) - v(on{k})",
-                    f"meas tran vt{k} avg d{k} from={tr[0]:.4e} to={tr[1]:.4e}",
-                    f"meas tran vh{k} avg d{k} from={hd[0]:.4e} to={hd[1]:.4e}",
-                    f"let vs{k} = vh{k} - vt{k}",
-                    f'echo "{dv:.6f} $&vt{k} $&vs{k}" >> core_edge.txt']
-    return "\n".join(lines + control + [".endc", ".end", ""])
+        lines += [f"Egp{k} gp{k} 0 grec 0 {1 + dv / vg0:.9f}", f"Egn{k} gn{k} 0 grec 0 {1 - dv / vg0:.9f}"]
+        lines += _core_copy(k)
+    return "\n".join(lines + _held_steps(t, CORE_LEVELS, "core_edge.txt"))
+
+
+def stage_edge_deck(header, netlist, includes, corner, t, waves, op):
+    """Deck of pfollower and sfcore copies from DC input levels through 50 ohm, vin0 offset differentially
+    by STAGE_LEVELS, with hold, pcut, ncut and vbp from the record and the sfdr bench's loads: S1 pulls vgp
+    down against the pCS as it does in the record; it writes stage_edge.txt."""
+    lines = _block_header(f"* pfollower and sfcore copies at the hold edge, {corner}", header, netlist, includes,
+                          op.vgl, t, waves)
+    lines += [_pwl("Vpc", "pcr", t, waves[4]), _pwl("Vbp", "vbpr", t, waves[5])]
+    for k, dv in enumerate(STAGE_LEVELS):
+        lines += [f"Vip{k} sp{k} 0 {op.vin + dv:.6f}", f"Vin{k} sn{k} 0 {op.vin - dv:.6f}",
+                  f"Rip{k} sp{k} ip{k} 50", f"Rin{k} sn{k} in{k} 50",
+                  f"Xp{k} vdd 0 ip{k} in{k} gp{k} gn{k} vbpr pcr pfollower"]
+        lines += _core_copy(k)
+    return "\n".join(lines + _held_steps(t, STAGE_LEVELS, "stage_edge.txt"))
 
 
 def fit_core_edge(path):
@@ -556,7 +615,7 @@ def hold_slope_deck(header, sizes, corner, t, waves, c_node):
                   f"C{k} s{k} 0 {c_node:.6e}"]
     ta, tb = EDGE_BEFORE - 0.3e-9, EDGE_BEFORE - 0.05e-9
     hd = (EDGE_BEFORE + 1.5e-9, EDGE_BEFORE + 1.9e-9)
-    control = [".control", f"tran 2p {t[-1]:.4e}", 'echo "vg slope v_track v_step" > hold_slope.txt']
+    control = [".control", f"tran 2p {t[-1]:.4e} 0 {EDGE_MAX_STEP:.0e}", 'echo "vg slope v_track v_step" > hold_slope.txt']
     for k, dv, sign in copies:
         control += [f"meas tran va{k} find v(s{k}) at={ta:.4e}",
                     f"meas tran vb{k} find v(s{k}) at={tb:.4e}",
@@ -622,6 +681,7 @@ def fit_folder(folder, op):
     pcs_gate = read_sweep(p("sweep_pcs_gate.txt"), ["v-sweep", "i_pcs_gate"])
     caps = read_sweep_row(p("sweep_caps.txt"), ["cgs_on", "cgd_on", "cgs_p", "cgg_p"])
     cv = read_sweep(p("sweep_cv.txt"), ["v", "c_sg_hold", "c_x"])
+    node_cv = read_sweep(p("sweep_node_cv.txt"), ["l", "c_vgp", "c_out"])
     ports = read_sweep_row(p("port_op.txt"), ["vs_port", "vgp_port"])
     c_track, g_track = read_sweep_row(p("port_track.txt"), ["c_track", "g_track"])
     vgp_port = read_sweep_row(p("port_vgp.txt"), ["c_vgp"])
@@ -645,7 +705,11 @@ def fit_folder(folder, op):
     c_sg = taylor(cv[:, 0], cv[:, 1], op.vs_hold, CV_WINDOW, CV_ORDER, 3)
     cx_t = taylor(cv[:, 0], cv[:, 2], op.vs - op.vgp, CV_WINDOW, CV_ORDER, 3)
     cx_h = taylor(cv[:, 0], cv[:, 2], op.vs_hold, CV_WINDOW, CV_ORDER, 3)
-    for name, value in (("C_H", c_hold), ("Cgs0", c_sg[0]), ("Cx0", cx_t[0]), ("load", c_track - cgs_on)):
+    # vgp and the hold node in their level: charge q2 v^2 + q3 v^3 from C = c0 + c1 v + c2 v^2
+    c_vgp = taylor(node_cv[:, 0], node_cv[:, 1], 0.0, CV_WINDOW, CV_ORDER, 3)
+    c_out = taylor(node_cv[:, 0], node_cv[:, 2], 0.0, CV_WINDOW, CV_ORDER, 3)
+    for name, value in (("C_H", c_hold), ("Cgs0", c_sg[0]), ("Cx0", cx_t[0]), ("load", c_track - cgs_on),
+                        ("vgp node", c_vgp[0]), ("hold node", c_out[0])):
         if not value > 0:
             raise SweepError(f"{name} is not positive: {value}")
 
@@ -659,6 +723,8 @@ def fit_folder(folder, op):
         cx_track=reference_cv(cx_t, -1),
         cx_hold=reference_cv(cx_h, -1),
         vs_port=ports[0],
+        q_vgp=[c_vgp[1] / 2, c_vgp[2] / 3],
+        q_out=[c_out[1] / 2, c_out[2] / 3],
         source=SOURCES)
 
 
@@ -672,29 +738,40 @@ def follower(node, source, c_load, c_gs, g_noise):
     return volterra.Follower(**{n: c[k] for k, n in names.items()}, c_load=c_load, c_gs=c_gs, g_noise=g_noise)
 
 
-HOLD_MODE = "cv"        # the hold-mode terms of the kept model (volterra.Model.hold_mode)
+HOLD_MODE = "core"      # the hold-mode term of the kept model (volterra.Model.hold_mode)
+
+
+TRACK = "nodes"         # the track kernels of the kept model (volterra.Model.track)
+
+
+def node_loads(coef):
+    """vgp's and the hold node's capacitance less what the coupled nodes write out: the ports measure
+    the nSF's Cgs bootstrapped by its H1 and the Cx pair as driven by both sides, at F_AC."""
+    nsf = follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, 0.0)
+    h = complex(volterra.h1(nsf, 2 * math.pi * F_AC)).real
+    cx = coef.cx_track[0]
+    return coef.c_load_p - coef.cgs_on * (1 - h) - cx * (1 + h), coef.c_load - cx
 
 
 def model(coef):
     """The volterra.Model of one corner."""
+    c_vgp_node, c_out_node = node_loads(coef)
     return volterra.Model(
         r_source=50.0, c_gate=coef.cgg_p, c_gate_source=coef.cgs_p,
         psf=follower(coef.psf, coef.pcs, coef.c_load_p, coef.cgs_p, coef.psf[(1, 0)] + coef.gm_pcs),
         nsf=follower(coef.nsf, coef.ncs, coef.c_load, coef.cgs_on, coef.nsf[(1, 0)] + coef.gm_ncs),
         c_h=coef.c_hold, cgs=coef.cgs_hold, cx_track=coef.cx_track, cx_hold=coef.cx_hold,
         hold_edge=list(coef.hold_edge), core_step=list(coef.core_step), hold_slope=list(coef.hold_slope),
+        stage_step=list(coef.stage_step),
         hold_mode=HOLD_MODE,
-        temp=coef.op.temp)
+        temp=coef.op.temp,
+        track=TRACK, c_vgp_node=c_vgp_node, c_out_node=c_out_node,
+        q_vgp=list(coef.q_vgp), q_out=list(coef.q_out))
 
 
 # ------------------------------------------------------------------------------
 # the model's terms against the transistors'
 # ------------------------------------------------------------------------------
-TRACK_LIMIT_DB = 1.5    # a hold-mode term is kept when the track term agrees within this
-HOLD_LIMIT_DB = 3.0     # and the hold-mode term within this
-HOLD_LIMIT_DEG = 30.0   # and this, at every corner
-
-
 def phase_difference_deg(a, b):
     """a less b, wrapped to (-180, 180] deg."""
     d = (a - b) % 360.0
@@ -711,10 +788,19 @@ def term_errors(model_terms, transistor_terms):
     }
 
 
-def terms_agree(errors):
-    """The criterion a hold-mode term is kept on, at one corner."""
-    return (errors["track_error_db"] <= TRACK_LIMIT_DB and errors["hold_term_error_db"] <= HOLD_LIMIT_DB
-            and abs(errors["hold_phase_error_deg"]) <= HOLD_LIMIT_DEG)
+def hold_term_miss_db(model_terms, transistor_terms):
+    """The model's hold-mode term less the transistors', as phasors against each one's track term,
+    over the transistors' term, dB: size and phase in one figure (-6 dB is half the term missed)."""
+    phasor = lambda t: 10 ** (t["hold_term_dbc"] / 20) * np.exp(1j * np.radians(t["hold_term_deg"]))  # noqa: E731
+    miss = abs(phasor(model_terms) - phasor(transistor_terms)) / abs(phasor(transistor_terms))
+    return 20 * math.log10(max(miss, 1e-15))
+
+
+def closest_variant(misses):
+    """The hold-mode variant whose term misses the transistors' least: {name: miss in dB} to its name."""
+    if not misses or not all(math.isfinite(v) for v in misses.values()):
+        raise ValueError(f"no finite misses to choose from: {misses}")
+    return min(misses, key=misses.get)
 
 
 def read_sweep_row(path, names):
@@ -761,12 +847,20 @@ SOURCES = {
     "cx_track": f"Cx copy, node-to-gate voltage swept, AC; order-{CV_ORDER} fit within {CV_WINDOW} V of "
                 "the track bias (hold node less vgn); equation 15",
     "cx_hold": "the same sweep at the hold bias (gate grounded, hold node at its late-hold level)",
+    "q_vgp": f"pSF, pCS-stack and nSF copies with vin, vgp and the hold node moved together by +-{DC_SPAN} V "
+             f"(u fixed), AC on every signal terminal; vgp's current, order-{CV_ORDER} fit within {CV_WINDOW} V, "
+             "charge c1 / 2 v^2 + c2 / 3 v^3",
+    "q_out": "the same copies and nCS-stack copy, the hold node's current",
     "hold_edge": "nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the "
                  f"record's hold edges (mean of the 64), nSF gate offset {EDGE_LEVELS[0]:+.2f} to "
                  f"{EDGE_LEVELS[-1]:+.2f} V; late-hold less late-track level, order-{EDGE_ORDER} fit within "
                  f"{EDGE_WINDOW} V of the middle copy's track level",
     "hold_slope": f"the hold-edge copies with the gate ramping at +-{EDGE_SLOPE / 1e6:.0f} mV/ns into the edge; "
                   "step change over node-slope change, order-4 fit in the track level",
+    "stage_step": "pfollower and sfcore copies as simulated with the sfdr bench's loads, DC inputs through 50 ohm "
+                  f"offset differentially {STAGE_LEVELS[0]:+.3f} to {STAGE_LEVELS[-1]:+.3f} V a side, hold, pcut, ncut and "
+                  f"vbp from the record; late-hold less late-track difference, order-{EDGE_ORDER} fit within "
+                  f"{2 * EDGE_WINDOW} V, per side",
     "core_step": "sfcore copies as simulated with the sfdr bench's loads, gates from the record's common mode "
                  f"offset differentially {CORE_LEVELS[0]:+.2f} to {CORE_LEVELS[-1]:+.2f} V a side, hold, ncut from "
                  f"the record; late-hold less late-track difference, order-{EDGE_ORDER} fit within "

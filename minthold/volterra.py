@@ -52,9 +52,15 @@ class Model:
     cx_hold: list       # Cx0, Cx1, Cx2 with its gate grounded in hold
     hold_edge: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # held less track, d0..d3 in V^(1-k)
     core_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # the same for the whole core
+    stage_step: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # pfollower and core from DC inputs
     hold_slope: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])  # aperture delay in the level, s/V^k
-    hold_mode: str = "cv"  # hold-mode terms in the sum: cv, cv_edge, cv_edge_slope or core
+    hold_mode: str = "cv"  # hold-mode terms in the sum: cv, cv_edge, cv_edge_slope, core (kept) or stage
     temp: float = 27.0  # C
+    track: str = "chain"  # track kernels: chain (the followers in cascade) or nodes (coupled, Cx across the sides)
+    c_vgp_node: float = 0.0  # F, vgp less the pSF's Cgs, the nSF's gate and the Cx pair (nodes only)
+    c_out_node: float = 0.0  # F, hold node in track less the nSF's Cgs and the Cx pair (nodes only)
+    q_vgp: list = field(default_factory=lambda: [0.0, 0.0])   # nonlinear charge at vgp: q2 v^2 + q3 v^3 (F/V, F/V^2)
+    q_out: list = field(default_factory=lambda: [0.0, 0.0])   # the same at the hold node in track
 
 
 def save(model, path):
@@ -135,10 +141,88 @@ def chain(m, w):
     return {"x1": x1, "x2": x2, "k1": k1, "k2": k2, "k3": k3}
 
 
+# ------------------------------------------------------------------------------
+# track mode, the coupled nodes: pSF gate, vgp and hold node of one side
+# ------------------------------------------------------------------------------
+# The cascade above takes vgp as a stiff source for the nSF. Here the three node equations are
+# solved together, order by order: Y(w) V_k = I_k, with I_k the currents of the lower orders'
+# products. The nSF's Cgs carries the hold node's harmonics back onto vgp, and the Cx pair joins
+# vgp to the other side's hold node and the hold node to the other side's vgn. The other side
+# carries the odd orders negated and the even ones as they are, so the Cx pair's charge, a
+# polynomial in its node-to-gate voltage w = outp - vgn, couples with +1 at odd orders and -1 at
+# even ones. Grounded nonlinear charges (junctions and gate-drain parts) sit on vgp and the hold node.
+def node_admittance(m, w, parity):
+    """Y(w) of [gate, vgp, hold node], currents leaving each node; parity +1 odd orders, -1 even."""
+    w = np.asarray(w, float)
+    s = 1j * w
+    p, n = m.psf, m.nsf
+    cx, cgs = m.cx_track[0], n.c_gs
+    y = np.zeros(w.shape + (3, 3), complex)
+    y[..., 0, 0] = 1 / m.r_source + s * m.c_gate
+    y[..., 0, 1] = -s * m.c_gate_source
+    y[..., 1, 0] = -p.c10 - s * p.c_gs
+    y[..., 1, 1] = p.c10 - p.c01 + s * (p.c_gs + m.c_vgp_node + cgs + cx)
+    y[..., 1, 2] = -s * cgs + parity * s * cx
+    y[..., 2, 1] = -n.c10 - s * cgs + parity * s * cx
+    y[..., 2, 2] = n.c10 - n.c01 + s * (cgs + m.c_out_node + cx)
+    return y
+
+
+def _solve(y, currents):
+    return np.linalg.solve(y, np.stack(np.broadcast_arrays(*currents), axis=-1)[..., None])[..., 0]
+
+
+def _products2(f, u, v):
+    return f.c20 * u * u + f.c11 * u * v + f.c02 * v * v
+
+
+def _products3(f, u1, v1, u2, v2):
+    return (f.c30 * u1 ** 3 + f.c21 * u1 ** 2 * v1 + f.c12 * u1 * v1 ** 2 + f.c03 * v1 ** 3
+            + 2 * f.c20 * u1 * u2 + f.c11 * (u1 * v2 + u2 * v1) + 2 * f.c02 * v1 * v2)
+
+
+def nodes(m, w):
+    """Kernels of the coupled nodes from the source voltage: X1, X2 at vgp and K1, K2, K3 at the hold node."""
+    w = np.asarray(w, float)
+    p, n = m.psf, m.nsf
+    q2x, q3x = -m.cx_track[1], m.cx_track[2]      # Cx node charge q2x w^2 + q3x w^3 (equation 15 in w)
+    (q2p, q3p), (q2n, q3n) = m.q_vgp, m.q_out
+
+    # first order: the source through 50 ohm into the gate node
+    g1, x1, v1 = np.moveaxis(_solve(node_admittance(m, w, 1), (1 / m.r_source + 0.0 * w, 0.0 * w, 0.0 * w)), -1, 0)
+    w1 = v1 + x1
+
+    # second order at 2w: the Cx charge leaves the hold node and enters vgp (even order, other side alike)
+    s2 = 2j * w
+    i_vgp = _products2(p, g1 - x1, x1) + s2 * q2x * w1 ** 2 - s2 * q2p * x1 ** 2
+    i_out = _products2(n, x1 - v1, v1) - s2 * q2x * w1 ** 2 - s2 * q2n * v1 ** 2
+    g2, x2, v2 = np.moveaxis(_solve(node_admittance(m, 2 * w, -1), (0.0 * w, i_vgp, i_out)), -1, 0)
+    w2 = v2 - x2
+
+    # third order at 3w: the Cx charge's odd part leaves both nodes alike
+    s3 = 3j * w
+    q_x3 = q3x * w1 ** 3 + 2 * q2x * w1 * w2
+    i_vgp = (_products3(p, g1 - x1, x1, g2 - x2, x2) - s3 * q_x3
+             - s3 * (q3p * x1 ** 3 + 2 * q2p * x1 * x2))
+    i_out = (_products3(n, x1 - v1, v1, x2 - v2, v2) - s3 * q_x3
+             - s3 * (q3n * v1 ** 3 + 2 * q2n * v1 * v2))
+    g3, x3, v3 = np.moveaxis(_solve(node_admittance(m, 3 * w, 1), (0.0 * w, i_vgp, i_out)), -1, 0)
+    return {"x1": x1, "x2": x2, "k1": v1, "k2": v2, "k3": v3}
+
+
 def track_kernels(m, w):
-    """K1, K3 and vgp's X1 of the track-mode chain."""
-    c = chain(m, w)
+    """K1, K3 and vgp's X1 of the track-mode kernels (the model's chain or its coupled nodes)."""
+    c = kernels(m, w)
     return c["k1"], c["k3"], c["x1"]
+
+
+def kernels(m, w):
+    """The track kernels as m.track names them."""
+    if m.track == "nodes":
+        return nodes(m, w)
+    if m.track != "chain":
+        raise ValueError(f"track kernels {m.track!r}: chain or nodes")
+    return chain(m, w)
 
 
 def static_track(m, w):
@@ -183,10 +267,15 @@ def held_kernels(m, w):
         "cx_hold": -h3_cx_hold(m, k1),
         "hold_edge": h3_hold_edge(m, k1),
         "core_step": m.core_step[3] * k1 ** 3,
+        "stage_step": m.stage_step[3] * k1 ** 3,
         # held v(t + tau(v)): the tau2 v^2 dv/dt part, (1/3) d(v^3)/dt at 3w
         "hold_slope": 1j * np.asarray(w) * m.hold_slope[2] * k1 ** 3,
     }
     track = terms["dynamic_track"] + terms["static_track"]
+
+    # the core's held step split into its C-V charge and what the edges add
+    terms["cv_part"] = terms["pedestal_cgs"] + terms["cx_track"] + terms["cx_hold"]
+    terms["edge_part"] = terms["core_step"] - terms["cv_part"]
 
     # equation 18 as the reference writes it, then the additions of each hold mode
     terms["reference"] = track + terms["pedestal_cgs"] + terms["cx_track"]
@@ -194,6 +283,7 @@ def held_kernels(m, w):
     terms["sum_cv_edge"] = terms["sum_cv"] + terms["hold_edge"]
     terms["sum_cv_edge_slope"] = terms["sum_cv_edge"] + terms["hold_slope"]
     terms["sum_core"] = track + terms["core_step"]
+    terms["sum_stage"] = track + terms["stage_step"]
     terms["sum"] = terms[f"sum_{m.hold_mode}"]
     return k1, terms
 
@@ -232,10 +322,10 @@ def split_terms(m, amplitude, frequency, total="sum"):
 
 def held_k2(m, w):
     """Second-order kernel of one side's held value: track K2 and the C-V terms of equations 12 and 16."""
-    c = chain(m, w)
+    c = kernels(m, w)
     k1, x1 = c["k1"], c["x1"]
-    if m.hold_mode == "core":
-        return c["k2"] + m.core_step[2] * k1 ** 2
+    if m.hold_mode in ("core", "stage"):
+        return c["k2"] + getattr(m, f"{m.hold_mode}_step")[2] * k1 ** 2
     edge = m.hold_edge[2] * k1 ** 2 if m.hold_mode.startswith("cv_edge") else 0.0
     return (c["k2"] + m.cgs[1] / m.c_h * k1 ** 2 - m.cx_track[1] / m.c_h * (k1 + x1) ** 2
             + m.cx_hold[1] / m.c_h * k1 ** 2 + edge)
@@ -246,7 +336,7 @@ def hd2(m, amplitude, frequency, mismatch=0.0):
     mismatch of K2 (zero for the symmetric circuit)."""
     a = np.asarray(amplitude, float)
     w = 2 * math.pi * np.asarray(frequency, float)
-    return mismatch * np.abs(held_k2(m, w)) / np.abs(2 * chain(m, w)["k1"]) * a
+    return mismatch * np.abs(held_k2(m, w)) / np.abs(2 * kernels(m, w)["k1"]) * a
 
 
 def sfdr_dbc(m, amplitude, frequency, mismatch=0.0):
@@ -262,8 +352,8 @@ def gain(m, frequency):
 
 def bandwidth_hz(m, f_low=1e6, f_high=1e12):
     """Track-mode -3 dB frequency of the chain's K1 against its value at DC, Hz."""
-    target = abs(chain(m, 0.0)["k1"]) / math.sqrt(2)
-    below = lambda f: abs(chain(m, 2 * math.pi * f)["k1"]) < target  # noqa: E731
+    target = abs(kernels(m, 0.0)["k1"]) / math.sqrt(2)
+    below = lambda f: abs(kernels(m, 2 * math.pi * f)["k1"]) < target  # noqa: E731
     f = np.geomspace(f_low, f_high, 241)
     first = next((i for i, x in enumerate(f) if below(x)), None)
     if first is None or first == 0:

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from minthold import fit
+from minthold import fit, volterra
 from minthold.fit import SweepError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -145,6 +145,10 @@ def sweeps(folder):
     v = np.arange(-0.8, 0.8001, 0.01)
     write(folder, "sweep_cv.txt", ["v", "c_sg_hold", "c_x"],
           [(x, 64e-15 - 10e-15 * x + 2e-15 * x * x, 30e-15 + 40e-15 * x + 60e-15 * x * x - 90e-15 * x ** 3) for x in v])
+    # vgp and the hold node in their level: 420f + 50f l + 45f l^2 and 160f - 60f l + 60f l^2
+    write(folder, "sweep_node_cv.txt", ["l", "c_vgp", "c_out"],
+          [(x, 420e-15 + 50e-15 * x + 45e-15 * x * x, 160e-15 - 60e-15 * x + 60e-15 * x * x)
+           for x in np.arange(-0.15, 0.1501, 0.01)])
     (folder / "port_op.txt").write_text("vs_port vgp_port\n0.32 0.73\n")
     (folder / "port_track.txt").write_text("c_track g_track\n1.72e-12 0.0148\n")
     (folder / "port_vgp.txt").write_text("c_vgp\n5.2e-13\n")
@@ -176,6 +180,17 @@ def test_folder_fit_gives_the_known_coefficients(tmp_path):
     assert c.cx_track == pytest.approx([29.88889e-15, 54.587e-15 / 2, 170.7e-15 / 3], rel=1e-6, abs=0)
     # Cx about 0.40 V (hold): 49.84f + 44.8f d - 48f d^2 - 90f d^3
     assert c.cx_hold == pytest.approx([49.84e-15, -44.8e-15 / 2, -48e-15 / 3], rel=1e-6, abs=0)
+    # charges c1 / 2 and c2 / 3 of the node curves
+    assert c.q_vgp == pytest.approx([25e-15, 15e-15], rel=1e-6, abs=0)
+    assert c.q_out == pytest.approx([-30e-15, 20e-15], rel=1e-6, abs=0)
+
+
+def test_node_loads_take_out_what_the_nodes_write(tmp_path):
+    # nSF H1 at 121.09 MHz: (12.5 mS + jw 300f) / (12.5 mS + 2.46 mS + jw 1.72p), real part 0.83054;
+    # vgp: 290f - 300f (1 - 0.83054) - 29.889f (1 + 0.83054) = 184.45f; hold node: 1420f - 29.889f
+    sweeps(tmp_path)
+    c = fit.fit_folder(tmp_path, OP)
+    assert fit.node_loads(c) == pytest.approx((184.449e-15, 1390.111e-15), rel=1e-4, abs=0)
 
 
 def test_follower_record_adds_the_current_source():
@@ -223,6 +238,8 @@ def test_model_record_from_the_folder_fit(tmp_path):
     assert (m.nsf.c_load, m.nsf.c_gs) == pytest.approx((1.42e-12, 3.0e-13), rel=1e-9, abs=0)
     assert (m.c_gate, m.c_gate_source) == pytest.approx((3.9e-13, 2.3e-13), rel=1e-9, abs=0)
     assert m.c_h == pytest.approx(1.44e-12, rel=1e-6, abs=0)
+    assert (m.track, m.q_vgp, m.q_out) == ("nodes", pytest.approx([25e-15, 15e-15], rel=1e-6, abs=0),
+                                          pytest.approx([-30e-15, 20e-15], rel=1e-6, abs=0))
 
 
 def test_hold_edge_fit(tmp_path):
@@ -236,14 +253,37 @@ def test_hold_edge_fit(tmp_path):
 def test_edge_waveforms_average_the_edges(tmp_path):
     # gate common mode 0.7 V + 0.01 V per edge: the mean of edges 0..3 is 0.715 V
     t = np.arange(0, 30e-9, 5e-12)
-    write(tmp_path, "edge.txt", ["time", "m_vgcm", "m_vgl", "m_ncut", "m_hold"],
-          [(x, 0.7 + 0.01 * np.floor((x - 8e-9) / 4e-9 + 0.5), 0.46, 1.2, 0.0) for x in t])
+    write(tmp_path, "edge.txt", ["time", "m_vgcm", "m_vgl", "m_ncut", "m_hold", "m_pcut", "m_vbp"],
+          [(x, 0.7 + 0.01 * np.floor((x - 8e-9) / 4e-9 + 0.5), 0.46, 1.2, 0.0, 0.0, 0.66) for x in t])
     times, waves = fit.edge_waveforms(tmp_path / "edge.txt", 10e-9, 4e-9, 4)
     assert times[0] == 0.0
     assert waves[0][0] == pytest.approx(0.715, rel=1e-9)
     assert waves[1] == pytest.approx(0.46, rel=1e-9)
+    assert waves[5] == pytest.approx(0.66, rel=1e-9)
     with pytest.raises(SweepError, match="does not cover"):
         fit.edge_waveforms(tmp_path / "edge.txt", 10e-9, 4e-9, 6)
+
+
+def test_core_step_gives_its_hold_mode_term(tmp_path):
+    # differential step -0.12 vd - 0.0125 vd^3 is per side d1 = -0.12, d3 = 4 (-0.0125) = -0.05.
+    # nSF H1 = 0.8 at DC with c30 = 0.05: track K3 = 0.05 0.2^3 / 0.0125 = 0.032, the held step
+    # d3 K1^3 = -0.0256; against the fundamental at 0.1 V, (0.01 / 4) K3 / K1: track 1e-4 (-80 dBc),
+    # hold-mode term -8e-5 (-81.938 dBc, 180 deg from the track term), held 2e-5 (cancel 13.979 dB)
+    vd = np.arange(-0.2, 0.2001, 0.025)
+    write(tmp_path, "core_edge.txt", ["vg", "vd_track", "vd_step"],
+          [(x / 2, x, -0.12 * x - 0.0125 * x ** 3) for x in vd])
+    step = fit.fit_core_edge(tmp_path / "core_edge.txt")
+    assert step == pytest.approx([0.0, -0.12, 0.0, -0.05], rel=1e-6, abs=1e-12)
+    nsf = volterra.Follower(c10=0.01, c01=-0.0025, c20=0, c11=0, c02=0, c30=0.05, c21=0, c12=0, c03=0,
+                            c_load=1e-12, c_gs=0.0)
+    psf = volterra.Follower(c10=1e3, c01=0, c20=0, c11=0, c02=0, c30=0, c21=0, c12=0, c03=0, c_load=0.0, c_gs=0.0)
+    m = volterra.Model(r_source=50.0, c_gate=0.0, c_gate_source=0.0, psf=psf, nsf=nsf, c_h=1e-12,
+                       cgs=[0, 0, 0], cx_track=[0, 0, 0], cx_hold=[0, 0, 0], core_step=step, hold_mode="core")
+    t = volterra.split_terms(m, 0.1, 0.0)
+    assert t["track_hd3_dbc"] == pytest.approx(-80.0, abs=1e-3)
+    assert t["hold_term_dbc"] == pytest.approx(-81.938, abs=1e-3)
+    assert abs(t["hold_term_deg"]) == pytest.approx(180.0, abs=1e-6)
+    assert t["cancel_db"] == pytest.approx(13.979, abs=1e-3)
 
 
 def test_hold_slope_fit(tmp_path):
@@ -270,24 +310,39 @@ def test_phase_difference_wraps(a, b, want):
 MODEL_TERMS = {"track_hd3_dbc": -70.0, "track_hd3_deg": 175.0, "hold_term_dbc": -72.0, "hold_term_deg": 150.0}
 
 
-def test_term_errors_and_the_criterion():
-    # track 1.2 dB and 175 less -170 = -15 deg; hold-mode 3.5 dB and 150 less -160 = -50 deg: not kept
+def test_term_errors():
+    # track 1.2 dB and 175 less -170 = -15 deg; hold-mode 3.5 dB and 150 less -160 = -50 deg
     tr = {"track_hd3_dbc": -71.2, "track_hd3_deg": -170.0, "hold_term_dbc": -75.5, "hold_term_deg": -160.0}
     e = fit.term_errors(MODEL_TERMS, tr)
     assert e["track_error_db"] == pytest.approx(1.2, abs=1e-9)
     assert e["track_phase_error_deg"] == pytest.approx(-15.0, abs=1e-9)
     assert e["hold_term_error_db"] == pytest.approx(3.5, abs=1e-9)
     assert e["hold_phase_error_deg"] == pytest.approx(-50.0, abs=1e-9)
-    assert not fit.terms_agree(e)
 
 
-@pytest.mark.parametrize("track,hold,deg,kept", [
-    (-71.5, -75.0, 170.0, True),     # 1.5 dB, 3.0 dB, 150 less 170 = -20 deg: each at or inside its limit
-    (-71.6, -75.0, 170.0, False),    # track 1.6 dB
-    (-71.5, -75.1, 170.0, False),    # hold-mode 3.1 dB
-    (-71.5, -69.0, -179.0, False),   # 3.0 dB, but 150 less -179 = 329, wrapped -31 deg
-    (-68.5, -69.0, 121.0, True),     # 1.5 dB, 3.0 dB, +29 deg
+@pytest.mark.parametrize("dbc,deg,want", [
+    (-72.0, 150.0, -300.0),          # the same phasor: no miss (the 1e-15 floor)
+    (-65.9794, 150.0, -6.0206),      # the transistors' twice the model's, in phase: half missed
+    (-78.0206, 150.0, 0.0),          # half the model's, in phase: the miss is as large as the term
+    (-72.0, -30.0, 6.0206),          # equal sizes in opposite phase: twice the term
+    (-72.0, 90.0, 0.0),              # equal sizes 60 deg apart: a chord as long as the term
 ])
-def test_criterion_at_its_edges(track, hold, deg, kept):
-    tr = {"track_hd3_dbc": track, "track_hd3_deg": 180.0, "hold_term_dbc": hold, "hold_term_deg": deg}
-    assert fit.terms_agree(fit.term_errors(MODEL_TERMS, tr)) is kept
+def test_hold_term_miss(dbc, deg, want):
+    # the model's hold-mode term is -72 dBc at 150 deg against its track term
+    tr = {"track_hd3_dbc": -70.0, "track_hd3_deg": 175.0, "hold_term_dbc": dbc, "hold_term_deg": deg}
+    assert fit.hold_term_miss_db(MODEL_TERMS, tr) == pytest.approx(want, abs=1e-3)
+
+
+@pytest.mark.parametrize("misses,want", [
+    ({"sum_cv": -2.0, "sum_core": -19.0}, "sum_core"),
+    ({"sum_core": -2.0, "sum_cv": -19.0}, "sum_cv"),
+    ({"sum_cv_edge": 3.0, "sum_core": -1.0, "sum_cv": 0.5}, "sum_core"),
+])
+def test_closest_variant_in_both_orders(misses, want):
+    assert fit.closest_variant(misses) == want
+
+
+@pytest.mark.parametrize("misses", [{}, {"sum_core": float("nan")}])
+def test_closest_variant_needs_finite_misses(misses):
+    with pytest.raises(ValueError):
+        fit.closest_variant(misses)

@@ -159,6 +159,70 @@ def test_cascade_carries_the_first_stage_cubic():
 
 
 # ------------------------------------------------------------------------------
+# the coupled nodes: the Cx pair across the sides
+# ------------------------------------------------------------------------------
+# A stiff pSF (x = 1 at every order), the gate on the source (no gate capacitance), a linear nSF of
+# 10 mS into 1 pF at w = 1e10: V1 = 0.01 / (0.01 + 0.01j) = 0.5 - 0.5j, W1 = V1 + X1 = 1.5 - 0.5j.
+def coupled(cx_track):
+    m = model(node(c10=G1), psf=node(c10=1e6, c_load=0.0), cx_track=cx_track)
+    m.c_gate = 0.0
+    m.track, m.c_out_node = "nodes", C
+    return m
+
+
+def test_nodes_cx_cubic_charge():
+    # q3x = 1e-15 F/V^2: the hold node loses -j 3w q3x W1^3 = -3e-5j (2.25 - 3.25j) = -9.75e-5 - 6.75e-5j,
+    # into 0.01 + 0.03j: K3 = -3.0e-3 + 2.25e-3j
+    c = V.nodes(coupled([0.0, 0.0, 1e-15]), W)
+    assert c["k1"] == pytest.approx(0.5 - 0.5j, rel=1e-9)
+    assert c["k3"] == pytest.approx(-3.0e-3 + 2.25e-3j, rel=1e-6)
+
+
+def test_nodes_cx_square_charge_through_the_second_order():
+    # q2x = -Cx1 = 1e-15 F/V: second order -j 2w q2x W1^2 = -3e-5 - 4e-5j into 0.01 + 0.02j gives
+    # V2 = -2.2e-3 + 4e-4j; third order -j 3w 2 q2x W1 V2 = 1.02e-7 + 1.86e-7j into 0.01 + 0.03j:
+    # K3 = 6.6e-6 - 1.2e-6j
+    c = V.nodes(coupled([0.0, -1e-15, 0.0]), W)
+    assert c["k2"] == pytest.approx(-2.2e-3 + 4e-4j, rel=1e-6)
+    assert c["k3"] == pytest.approx(6.6e-6 - 1.2e-6j, rel=1e-6)
+
+
+def test_nodes_cx_charge_enters_vgp():
+    # now the nSF stiff (V = X) and vgp a 10 mS node into 1 pF: X1 = 0.5 - 0.5j, W1 = 2 X1 = 1 - j.
+    # Second order: vgp gains +j 2w q2x W1^2 = 4e-5 into 0.01 + 0.02j, X2 = 8e-4 - 1.6e-3j (W2 = 0).
+    # Third order: vgp loses j 3w q3x W1^3, -3e-5j (-2 - 2j) = -6e-5 + 6e-5j into 0.01 + 0.03j: 1.2e-3 + 2.4e-3j
+    m = model(node(c10=1e6, c_load=0.0), psf=node(c10=G1), cx_track=[0.0, -1e-15, 1e-15])
+    m.c_gate = 0.0
+    m.track, m.c_vgp_node = "nodes", C
+    c = V.nodes(m, W)
+    assert c["x1"] == pytest.approx(0.5 - 0.5j, rel=1e-9)
+    assert c["x2"] == pytest.approx(8e-4 - 1.6e-3j, rel=1e-6)
+    assert c["k3"] == pytest.approx(1.2e-3 + 2.4e-3j, rel=1e-6)
+
+
+def test_nodes_grounded_charge_on_the_hold_node():
+    # the same cubic charge grounded on the hold node: -j 3w q3 V1^3, V1^3 = (0.5 - 0.5j)^3 = -0.25 - 0.25j,
+    # -3e-5j (-0.25 - 0.25j) = -7.5e-6 + 7.5e-6j into 0.01 + 0.03j: K3 = 1.5e-4 + 3e-4j
+    m = coupled([0.0, 0.0, 0.0])
+    m.q_out = [0.0, 1e-15]
+    assert V.nodes(m, W)["k3"] == pytest.approx(1.5e-4 + 3e-4j, rel=1e-6)
+
+
+def test_nodes_without_coupling_are_the_chain():
+    # no Cx, no nSF Cgs and no bootstrapped gate: nothing flows back, so the two forms agree
+    m = model(node(c10=G1, c01=-0.0025, c20=0.05, c11=-0.01, c30=0.02), psf=flat_psf())
+    m.c_out_node, m.c_vgp_node = m.nsf.c_load, m.psf.c_load
+    nodes, cascade = V.nodes(m, np.array([0.0, W])), V.chain(m, np.array([0.0, W]))
+    for k in ("x1", "x2", "k1", "k2", "k3"):
+        assert nodes[k] == pytest.approx(cascade[k], rel=1e-9), k
+    m.track = "nodes"
+    assert V.track_kernels(m, W)[1] == pytest.approx(cascade["k3"][1], rel=1e-9)
+    m.track = "nokind"
+    with pytest.raises(ValueError, match="chain or nodes"):
+        V.track_kernels(m, W)
+
+
+# ------------------------------------------------------------------------------
 # hold mode (equations 12 to 18)
 # ------------------------------------------------------------------------------
 def test_hold_terms_and_their_signs():

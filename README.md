@@ -179,10 +179,10 @@ make sfdr    # the main job: the SFDR bench at the typical corner (held-sample s
 make test    # the tests: pytest (the measurement code), then signoff run on each configuration in signoff/
 ```
 
-While designing, `make bench B=droop C=ff_hot` runs one bench at one corner, and `make tables` writes the sizing
-tables to `build/sizing/`. The recorded runs outside CI are make targets: `crossings`, `mismatch` (100 and 30
+While designing, `make bench B=droop C=ff_hot` runs one bench at one corner, `make sfdr_samples` runs the sfdr
+bench's ten mismatch samples at tt as CI does, and `make tables` writes the sizing tables to `build/sizing/`. The recorded runs outside CI are make targets: `crossings`, `mismatch` (100 and 30
 fixed-seed samples), `r4`, `h1_gate_switch`, `track_start`, `stretch_recovery`, `hold_tail`, `ripple_trace`,
-`track_trace`, `cancel_attempts`, `attempts`, `startup_latch`, `leakage`, `psrr_signal`, `model_corners` (the model
+`track_trace`, `track_phase`, `cancel_attempts`, `attempts`, `startup_latch`, `leakage`, `psrr_signal`, `model_corners` (the model
 bench at the four corners), `sweeps` (the model's SFDR against amplitude and frequency with transistor points,
 about 100 CPU-minutes) and `datasheet_runs` (then `make plots`). The variant runs among them edit copies of the
 cells and run on the schematic core, except `cancel_attempts`, which redraws the core in each copy and simulates it
@@ -217,16 +217,18 @@ The folders hold the following.
 ## 6 Model
 
 `minthold/volterra.py` predicts HD2, HD3, SFDR and SINAD of the held output against amplitude and frequency from
-third-order Volterra kernels of the two followers and the charge-sharing terms of the hold (the reference's Section
-IV), and adds kT/C and the followers' noise. `minthold/fit.py` fits its coefficients from short ngspice sweeps of
-device copies and block ports at one corner. The `model` bench runs both, writes the fitted model to `model.json`
-in its run folder, and compares it with a clocked run of the sfdr bench's circuit (row model_agreement, typical
-corner). `make model_corners` runs it at the four corners with the three hold-mode terms that were tried and not
-kept (CI's run leaves their fits out), and docs/design-notes.md (section 8) holds the term table, the fits and the
-figures. The bench prints the model's track and hold-mode terms beside the transistors'. Since the cancellation's
-retune the model misses model_agreement at tt (7.36 dB), because it has no term for the nSF's turn-off along S1's
-slope or for the cut nCS's charge as its gate line falls (signoff/pending, model_agreement and model_terms). `make
-sweeps` draws it against amplitude and frequency with transistor points from the sfdr bench
+third-order Volterra kernels of the signal path and the charge-sharing terms of the hold (the reference's Section
+IV), and adds kT/C and the followers' noise. The track kernels solve the pSF gate, vgp and the hold node of a side
+together, with the Cx pair's charge across the sides and the nSF's Cgs coupling the hold node back onto vgp. The
+hold-mode term is the core's own held step, from block runs of sfcore at the corner with DC gate levels and the
+record's hold edges, and its C-V part (the Cx pair and the nSF's Cgs) and edge part are printed apart.
+`minthold/fit.py` fits the coefficients from short ngspice sweeps of device copies and block ports at one corner.
+The `model` bench runs both, writes the fitted model to `model.json` in its run folder, and compares it with a
+clocked run of the sfdr bench's circuit term by term (rows model_agreement and model_residue_phase, typical
+corner), with every hold-mode variant and the followers in cascade printed beside the kept model. `make
+model_corners` runs it at the four corners, and docs/design-notes.md (section 8) holds the trace, the variants and
+the figures. At ss_cold and ff_hot the model is more than 3 dB from the transistors (signoff/pending,
+model_terms). `make sweeps` draws it against amplitude and frequency with transistor points from the sfdr bench
 (docs/sfdr_vs_amplitude.png, docs/sfdr_vs_frequency.png).
 
 An ADC designer calls it with the fitted model of a corner. Amplitudes are the peak at each source (0.1 V is

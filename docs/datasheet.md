@@ -432,35 +432,36 @@ not by matched wiring (signoff/pending, clkgen_matching; docs/design-notes.md, s
 ## 8 The model
 
 A Python model of the errors and noise sits beside the transistor-level circuit, for the records that are too
-long for CI. minthold/volterra.py implements the followers' first- and third-order track-mode Volterra kernels
-with the source impedance, the vgp node and the hold node, the charge-sharing hold term of the nSF's gate-source
-capacitance, and the Cx term, in the notation of Section IV of the reference, and adds kT/C and the followers'
-noise. A second Cx term, for the Cx pair once S1 grounds its gate, is not in the reference and has the form of its
-equation 13. minthold/fit.py fits the coefficients at each corner from short ngspice sweeps of device copies and
-block ports of the extracted circuit, made through the corner set-up of the benches. The `model` bench fits,
-predicts SFDR at the sfdr bench's conditions and compares it with its own clocked transistor record.
+long for CI. minthold/volterra.py implements the track-mode Volterra kernels to third order in the notation of
+Section IV of the reference, with the source impedance, the pSF gate, vgp and the hold node of a side solved
+together: the Cx pair's charge joins each vgp to the other side's hold node, and the nSF's gate-source capacitance
+carries the hold node's harmonics back onto vgp. The hold-mode term is the core's own held step, from block runs of
+sfcore at the corner with DC gate levels and the record's hold edges. Its C-V part (the nSF's gate-source
+capacitance with its gate grounded, the charge Cx stores in track and the Cx charge once S1 grounds its gate) and
+the part the edges add are printed apart. kT/C and the followers' noise are added. minthold/fit.py fits the
+coefficients at each corner from short ngspice sweeps of device copies and block ports of the extracted circuit,
+made through the corner set-up of the benches. The `model` bench fits, predicts SFDR at the sfdr bench's conditions
+and compares it with its own clocked transistor record.
 
 The model bench splits its prediction as the sfdr bench splits the transistor record: the track term (the track
 kernels, which the output carries before the hold edge) and the hold-mode term (the rest of the held sum), each
-against its own fundamental. The terms at the four corners are listed below (`make model_corners`, 2026-12-22, on
-the circuit of run [1]), in dBc, with the hold-mode term's phase against the track term.
+against its own fundamental. The terms at the four corners are listed below (`make model_corners`, 2026-12-23, on
+the circuit of the README's results), in dBc, with the track term's phase against the fundamental's cube and the hold-mode
+term's against the track term.
 
 | corner | track term, model / transistors | hold-mode term, model / transistors | SFDR, model / transistors | model bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | -76.45 / -75.05 | -67.82 at 180 deg / -71.54 at 163 deg | 71.83 / 79.19 | 1.482 |
-| ss_cold | -72.66 / -70.07 | -69.24 at 179 deg / -69.66 at 161 deg | 78.99 / 79.32 | 1.297 |
-| ss_hot | -71.19 / -69.13 | -70.28 at -177 deg / -72.21 at 167 deg | 89.23 / 78.21 | 1.129 |
-| ff_hot | -71.37 / -70.13 | -72.27 at -173 deg / -78.66 at -173 deg | 87.99 / 74.14 | 1.426 |
+| tt | -75.98 at -161 deg / -75.05 at -159 deg | -71.56 at 161 deg / -71.70 at 163 deg | 78.06 / 79.53 | 1.607 |
+| ss_cold | -72.31 at -163 deg / -70.14 at -157 deg | -73.02 at 163 deg / -70.21 at 161 deg | 83.07 / 79.88 | 1.410 |
+| ss_hot | -70.67 at -164 deg / -69.20 at -160 deg | -73.19 at 164 deg / -72.60 at 168 deg | 79.75 / 77.84 | 1.212 |
+| ff_hot | -71.20 at -173 deg / -70.14 at -173 deg | -73.80 at 173 deg / -78.57 at -171 deg | 82.27 / 74.17 | 1.538 |
 
-The model's track term is within 1.5 dB at tt and ff_hot and lies about 20 deg from the transistors' at three
-corners. Its hold-mode term is the grounded-gate Cx term with small additions; it is within 3 dB at ss_cold and
-ss_hot, 3.7 dB too large at tt and 6.4 dB too large at ff_hot, because the model holds no term for the nSF's
-turn-off along S1's slope or for the cut nCS's charge as its gate line falls. The held HD3 is the small difference
-of the two terms, so the SFDR errors are larger, and the row model_agreement (tt) is not met: 7.36 dB against 3
-dB. Three hold-mode terms fitted from their own runs (the nSF and nCS charge at the hold edge, that charge with the
-aperture delay, the whole core's held step) were judged on the hold-mode term at the four corners, and none meets
-3 dB and 30 deg everywhere, so none is kept (section 4.5, docs/design-notes.md section 8). The model is a guide to
-which terms matter and how they scale, not a stand-in for the transistors at any corner.
+At tt the model is 1.47 dB from the transistors, within the row model_agreement's 3 dB, and its residue lies 2.5
+deg from theirs. The track term's phase is within 10 deg at every corner; its size is within 1 dB at tt and 2.2 dB
+at every corner. The hold-mode term is within 0.6 dB at tt and ss_hot, 2.8 dB at ss_cold and 4.8 dB at ff_hot,
+where the core's step is larger than the transistors' hold-mode term. The held HD3 is the difference of the two
+terms, so at ss_cold and ff_hot the SFDR is 3.2 and 8.1 dB too optimistic (section 4.5). The model is a guide to
+which terms matter and how they scale, not a stand-in for the transistors at every corner.
 
 An ADC designer calls the model with the fitted record of a corner (model.json in the model bench's run folder).
 Amplitudes are the peak at each source (0.1 V is 400 mVpp differential) and frequencies are in Hz. Both may be

@@ -641,19 +641,25 @@ Access, 2024. The pSF node (vgp) and the nSF node (the hold node) are each a fol
 third-order polynomial in the gate-source voltage u and the node voltage v. The reference's equation 3 keeps the u
 terms only; the v terms and the cross terms carry the body effect and the output conductance of the follower and of
 its current source, which set the static track term. With them removed the kernels reduce to equations 5 to 8,
-which the tests check. The 50 ohm source is a linear pole on the pSF gate. The held value follows equation 18: the
-track kernels, the nSF's Cgs with its gate grounded (equations 10 to 13), the charge Cx stores in track (equations
-15 to 17), and the charge of Cx once S1 grounds its gate. The last term is not in the reference and has the form of
-equation 13. The static track term is the DC kernel carried by the linear response, K3(0) [K1(w) / K1(0)]^3, and
-the dynamic term is the rest. First-order charge sharing is left out as in the reference, so the model's gain reads
-about 0.5 dB above the transistors' (gain_db and transistor_gain_db below). kT/C is taken on the hold node's
-capacitance in hold, and the followers' channel noise and the source's noise are integrated through the chain.
+which the tests check. The kept model solves the pSF gate (behind the 50 ohm source), vgp and the hold node
+together, order by order (volterra.nodes): the nSF's Cgs carries the hold node's harmonics back onto vgp, the Cx
+pair's charge joins each vgp to the other side's hold node, and vgp and the hold node carry grounded nonlinear
+charges (the junctions and the devices' charge as the level moves). The followers in cascade, as the reference
+chains them (volterra.chain), are printed beside it. The held value is the track kernels plus the hold-mode term,
+which is the core's own held step: a block run of sfcore at the corner with DC gate levels and the record's hold
+edges (core_step). Its C-V part, the nSF's Cgs with its gate grounded (equations 10 to 13), the charge Cx stores
+in track (equations 15 to 17) and the charge of Cx once S1 grounds its gate (the form of equation 13, not in the
+reference), is printed as cv_part, and the rest, what the edges add, as edge_part. The static track term is the
+DC kernel carried by the linear response, K3(0) [K1(w) / K1(0)]^3, and the dynamic term is the rest. kT/C is
+taken on the hold node's capacitance in hold, and the followers' channel noise and the source's noise are
+integrated through the chain.
 
 `minthold/fit.py` takes the coefficients from two short ngspice runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-(about 10 s at tt). The extracted core's devices are renumbered, so the conductances and the device C-V curves come
-from copies of the devices, with the sizes read from cells/sfcore.sp and cells/pfollower.sp, held at the operating
-point that the bench's own clocked record measures late in track. The node capacitances come from the block ports,
-with the extracted core and the sfdr bench's loads. The coefficients and their sources are listed below.
+(about 10 s at tt) and the hold-mode terms from four block runs at the record's hold edges (about 75 s at tt).
+The extracted core's devices are renumbered, so the conductances and the device C-V curves come from copies of
+the devices, with the sizes read from cells/sfcore.sp and cells/pfollower.sp, held at the operating point that
+the bench's own clocked record measures late in track. The node capacitances come from the block ports, with the
+extracted core and the sfdr bench's loads. The coefficients and their sources are listed below.
 
 | coefficient | sweep | bias | fit |
 |---|---|---|---|
@@ -665,24 +671,32 @@ with the extracted core and the sfdr bench's loads. The coefficients and their s
 | nCS, pCS gm (noise) | the same copies, gate swept | track point | order 5 within 60 mV |
 | Cgs, Cgd of nSF and pSF | copies at the track point, AC on the gate at 121 MHz | track point | one point |
 | C_load of each node | port outp (gates held) and port vgp (differential drive), imaginary admittance less the follower's Cgs | track point | one point |
+| c_vgp_node, c_out_node | C_load of each node less the nSF's Cgs as its H1 bootstraps it and the Cx pair as both sides drive it (fit.node_loads) | track point | one point |
+| q_vgp, q_out | pSF, pCS-stack, nSF and nCS-stack copies with vin, vgp and the hold node moved together (u fixed), AC on every signal terminal, the current into each node | +-0.15 V about the track point | order 4 within 0.1 V, charge c1 / 2 v^2 + c2 / 3 v^3 |
 | C_H | port outp in hold (gates grounded, kick high), level swept through 100 kohm | late-hold level | order 4 within 0.1 V |
 | Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form in vgs (Cgs1 = -c1 / 2, Cgs2 = c2 / 3) |
 | Cx0..2 track, hold | Cx copy, node-to-gate voltage swept, AC | hold node less vgn in track; late-hold level with the gate grounded | as Cgs |
-| hold_edge d0..d3 (not in the kept sum) | nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the mean of the record's 64 hold edges, 13 nSF gate offsets | -0.12 to +0.12 V about the track point | late-hold less late-track level, order 4 within 0.1 V |
-| hold_slope tau0..3 (not in the kept sum) | the same copies with the gate ramping at +-50 mV/ns into the edge | as hold_edge | step change over node-slope change, order 4 within 0.1 V |
-| core_step d1, d3 (not in the kept sum) | sfcore as simulated with the bench's loads, 9 differential gate offsets, hold and ncut from the record | -0.12 to +0.12 V a side | late-hold less late-track difference, order 4 within 0.2 V, per side |
+| core_step d1, d3 (the kept hold-mode term) | sfcore as simulated with the bench's loads, 7 differential gate offsets, hold and ncut from the record | -0.09 to +0.09 V a side | late-hold less late-track difference, order 4 within 0.2 V, per side |
+| stage_step d1, d3 (printed) | pfollower and sfcore as simulated with the bench's loads, 7 differential DC inputs through 50 ohm, hold, pcut, ncut and vbp from the record | -0.1125 to +0.1125 V a side at the input | as core_step |
+| hold_edge d0..d3 (printed) | nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the mean of the record's 64 hold edges, 13 nSF gate offsets | -0.12 to +0.12 V about the track point | late-hold less late-track level, order 4 within 0.1 V |
+| hold_slope tau0..3 (printed) | the same copies with the gate ramping at +-50 mV/ns into the edge | as hold_edge | step change over node-slope change, order 4 within 0.1 V |
 
-The model bench (`benches/model.py`, row model_agreement) runs the sfdr bench's deck with probes of the operating
-point and of the gate lines at the hold edges added, measures it with minthold/spectrum.py as benches/sfdr_post.py
-does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model sums the reference's terms and the
-grounded-gate Cx term (fit.HOLD_MODE = "cv"). Under `make model_corners` (MODEL_HOLD_ATTEMPTS=1) the bench also
-fits and prints the three hold-mode terms tried below and the sum of each variant (sum_cv_edge, sum_cv_edge_slope,
-sum_core); CI's run leaves those three fits out (about 100 s of one core at tt, signoff sim model on 2026-12-22:
-174 s without them, 278 s with them, the kept figures equal). The term table at tt from the model bench on the
-drawn core extracted, on the cells before the cancellation's retune (build/m2_final_tt), is below; each size is
-against the fundamental and each phase against the fundamental's cube.
+The model bench (`benches/model.py`, rows model_agreement and model_residue_phase) runs the sfdr bench's deck with
+probes of the operating point and of the gate lines at the hold edges added, measures it with minthold/spectrum.py
+as benches/sfdr_post.py does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model is the coupled nodes
+with the core's held step (fit.TRACK = "nodes", fit.HOLD_MODE = "core"). Every hold-mode variant is printed with
+its term, its errors, its SFDR and its miss (the model's term less the transistors', as phasors, over the
+transistors' term, in dB), and kept_is_closest says whether the kept one misses least at that corner. The block
+runs start 0.6 ns before the hold edge from their DC state and step at most 10 ps, as the record does; on the
+record of 2026-12-23 at tt this moved the core's d3 from 0.1692 to 0.1693 /V^2 against 2 ns and 2 ps, in 34 s
+of one core against 146 s.
 
-| term | size (dBc) | phase (deg) | in the kept sum |
+The history below starts with the model as first kept, the followers in cascade with the C-V terms
+(fit.HOLD_MODE = "cv"). Its term table at tt from the model bench on the drawn core extracted, on the cells before
+the cancellation's retune (build/m2_final_tt), is below; each size is against the fundamental and each phase
+against the fundamental's cube.
+
+| term | size (dBc) | phase (deg) | in that sum |
 |---|---|---|---|
 | dynamic track | -90.27 | 6.4 | yes |
 | static track | -72.46 | 180 | yes |
@@ -801,6 +815,96 @@ transistors', with the residue 23 deg from theirs) but reads 99.0, 85.5 and 82.7
 holds the gates at fixed offsets through a static hold edge, so it misses the part that depends on the signal's
 slope at the edge.
 
+**The track term lagged by 20 deg because the followers were chained, not coupled (P1).** Symptom: the track term
+of the followers in cascade lay 12 to 21 deg from the transistors' at every corner, -76.44 dBc at -178.5 deg
+against -75.05 dBc at -159.1 deg at tt (chain_track_* in make model_corners, 2026-12-23). The trace, at tt:
+
+- A DC sweep of the whole circuit in track (clock held low, schematic core, hand-run deck, not kept) gives a
+  differential HD3 of -74.87 dBc at 180 deg, against the cascade's static term of -75.06 dBc. The static part is
+  right.
+- The sfdr deck with the clock held low (continuous track, schematic core, a copy under build/) reads -74.78 dBc at
+  -160.9 deg at the same instants, as the clocked record does. The missing part is a dynamic term of continuous
+  tracking, about -84 dBc near -80 deg, and not the clocking.
+- A continuous-track transient of the same circuit (hand-run deck, not kept) puts part of it on vgp already: vgp's
+  differential HD3 reads -81.82 dBc at -155.3 deg against -83.0 dBc at DC, while the pfollower alone on a linear
+  400 fF load reads -83.06 dBc at -169.3 deg. Decoupling vbp and the nCS gate line with 100 pF (copies, not kept)
+  moves the track term by less than 1.5 deg.
+- `make track_phase` (benches/track_phase.sh, copies with one capacitance made linear or taken out, schematic core,
+  121.09 and 35.16 MHz) finds one copy that moves it: with the Cx pair made linear at its track value (21.3 fF) the
+  track term reads -75.27 dBc at -170.45 deg against -74.83 dBc at -159.95 deg as drawn, a change of -89.5 dBc at
+  89 deg that grows with frequency. The 5 ohm source, the junction-free nSF, nCS, amux, pCS and pSF, and an nSF
+  drain that follows vgp each move it by -103.9 dBc or less.
+
+Cause: the Cx pair's charge is a polynomial in the voltage between a hold node and the other side's vgn, which
+swings with both, and its current enters both nodes. The cascade held Cx as a linear load to ground and vgp as a
+stiff source for the nSF, so neither the Cx charge across the sides nor the nSF's Cgs carrying the hold node's
+harmonics back onto vgp reached the kernels. Fix: volterra.nodes solves the pSF gate, vgp and the hold node of one
+side together at each order. The other side carries the odd orders negated and the even ones unchanged, so Cx
+couples with +1 at odd orders and -1 at even ones. Its charge polynomial is the Cx track fit of equation 15, and
+vgp and the hold node carry the grounded charges q_vgp and q_out fitted from their own sweep (table above). The
+second-order terms now reach the third harmonic through the Cx slope as well. With the same coefficients the
+track term moved as below (make model_corners, 2026-12-23, build/model_corners), in dBc with phases in degrees.
+
+| corner | transistors | coupled nodes (kept) | error | followers in cascade | error |
+|---|---|---|---|---|---|
+| tt | -75.05 at -159.1 | -75.98 at -161.1 | 0.94 dB, -2.0 deg | -76.44 at -178.5 | 1.40 dB, -19.4 deg |
+| ss_cold | -70.14 at -156.9 | -72.31 at -163.3 | 2.17 dB, -6.4 deg | -72.61 at -177.5 | 2.46 dB, -20.7 deg |
+| ss_hot | -69.20 at -159.9 | -70.67 at -163.7 | 1.47 dB, -3.9 deg | -71.15 at 179.5 | 1.96 dB, -20.6 deg |
+| ff_hot | -70.14 at -172.5 | -71.20 at -173.0 | 1.06 dB, -0.5 deg | -71.37 at 175.3 | 1.23 dB, -12.3 deg |
+
+The phase is within 10 deg at every corner and the size within 1 dB at tt only. The size is short at ss_cold,
+where the pSF node sets the track HD3 (review finding P3) and the pCS runs 60 mV from its triode edge, a swing at
+which the third-order Taylor sets may no longer hold; this was not traced. The model's bandwidth moved from 1.483
+to 1.607 GHz at tt, against the bw bench's 1.582 GHz.
+
+**The hold-mode term from the core's own hold edge (P1).** The C-V terms alone (sum_cv, the model as first kept)
+are 3.9 dB too large at tt, because the grounded-gate Cx term (-69.81 dBc) alone is larger than the transistors'
+whole hold-mode term. The kept hold-mode term is now the core's held step: seven copies of sfcore as simulated,
+with the sfdr bench's loads, take DC gate levels about the record's common mode and hold and ncut from the record's
+hold edges, and the late-hold less late-track difference is fitted in the track level (core_step). It holds the
+C-V charge and what the edges add (the nSF's turn-off along S1's slope, the cut nCS's charge as its gate line
+falls). The keep rule is the variant whose term misses the transistors' least at tt; no variant is fitted from the
+sfdr record's harmonics or the transistor SFDR. Each variant's miss at the four corners is below (make
+model_corners, 2026-12-23), in dB (the model's term less the transistors', as phasors, over the transistors' term:
+-20 dB is a tenth missed, 0 dB as much as the term).
+
+| variant | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| equation 18 as the reference writes it (reference) | -3.37 | -2.81 | -5.68 | -9.32 |
+| with the grounded-gate Cx term (sum_cv) | -4.94 | -20.09 | -10.12 | +1.07 |
+| with the hold-edge copies' charge (sum_cv_edge) | -12.68 | -21.50 | -7.50 | -5.62 |
+| and their aperture delay (sum_cv_edge_slope) | -9.99 | -12.27 | -6.67 | -5.23 |
+| the core's held step (sum_core, kept) | -30.41 | -11.10 | -20.67 | -1.72 |
+| pfollower and core from DC inputs (sum_stage) | -21.76 | -25.91 | -12.63 | -7.27 |
+
+The core's step is closest at tt and ss_hot (kept_is_closest 1), the pfollower-and-core step at ss_cold and ff_hot.
+Its parts are below, each against the fundamental with its phase against the fundamental's cube.
+
+| corner | C-V part (cv_part) | edge part (edge_part) | core's step | transistors' hold-mode term, against the track term |
+|---|---|---|---|---|
+| tt | -67.80 at 1.2 | -76.88 at -176.6 | -71.56 at 0 | -71.70 at 162.5 |
+| ss_cold | -69.63 at 1.8 | -79.40 at -174.4 | -73.02 at 0 | -70.21 at 161.2 |
+| ss_hot | -70.25 at 2.8 | -80.98 at -170.2 | -73.19 at 0 | -72.60 at 167.6 |
+| ff_hot | -72.24 at 2.0 | -87.78 at -168.2 | -73.80 at 0 | -78.57 at -170.9 |
+
+The C-V charge is the larger part at every corner, and the edges take about a third of it back at tt and ss_cold
+and less when hot. At ff_hot the core's step misses by 4.8 dB. Its copies take vgp's fall from the record's common mode,
+scaled to each level; in the pfollower-and-core run S1 pulls each copy's vgp down against its own pCS, and that
+run comes within 2.2 dB there (-76.35 dBc) while it misses more than the core's step at tt. Why the two differ at
+ff_hot was not traced further.
+
+The model against the transistors with the kept terms is below (make model_corners, 2026-12-23). model_agreement
+(tt) is met, and so is model_residue_phase, a project row on the residue's phase at tt.
+
+| corner | SFDR, model / transistors | error | residue phase error | hold-mode term error |
+|---|---|---|---|---|
+| tt | 78.06 / 79.53 | 1.47 dB | 2.5 deg | 0.14 dB, -1.4 deg |
+| ss_cold | 83.07 / 79.88 | 3.19 dB | -19.6 deg | 2.81 dB, 2.1 deg |
+| ss_hot | 79.75 / 77.84 | 1.91 dB | 9.6 deg | 0.59 dB, -3.9 deg |
+| ff_hot | 82.27 / 74.17 | 8.10 dB | 23.9 deg | 4.78 dB, -16.1 deg |
+
+ss_cold and ff_hot stay beyond 3 dB and are listed in signoff/pending (model_terms).
+
 **A static track term from separate gate, bulk and drain sweeps missed the follower's distortion.** Symptom: the
 third-order coefficient of the nSF stage built from gm, gmb and gds alone was far from that of a DC sweep of the
 follower with its current source. Cause: the body effect changes gm (the u v cross terms), and in a follower the
@@ -860,21 +964,21 @@ fixed and the bench takes its phases from it. Run: make pytest (76 tests), the m
 **SFDR against amplitude and frequency.** `make sweeps` (docs/sweeps.py) draws the model of each corner from `make
 model_corners` and puts on the same axes the sfdr bench's figures at 200 and 600 mVpp (121.09 MHz) and at 35.16 and
 199.22 MHz (k = 9 and 51 of 64, 400 mVpp), each run with signoff sim sfdr --at at the four corners, beside the
-bench's own point at 400 mVpp and 121.09 MHz. It was run on the retuned cells on 2026-12-22 (`make -o model_corners
-sweeps` with four corners at a time, after that day's `make model_corners`). The transistor points are listed below
-against the model.
+bench's own point at 400 mVpp and 121.09 MHz. It was run on 2026-12-23 on the circuit as it stands (clkgen at its
+edge widths) with the coupled-node model and the core's held step: the four --at runs two at a time, then
+docs/sweeps.py, after that day's `make model_corners`. The transistor points are listed below against the model.
 
 | corner | 200 mVpp | 600 mVpp | 35.16 MHz | 199.22 MHz |
 |---|---|---|---|---|
-| tt | 88.61 (model 83.87) | 78.35 (64.79) | 82.99 (72.64) | 74.63 (70.19) |
-| ss_cold | 85.38 (91.03) | 67.94 (71.95) | 89.09 (84.57) | 74.67 (72.41) |
-| ss_hot | 92.18 (101.27) | 67.60 (82.19) | 77.61 (96.06) | 79.16 (77.94) |
-| ff_hot | 86.99 (100.03) | 66.35 (80.94) | 73.24 (86.14) | 76.34 (85.52) |
+| tt | 89.11 (model 90.10) | 79.05 (71.01) | 84.42 (80.81) | 75.14 (74.46) |
+| ss_cold | 86.87 (95.11) | 66.85 (76.03) | 87.73 (83.25) | 76.30 (75.59) |
+| ss_hot | 91.46 (91.79) | 67.12 (72.71) | 76.67 (79.36) | 79.27 (76.78) |
+| ff_hot | 86.66 (94.31) | 66.26 (75.23) | 73.01 (80.98) | 76.31 (84.67) |
 
-Figures are SFDR in dBc. Every transistor point is above the sfdr row's 62 dBc, at 600 mVpp too (59.07 dBc at
-ff_hot before the retune). These conditions lie outside the specification's and are recorded only; the cancellation
-is tuned at 400 mVpp and 121 MHz, so it is not at its best at the other points. The model's error is large at most
-points, as the open item above describes.
+Figures are SFDR in dBc. Every transistor point is above the sfdr row's 62 dBc, at 600 mVpp too. These conditions
+lie outside the specification's and are recorded only; the cancellation is tuned at 400 mVpp and 121 MHz, so it is
+not at its best at the other points. At tt the model is within 4 dB at every point but 600 mVpp, where it reads 8
+dB low; at ff_hot it is 7 to 9 dB optimistic at every point, as at the bench's own point (model_terms).
 
 ![SFDR against amplitude](sfdr_vs_amplitude.png)
 
