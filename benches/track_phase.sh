@@ -5,17 +5,16 @@
 # usage: track_phase.sh [-c] [-f "FIN..."] [-v "VARIANT..."] CORNER...
 #        (defaults: -f "121.09375e6 35.15625e6", every variant, tt)
 # benches/sfdr.sp on copies of the project under build/track_phase/CORNER/FIN/,
-# or FIN_ct/ with -c: the clock held low, so that the core tracks throughout
-# and the track read is the continuous track-mode output (no hold check).
 # each with one capacitance of the track path removed or made linear. These
 # are diagnostics, not designs: ideal C and B elements stand in for devices.
 #   as_drawn       no change
 #   rs5            source resistors Rsp, Rsn at 5 rather than 50 ohm
 #   cx_linear      Cx pair as linear capacitors of their track-bias value
+#   cx_none        Cx pair removed
 #   nsf_junction   nSF pair without junctions (source on the hold node)
 #   ncs_junction   nCS pair and cut switches without junctions
 #   amux_junction  amux hold-node switch without junctions
-#   hold_junction  all four above together
+#   hold_junction  all three above together
 #   nsf_cgd        nSF drain from a source that follows vgp at its track
 #                  offset, so Cgd sees no signal; this also takes the signal
 #                  off the nSF's Vds (its output conductance term)
@@ -23,19 +22,21 @@
 #   psf_drain      pSF drain from a source that follows vgp at its track
 #                  offset, so the pSF's Vds and Cgd see no signal (and its
 #                  output conductance term goes too)
-#   cx_none        Cx pair removed
 #   nsf_overlap    nSF pair without gate overlap and fringe capacitance
 #   ncs_overlap    nCS pair without gate overlap and fringe capacitance
 #   pcs_junction   pCS pair without junctions (drain on vgp)
 #   psf_junction   pSF pair without junctions (drain to its well on vgp)
 #   vgp_junction   pCS, pSF and S1 pull-downs without junctions
 # A device without junctions is a copy of the kit's subcircuit whose three
-# junction capacitance factors are 1e-3; one without overlap has LOV 0.1 nm
-# and CFRW 0 in its model cards (the DC current is unchanged). The probe lines added to every deck
-# save vgp and print the track common modes. Each line gives the track HD3
-# and its change from as_drawn at the same corner and tone, as a phasor
-# against the fundamental's cube. With two tones, each change is split into
-# S + D f / f_high: a static part S and a part D that grows with frequency.
+# junction capacitance factors are 1e-3. One without overlap has LOV 0.1 nm
+# and CFRW 0 in its model cards; its DC current is unchanged.
+# With -c the clock is held low, so that the core tracks throughout and the
+# track read is the continuous track-mode output (folders FIN_ct, no hold
+# check). The probe lines added to every deck save vgp and print the track
+# common modes. Each line gives the track HD3 and its change from as_drawn
+# at the same corner and tone, as a phasor against the fundamental's cube.
+# With two tones, each change is split into S + D f / f_high: a static part S
+# and a part D that grows with frequency.
 # Runs on the schematic core (--schematic). The product's files are not changed.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -832,8 +832,12 @@ against -75.05 dBc at -159.1 deg at tt (chain_track_* in make model_corners, 202
 - `make track_phase` (benches/track_phase.sh, copies with one capacitance made linear or taken out, schematic core,
   121.09 and 35.16 MHz) finds one copy that moves it: with the Cx pair made linear at its track value (21.3 fF) the
   track term reads -75.27 dBc at -170.45 deg against -74.83 dBc at -159.95 deg as drawn, a change of -89.5 dBc at
-  89 deg that grows with frequency. The 5 ohm source, the junction-free nSF, nCS, amux, pCS and pSF, and an nSF
-  drain that follows vgp each move it by -103.9 dBc or less.
+  89 deg that grows with frequency (-95.0 dBc at 66.41 MHz, -114.0 dBc at 3.91 MHz). With the pair taken out the
+  change is the same, so its C-V curve matters and not its linear part. The 5 ohm source, the junction-free nSF,
+  nCS, amux, pCS and pSF, an nSF without overlap capacitance and an nSF drain that follows vgp each move it by
+  -101 dBc or less. At ss_hot the Cx copy moves it by -85.0 dBc at 87 deg, from -69.08 dBc at -162.3 deg. Less
+  the cascade's own dynamic term, the missing term at tt was -85.0 dBc at -94 deg, of which Cx carries -90.0 dBc;
+  the -92 dBc left is not traced to one device by the copies.
 
 Cause: the Cx pair's charge is a polynomial in the voltage between a hold node and the other side's vgn, which
 swings with both, and its current enters both nodes. The cascade held Cx as a linear load to ground and vgp as a
