@@ -137,9 +137,10 @@ plots: venv
 	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) docs/plots.py $(P)
 
-# the model against the transistors at the four corners (row model_agreement holds tt), outside CI
+# the model against the transistors at the four corners (row model_agreement holds tt), outside CI,
+# with the pfollower-and-core hold-mode variant that CI's model bench leaves out
 model_corners: venv rtl layout
-	-signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
+	-MODEL_STAGE=1 signoff sim signoff/minthold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model_corners
 
 # SFDR against amplitude and frequency: the model of each corner with sfdr bench points at 200 and
 # 600 mVpp and at 35.2 and 199.2 MHz (k = 9 and 51 of 64), plotted by docs/sweeps.py; not CI

@@ -63,6 +63,9 @@ TERMS = ("dynamic_track", "static_track", "pedestal_cgs", "cx_track", "cx_hold",
          "sum_cv_edge_slope", "sum_core", "sum_stage", "sum")
 VARIANTS = ("reference", "sum_cv", "sum_cv_edge", "sum_cv_edge_slope", "sum_core", "sum_stage")
 KEPT = f"sum_{fit.HOLD_MODE}"
+# The pfollower-and-core step costs 45 s of one core and is never the kept term; make model_corners
+# sets MODEL_STAGE=1, CI's run leaves it out so that the bench grows by less than a minute.
+STAGE = os.environ.get("MODEL_STAGE", "0") == "1"
 
 
 def fail(msg):
@@ -111,10 +114,11 @@ def hold_mode_fits(folder, env, sizes, corner, coef, op):
                                                             corner, t, waves, op.vgl))
     fit.run_ngspice(str(folder / "core_edge.sp"), str(folder / "core_edge.log"))
     coef.core_step = fit.fit_core_edge(str(folder / "core_edge.txt"))
-    (folder / "stage_edge.sp").write_text(fit.stage_edge_deck(env["HEADER"], env["NETLIST"], includes(env["NETLIST"]),
-                                                              corner, t, waves, op))
-    fit.run_ngspice(str(folder / "stage_edge.sp"), str(folder / "stage_edge.log"))
-    coef.stage_step = fit.fit_core_edge(str(folder / "stage_edge.txt"))
+    if STAGE:
+        (folder / "stage_edge.sp").write_text(fit.stage_edge_deck(env["HEADER"], env["NETLIST"],
+                                                                  includes(env["NETLIST"]), corner, t, waves, op))
+        fit.run_ngspice(str(folder / "stage_edge.sp"), str(folder / "stage_edge.log"))
+        coef.stage_step = fit.fit_core_edge(str(folder / "stage_edge.txt"))
 
 
 def main():
@@ -194,7 +198,7 @@ def main():
     figures["chain_track_phase_error_deg"] = errors["track_phase_error_deg"]
 
     misses = {}
-    for total in VARIANTS:
+    for total in VARIANTS if STAGE else VARIANTS[:-1]:
         variant = volterra.split_terms(model, AIN, fin, total)
         errors = fit.term_errors(variant, tr_terms)
         misses[total] = fit.hold_term_miss_db(variant, tr_terms)
@@ -206,7 +210,7 @@ def main():
         figures[f"{total}_sfdr_dbc"] = -20 * math.log10(float(volterra.hd3(model, AIN, fin, total)))
     figures["kept_is_closest"] = float(fit.closest_variant(misses) == KEPT)
 
-    for name in TERMS:
+    for name in TERMS if STAGE else [t for t in TERMS if "stage" not in t]:
         figures[f"{name}_dbc"] = float(20 * np.log10(np.abs(terms[name]) / np.abs(4 * k1) * AIN ** 2))
         figures[f"{name}_deg"] = float(volterra.hd3_phase_deg(model, fin, name))
     figures["model_bw_ghz"] = volterra.bandwidth_hz(model) / 1e9
@@ -254,7 +258,11 @@ def table(coef, op):
     rows.append(("hold_edge", " ".join(f"{v:.4g}" for v in coef.hold_edge) + " V^(1-k)", coef.source["hold_edge"]))
     rows.append(("hold_slope", " ".join(f"{v * 1e12:.4g}" for v in coef.hold_slope) + " ps/V^k", coef.source["hold_slope"]))
     rows.append(("core_step", " ".join(f"{v:.4g}" for v in coef.core_step) + " V^(1-k)", coef.source["core_step"]))
-    rows.append(("stage_step", " ".join(f"{v:.4g}" for v in coef.stage_step) + " V^(1-k)", coef.source["stage_step"]))
+    if STAGE:
+        rows.append(("stage_step", " ".join(f"{v:.4g}" for v in coef.stage_step) + " V^(1-k)",
+                     coef.source["stage_step"]))
+    else:
+        rows.append(("stage_step", "not run: MODEL_STAGE=1 (make model_corners) runs it", ""))
     for name, value, source in rows:
         print(f"# {name:9s} {value}" + (f"  [{source}]" if source else ""))
 

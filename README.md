@@ -51,7 +51,7 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 2ce7cc6 on 2026-12-23, beside a copy of the
+Every figure below comes from `.ci/run` on a clean clone of commit b29f3bc on 2026-12-23, beside a copy of the
 shared folder, which ran `signoff run` on `signoff/clkgen.toml`, `signoff/minthold.toml` and `signoff/sfcore.toml`.
 The switched-follower core (sfcore) and the clock generator (clkgen) are simulated as extracted from their layouts
 (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst corner comes
@@ -77,7 +77,7 @@ The locked rows of the specification are listed in the table below.
 | function | >= 50 dB | SINAD 55.95 dB (65.95 / 55.95 / 63.11 / 67.30) | ss_cold | extracted core | signoff run, bench sfdr |
 | buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23) | ff_hot | schematic | signoff run, bench buffer_loop |
 | sfdr_stretch (stretch) | >= 70 dBc | 80.08 dBc | tt | extracted core | signoff run, bench sfdr |
-| model_agreement | <= 3 dB | 7.69 dB, not met (signoff/pending) | tt | model, extracted core | signoff run, bench model |
+| model_agreement | <= 3 dB | 1.47 dB (model 78.06 dBc against the transistors' 79.53 dBc) | tt | model, extracted core | signoff run, bench model |
 | seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff run, bench seq |
 | seq_reset | 0 outputs | 0 unknown outputs | none (Icarus) | RTL | signoff run, bench seq |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns | 0 violations, setup 0.159 ns, hold 0.190 ns | slow and fast Liberty, 5 % derate | routed and extracted block | signoff run, bench flow |
@@ -103,6 +103,7 @@ The project's own rows come from the same run and are listed below. They are hel
 | bandwidth_clocked | >= -3 dB | -2.217 dB (-1.392 / -1.342 / -2.217 / -1.588) | ss_hot |
 | ripple_sidebands | >= 62 dBc | 58.15 dBc (62.21 at tt, met), not met at ss_hot (signoff/pending) | ss_hot |
 | edge_ripple | <= 3 ps | 2.10 ps (0.90 / 2.10 / 1.63 / 0.14) | ss_cold |
+| model_residue_phase | <= 30 deg | 2.50 deg, the model's held HD3 against the transistors' in phase | tt |
 
 The cancellation is the held HD3 against the HD3 of the same output read 30 ps after the clock's crossing, before
 the hold edge. Before the cancellation's retune (commit e2548d1) it read 4.67 / 9.01 / 0.64 / 0.58 dB and sfdr
@@ -225,7 +226,7 @@ record's hold edges, and its C-V part (the Cx pair and the nSF's Cgs) and edge p
 `minthold/fit.py` fits the coefficients from short ngspice sweeps of device copies and block ports at one corner.
 The `model` bench runs both, writes the fitted model to `model.json` in its run folder, and compares it with a
 clocked run of the sfdr bench's circuit term by term (rows model_agreement and model_residue_phase, typical
-corner), with every hold-mode variant and the followers in cascade printed beside the kept model. `make
+corner), with the hold-mode variants and the followers in cascade printed beside the kept model. `make
 model_corners` runs it at the four corners, and docs/design-notes.md (section 8) holds the trace, the variants and
 the figures. At ss_cold and ff_hot the model is more than 3 dB from the transistors (signoff/pending,
 model_terms). `make sweeps` draws it against amplitude and frequency with transistor points from the sfdr bench

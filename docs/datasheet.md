@@ -19,10 +19,11 @@ capacitor Ck on each hold node lifts both nodes in common mode, so that they hol
 level, where the off follower leaks less. The technique follows "An Active Track and Hold Circuit With Linearity
 Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024 (Sections III and IV).
 
-At the worst of the four corners the extracted circuit reaches 74.14 dBc of SFDR with the held HD3 4.01 dB below the
-track value's, 1.255 GHz of track-mode bandwidth and 1.613 mV of droop over a 1 us test-mode hold. The noise
-estimate is at most 157.4 uV rms, and the power at tt is 4.54 mW with the test buffers on. The sidebands of supply
-ripple beside a full-scale tone miss a project row of the design, and the model misses its row at tt (section 4.5).
+At the worst of the four corners the extracted circuit reaches 73.88 dBc of SFDR with the held HD3 3.75 dB below the
+track value's, 1.255 GHz of track-mode bandwidth and 1.670 mV of droop over a 1 us test-mode hold. The noise
+estimate is at most 157.4 uV rms, and the power at tt is 5.00 mW with the test buffers on (run [1], section 4). The
+sidebands of supply ripple beside a full-scale tone miss a project row of the design at ss_hot. The model meets its
+row at tt, and is beyond 3 dB of the transistors at ss_cold and ff_hot (section 4.5).
 
 A test mode stretches one hold to a programmed number of clock periods and routes the held nodes through
 unity-gain buffers to the test pads. A synthesisable SystemVerilog sequencer orders the test path and the
@@ -130,66 +131,72 @@ in its condition.
 
 | run | what was run |
 |---|---|
-| [1] | `.ci/run` on clean clones of commit 89ed53a, with the shared folder beside it and without it, each of which ran `signoff run signoff/minthold.toml` and `signoff run signoff/sfcore.toml` with the same figures (the README's results) |
-| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the same circuit and benches, with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
-| [3] | `make crossings` on the drawn core, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
-| [4] | `make cancel_attempts` on the drawn core, 2026-12-22: the cells before the cancellation's retune (commit e2548d1) and the final cells (docs/design-notes.md, section 1) |
+| [1] | `.ci/run` on a clean clone of commit b29f3bc, 2026-12-23, beside a copy of the shared folder: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml, with sfcore and clkgen drawn and extracted (exit 0, 31.2 minutes wall and 229 CPU-minutes on 8 cores shared with other runs; the README's results) |
+| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit of commit 89ed53a, with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
+| [3] | `make crossings` on the circuit of commit 89ed53a, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
+| [4] | `make cancel_attempts`, 2026-12-22, on the cells before the cancellation's retune (commit e2548d1) and on the final cells, the circuit of commit 89ed53a (docs/design-notes.md, section 1) |
+| [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted before its edge widths: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml |
+| [6] | `make signoff` on commit ce0150a, with clkgen at its edge widths, drawn and extracted: `signoff run` of the three configurations |
 
-| [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml |
-| [6] | `make signoff` on commit ce0150a, with clkgen at its edge widths, drawn and extracted: `signoff run` of the three configurations (the README's results) |
+In run [1] signoff/sfcore.toml ends SIGNOFF PASS. signoff/minthold.toml ends SIGNOFF OPEN with ripple_sidebands
+missed at ss_hot, and signoff/clkgen.toml with the planted x-strap fault not caught, both listed in signoff/pending.
+Between commits ce0150a and b29f3bc only the model changed, so runs [1] and [6] simulate the same circuit, and
+every figure this datasheet took from run [6] reads the same in run [1]. Run [6] is named only for the records of
+the ripple plot.
 
-Where runs [1] and [2] cover the same bench and corner, their figures agree to the digits printed. Runs [1] to [4]
-simulated clkgen as a schematic with estimated wire loads. Sections 4.2, 4.4 and 7 and the README's results are of
-run [6], with clkgen extracted at its edge widths. The other figures are of runs [1] to [4] and have not been rerun
-with clkgen drawn.
-At tt the sfdr bench moved from 79.19 to 79.06 dBc with it (docs/design-notes.md, section 7).
+Runs [2] and [3] and the final cells of run [4] are the circuit of commit 89ed53a. Its core is the one of run [1],
+but its clkgen was a schematic with estimated wire loads, and those figures have not been rerun with clkgen drawn.
+Run [2] read the same figures as CI on that commit to the digits printed, 79.19 dBc of SFDR at tt and 74.14 dBc at
+ff_hot, against 80.08 and 73.88 dBc in run [1].
 
-The view of each figure is given as E or S. E is the switched-follower core extracted from its layout
-(capacitance only) inside the rest of the circuit, whose blocks are schematics with junction areas and estimated
-wire loads. S is the schematic of the block alone. M is the model (minthold/volterra.py) with its coefficients fitted
-from the extracted circuit at the corner.
+The view of each figure is given as E, S or M. E is the switched-follower core and clkgen extracted from their
+layouts (capacitance only) inside the rest of the circuit, whose blocks are schematics with junction areas and the
+estimated wire loads between blocks. S is the schematic of the block alone. M is the model (minthold/volterra.py)
+with its coefficients fitted from the extracted circuit at the corner.
 
 ### 4.1 Sampling and linearity
 
 The held-sample figures are taken at fs = 250 MS/s with 400 mVpp at 121.09 MHz (31/64 fs) on a 64-hold
 coherent record. Each hold is read three times: the track value 30 ps after the clock's 50 % crossing, before the
-hold edge (88 to 133 ps after the crossing at vdd / 2 over the corners), and the held value early (0.6 to 0.9 ns)
+hold edge (101 to 158 ps after the crossing at vdd / 2 over the corners), and the held value early (0.6 to 0.9 ns)
 and late (1.5 to 1.9 ns). The late reading is the held value, and the change between the two hold readings counts
 as error in SINAD. The cancellation is the track value's HD3 less the held value's; the hold-mode term is the held
 third harmonic less the track one, as phasors, with its phase against the track term.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| SFDR | | 74.14 (ff_hot) | 79.19 | 79.32 (ss_cold) | dBc | >= 62, >= 70 (project row) | E [1] |
-| SFDR with mismatch | worst of 10 samples, tt | 77.92 | | | dBc | >= 58 | E [1] |
-| SFDR, stretch goal | tt | | 79.19 | | dBc | >= 70 | E [1] |
+| SFDR | | 73.88 (ff_hot) | 80.08 | 80.08 (tt) | dBc | >= 62, >= 70 (project row) | E [1] |
+| SFDR with mismatch | worst of 10 samples, tt | 78.78 | | | dBc | >= 58 | E [1] |
+| SFDR, stretch goal | tt | | 80.08 | | dBc | >= 70 | E [1] |
 | SFDR at the crossings | sf and fs at 1.14 V, -20 C and 1.26 V, 85 C, ss_cold with bcs, ff_hot at 1.14 V and with wcs | 69.66 (sf, 1.26 V, 85 C) | | 90.34 (fs, 1.26 V, 85 C) | dBc | >= 66 (crossings) | E [3] |
-| cancellation | track HD3 less held HD3 | 4.01 (ff_hot) | 4.14 | 9.25 (ss_cold) | dB | >= 3 | E [1] |
-| cancellation with mismatch | 10 samples, tt | 2.57 | | 6.59 | dB | open (section 4.5) | E [1] |
-| cancellation with mismatch | first 3 samples of the same series, ff_hot | 3.24 | | 3.94 | dB | | E, signoff sim sfdr --corner ff_hot --samples 3 |
+| cancellation | track HD3 less held HD3 | 3.75 (ff_hot) | 5.04 | 9.85 (ss_cold) | dB | >= 3 | E [1] |
+| cancellation with mismatch | 10 samples, tt | 3.42 | | 7.39 | dB | open (section 4.5) | E [1] |
+| cancellation with mismatch | first 3 samples of the same series, ff_hot | 3.24 | | 3.94 | dB | | E, signoff sim sfdr --corner ff_hot --samples 3, 2026-12-22, circuit of commit 89ed53a |
 | cancellation at the crossings | as SFDR at the crossings | -1.20 (fs, 1.14 V, -20 C) | | 14.54 (fs, 1.26 V, 85 C) | dB | open (section 4.5) | E [3] |
-| track HD3 | 30 ps after the clock's crossing | -75.05 (tt) | -75.05 | -69.13 (ss_hot) | dBc | | E [1] |
-| hold-mode term | size, phase against the track term | -78.66 at -172.8 deg (ff_hot) | -71.54 at 162.6 deg | -69.66 at 160.8 deg (ss_cold) | dBc | | E [1] |
-| SINAD | early-to-late change counted | 56.09 (ss_cold) | 66.50 | 67.47 (ff_hot) | dB | >= 50 | E [1] |
-| HD3 | tt and ff_hot only | -79.19 (tt) | -79.19 | -74.14 (ff_hot) | dBc | | E [2] |
-| HD2 | tt and ff_hot only | -95.21 (tt) | -95.21 | -91.90 (ff_hot) | dBc | | E [2] |
-| gain at 121 MHz | held output over the source's open-circuit voltage, tt and ff_hot only | -3.20 (ff_hot) | -2.86 | -2.86 (tt) | dB | | E [2] |
-| change inside a hold | rms, early to late reading | 0.037 (ff_hot) | 0.047 | 0.164 (ss_cold) | mV | <= 0.2 | E [1] |
-| hold-entry common-mode step | mean, tt and ff_hot only | 53.67 (ff_hot) | 57.71 | 57.71 (tt) | mV | | E [2] |
+| track HD3 | 30 ps after the clock's crossing | -75.04 (tt) | -75.04 | -69.24 (ss_hot) | dBc | | E [1] |
+| hold-mode term | size, phase against the track term | -79.02 at -169.7 deg (ff_hot) | -71.92 at 162.9 deg | -70.62 at 161.2 deg (ss_cold) | dBc | | E [1] |
+| SINAD | early-to-late change counted | 55.95 (ss_cold) | 65.95 | 67.30 (ff_hot) | dB | >= 50 | E [1] |
+| HD3 | | -80.08 (tt) | -80.08 | -73.88 (ff_hot) | dBc | | E [1] |
+| HD2 | | -100.56 (ss_cold) | -95.30 | -91.38 (ff_hot) | dBc | | E [1] |
+| gain at 121 MHz | held output over the source's open-circuit voltage | -3.22 (ff_hot) | -2.87 | -2.63 (ss_cold) | dB | | E [1] |
+| change inside a hold | rms, early to late reading | 0.037 (ff_hot) | 0.050 | 0.166 (ss_cold) | mV | <= 0.2 | E [1] |
+| hold-entry common-mode step | mean | 51.90 (ff_hot) | 55.51 | 72.75 (ss_hot) | mV | | E [1] |
 | track-mode bandwidth | -3 dB from the 100 ohm source to outp - outn | 1.255 (ss_hot) | 1.582 | 1.637 (ss_cold) | GHz | >= 1 | E [1] |
-| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.163 (ss_hot) | -2.024 | -1.983 (ss_cold) | dB | | E [2] |
-| clocked response | held 1023 MHz tone against one at 117 MHz | -2.242 (ss_hot) | -1.401 | -1.364 (ss_cold) | dB | >= -3 | E [1] |
+| track-mode gain | 1 MHz, outp - outn over the source's open-circuit voltage | -2.163 (ss_hot) | -2.024 | -1.983 (ss_cold) | dB | | E [1] |
+| clocked response | held 1023 MHz tone against one at 117 MHz | -2.217 (ss_hot) | -1.392 | -1.342 (ss_cold) | dB | >= -3 | E [1] |
 | output noise | differential, track-mode .noise plus 2kT/C on the simulated hold-node capacitance, an upper bound | 126.7 (ss_cold) | 141.4 | 157.4 (ff_hot) | uV rms | <= 200 | E and M, estimate [1] |
-| FoM_SFDR | SFDR + 10 log(fs / 2P), P at tt (5.00 mW) | 177.9 (ff_hot) | 184.1 | | dB | | E [6] |
-| model SFDR against the transistors | abs difference, tt | | 7.36 | | dB | <= 3, not met | M [1] |
-| nSF track current | late in a clocked track phase | 1013 (ss_cold) | 1142 | 1176 (ff_hot) | uA | >= 900 | E [1] |
+| FoM_SFDR | SFDR + 10 log(fs / 2P), fs = 250 MS/s, P at tt (5.00 mW) | 177.9 (ff_hot) | 184.1 | | dB | | E [1] |
+| model SFDR against the transistors | abs difference, tt (model 78.06 dBc, transistors 79.53 dBc) | | 1.47 | | dB | <= 3 | M [1] |
+| model HD3 residue against the transistors | phase difference, tt | | 2.50 | | deg | <= 30 (project row) | M [1] |
+| nSF track current | late in a clocked track phase | 1023 (ss_cold) | 1143 | 1176 (ff_hot) | uA | >= 900 | E [1] |
 | pCS track current | late in a clocked track phase | 1008 (ss_cold) | 1090 | 1165 (ff_hot) | uA | >= 900 | E [1] |
 
 Before the cancellation's retune (commit e2548d1, run [4]) the SFDR read 65.86 dBc at ff_hot and 76.83 dBc at tt,
 with 0.58 and 4.67 dB of cancellation, and the power 4.49 mW (power bench, CI on commit b6c72bb), so FoM_SFDR was
-170.3 dB at the worst corner and 181.3 dB at tt. The retune costs 0.05 mW. The mismatch statistics of 100 samples
-were taken on the circuit before the retune and are not repeated here (docs/design-notes.md, section Mismatch
-runs).
+170.3 dB at the worst corner and 181.3 dB at tt. The retune cost 0.05 mW (4.54 mW, CI on commit 89ed53a), and
+clkgen's edge widths 0.44 mW (4.56 mW in run [5], 5.00 mW in run [1]). The mismatch statistics of 100 samples were
+taken on the circuit of commit d9a9dca, before the retune, and are not repeated here (docs/design-notes.md, section
+Mismatch runs).
 
 The noise figure counts the follower's own noise twice, once in the track-mode integral and again through kT/C,
 because ngspice has no periodic noise analysis. It is an estimate and an upper bound. Its kT/C term is the
@@ -203,12 +210,12 @@ ripple, so its row runs with the kit's mismatch models. The ripple rows take 25 
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 50.80 | | | dB | >= 40 | E [6] |
+| PSRR | 25 mV at 10 MHz on vdd, zero input, worst of 10 samples, tt | 50.80 | | | dB | >= 40 | E [1] |
 | PSRR | the same at ss_cold, ss_hot and ff_hot, worst of 10 samples at each | 51.84 (ss_hot) | | 53.16 (ff_hot) | dB | | E [3] |
-| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 17.84 | | 18.13 | dB | | E [6] |
-| ripple sidebands | larger sideband of the held record, below the tone | 58.15 (ss_hot) | 62.21 | 66.04 (ff_hot) | dBc | >= 62 at tt and ss_hot, not met at ss_hot | E [6] |
-| hold edge movement | peak to peak over the record, at half the supply | 0.14 (ff_hot) | 0.90 | 2.10 (ss_cold) | ps | <= 3 | E [6] |
-| power | tt, test buffers on | | 5.00 | | mW | <= 11 | E [6] |
+| ripple common-mode rejection | common mode of the held output, 10 samples, tt | 17.84 | | 18.13 | dB | | E [1] |
+| ripple sidebands | larger sideband of the held record, below the tone | 58.15 (ss_hot) | 62.21 | 66.04 (ff_hot) | dBc | >= 62 at tt and ss_hot, not met at ss_hot | E [1] |
+| hold edge movement | peak to peak over the record, at half the supply | 0.14 (ff_hot) | 0.90 | 2.10 (ss_cold) | ps | <= 3 | E [1] |
+| power | tt, test buffers on | | 5.00 | | mW | <= 11 | E [1] |
 
 The ripple bench splits each record's sidebands into a gain part (the upper sideband and the conjugate of the
 lower add) and a time part (they cancel). The track value is read 30 ps after the clock's crossing, before hold
@@ -216,19 +223,19 @@ rises, so its parts are those of the track path alone. The figures below are in 
 
 | corner | track gain | track time | held gain | held time | hold edge slope (ps/V) | run |
 |---|---|---|---|---|---|---|
-| tt | -64.67 | -65.69 | -82.77 | -62.91 | -17.7 | E [6] |
-| ss_cold | -58.50 | -59.10 | -64.13 | -64.12 | -41.4 | E [6] |
-| ss_hot | -59.88 | -61.32 | -65.93 | -60.81 | -32.6 | E [6] |
-| ff_hot | -66.61 | -66.52 | -81.14 | -67.52 | +2.1 | E [6] |
+| tt | -64.67 | -65.69 | -82.77 | -62.91 | -17.7 | E [1] |
+| ss_cold | -58.50 | -59.10 | -64.13 | -64.12 | -41.4 | E [1] |
+| ss_hot | -59.88 | -61.32 | -65.93 | -60.81 | -32.6 | E [1] |
+| ff_hot | -66.61 | -66.52 | -81.14 | -67.52 | +2.1 | E [1] |
 
 The hold cancels most of the track path's gain part and adds a time part of its own, from the clock path: the
 hold edge, S1's fall of vgp and the pCS cut move with the supply. clkgen's edge widths cut the edge's slope about
-3.5 times (-72.0 to -17.7 ps/V at tt, -125.5 to -32.6 ps/V at ss_hot, against run [5]), which met the row at tt;
-at ss_hot the sampling instant still moves 8.5 ps peak to peak while the edge moves 1.6 ps, from S1's slow fall of
-vgp against the pCS current. The track path's parts come from the pCS, the
-nSF drain and the nMOS bias legs. The terms partly cancel, so a trace with one group of devices at a time on a
-clean supply meets the row at ss_hot only with all four taken out together (docs/design-notes.md, section 1,
-`make ripple_trace`).
+3.5 times (-72.0 to -17.7 ps/V at tt, -125.5 to -32.6 ps/V at ss_hot, run [5] against run [1]), which met the row
+at tt. At ss_hot the sampling instant still moves 8.5 ps peak to peak while the edge moves 1.6 ps (run [1]), from
+S1's slow fall of vgp against the pCS current. The track path's parts come from the pCS, the nSF drain and the nMOS
+bias legs. The terms partly cancel, so a trace with one group of devices at a time on a clean supply meets the row
+at ss_hot only with all four taken out together (`make ripple_trace` on the cells of commit 2ac91e9, with a
+schematic core and clkgen a schematic with wire loads, docs/design-notes.md, section 1).
 
 ![Ripple sidebands at tt and ss_hot](ripple_sidebands.png)
 
@@ -242,13 +249,13 @@ hold_cycles = 260 (section 6).
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| droop | +200 mV held, reads at t0 + 22 ns and t0 + 1022 ns | 0.0761 (tt) | 0.0761 | 1.613 (ff_hot) | mV | <= 3 | E [1] |
+| droop | +200 mV held, reads at t0 + 22 ns and t0 + 1022 ns | 0.0897 (tt) | 0.0897 | 1.670 (ff_hot) | mV | <= 3 | E [1] |
 | droop | ff, 1.14 V, 85 C, bcs | | | 1.99 | mV | | E [3] |
-| pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0654 (ff_hot) | 0.1426 | 0.1728 (ss_hot) | mV | <= 10 | E [1] |
+| pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0621 (ff_hot) | 0.1431 | 0.1736 (ss_hot) | mV | <= 10 | E [1] |
 | test buffer phase margin | unity gain into 5 pF | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
 | test buffer tail margin | Vds - Vdsat, least of 0.30, 0.32 and 0.56 V in | 65.41 (ss_cold) | 188.8 | 330.3 (ff_hot) | mV | >= 50 | S [1] |
 | bias error after start-up | vdd ramped in 1 us, 200 ns after the ramp, ss_cold and ff_hot only | | | < 0.001 | mV | <= 5 | E [1] |
-| first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0025 (ff_hot) | | 0.0566 (ss_cold) | mV | <= 0.5 | E [1] |
+| first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0072 (ff_hot) | | 0.0493 (ss_cold) | mV | <= 0.5 | E [1] |
 
 ### 4.4 Clock and bias
 
@@ -257,37 +264,37 @@ figures late in a clocked track phase at both input peaks.
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| skew of hold against ncut | abs, at vdd / 2 | 0.168 (tt) | 0.168 | 0.729 (ff_hot) | ps | <= 3 | E [6] |
-| pcut after hold | at the sampling edge | 30.28 (ff_hot) | 37.16 | 51.19 (ss_hot) | ps | >= 0 | E [6] |
-| non-overlap | hold falling to the sources switching on | 70.72 (ff_hot) | 93.15 | 131.1 (ss_hot) | ps | >= 50 | E [6] |
-| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [6] |
-| pCS margin | Vds - Vdsat, ss_cold only | 59.58 | | | mV | >= 50 | E [6] |
-| nCS margin | Vds - Vdsat, ss_cold only | 143.7 | | | mV | >= 50 | E [6] |
+| skew of hold against ncut | abs, at vdd / 2 | 0.168 (tt) | 0.168 | 0.729 (ff_hot) | ps | <= 3 | E [1] |
+| pcut after hold | at the sampling edge | 30.28 (ff_hot) | 37.16 | 51.19 (ss_hot) | ps | >= 0 | E [1] |
+| non-overlap | hold falling to the sources switching on | 70.72 (ff_hot) | 93.15 | 131.1 (ss_hot) | ps | >= 50 | E [1] |
+| hold glitches | stretch rising and falling through the latch | 0 | 0 | 0 | edges | 0 | E [1] |
+| pCS margin | Vds - Vdsat, ss_cold only | 59.58 | | | mV | >= 50 | E [1] |
+| nCS margin | Vds - Vdsat, ss_cold only | 143.7 | | | mV | >= 50 | E [1] |
 | nCS margin | mos_sf crossing: sf, 1.14 V, -20 C | 74.8 | | | mV | >= 50 | E [3] |
 | nCS margin | sf, 1.26 V, 85 C | 26.7 | | | mV | 50, listed | E [3] |
 
 ### 4.5 Unmet rows and open items
 
-The rows and findings below are not met in this edition. Each stands in signoff/pending with its
-reason and best figure.
+The rows and findings below are open in this edition. Each stands in signoff/pending with its reason.
 
 | item | best figure | limit or target | status |
 |---|---|---|---|
-| model_agreement (locked row) | 7.36 dB at tt (model 71.83 dBc, transistors 79.19 dBc) | <= 3 dB at tt | Not met since the cancellation's retune. Three hold-mode terms were judged term by term at the four corners and none is kept (section 8). |
-| ripple_sidebands (project row) | 62.21 dBc at tt, 58.15 dBc at ss_hot [6] | >= 62 dBc at tt and ss_hot | Met at tt, not at ss_hot. The hold adds a time term, because the sampling instant follows the pCS cut and S1's fall of vgp, whose speed moves with the supply (section 4.2). clkgen's edge widths, kept, cut the edge's part; of the other recorded attempts none is kept. |
+| ripple_sidebands (project row) | 62.21 dBc at tt, 58.15 dBc at ss_hot [1] | >= 62 dBc at tt and ss_hot | Met at tt, not at ss_hot. The hold adds a time term, because the sampling instant follows the pCS cut and S1's fall of vgp, whose speed moves with the supply (section 4.2). clkgen's edge widths, kept, cut the edge's part. None of the other recorded attempts is kept (`make attempts`, group f3, on the cells of commit 2ac91e9, clkgen a schematic with wire loads). |
 | cancellation between the corners | -1.20 dB at fs, 1.14 V, -20 C; -0.33 dB at sf, 1.14 V, -20 C; -0.40 dB at ss_cold with bcs; 2.90 dB at sf, 1.26 V, 85 C | 3 dB (the row holds the four corners) | Open. SFDR stays at 69.66 dBc or more there [3]. |
-| cancellation with mismatch | 2.57 dB in sample 7 of 10 at tt | 3 dB (the row holds the four corners without mismatch) | Open. sfdr_mismatch is met. |
+| cancellation with mismatch | 3.42 dB in sample 7 of 10 at tt [1] | 3 dB (the row holds the four corners without mismatch) | Listed as cancellation_mismatch. Every sample of run [1] is above 3 dB, against 2.57 dB in the same sample with clkgen a schematic (cells of commit 491b719), and sfdr_mismatch is met. |
 | nCS margin at the hot fast-pMOS crossing | 26.7 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR there is 69.66 dBc [3]. |
-| hold change at a crossing | 0.205 mV at ss_cold with bcs | 0.2 mV (the row holds the four corners) | Open, with the gate line's tail (hold_tail). |
-| model terms (open item model_terms) | track term within 1.24 to 2.59 dB, hold-mode term within 0.42 to 6.39 dB | 1.5 dB and 3 dB at every corner | Open (section 8). |
-| ripple common-mode rejection | 18.55 dB at tt, worst of 10 samples | 20 dB (design target) | Open. The differential psrr row is met. |
-| off-core leakage difference | 15.48 nA at ff_hot (make leakage) | 1 nA (design target) | Open. The droop row is met. |
-| vgp capacitance | 749 fF at ss_cold | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
+| hold change at a crossing | 0.205 mV at ss_cold with bcs [3] | 0.2 mV (the row holds the four corners) | Open, with the gate line's tail (hold_tail). |
+| model terms (open item model_terms) | SFDR 3.19 dB from the transistors at ss_cold and 8.10 dB at ff_hot (`make model_corners`, 2026-12-23) | 3 dB at every corner (model_agreement holds tt only) | Open. The model is beyond 3 dB on SFDR at ss_cold and ff_hot, listed as model_terms. At ff_hot the core's held step is larger than the transistors' hold-mode term (section 8). |
+| ripple common-mode rejection | 17.84 dB at tt, worst of 10 samples [1] | 20 dB (design target) | Open. The differential psrr row is met. |
+| off-core leakage difference | 15.48 nA at ff_hot (`make leakage`, 2026-12-22, circuit of commit 89ed53a) | 1 nA (design target) | Open. The droop row is met. |
+| vgp capacitance | 749 fF at ss_cold (headroom bench) [1] | 0.2 pF (design target) | Open. Both bandwidth rows are met. |
 
 ## 5 Typical performance curves
 
-The curves below are drawn by `make plots` (docs/plots.py) from the records of run [2]. The spectra are measured
-with minthold/spectrum.py, the code that the sfdr bench uses.
+The curves below are drawn by `make plots` (docs/plots.py) from the records of run [2], and the ripple sidebands
+from those of run [6]. Run [2] was made on the circuit of commit 89ed53a, with clkgen a schematic, so its curves
+differ a little from the figures of run [1] in section 4. The spectra are measured with minthold/spectrum.py, the
+code that the sfdr bench uses.
 
 ![Held-sample spectrum at tt](spectrum_tt.png)
 
@@ -295,7 +302,8 @@ The held-sample spectrum at tt. HD3 sets the SFDR, and HD2 and the other spurs l
 
 ![Held-sample spectrum at ff_hot](spectrum_ff_hot.png)
 
-The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -74.1 dBc, while HD2 stays at -91.9 dBc.
+The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -74.1 dBc, while HD2 stays at -91.9 dBc
+(run [1] reads -73.88 and -91.38 dBc).
 
 ![Track-mode response at the four corners](track_response.png)
 
@@ -311,8 +319,8 @@ the common mode of the worst sample against the ripple.
 ![Ripple sidebands beside a full-scale tone](ripple_sidebands.png)
 
 The held-sample spectrum with 25 mV of 11.72 MHz ripple on vdd and 400 mVpp at 121.09 MHz, at tt and ss_hot. The
-sidebands at fin - fr and fin + fr (bins 28 and 30, the upper one folded about fs / 2) miss the project row's
--62 dBc at both corners.
+sidebands at fin - fr and fin + fr (bins 28 and 30, the upper one folded about fs / 2) meet the project row's
+-62 dBc at tt (-62.21 dBc) and miss it at ss_hot (-58.15 dBc).
 
 ![Droop over the 1 us test-mode hold](droop.png)
 
@@ -344,11 +352,12 @@ one that rtl/seq.sv makes, counted in clock periods T (4 ns).
 
 tsel and tbuf_en move on clk's falling edge, in the track phase. The mux then switches while the core drives the
 hold node, and no held sample shares charge with the buffer input. The buffer input then loads the hold node,
-and the held value at constant input changes by 2.70 mV at tt (3.60 mV at ss_cold, 3.01 mV at ss_hot, 2.41 mV at
+and the held value at constant input changes by 2.59 mV at tt (3.51 mV at ss_cold, 2.88 mV at ss_hot, 2.39 mV at
 ff_hot) between the hold before tsel's edge and the fifth hold after it, a lasting change that the pads follow (run
-[1], droop bench, tsel_shift_mv). The first hold after the edge lies 0.39 mV from the fifth at tt, and 7.53 mV at
+[1], droop bench, tsel_shift_mv). The first hold after the edge lies 0.45 mV from the fifth at tt, and 7.33 mV at
 ss_cold, where the core does not re-track the buffer input's charge within the track phase (tsel_sample_mv). Only
-that sample at test entry is disturbed, at least 226 ns before the stretched hold. A test reading is therefore compared only with other readings taken in test mode.
+that sample at test entry is disturbed, at least 226 ns before the stretched hold. A test reading is therefore
+compared only with other readings taken in test mode.
 
 rst_n is synchronous and must be low over one rising clk edge and the falling edge after it. Until then tsel and
 tbuf_en are unknown, and after it every output is low. A reset asserted during a stretched hold ends stretch at the
@@ -383,14 +392,14 @@ simulates both extracted. The two are listed below.
 
 | block | size | area | wiring | own bench and row | planted fault | run |
 |---|---|---|---|---|---|---|
-| sfcore | 68.9 x 121.6 um | 8374 um2 | 472 fF | bw, bandwidth >= 1.0 GHz | Cx pair uncrossed, fails LVS | [6] |
-| clkgen | 105.3 x 45.7 um | 4808 um2 | 388 fF | clkgen, clock_skew <= 3 ps | transmission gates' pMOS halves swapped, fails LVS; strap of x 200 um too long, not caught (signoff/pending) | [6] |
+| sfcore | 68.9 x 121.6 um | 8374 um2 | 472 fF | bw, bandwidth >= 1.0 GHz (1.255 GHz at ss_hot) | Cx pair uncrossed, fails LVS | [1] |
+| clkgen | 105.3 x 45.7 um | 4808 um2 | 388 fF | clkgen, clock_skew <= 3 ps (1.522 ps at ss_hot, core as a schematic) | transmission gates' pMOS halves swapped, fails LVS; strap of x 200 um too long, not caught (signoff/pending) | [1] |
 
 ### 7.1 sfcore
 
 The switched-follower core sfcore is drawn by one gdstk script (layout/sfcore.py, `make layout`) from the kit's
 PCells. It measures 68.9 x 121.6 um (8374 um2), passes DRC with no error and matches its schematic in LVS
-(`signoff run signoff/sfcore.toml`, run [6]). Its extracted wiring adds 472 fF in all (`signoff extract
+(`signoff run signoff/sfcore.toml`, run [1]). Its extracted wiring adds 472 fF in all (`signoff extract
 signoff/sfcore.toml sfcore`), and every bench of the whole circuit simulates it extracted.
 
 ![Layout of the drawn core](sfcore_layout.png)
@@ -423,9 +432,10 @@ clkgen is drawn as one nMOS row under one pMOS row, each stage a column with its
 latch, stage 1, stage 2, the non-overlap inverters, then the hold, ncut and pcut drivers. The hold and ncut drivers
 sit side by side, and their straps to the ports at the top edge are equal. An n-well tie stands at the left of
 every column and a substrate-tie strip runs under the nMOS row. The fingers are about 10 um wide, which keeps the
-extracted cell at 159 devices. Of its wiring, hold carries 17.6 fF, ncut 41.0 fF and pcut 19.7 fF, and x and y,
-which drive them, 39.7 and 60.8 fF. The skew is set by the transmission gate before hold's driver (XMxn, 38 um),
-not by matched wiring (signoff/pending, clkgen_matching; docs/design-notes.md, sections 2 and 7). The 10 fF loads of the top stand for the runs between the blocks, which no layout holds yet.
+extracted cell at 159 devices. Of its wiring in run [1], hold carries 17.6 fF, ncut 41.0 fF and pcut 19.7 fF, and
+x and y, which drive them, 39.7 and 60.8 fF. The skew is set by the transmission gate before hold's driver (XMxn,
+38 um), not by matched wiring (signoff/pending, clkgen_matching; docs/design-notes.md, sections 2 and 7). The 10 fF
+loads of the top stand for the runs between the blocks, which no layout holds yet.
 
 ![Layout of the clock generator](clkgen_layout.png)
 
@@ -487,10 +497,11 @@ from the sfdr bench at 200 and 600 mVpp and at 35.16 and 199.22 MHz (docs/design
 
 ## 9 Design review
 
-minthold was reviewed eight times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
+minthold was reviewed ten times: the plan (R1 to R14), a second reading of the plan (S1, S2), the circuit as
 first built (H1 to H5, W1, W2, X1 to X6), the drawn core (D1 to D6), the model with the sequencer's bench and flow
-(M1 to M10), the finished specification (F1 to F5), the cancellation's retune (C1 to C6), and the supply and clock path
-with the drawn clock generator (E1 to E7). No limit was eased
+(M1 to M10), the finished specification (F1 to F5), the cancellation's retune (C1 to C6), the supply and clock path
+with the drawn clock generator (E1 to E7), clkgen's edge widths (G1 to G8) and the retuned cancellation as it
+landed (P1 to P4). No limit was eased
 to answer a finding. doc/design_review.rst keeps each finding with its failing case, severity, fix and the run that
 covers it. The table below sums up what was found and what stays open.
 
@@ -500,21 +511,23 @@ covers it. The table below sums up what was found and what stays open.
 | second reading | 2 (S1, S2), both serious | both, by the pad_readback and hold_change rows | none |
 | circuit as built | 13 (H1 to H5, W1, W2, X1 to X6), 6 serious | H1, H2, H4, H5, W2 and X2 to X6 | H3 and W1 in part, X1 |
 | drawn core | 6 (D1 to D6), 2 serious | D1 to D5 | D6 |
-| model, sequencer bench and flow | 10 (M1 to M10), 2 serious | M1, M3 to M7, M10 | M2 (model terms), M8 and M9 (stated, no fix) |
-| finished specification | 5 (F1 to F5), 3 serious; F1, F2 and F4 answered here | F1 (at the four corners), F4 | F2 (model terms), F3 (ripple), F5 (folders) |
-| cancellation's retune | 6 (C1 to C6), 3 serious | C5, C6 | C1 (model_agreement), C2 (crossings), C3 (hold tail), C4 (mismatch) |
+| model, sequencer bench and flow | 10 (M1 to M10), 2 serious | M1, M3 to M7, M10, M2 at tt (P1) | M2 (model terms at ss_cold and ff_hot), M8 and M9 (stated, no fix) |
+| finished specification | 5 (F1 to F5), 3 serious; F1, F2 and F4 answered here | F1 (at the four corners), F4, F2 at tt (P1) | F2 (model terms at ss_cold and ff_hot), F3 (ripple), F5 (folders) |
+| cancellation's retune | 6 (C1 to C6), 3 serious | C5, C6, C1 at tt (model_agreement met since P1) | C1 at ss_cold and ff_hot (model_terms), C2 (crossings), C3 (hold tail), C4 (mismatch) |
 | supply and clock path, clkgen drawn | 7 (E1 to E7), 2 serious | E1 to E5, E7 | E6 (clkgen matched by a trim), with F3 |
+| clkgen's edge widths | 8 (G1 to G8), 1 serious | G1 to G3, G5 to G8 | G4 (matching, with E6); the x-strap fault is a listed miss (G1) |
+| retuned cancellation as landed | 4 (P1 to P4), 2 serious | P1 at tt, P4 (CI time stated) | P1 at ss_cold and ff_hot (model_terms), P2 (a hold-mode term made of edges), P3 (the pSF at ss_cold) |
 
 The findings still open are listed below with their present state.
 
 | finding | severity | state |
 |---|---|---|
-| X1 (R9), F3, ripple sidebands with signal | serious | Not met (section 4.5). The ripple bench now splits the sidebands into gain and time parts, and a trace with one supply terminal at a time on a clean source puts the track value's terms on the pCS, the nSF drain and the nMOS legs, and the larger term that the hold adds on the clock path (docs/design-notes.md, section 1). |
-| C1, F2, M2, the model | serious | model_agreement is not met at tt since the retune (7.36 dB), and no fitted hold-mode term meets the term-by-term criterion at the four corners (section 8). |
-| C2, the cancellation between the corners | serious | cancel_db falls below 3 dB at four of seven crossings, to -1.20 dB; SFDR stays at 69.66 dBc or more (section 4.5). |
-| C3, W1, the held value moving inside the hold | serious | hold_change is met at the four corners (0.164 mV at ss_cold against 0.2 mV) and missed at ss_cold with bcs (0.205 mV); the gate line's slow fall that makes the hold-mode term at ff_hot is also its tail. |
-| C4, the cancellation under mismatch | moderate | 2.57 dB in one of ten samples at tt; sfdr_mismatch is met. |
-| H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state, but vbn still recharges the line. |
-| R5, R6, R12, design targets | serious | vgp carries 749 fF against 0.2 pF planned, the off core's leakage differs by 15.48 nA against 1 nA, and the ripple's common mode is rejected by 18.55 dB against 20 dB. The bandwidth, droop and psrr rows are met. |
+| X1 (R9), F3, ripple sidebands with signal | serious | Met at tt (62.21 dBc) and not at ss_hot (58.15 dBc) in run [1] (section 4.5). The ripple bench now splits the sidebands into gain and time parts, and a trace with one supply terminal at a time on a clean source puts the track value's terms on the pCS, the nSF drain and the nMOS legs, and the larger term that the hold adds on the clock path (`make ripple_trace` on the cells of commit 2ac91e9, docs/design-notes.md, section 1). |
+| C1, F2, M2, the model | serious | model_agreement is met at tt since the model's rework (review finding P1, answered in doc/design_review.rst section 11), with 1.47 dB in run [1] (model 78.06 dBc against 79.53 dBc) and the residue 2.5 deg from the transistors'. At ss_cold (3.19 dB) and ff_hot (8.10 dB) the model stays beyond 3 dB, open in model_terms (`make model_corners`, 2026-12-23, section 8). |
+| C2, the cancellation between the corners | serious | cancel_db falls below 3 dB at four of seven crossings, to -1.20 dB, and SFDR stays at 69.66 dBc or more (run [3], section 4.5). |
+| C3, W1, the held value moving inside the hold | serious | hold_change is met at the four corners (0.166 mV at ss_cold against 0.2 mV, run [1]) and missed at ss_cold with bcs (0.205 mV, run [3]); the gate line's slow fall that makes the hold-mode term at ff_hot is also its tail. |
+| C4, the cancellation under mismatch | moderate | 3.42 dB in the worst of ten samples at tt in run [1], above 3 dB in every sample, against 2.57 dB with clkgen a schematic (cells of commit 491b719). sfdr_mismatch is met. |
+| H3, vbn recharged at each track start | serious | Answered in part. The gate line has a charge unit of its own, and the first four tracks after a stretched hold run within 1 % of steady state (`make stretch_recovery` at ss_cold, schematic core, recorded with commit 50512fc before the retune), but vbn still recharges the line. |
+| R5, R6, R12, design targets | serious | vgp carries 749 fF against 0.2 pF planned (run [1]), the off core's leakage differs by 15.48 nA against 1 nA (`make leakage` on the circuit of commit 89ed53a), and the ripple's common mode is rejected by 17.84 dB against 20 dB (run [1]). The bandwidth, droop and psrr rows are met. |
 | E6, clkgen matched by a trim | minor | The hold and ncut straps are equal, but x and y, and hold and ncut, carry unequal wiring; the skew is met at every corner by trimming the x gate (section 7.2). |
 | D6, one-sided nCS source tracks | minor | No effect on the held value was shown. The tracks are to be mirrored at the next redraw. |

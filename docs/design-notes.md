@@ -655,7 +655,8 @@ taken on the hold node's capacitance in hold, and the followers' channel noise a
 integrated through the chain.
 
 `minthold/fit.py` takes the coefficients from two short ngspice runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-(about 10 s at tt) and the hold-mode terms from four block runs at the record's hold edges (about 75 s at tt).
+(about 10 s at tt) and the hold-mode terms from block runs at the record's hold edges: three in CI (about 40 s of
+one core at tt) and a fourth, the pfollower-and-core step (about 45 s), under `make model_corners` (MODEL_STAGE=1).
 The extracted core's devices are renumbered, so the conductances and the device C-V curves come from copies of
 the devices, with the sizes read from cells/sfcore.sp and cells/pfollower.sp, held at the operating point that
 the bench's own clocked record measures late in track. The node capacitances come from the block ports, with the
@@ -677,7 +678,7 @@ extracted core and the sfdr bench's loads. The coefficients and their sources ar
 | Cgs0..2 | nSF copy, gate grounded, source swept | late-hold level | order 4 within 0.1 V, to equation 10's charge-over-voltage form in vgs (Cgs1 = -c1 / 2, Cgs2 = c2 / 3) |
 | Cx0..2 track, hold | Cx copy, node-to-gate voltage swept, AC | hold node less vgn in track; late-hold level with the gate grounded | as Cgs |
 | core_step d1, d3 (the kept hold-mode term) | sfcore as simulated with the bench's loads, 7 differential gate offsets, hold and ncut from the record | -0.09 to +0.09 V a side | late-hold less late-track difference, order 4 within 0.2 V, per side |
-| stage_step d1, d3 (printed) | pfollower and sfcore as simulated with the bench's loads, 7 differential DC inputs through 50 ohm, hold, pcut, ncut and vbp from the record | -0.1125 to +0.1125 V a side at the input | as core_step |
+| stage_step d1, d3 (printed under make model_corners) | pfollower and sfcore as simulated with the bench's loads, 7 differential DC inputs through 50 ohm, hold, pcut, ncut and vbp from the record | -0.1125 to +0.1125 V a side at the input | as core_step |
 | hold_edge d0..d3 (printed) | nSF and nCS-stack copies on a floating node of C_H, gate, gate line and ncut from the mean of the record's 64 hold edges, 13 nSF gate offsets | -0.12 to +0.12 V about the track point | late-hold less late-track level, order 4 within 0.1 V |
 | hold_slope tau0..3 (printed) | the same copies with the gate ramping at +-50 mV/ns into the edge | as hold_edge | step change over node-slope change, order 4 within 0.1 V |
 
@@ -685,7 +686,7 @@ The model bench (`benches/model.py`, rows model_agreement and model_residue_phas
 probes of the operating point and of the gate lines at the hold edges added, measures it with minthold/spectrum.py
 as benches/sfdr_post.py does, fits, and predicts at 400 mVpp and 121.09 MHz. The kept model is the coupled nodes
 with the core's held step (fit.TRACK = "nodes", fit.HOLD_MODE = "core"). Every hold-mode variant is printed with
-its term, its errors, its SFDR and its miss (the model's term less the transistors', as phasors, over the
+its term (the pfollower-and-core step under make model_corners only), its errors, its SFDR and its miss (the model's term less the transistors', as phasors, over the
 transistors' term, in dB), and kept_is_closest says whether the kept one misses least at that corner. The block
 runs start 0.6 ns before the hold edge from their DC state and step at most 10 ps, as the record does; on the
 record of 2026-12-23 at tt this moved the core's d3 from 0.1692 to 0.1693 /V^2 against 2 ns and 2 ps, in 34 s
