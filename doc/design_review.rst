@@ -838,6 +838,7 @@ hold edge and the pMOS follower and stay open with their items in signoff/pendin
    * - P4
      - CI's cost grows with each drawn block (155 CPU-minutes at ab1ba47 against 99 at 8ac1c4d).
      - moderate
-     - Each change states CI's minutes and CPU-minutes on a clean clone (README.md, section 2).
-       The model's block runs add about a minute of one core to the model bench.
+     - Each change states CI's minutes and CPU-minutes on a clean clone (README.md, section 2):
+       22.5 minutes and 172 CPU-minutes on commit 9489647. The model's block runs add about
+       40 s of one core; the pfollower-and-core step runs under make model_corners only.
      - ``.ci/run`` timed on a clean clone.

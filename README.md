@@ -51,7 +51,7 @@ specify blocks removed (their delays are all zero). That copy and run are not ke
 
 ## 2 Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit b29f3bc on 2026-12-23, beside a copy of the
+Every figure below comes from `.ci/run` on a clean clone of commit 9489647 on 2026-12-23, beside a copy of the
 shared folder, which ran `signoff run` on `signoff/clkgen.toml`, `signoff/minthold.toml` and `signoff/sfcore.toml`.
 The switched-follower core (sfcore) and the clock generator (clkgen) are simulated as extracted from their layouts
 (capacitance only) in every bench; the other blocks are schematics with junction areas. The worst corner comes
@@ -120,11 +120,15 @@ on each other's output fail LVS. clkgen's x strap drawn 200 um too long is no lo
 it moves the skew by about 1 ps, inside clock_skew's 3 ps, and it stays listed in `signoff/pending`. The drawn clock
 generator (signoff/clkgen.toml) passes DRC and LVS, measures 4808 um2 (105.3 x 45.7 um), and its wiring adds 388 fF.
 
-CI time, 2026-12-23: `.ci/run` on a clean clone of commit 2ce7cc6 beside a copy of the shared folder, alone on the
-8 cores, ended green (exit 0) in 21.3 minutes wall and 158 CPU-minutes (9430 s user, 38 s system), with the figures
-above. A clean clone of commit ec55f13 (documents on top) without the shared folder ended green as well, in 23.9
-minutes and 183 CPU-minutes, with the same verdicts. The three configurations run side by side (`make signoff`). Drawn with 5 um fingers, clkgen's edge widths
-had made the droop bench alone take 937 s at tt; with 10 um fingers it takes 694 s (docs/design-notes.md, section 2).
+CI time, 2026-12-23: `.ci/run` on a clean clone of commit 9489647 beside a copy of the shared folder, alone on the
+8 cores, ended green (exit 0) in 22.5 minutes wall and 172 CPU-minutes (10270 s user, 58 s system), with the
+figures above. Clean clones of commit b29f3bc (beside the shared folder, with study runs sharing the machine) and
+of commit dc294cb (without it) ended green with the same verdicts and figures in 31.2 and 30.6 minutes and 229 and
+231 CPU-minutes; the landing before, commit ab1ba47, took 25.4 minutes and 192 CPU-minutes on the same machine
+between them, so the time moves with the machine from run to run (docs/design-notes.md, section 4). The model
+bench's block runs add about 40 s of one core. The three configurations run side by side (`make signoff`). Drawn
+with 5 um fingers, clkgen's edge widths had made the droop bench alone take 937 s at tt; with 10 um fingers it
+takes 694 s (docs/design-notes.md, section 2).
 The rows of the longest benches are listed first among the project's rows, because signoff starts the runs in
 the order of the rows.
 

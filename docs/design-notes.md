@@ -476,6 +476,19 @@ slower was not found. Clean clones of commit 0bc6d52 (the same circuit, with the
 the nSF fault patch made again) read the same figures in 22.0 and 21.7 minutes and 159 and 157 CPU-minutes, the
 spec check 1228 and 1220 s: the machine ran each simulation slower that night.
 
+**CI with the model's block runs.** `.ci/run` on a clean clone of commit b29f3bc beside a copy of the shared folder
+took 31.2 minutes and 229 CPU-minutes while study runs shared the machine, and a clean clone of commit dc294cb (the
+same code) without it, alone on the 8 cores, 30.6 minutes and 231 CPU-minutes (2026-12-23), both green with the
+same figures. A clean clone of commit ab1ba47, the landing before, run right after on the same machine for
+comparison, took 25.4 minutes and 192 CPU-minutes, against 20.4 minutes and 155 CPU-minutes when it landed. The
+per-run times of the two clones differ most in the sfdr runs: the same deck, to the byte, took 344 to 368 s a run
+in the earlier clone and 482 to 514 s in the later one, and the psrr samples 80 to 113 s against 105 to 143 s,
+while the model bench's block runs added 83 s of one core (core_edge 35 s, stage_edge 45 s, the copies 3 s). So
+most of the difference is the machine from run to run; the model bench's own growth is cut by running the
+pfollower-and-core step under `make model_corners` only, which leaves about 40 s. Run: the three clean clones
+above, per-run times from the run folders' file times. With the pfollower-and-core step out of CI, a clean clone
+of commit 9489647 beside the shared folder took 22.5 minutes and 172 CPU-minutes, the model bench 246 s.
+
 **Simulator settings tried against the CI time, not kept.** KLU in place of ngspice's default Sparse 1.3 (`.option
 klu` in benches/sfdr.sp): the four corners read the same figures to the digits printed, in the same CPU time (777
 against 781 CPU-seconds for the four runs; both sets side by side on 8 cores). A 20 ps step limit in place of 10
