@@ -132,7 +132,7 @@ in its condition.
 | run | what was run |
 |---|---|
 | [1] | `.ci/run` on a clean clone of commit b29f3bc, 2026-12-23, beside a copy of the shared folder: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml, with sfcore and clkgen drawn and extracted (exit 0, 31.2 minutes wall and 229 CPU-minutes on 8 cores shared with other runs; the README's results) |
-| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/) on the circuit of commit 89ed53a, with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
+| [2] | the signoff sim runs of `make datasheet_runs` (build/datasheet/), 2026-12-23, on the circuit of run [1], five at a time, with the benches writing their records: sfdr at tt and ff_hot, bw at the four corners, psrr with CI's 10 mismatch samples at tt, ripple at tt and ss_hot, droop at tt, ss_hot and ff_hot |
 | [3] | `make crossings` on the circuit of commit 89ed53a, 2026-12-22, with the sfdr bench also at ss_cold_bcs, ff_hot_lv and ff_hot_wcs (docs/design-notes.md, section Crossings) |
 | [4] | `make cancel_attempts`, 2026-12-22, on the cells before the cancellation's retune (commit e2548d1) and on the final cells, the circuit of commit 89ed53a (docs/design-notes.md, section 1) |
 | [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted before its edge widths: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml |
@@ -141,13 +141,13 @@ in its condition.
 In run [1] signoff/sfcore.toml ends SIGNOFF PASS. signoff/minthold.toml ends SIGNOFF OPEN with ripple_sidebands
 missed at ss_hot, and signoff/clkgen.toml with the planted x-strap fault not caught, both listed in signoff/pending.
 Between commits ce0150a and b29f3bc only the model changed, so runs [1] and [6] simulate the same circuit, and
-every figure this datasheet took from run [6] reads the same in run [1]. Run [6] is named only for the records of
-the ripple plot.
+every figure this datasheet took from run [6] reads the same in run [1]. Run [2] reads the figures of run [1] to
+the digits printed (80.08 and 73.88 dBc of SFDR at tt and ff_hot). CI on clean clones of commit 9489647 (the model
+bench without its pfollower-and-core step) reads the same figures again.
 
-Runs [2] and [3] and the final cells of run [4] are the circuit of commit 89ed53a. Its core is the one of run [1],
-but its clkgen was a schematic with estimated wire loads, and those figures have not been rerun with clkgen drawn.
-Run [2] read the same figures as CI on that commit to the digits printed, 79.19 dBc of SFDR at tt and 74.14 dBc at
-ff_hot, against 80.08 and 73.88 dBc in run [1].
+Run [3] and the final cells of run [4] are the circuit of commit 89ed53a. Its core is the one of run [1], but its
+clkgen was a schematic with estimated wire loads, and those figures have not been rerun with clkgen drawn. CI on
+that commit read 79.19 dBc of SFDR at tt and 74.14 dBc at ff_hot, against 80.08 and 73.88 dBc in run [1].
 
 The view of each figure is given as E, S or M. E is the switched-follower core and clkgen extracted from their
 layouts (capacitance only) inside the rest of the circuit, whose blocks are schematics with junction areas and the
@@ -239,8 +239,7 @@ schematic core and clkgen a schematic with wire loads, docs/design-notes.md, sec
 
 ![Ripple sidebands at tt and ss_hot](ripple_sidebands.png)
 
-The plot is drawn by `make plots` from the records of `signoff sim signoff/minthold.toml ripple` at the four
-corners in run [6] (its records, copied before the next run).
+The plot is drawn by `make plots` from the ripple records of run [2] at tt and ss_hot.
 
 ### 4.3 Hold, test path and start-up
 
@@ -291,10 +290,9 @@ The rows and findings below are open in this edition. Each stands in signoff/pen
 
 ## 5 Typical performance curves
 
-The curves below are drawn by `make plots` (docs/plots.py) from the records of run [2], and the ripple sidebands
-from those of run [6]. Run [2] was made on the circuit of commit 89ed53a, with clkgen a schematic, so its curves
-differ a little from the figures of run [1] in section 4. The spectra are measured with minthold/spectrum.py, the
-code that the sfdr bench uses.
+The curves below are drawn by `make plots` (docs/plots.py) from the records of run [2], on the circuit of run [1],
+whose figures they read to the digits printed. The spectra are measured with minthold/spectrum.py, the code that
+the sfdr bench uses.
 
 ![Held-sample spectrum at tt](spectrum_tt.png)
 
@@ -302,8 +300,7 @@ The held-sample spectrum at tt. HD3 sets the SFDR, and HD2 and the other spurs l
 
 ![Held-sample spectrum at ff_hot](spectrum_ff_hot.png)
 
-The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -74.1 dBc, while HD2 stays at -91.9 dBc
-(run [1] reads -73.88 and -91.38 dBc).
+The held-sample spectrum at ff_hot, the worst SFDR corner. HD3 rises to -73.88 dBc, while HD2 stays at -91.38 dBc.
 
 ![Track-mode response at the four corners](track_response.png)
 
