@@ -122,7 +122,8 @@ generator (signoff/clkgen.toml) passes DRC and LVS, measures 4808 um2 (105.3 x 4
 
 CI time, 2026-12-23: `.ci/run` on a clean clone of commit 9489647 beside a copy of the shared folder, alone on the
 8 cores, ended green (exit 0) in 22.5 minutes wall and 172 CPU-minutes (10270 s user, 58 s system), with the
-figures above. Clean clones of commit b29f3bc (beside the shared folder, with study runs sharing the machine) and
+figures above. A clean clone of commit c827a58 (documents on top) without the shared folder ended green in 25.0
+minutes and 191 CPU-minutes with the same verdicts. Clean clones of commit b29f3bc (beside the shared folder, with study runs sharing the machine) and
 of commit dc294cb (without it) ended green with the same verdicts and figures in 31.2 and 30.6 minutes and 229 and
 231 CPU-minutes; the landing before, commit ab1ba47, took 25.4 minutes and 192 CPU-minutes on the same machine
 between them, so the time moves with the machine from run to run (docs/design-notes.md, section 4). The model
