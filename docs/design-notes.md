@@ -703,7 +703,7 @@ its term (the pfollower-and-core step under make model_corners only), its errors
 transistors' term, in dB), and kept_is_closest says whether the kept one misses least at that corner. The block
 runs start 0.6 ns before the hold edge from their DC state and step at most 10 ps, as the record does; on the
 record of 2026-12-23 at tt this moved the core's d3 from 0.1692 to 0.1693 /V^2 against 2 ns and 2 ps, in 34 s
-of one core against 146 s.
+of one core against 146 s (hand-run copies of the core deck on that record, 9 copies, not kept).
 
 The history below starts with the model as first kept, the followers in cascade with the C-V terms
 (fit.HOLD_MODE = "cv"). Its term table at tt from the model bench on the drawn core extracted, on the cells before
