@@ -8,7 +8,8 @@
 
 * ---- supply, enable, input ---------------------------------------------------
 * Input cases: vpark (0.30 V) and both ends of the hold nodes' range in hold
-* (0.32 to 0.56 V, raised by the hold-mode lift), through the amux's 1 kohm.
+* (0.32 to 0.56 V, raised by the hold-mode lift), through 1 kohm in place of
+* the amux's transmission gate.
 Vdd    vdd    0      {vdd}
 Ven    en     0      {vddd}
 Vin    vin    0      {vin}

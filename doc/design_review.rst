@@ -842,3 +842,24 @@ hold edge and the pMOS follower and stay open with their items in signoff/pendin
        22.5 minutes and 172 CPU-minutes on commit 9489647. The model's block runs add about
        40 s of one core; the pfollower-and-core step runs under make model_corners only.
      - ``.ci/run`` timed on a clean clone.
+
+12 Datasheet conditions
+=======================
+
+One finding concerns the conditions that the datasheet and the README gave, not the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Finding
+     - Severity
+     - Answer
+     - Test or run
+   * - Q1
+     - Droop was given without saying it is without mismatch (a sample exceeds 3 mV at
+       ff_hot), at "+200 mV held", and the buffer's margin through 1 kohm, not the amux.
+     - minor
+     - Conditions stated.
+     - None, documents only.

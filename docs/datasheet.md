@@ -20,10 +20,10 @@ level, where the off follower leaks less. The technique follows "An Active Track
 Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024 (Sections III and IV).
 
 At the worst of the four corners the extracted circuit reaches 73.88 dBc of SFDR with the held HD3 3.75 dB below the
-track value's, 1.255 GHz of track-mode bandwidth and 1.670 mV of droop over a 1 us test-mode hold. The noise
-estimate is at most 157.4 uV rms, and the power at tt is 5.00 mW with the test buffers on (run [1], section 4). The
-sidebands of supply ripple beside a full-scale tone miss a project row of the design at ss_hot. The model meets its
-row at tt, and is beyond 3 dB of the transistors at ss_cold and ff_hot (section 4.5).
+track value's, 1.255 GHz of track-mode bandwidth and 1.670 mV of droop over a 1 us test-mode hold without mismatch.
+The noise estimate is at most 157.4 uV rms, and the power at tt is 5.00 mW with the test buffers on (run [1],
+section 4). The sidebands of supply ripple beside a full-scale tone miss a project row of the design at ss_hot. The
+model meets its row at tt, and is beyond 3 dB of the transistors at ss_cold and ff_hot (section 4.5).
 
 A test mode stretches one hold to a programmed number of clock periods and routes the held nodes through
 unity-gain buffers to the test pads. A synthesisable SystemVerilog sequencer orders the test path and the
@@ -137,6 +137,7 @@ in its condition.
 | [4] | `make cancel_attempts`, 2026-12-22, on the cells before the cancellation's retune (commit e2548d1) and on the final cells, the circuit of commit 89ed53a (docs/design-notes.md, section 1) |
 | [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted before its edge widths: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml |
 | [6] | `make signoff` on commit ce0150a, with clkgen at its edge widths, drawn and extracted: `signoff run` of the three configurations |
+| [7] | `make bench B=droop C=ff_hot` (signoff sim of the droop bench at ff_hot), 2026-12-24, on the circuit of run [1]: held_mv 187.38 mV, droop 1.6702 mV |
 
 In run [1] signoff/sfcore.toml ends SIGNOFF PASS. signoff/minthold.toml ends SIGNOFF OPEN with ripple_sidebands
 missed at ss_hot, and signoff/clkgen.toml with the planted x-strap fault not caught, both listed in signoff/pending.
@@ -248,10 +249,10 @@ hold_cycles = 260 (section 6).
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| droop | +200 mV held, reads at t0 + 22 ns and t0 + 1022 ns | 0.0897 (tt) | 0.0897 | 1.670 (ff_hot) | mV | <= 3 | E [1] |
+| droop | +135 mV a side in (+270 mV differential, 187.4 mV held at ff_hot [7]), no mismatch, reads at t0 + 22 ns and t0 + 1022 ns. With the kit's mismatch a sample at ff_hot exceeds 3 mV. | 0.0897 (tt) | 0.0897 | 1.670 (ff_hot) | mV | <= 3 | E [1] |
 | droop | ff, 1.14 V, 85 C, bcs | | | 1.99 | mV | | E [3] |
 | pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0621 (ff_hot) | 0.1431 | 0.1736 (ss_hot) | mV | <= 10 | E [1] |
-| test buffer phase margin | unity gain into 5 pF | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
+| test buffer phase margin | unity gain into 5 pF, input driven through 1 kohm in place of the amux. With the amux in place the margin is lower at 0.56 V in, lowest at ss_cold. | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
 | test buffer tail margin | Vds - Vdsat, least of 0.30, 0.32 and 0.56 V in | 65.41 (ss_cold) | 188.8 | 330.3 (ff_hot) | mV | >= 50 | S [1] |
 | bias error after start-up | vdd ramped in 1 us, 200 ns after the ramp, ss_cold and ff_hot only | | | < 0.001 | mV | <= 5 | E [1] |
 | first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0072 (ff_hot) | | 0.0493 (ss_cold) | mV | <= 0.5 | E [1] |
