@@ -846,7 +846,7 @@ hold edge and the pMOS follower and stay open with their items in signoff/pendin
 12 Datasheet conditions
 =======================
 
-One finding concerns the conditions that the datasheet and the README gave, not the circuit.
+One finding concerns the conditions that the datasheet and the README gave for two rows.
 
 .. list-table::
    :header-rows: 1
@@ -858,8 +858,8 @@ One finding concerns the conditions that the datasheet and the README gave, not 
      - Answer
      - Test or run
    * - Q1
-     - Droop was given without saying it is without mismatch (a sample exceeds 3 mV at
-       ff_hot), at "+200 mV held", and the buffer's margin through 1 kohm, not the amux.
+     - Droop was given without saying "no mismatch", at "+200 mV held", and the buffer's
+       margin through 1 kohm, not the amux.
      - minor
-     - Conditions stated.
-     - None, documents only.
+     - Conditions stated. A mismatch sample droops 4.019 mV, listed as droop_mismatch.
+     - Datasheet runs [7] and [8].

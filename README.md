@@ -69,13 +69,13 @@ The locked rows of the specification are listed in the table below.
 | sfdr | >= 62 dBc | 73.88 dBc (80.08 / 80.02 / 77.57 / 73.88) | ff_hot | extracted core | signoff run, bench sfdr |
 | sfdr_mismatch | >= 58 dBc | 78.78 dBc, worst of 10 samples | tt | extracted core | signoff run, bench sfdr |
 | psrr | >= 40 dB | 50.80 dB, worst of 10 samples | tt | extracted core | signoff run, bench psrr |
-| droop | <= 3 mV | 1.670 mV (0.0897 / 0.6663 / 0.7650 / 1.670) without mismatch, +270 mV differential in (187.4 mV held at ff_hot, `make bench B=droop C=ff_hot`, 2026-12-24). With the kit's mismatch a sample at ff_hot exceeds 3 mV. | ff_hot | extracted core | signoff run, bench droop |
+| droop | <= 3 mV | 1.670 mV (0.0897 / 0.6663 / 0.7650 / 1.670) without mismatch; 8 fixed-seed mismatch samples at ff_hot read 0.0725 to 4.019 mV (datasheet, section 4.3, listed as droop_mismatch) | ff_hot | extracted core | signoff run, bench droop |
 | bandwidth | >= 1 GHz | 1.255 GHz (1.582 / 1.637 / 1.255 / 1.486) | ss_hot | extracted core | signoff run, bench bw (both configurations) |
 | noise | <= 200 uV | 157.4 uV (141.4 / 126.7 / 147.5 / 157.4), an upper-bound estimate from .noise plus the model's 2kT/C on the simulated hold-node capacitance | ff_hot | extracted core and model, estimate | signoff run, bench noise |
 | power | <= 11 mW | 5.00 mW, test buffers on | tt | extracted core | signoff run, bench power |
 | function_tt | >= 50 dB | SINAD 65.95 dB | tt | extracted core | signoff run, bench sfdr |
 | function | >= 50 dB | SINAD 55.95 dB (65.95 / 55.95 / 63.11 / 67.30) | ss_cold | extracted core | signoff run, bench sfdr |
-| buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23), input driven through 1 kohm in place of the amux. With the amux in place the margin is lower at 0.56 V in, lowest at ss_cold. | ff_hot | schematic | signoff run, bench buffer_loop |
+| buffer_stability | >= 60 deg | 79.23 deg (88.32 / 96.61 / 87.12 / 79.23), input through 1 kohm in place of the amux; 68.32 deg at ss_cold with the amux in place (datasheet, section 4.3) | ff_hot | schematic | signoff run, bench buffer_loop |
 | sfdr_stretch (stretch) | >= 70 dBc | 80.08 dBc | tt | extracted core | signoff run, bench sfdr |
 | model_agreement | <= 3 dB | 1.47 dB (model 78.06 dBc against the transistors' 79.53 dBc) | tt | model, extracted core | signoff run, bench model |
 | seq_bench | 0 failures | 0 failures, 8 of 8 states visited | none (Icarus) | RTL | signoff run, bench seq |

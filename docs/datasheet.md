@@ -22,8 +22,9 @@ Enhancement Technique and Its Analysis Using Volterra Series", IEEE Access, 2024
 At the worst of the four corners the extracted circuit reaches 73.88 dBc of SFDR with the held HD3 3.75 dB below the
 track value's, 1.255 GHz of track-mode bandwidth and 1.670 mV of droop over a 1 us test-mode hold without mismatch.
 The noise estimate is at most 157.4 uV rms, and the power at tt is 5.00 mW with the test buffers on (run [1],
-section 4). The sidebands of supply ripple beside a full-scale tone miss a project row of the design at ss_hot. The
-model meets its row at tt, and is beyond 3 dB of the transistors at ss_cold and ff_hot (section 4.5).
+section 4). The sidebands of supply ripple beside a full-scale tone miss a project row of the design at ss_hot. With
+the kit's mismatch one of 8 samples at ff_hot droops 4.019 mV. The model meets its row at tt, and is beyond 3 dB of
+the transistors at ss_cold and ff_hot (section 4.5).
 
 A test mode stretches one hold to a programmed number of clock periods and routes the held nodes through
 unity-gain buffers to the test pads. A synthesisable SystemVerilog sequencer orders the test path and the
@@ -137,7 +138,8 @@ in its condition.
 | [4] | `make cancel_attempts`, 2026-12-22, on the cells before the cancellation's retune (commit e2548d1) and on the final cells, the circuit of commit 89ed53a (docs/design-notes.md, section 1) |
 | [5] | `.ci/run` on a clean clone of commit eaf3081 beside the shared folder, with clkgen drawn and extracted before its edge widths: `signoff run` of signoff/clkgen.toml, signoff/minthold.toml and signoff/sfcore.toml |
 | [6] | `make signoff` on commit ce0150a, with clkgen at its edge widths, drawn and extracted: `signoff run` of the three configurations |
-| [7] | `make bench B=droop C=ff_hot` (signoff sim of the droop bench at ff_hot), 2026-12-24, on the circuit of run [1]: held_mv 187.38 mV, droop 1.6702 mV |
+| [7] | `signoff sim signoff/minthold.toml droop --corner ff_hot --samples 8 -j 7 --out build/droop_samples`, 2026-12-24, on the circuit of run [1]: the droop bench at ff_hot without mismatch and with 8 fixed-seed samples of the kit's mismatch (docs/design-notes.md, section 6) |
+| [8] | a copy of benches/buffer_loop.sp with each 1 kohm input resistor replaced by the amux (tsel high, park on the copy's vpark), `signoff sim signoff/minthold.toml buffer_loop --schematic` at the four corners, 2026-12-24, on the circuit of run [1]; the copy is not kept (docs/design-notes.md, section 3) |
 
 In run [1] signoff/sfcore.toml ends SIGNOFF PASS. signoff/minthold.toml ends SIGNOFF OPEN with ripple_sidebands
 missed at ss_hot, and signoff/clkgen.toml with the planted x-strap fault not caught, both listed in signoff/pending.
@@ -249,10 +251,12 @@ hold_cycles = 260 (section 6).
 
 | parameter | condition | min | typ | max | unit | limit | view, run |
 |---|---|---|---|---|---|---|---|
-| droop | +135 mV a side in (+270 mV differential, 187.4 mV held at ff_hot [7]), no mismatch, reads at t0 + 22 ns and t0 + 1022 ns. With the kit's mismatch a sample at ff_hot exceeds 3 mV. | 0.0897 (tt) | 0.0897 | 1.670 (ff_hot) | mV | <= 3 | E [1] |
+| droop | +135 mV a side in (+270 mV differential, 187.4 mV held at ff_hot [7]), no mismatch, reads at t0 + 22 ns and t0 + 1022 ns | 0.0897 (tt) | 0.0897 | 1.670 (ff_hot) | mV | <= 3 | E [1] |
+| droop | as above, ff_hot, 8 fixed-seed samples of the kit's mismatch | 0.0725 | | 4.019 | mV | open (section 4.5) | E [7] |
 | droop | ff, 1.14 V, 85 C, bcs | | | 1.99 | mV | | E [3] |
 | pad readback error | (testp - testn) - (outp - outn) at the second read | 0.0621 (ff_hot) | 0.1431 | 0.1736 (ss_hot) | mV | <= 10 | E [1] |
-| test buffer phase margin | unity gain into 5 pF, input driven through 1 kohm in place of the amux. With the amux in place the margin is lower at 0.56 V in, lowest at ss_cold. | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
+| test buffer phase margin | unity gain into 5 pF, input through 1 kohm in place of the amux, least of 0.30, 0.32 and 0.56 V in | 79.23 (ff_hot) | 88.32 | 96.61 (ss_cold) | deg | >= 60 | S [1] |
+| test buffer phase margin | as above with the amux in place, least at 0.56 V in | 68.32 (ss_cold) | 76.44 | 76.44 (tt) | deg | >= 60 | S [8] |
 | test buffer tail margin | Vds - Vdsat, least of 0.30, 0.32 and 0.56 V in | 65.41 (ss_cold) | 188.8 | 330.3 (ff_hot) | mV | >= 50 | S [1] |
 | bias error after start-up | vdd ramped in 1 us, 200 ns after the ramp, ss_cold and ff_hot only | | | < 0.001 | mV | <= 5 | E [1] |
 | first sample after start-up | against the 25th, ss_cold and ff_hot only | 0.0072 (ff_hot) | | 0.0493 (ss_cold) | mV | <= 0.5 | E [1] |
@@ -285,6 +289,7 @@ The rows and findings below are open in this edition. Each stands in signoff/pen
 | nCS margin at the hot fast-pMOS crossing | 26.7 mV at sf, 1.26 V, 85 C | 50 mV, required at ss_cold and mos_sf only (both met) | Listed. SFDR there is 69.66 dBc [3]. |
 | hold change at a crossing | 0.205 mV at ss_cold with bcs [3] | 0.2 mV (the row holds the four corners) | Open, with the gate line's tail (hold_tail). |
 | model terms (open item model_terms) | SFDR 3.19 dB from the transistors at ss_cold and 8.10 dB at ff_hot (`make model_corners`, 2026-12-23) | 3 dB at every corner (model_agreement holds tt only) | Open. The model is beyond 3 dB on SFDR at ss_cold and ff_hot, listed as model_terms. At ff_hot the core's held step is larger than the transistors' hold-mode term (section 8). |
+| droop with mismatch | 4.019 mV in sample 1 of 8 at ff_hot [7] | 3 mV (the droop row holds ff_hot without mismatch) | Listed as droop_mismatch. Without mismatch the same run reads 1.670 mV, and the other seven samples 0.0725 to 1.738 mV. The cause is not traced. |
 | ripple common-mode rejection | 17.84 dB at tt, worst of 10 samples [1] | 20 dB (design target) | Open. The differential psrr row is met. |
 | off-core leakage difference | 15.48 nA at ff_hot (`make leakage`, 2026-12-22, circuit of commit 89ed53a) | 1 nA (design target) | Open. The droop row is met. |
 | vgp capacitance | 749 fF at ss_cold (headroom bench) [1] | 0.2 pF (design target) | Open. Both bandwidth rows are met. |

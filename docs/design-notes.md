@@ -434,6 +434,15 @@ and the tail copies one unit, so the pair's Vsg rose to 0.434 V. Fix: the input 
 Vsg 0.413 V, tail margin 65.4 mV at ss_cold, phase margin 79.2 to 96.6 deg. Run: signoff sim buffer_loop, four
 corners.
 
+**The buffer bench's 1 kohm read the margin high.** Symptom: benches/buffer_loop.sp drives the OTA through 1 kohm,
+which its comment called the amux's resistance. Cause: in the circuit the amux's transmission gate (nMOS 0.3 um,
+pMOS 0.5 um), not 1 kohm, drives the input pair, with 0.58 V of Vgs and 0.56 V of Vsg at 0.56 V in and 1.14 V (its
+resistance was not measured). With the amux in place of each resistor in a copy of the bench the least margin is
+76.44 / 68.32 / 71.16 / 75.22 deg at tt / ss_cold / ss_hot / ff_hot, each at 0.56 V in, against 88.32 / 96.61 /
+87.12 / 79.23 deg through 1 kohm. Fix: none needed for the 60 deg row. The bench's comment and the datasheet state
+the resistor and the figure with the amux. Run: signoff sim buffer_loop --schematic at the four corners on a copy
+with the amux in place, 2026-12-24, not kept.
+
 ## 4 Benches
 
 **The droop bench found no stretch.** Symptom: every droop measure failed at tt. Cause: the sequencer takes start
@@ -572,6 +581,13 @@ d9a9dca (60.6 minutes wall, 475 CPU-minutes on 8 cores, 2026-12-22):
 The same psrr runs read the common-mode rejection of the ripple (psrr_cm_db) at 18.38 to 18.87 dB, so the open
 finding R12 (signoff/pending, cm_rejection) does not depend on the sample. The worst sfdr sample at tt lies 2.1
 sigma below the mean and 15.5 dB above the sfdr_mismatch limit; the worst psrr sample lies 7.3 dB above its limit.
+
+The droop bench ran at ff_hot without mismatch and with 8 fixed-seed samples of the kit's mismatch (`signoff sim
+signoff/minthold.toml droop --corner ff_hot --samples 8 -j 7`, commit d942d0c, 2026-12-24). Without mismatch it
+reads 1.670 mV with 187.4 mV held. The samples read 4.019, 1.235, 1.733, 0.227, 1.586, 1.738, 1.454 and 0.0725 mV
+(samples 1 to 8) with 186.1 to 189.4 mV held, and the pad error 0.739 to 2.952 mV (limit 10 mV). Sample 1 is over
+the 3 mV of the droop row, which holds ff_hot without mismatch. It is listed as droop_mismatch in signoff/pending,
+and the cause is not traced.
 
 ## 7 Layout
 
